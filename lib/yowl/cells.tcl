@@ -1,0 +1,89 @@
+namespace eval ::yowl::cells {
+    variable prefix sky130_fd_sc_hd__
+    variable required {cell inputs outputs functions storage arcs}
+    variable arc_keys {pin related_pin timing_type timing_sense when sdf_cond init phases}
+}
+
+proc ::yowl::cells::short_name {cell} {
+    variable prefix
+    if {![string match $prefix* $cell]} {
+        ::yowl::util::fail "cell $cell is not a $prefix cell"
+    }
+    return [string range $cell [string length $prefix] end]
+}
+
+# a description is plain data: a Tcl dict in cells/SHORT.tcl
+proc ::yowl::cells::load {cell} {
+    set path [file join $::yowl::root cells [short_name $cell].tcl]
+    set text [::yowl::util::read_file $path]
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend lines $line
+        }
+    }
+    set description [join $lines \n]
+    if {[catch {dict size $description}]} {
+        ::yowl::util::fail "$path is not a dict"
+    }
+    check $description $path
+    return $description
+}
+
+proc ::yowl::cells::check {description path} {
+    variable required
+    variable arc_keys
+    foreach key $required {
+        if {![dict exists $description $key]} {
+            ::yowl::util::fail "$path: missing '$key'"
+        }
+    }
+    set inputs [dict get $description inputs]
+    dict for {name arc} [dict get $description arcs] {
+        foreach key $arc_keys {
+            if {![dict exists $arc $key]} {
+                ::yowl::util::fail "$path: arc $name has no '$key'"
+            }
+        }
+        set free [expr {[dict exists $arc free] ? [dict get $arc free] : {}}]
+        foreach pin [concat [dict get $arc related_pin] $free [dict keys [dict get $arc init]]] {
+            if {$pin ni $inputs} {
+                ::yowl::util::fail "$path: arc $name names $pin, which is not an input"
+            }
+        }
+        if {[lsort [dict keys [dict get $arc init]]] ne [lsort $inputs]} {
+            ::yowl::util::fail "$path: arc $name does not start every input"
+        }
+    }
+}
+
+# every state of the free side inputs, as {label substitutions}
+proc ::yowl::cells::variants {arc} {
+    set free [expr {[dict exists $arc free] ? [dict get $arc free] : {}}]
+    set states {{}}
+    foreach pin $free {
+        set grown {}
+        foreach state $states {
+            lappend grown [concat $state [list $pin 0]] [concat $state [list $pin 1]]
+        }
+        set states $grown
+    }
+
+    set variants {}
+    foreach state $states {
+        set terms {}
+        set mapping {}
+        dict for {pin level} $state {
+            lappend terms [expr {$level ? $pin : "!$pin"}]
+            lappend mapping @$pin $level
+        }
+        set label [expr {[llength $terms] ? [join $terms &] : "all"}]
+        set phases [string map $mapping [dict get $arc phases]]
+        if {[string first @ $phases] >= 0} {
+            ::yowl::util::fail "arc [dict get $arc related_pin] to [dict get $arc pin] has an unset side input in $phases"
+        }
+        lappend variants [dict create label $label state $state \
+            sequence [dict create init [dict get $arc init] phases $phases]]
+    }
+    return $variants
+}

@@ -1,0 +1,194 @@
+namespace eval ::yowl::spice {
+    variable version ""
+    variable workers 0
+    variable running {}
+    variable finished {}
+    variable seconds 0.0
+    variable processes 0
+}
+
+proc ::yowl::spice::version {} {
+    variable version
+    if {$version eq ""} {
+        if {[auto_execok ngspice] eq ""} {
+            ::yowl::util::fail "ngspice is not on PATH"
+        }
+        set text [exec ngspice -v]
+        if {![regexp {ngspice-(\d+)} $text version]} {
+            ::yowl::util::fail "cannot read the ngspice version from: $text"
+        }
+    }
+    return $version
+}
+
+# nproc counts OMP_NUM_THREADS, which the runs set to 1, so it is read without it
+proc ::yowl::spice::workers {} {
+    variable workers
+    if {$workers == 0} {
+        if {[info exists ::env(YOWL_JOBS)] && [string is integer -strict $::env(YOWL_JOBS)] && $::env(YOWL_JOBS) > 0} {
+            set workers $::env(YOWL_JOBS)
+        } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count]} {
+            ::yowl::util::fail "cannot count the cores with nproc"
+        } else {
+            set workers $count
+        }
+    }
+    return $workers
+}
+
+proc ::yowl::spice::hash {text} {
+    return [::sha2::sha256 -hex -- $text]
+}
+
+# log checks
+# ngspice can abort one transient inside a control loop, print zeros and still exit 0,
+# so the log decides, not the exit status
+proc ::yowl::spice::parse_log {log expected sentinels} {
+    set values {}
+    set done {}
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {aborted|timestep too small|error|warning|fatal|singular|cannot|doAnalyses} $line]} {
+            return -code error -errorcode {YOWL} "ngspice: [string trim $line]"
+        }
+        if {[regexp {^yowl_done (\S+)\s*$} $line -> point]} {
+            lappend done $point
+            continue
+        }
+        if {[regexp "^(\[a-z0-9_\]+)\\s*=\\s*($number)(?:\\s|\$)" [string trim $line] -> name value]} {
+            if {[dict exists $values $name]} {
+                return -code error -errorcode {YOWL} "measurement $name printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+
+    foreach name $expected {
+        if {![dict exists $values [string tolower $name]]} {
+            return -code error -errorcode {YOWL} "measurement $name missing"
+        }
+    }
+    dict for {point stop} $sentinels {
+        if {$point ni $done} {
+            return -code error -errorcode {YOWL} "sentinel of $point missing"
+        }
+        set name [string tolower ${point}_tend]
+        if {![dict exists $values $name]} {
+            return -code error -errorcode {YOWL} "end time of $point missing"
+        }
+        set end [dict get $values $name]
+        if {abs($end - $stop) > 1e-3 * $stop} {
+            return -code error -errorcode {YOWL} "$point stopped at $end, not $stop"
+        }
+    }
+    return $values
+}
+
+# a job is a dict: deck (text), expected (names), sentinels (point -> stop time), label
+proc ::yowl::spice::cache_path {key} {
+    return [::yowl::util::build_dir cache $key results.tcl]
+}
+
+proc ::yowl::spice::run_all {jobs} {
+    variable running
+    variable finished
+    global env
+    set env(OMP_NUM_THREADS) 1
+
+    set results {}
+    set pending {}
+    set index 0
+    foreach job $jobs {
+        set key [hash [dict get $job deck]]
+        dict set job key $key
+        set cached [cache_path $key]
+        if {[file exists $cached]} {
+            dict set results $index [::yowl::util::read_file $cached]
+        } else {
+            lappend pending $index $job
+        }
+        incr index
+    }
+
+    set failures {}
+    set running {}
+    set finished {}
+    set queue $pending
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < [workers]} {
+            set queue [lassign $queue index job]
+            start $index $job
+        }
+        vwait ::yowl::spice::finished
+        foreach {index job status} $finished {
+            if {$status ne "ok"} {
+                lappend failures "[dict get $job label] (deck [dict get $job key]): $status"
+                continue
+            }
+            dict set results $index [::yowl::util::read_file [cache_path [dict get $job key]]]
+        }
+        set finished {}
+    }
+    if {[llength $failures] > 0} {
+        ::yowl::util::fail "[llength $failures] ngspice run(s) failed:\n[join $failures \n]"
+    }
+
+    set ordered {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend ordered [dict get $results $index]
+    }
+    return $ordered
+}
+
+proc ::yowl::spice::start {index job} {
+    variable running
+    set key [dict get $job key]
+    set folder [::yowl::util::build_dir runs $key]
+    file delete -force $folder
+    file mkdir $folder
+    ::yowl::util::write_file [file join $folder deck.sp] [dict get $job deck]
+
+    set here [pwd]
+    cd $folder
+    set channel [open [list | ngspice -b deck.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    dict set running $channel [list $index $job $folder [clock milliseconds]]
+    set ::yowl::spice::output($channel) ""
+    fileevent $channel readable [list ::yowl::spice::reap $channel]
+}
+
+proc ::yowl::spice::reap {channel} {
+    variable running
+    variable finished
+    append ::yowl::spice::output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set exit_ok [expr {![catch {close $channel} message]}]
+    lassign [dict get $running $channel] index job folder started
+    dict unset running $channel
+    set log $::yowl::spice::output($channel)
+    unset ::yowl::spice::output($channel)
+    ::yowl::util::write_file [file join $folder ngspice.log] $log
+    variable seconds
+    set seconds [expr {$seconds + ([clock milliseconds] - $started) / 1000.0}]
+    variable processes
+    incr processes
+
+    set status ok
+    if {[catch {
+        set values [parse_log $log [dict get $job expected] [dict get $job sentinels]]
+        if {!$exit_ok} {
+            ::yowl::util::fail "ngspice exited with an error: $message"
+        }
+        set cache [file dirname [cache_path [dict get $job key]]]
+        file mkdir $cache
+        ::yowl::util::write_file [file join $cache deck.sp] [dict get $job deck]
+        ::yowl::util::write_file [cache_path [dict get $job key]] $values
+    } message]} {
+        set status $message
+    }
+    lappend finished $index $job $status
+}

@@ -1,0 +1,29 @@
+namespace eval ::yowl::util {}
+
+# errors carry the YOWL code so callers can tell ours from Tcl's
+proc ::yowl::util::fail {args} {
+    return -level 1 -code error -errorcode {YOWL} [join $args]
+}
+
+proc ::yowl::util::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::yowl::util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::yowl::util::build_dir {args} {
+    return [file join $::yowl::build {*}$args]
+}

@@ -1,0 +1,192 @@
+namespace eval ::yowl::verify {
+    variable histogram_bins {5 10 15 20 25 30 40 50}
+}
+
+proc ::yowl::verify::median {values} {
+    if {![llength $values]} {
+        ::yowl::util::fail "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# arc class of a reference row: reset arcs by timing type, latch and gate cells by storage
+proc ::yowl::verify::arc_class {timing_type storage cell_attributes} {
+    if {$timing_type in {clear preset}} {
+        return reset
+    }
+    if {[dict exists $cell_attributes clock_gating_integrated_cell]} {
+        return gating
+    }
+    if {[dict get $storage kind] eq "latch"} {
+        return latch
+    }
+    if {$timing_type in {rising_edge falling_edge}} {
+        return clock-to-output
+    }
+    ::yowl::util::fail "no arc class for timing type $timing_type"
+}
+
+proc ::yowl::verify::read_limit {path name} {
+    set text [::yowl::util::read_file $path]
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\[0-9.\]+)\\s*(#.*)?\$" $text -> value]} {
+        ::yowl::util::fail "$path: no $name"
+    }
+    return $value
+}
+
+proc ::yowl::verify::on_index {value index} {
+    foreach entry $index {
+        if {abs($value - $entry) <= 1e-6 * abs($entry)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# rows of signoff's reference CSV with their class, kind and error against the kit
+# TABLES and KIT map cell -> tables dict and kit facts
+proc ::yowl::verify::reference_rows {text tables kit} {
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "cell,arc,timing_type,table,index,own_ps,kit_ps"} {
+        ::yowl::util::fail "reference CSV: unexpected header '[lindex $lines 0]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            ::yowl::util::fail "reference CSV line $number: cannot parse '$line'"
+        }
+        lassign $fields cell arc timing_type table index own kit_value
+        if {![string is double -strict $own] || ![string is double -strict $kit_value] || $kit_value <= 0
+            || [llength $index] != 2 || ![string is integer -strict [lindex $index 0]] || ![string is integer -strict [lindex $index 1]]} {
+            ::yowl::util::fail "reference CSV line $number: cannot parse '$line'"
+        }
+        if {![dict exists $tables $cell] || ![dict exists $kit $cell]} {
+            ::yowl::util::fail "reference CSV line $number: no tables or kit facts of $cell"
+        }
+        if {![regexp {^([^-]+)-([^@]+)@(.*)$} $arc -> related pin when]} {
+            ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
+        }
+        set group ""
+        foreach candidate [dict get $tables $cell arcs] {
+            if {[dict get $candidate related_pin] eq $related && [dict get $candidate pin] eq $pin
+                && [dict get $candidate when] eq $when} {
+                set group $candidate
+            }
+        }
+        if {$group eq ""} {
+            ::yowl::util::fail "reference CSV line $number: $cell has no written arc $arc"
+        }
+        set kind [expr {[string match cell_* $table] ? "delay" : [string match *_transition $table] ? "slew" : ""}]
+        if {$kind eq ""} {
+            ::yowl::util::fail "reference CSV line $number: unknown table $table"
+        }
+        lassign $index i j
+        set slew [lindex [dict get $group index_1] $i]
+        set load [lindex [dict get $group index_2] $j]
+        if {$slew eq "" || $load eq ""} {
+            ::yowl::util::fail "reference CSV line $number: index $index is outside the written table"
+        }
+        set kit_index [dict get $kit $cell indices $pin]
+        set on_kit [expr {[on_index $slew [dict get $kit_index index_1]] && [on_index $load [dict get $kit_index index_2]]}]
+        set cell_attributes [expr {[dict exists $tables $cell cell_attributes] ? [dict get $tables $cell cell_attributes] : {}}]
+        lappend rows [dict create cell $cell arc $arc table $table kind $kind on_kit $on_kit \
+            class [arc_class $timing_type [dict get $tables $cell storage] $cell_attributes] \
+            error [expr {100.0 * abs($own - $kit_value) / $kit_value}]]
+    }
+    if {![llength $rows]} {
+        ::yowl::util::fail "reference CSV holds no rows"
+    }
+    return $rows
+}
+
+proc ::yowl::verify::histogram_lines {errors} {
+    variable histogram_bins
+    set lines {}
+    set low 0
+    foreach high [concat $histogram_bins inf] {
+        set count 0
+        foreach error $errors {
+            if {$error >= $low && ($high eq "inf" || $error < $high)} {
+                incr count
+            }
+        }
+        set label [expr {$high eq "inf" ? "$low % and over" : "$low to $high %"}]
+        lappend lines [format "    %-16s %5d %s" $label $count [string repeat # [expr {($count * 50 + [llength $errors] - 1) / [llength $errors]}]]]
+        set low $high
+    }
+    return $lines
+}
+
+# the gate: every clock-to-output entry at the kit's own index points, delays and slews together
+proc ::yowl::verify::kit_gate {rows limit} {
+    set errors {}
+    foreach row $rows {
+        if {[dict get $row class] eq "clock-to-output" && [dict get $row on_kit]} {
+            lappend errors [dict get $row error]
+        }
+    }
+    if {![llength $errors]} {
+        ::yowl::util::fail "no clock-to-output entry lies on the kit's index points"
+    }
+    set value [median $errors]
+    return [dict create count [llength $errors] median $value pass [expr {$value <= $limit}]]
+}
+
+proc ::yowl::verify::histogram {args} {
+    set csv [::yowl::util::build_dir signoff yowl models reference.tt.csv]
+    set limits [file join $::yowl::root signoff yowl.limits.toml]
+    if {[llength $args] >= 1} {
+        set csv [lindex $args 0]
+    }
+    if {[llength $args] >= 2} {
+        set limits [lindex $args 1]
+    }
+    if {[llength $args] > 2} {
+        ::yowl::util::fail "usage: yowl verify histogram ?CSV? ?LIMITS?"
+    }
+    set limit [read_limit $limits reference_plain_pct]
+    set text [::yowl::util::read_file $csv]
+
+    set tables {}
+    set kit {}
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        set cell [lindex [split $line ,] 0]
+        if {![dict exists $tables $cell]} {
+            dict set tables $cell [::yowl::util::read_file [::yowl::util::build_dir tables $cell.tcl]]
+            dict set kit $cell [::yowl::kit::load_cell $cell]
+        }
+    }
+    set rows [reference_rows $text $tables $kit]
+
+    set lines [list "kit error |own - kit| / kit by arc class, from $csv"]
+    set groups {}
+    foreach row $rows {
+        dict lappend groups "[dict get $row class] [dict get $row kind]" [dict get $row error]
+        dict lappend groups "[dict get $row class] both" [dict get $row error]
+    }
+    foreach name [lsort [dict keys $groups]] {
+        set errors [dict get $groups $name]
+        lappend lines [format "%s: %d entries, median %.1f %%" $name [llength $errors] [median $errors]]
+        if {![string match "* both" $name]} {
+            lappend lines {*}[histogram_lines $errors]
+        }
+    }
+    set gate [kit_gate $rows $limit]
+    lappend lines [format "gate: clock-to-output tables at the kit's index points, %d entries, median %.1f %% (limit %s %%): %s" \
+        [dict get $gate count] [dict get $gate median] $limit [expr {[dict get $gate pass] ? "PASS" : "FAIL"}]]
+    set report [join $lines \n]\n
+    ::yowl::util::write_file [::yowl::util::build_dir reports histogram.txt] $report
+    puts -nonewline $report
+    if {![dict get $gate pass]} {
+        ::yowl::util::fail "kit median gate missed"
+    }
+}

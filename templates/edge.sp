@@ -1,0 +1,27 @@
+* yowl edge @CELL@ @ARC@ @VARIANT@ @SIMULATOR@
+@MODELDIGEST@
+.option scale=1e-6
+.lib "@MODELS@" @SECTION@
+.temp @TEMP@
+
+* cell
+@NETLIST@
+
+* stimulus times, set again for every point
+@PARAMS@
+
+* supplies
+@SUPPLIES@
+
+* inputs
+@SOURCES@
+
+* device under test and load
+XDUT @PORTS@ @CELL@
+@LOADS@
+
+.control
+set num_threads=1
+@POINTS@
+.endc
+.end

@@ -1,0 +1,184 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require yowl
+
+set ::yowl::build [file join [::tcltest::temporaryDirectory] build-measure-[pid]]
+set header {
+    nom_voltage 1.8 nom_temperature 25 voltage_map {VGND 0 VNB 0 VPB 1.8 VPWR 1.8}
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50
+    slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80
+    slew_upper_threshold_pct_fall 80 slew_derate_from_library 1.0
+}
+
+proc edge {delay {transition 0.05}} {
+    return [dict create delay $delay transition $transition waveform {}]
+}
+
+# slowest side state
+test measure-slowest-1 {the slower state wins, first order} -body {
+    set picked [::yowl::measure::slowest [list [dict create fall [edge 0.30 0.05]] [dict create fall [edge 0.31 0.04]]]]
+    dict get $picked fall
+} -result {delay 0.31 transition 0.04 waveform {}}
+
+test measure-slowest-2 {the slower state wins, other order} -body {
+    set picked [::yowl::measure::slowest [list [dict create fall [edge 0.31 0.04]] [dict create fall [edge 0.30 0.05]]]]
+    dict get $picked fall
+} -result {delay 0.31 transition 0.04 waveform {}}
+
+test measure-slowest-3 {each edge takes its own slowest state} -body {
+    set picked [::yowl::measure::slowest [list \
+        [dict create rise [edge 0.40] fall [edge 0.30]] \
+        [dict create rise [edge 0.35] fall [edge 0.33]]]]
+    list [dict get $picked rise delay] [dict get $picked fall delay]
+} -result {0.40 0.33}
+
+# arc bound and its half
+test measure-bound-1 {half bound: 2.5 % of 1 ns passes just inside} -body {
+    ::yowl::measure::within_bound 1.0249 1.0 0.5
+} -result 1
+
+test measure-bound-2 {half bound: just past 2.5 % of 1 ns fails} -body {
+    ::yowl::measure::within_bound 1.0251 1.0 0.5
+} -result 0
+
+test measure-bound-3 {half bound: 1 ps floor on a 20 ps value, just inside} -body {
+    ::yowl::measure::within_bound 0.0209 0.020 0.5
+} -result 1
+
+test measure-bound-4 {half bound: just past the 1 ps floor} -body {
+    ::yowl::measure::within_bound 0.0211 0.020 0.5
+} -result 0
+
+# refinement rule on a 3 by 3 grid whose four cells have centres at known values
+proc refine_case {centre_delay} {
+    set slews {0.01 0.04 0.16}
+    set loads {0.001 0.004 0.016}
+    set values {{0.30 0.32 0.40} {0.31 0.33 0.41} {0.35 0.37 0.45}}
+    set table [dict create index_1 $slews index_2 $loads values $values]
+    set tables [list [dict create fall.delay $table]]
+    set centres {}
+    set records {}
+    foreach {i j} {0 0 0 1 1 0 1 1} {
+        set slew [::yowl::measure::log_centre [lindex $slews $i] [lindex $slews $i+1]]
+        set load [::yowl::measure::log_centre [lindex $loads $j] [lindex $loads $j+1]]
+        set value [dict get [::yowl::table::lookup $table $slew $load] value]
+        if {$i == 1 && $j == 1} {
+            set value [expr {$value * $centre_delay}]
+        }
+        lappend centres [list $i $j $slew $load]
+        lappend records [list [dict create fall [edge $value]]]
+    }
+    return [::yowl::measure::centre_check $tables $centres $records {{label all members 0}} $slews $loads]
+}
+
+test measure-refine-1 {a centre 2.4 % off the lookup inserts nothing} -body {
+    set verdict [refine_case [expr {1 / 1.024}]]
+    list [dict size [dict get $verdict rows]] [dict size [dict get $verdict columns]]
+} -result {0 0}
+
+test measure-refine-2 {a centre just past half the bound inserts its row and column} -body {
+    set verdict [refine_case [expr {1 / 1.026}]]
+    list [dict keys [dict get $verdict rows]] [format %.4f [dict get $verdict rows 1]] \
+        [dict keys [dict get $verdict columns]] [format %.5f [dict get $verdict columns 1]]
+} -result {1 0.0800 1 0.00800}
+
+# crossings to delay and slew; a falling output crosses 80 % before 20 %
+test measure-edge-1 {rise: delay from the 50 % crossing, slew 20 to 80 %} -body {
+    set levels [::yowl::measure::thresholds $::header]
+    set crossings {1.10e-9 1.12e-9 1.15e-9 1.17e-9 1.19e-9 1.20e-9 1.21e-9 1.23e-9 1.25e-9 1.29e-9 1.33e-9}
+    set record [::yowl::measure::edge_record $crossings 1.0e-9 rise $levels 1.0]
+    list [format %.4f [dict get $record delay]] [format %.4f [dict get $record transition]]
+} -result {0.2000 0.1000}
+
+test measure-edge-2 {fall: slew is the 80 % to 20 % time, positive} -body {
+    set levels [::yowl::measure::thresholds $::header]
+    set crossings {1.33e-9 1.29e-9 1.25e-9 1.23e-9 1.21e-9 1.20e-9 1.19e-9 1.17e-9 1.15e-9 1.12e-9 1.10e-9}
+    set record [::yowl::measure::edge_record $crossings 1.0e-9 fall $levels 1.0]
+    list [format %.4f [dict get $record delay]] [format %.4f [dict get $record transition]]
+} -result {0.2000 0.1000}
+
+test measure-edge-3 {a rise read as a fall fails} -body {
+    set levels [::yowl::measure::thresholds $::header]
+    set crossings {1.10e-9 1.12e-9 1.15e-9 1.17e-9 1.19e-9 1.20e-9 1.21e-9 1.23e-9 1.25e-9 1.29e-9 1.33e-9}
+    ::yowl::measure::edge_record $crossings 1.0e-9 fall $levels 1.0
+} -returnCodes error -result {fall edge crosses its slew thresholds in the wrong order}
+
+test measure-threshold-1 {a threshold outside the recorded voltages fails} -body {
+    ::yowl::measure::thresholds [dict replace $::header slew_lower_threshold_pct_rise 30 slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_rise 70 slew_upper_threshold_pct_fall 70 input_threshold_pct_rise 45 input_threshold_pct_fall 45 output_threshold_pct_rise 45 output_threshold_pct_fall 45]
+} -returnCodes error -match glob -result {threshold 45 % is not among*}
+
+# timelines: the related pin moves with the index ramp, side pins with their own
+test measure-timeline-1 {phase starts, breakpoints and the measured phase} -body {
+    set sequence {init {CLK 0 D 0} phases {{CLK 1} {D 1} {CLK 0 measure {Q fall}}}}
+    set timeline [::yowl::deck::timeline $sequence CLK 0.5e-9 1e-9 0.1e-9 1e-9]
+    list [lmap t [dict get $timeline starts] {format %.2f [expr {$t * 1e9}]}] \
+        [lmap {t level} [dict get $timeline breaks D] {list [format %.2f [expr {$t * 1e9}]] $level}] [dict get $timeline measures]
+} -result {{0.20 1.70 2.80 4.30} {{0.00 0} {1.70 0} {1.80 1}} {{2 Q fall}}}
+
+test measure-timeline-2 {a measured phase that does not move the related pin fails} -body {
+    ::yowl::deck::timeline {init {CLK 0 D 0} phases {{D 1 measure {Q rise}}}} CLK 0.5e-9 1e-9 0.1e-9 1e-9
+} -returnCodes error -match glob -result {phase 0 measures Q rise but does not move CLK}
+
+# split or slowest for free side states: CLK moves the delay by the given values, D never does
+proc split_case {clk_low clk_high} {
+    set variants {}
+    set records {}
+    foreach clk {0 1} delay [list $clk_low $clk_high] {
+        foreach d {0 1} {
+            lappend variants [dict create label x state [dict create CLK $clk D $d]]
+            lappend records [dict create fall [edge $delay]]
+        }
+    }
+    set store [dict create 0.01,0.001 $records]
+    set partitions [::yowl::measure::partitions $variants $store]
+    set result [dict create slews 0.01 loads 0.001 store $store variants $variants partitions $partitions]
+    set arc {pin Q related_pin RESET_B timing_type clear timing_sense positive_unate when 1}
+    lassign [::yowl::measure::timing_groups $arc $result] split groups
+    return [list $split [lmap group $groups {dict get $group when}] [lmap group $groups {dict get $group tables cell_fall}]]
+}
+
+test measure-split-1 {states within the bound: one group holding the slower} -body {
+    split_case 0.400 0.4198
+} -result {0 1 0.4198}
+
+test measure-split-2 {the same, other order} -body {
+    split_case 0.4198 0.400
+} -result {0 1 0.4198}
+
+test measure-split-3 {states just past 5 %: one group per CLK state, none per D} -body {
+    split_case 0.400 0.4202
+} -result {1 {!CLK CLK} {0.400 0.4202}}
+
+test measure-split-4 {the same, other order} -body {
+    split_case 0.4202 0.400
+} -result {1 {!CLK CLK} {0.4202 0.400}}
+
+test measure-split-5 {a split group under a when of its own} -body {
+    set variants {{label !SCE state {SCE 0}} {label SCE state {SCE 1}}}
+    set store [dict create 0.01,0.001 [list [dict create rise [edge 0.3]] [dict create rise [edge 0.5]]]]
+    set result [dict create slews 0.01 loads 0.001 store $store variants $variants \
+        partitions [::yowl::measure::partitions $variants $store]]
+    set arc {pin Q related_pin CLK timing_type rising_edge timing_sense non_unate when RESET_B}
+    lassign [::yowl::measure::timing_groups $arc $result] split groups
+    lmap group $groups {list [dict get $group when] [dict get $group sdf_cond]}
+} -result {{RESET_B&!SCE {RESET_B && !SCE}} {RESET_B&SCE {RESET_B && SCE}}}
+
+# pin capacitance on a plain 2 fF capacitor in place of a cell
+test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body {
+    set netlist ".subckt fakecap A B VGND VNB VPB VPWR\nC1 A VGND 2f\nC2 B VGND 3f\n.ends"
+    set paths [::yowl::kit::paths]
+    set models [dict create file [dict get $paths models] section tt digest {}]
+    set context [::yowl::deck::context fakecap $::header $models $netlist {A B VGND VNB VPB VPWR}]
+    set caps [::yowl::measure::pincap $context $::header {inputs {A B}} fakecap]
+    set result {}
+    foreach pin {A B} expected {0.002 0.003} {
+        foreach name {rise_capacitance fall_capacitance capacitance} {
+            lappend result [expr {abs([dict get $caps $pin $name] / $expected - 1) < 0.01}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+file delete -force $::yowl::build
+cleanupTests

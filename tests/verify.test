@@ -1,0 +1,135 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require yowl
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# a written table of three by three whose corners are on a two by two kit index
+set grid {index_1 {0.01 0.02 0.05} index_2 {0.001 0.002 0.004}}
+set tables [dict create sky130_fd_sc_hd__dfrtp_4 [dict create \
+    storage {kind ff} \
+    arcs [list \
+        [dict merge $grid {pin Q related_pin CLK when RESET_B}] \
+        [dict merge $grid {pin Q related_pin RESET_B when !CLK}]]]]
+set kit [dict create sky130_fd_sc_hd__dfrtp_4 {indices {Q {index_1 {0.01 0.05} index_2 {0.001 0.004}}}}]
+
+# medians
+test verify-median-1 {odd count} -body {
+    ::yowl::verify::median {30 10 20}
+} -result 20
+
+test verify-median-2 {even count takes the mean of the middle two} -body {
+    ::yowl::verify::median {25 10 30 20}
+} -result 22.5
+
+test verify-median-3 {no values fails} -body {
+    ::yowl::verify::median {}
+} -returnCodes error -result {median of no values}
+
+# the kit gate on the small reference file: errors 20, 25, 10 and 30 % on the kit index give 22.5 %;
+# the refined point (90 %) and the reset arc (50 %) stay out of it
+test verify-gate-1 {hand-computed median of the fixture} -body {
+    set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
+    set gate [::yowl::verify::kit_gate $rows 22.5]
+    list [dict get $gate count] [dict get $gate median] [dict get $gate pass]
+} -result {4 22.5 1}
+
+test verify-gate-2 {the same median just past the limit fails} -body {
+    set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
+    dict get [::yowl::verify::kit_gate $rows 22.4] pass
+} -result 0
+
+test verify-gate-3 {classes and kinds of the rows} -body {
+    set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
+    lmap row $rows {list [dict get $row class] [dict get $row kind] [dict get $row on_kit] [format %.1f [dict get $row error]]}
+} -result {{clock-to-output delay 1 20.0} {clock-to-output delay 1 25.0} {clock-to-output slew 1 10.0} {clock-to-output slew 1 30.0} {clock-to-output delay 0 90.0} {reset delay 1 50.0}}
+
+test verify-reference-1 {a garbled row fails} -body {
+    ::yowl::verify::reference_rows "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__dfrtp_4,CLK-Q@RESET_B,rising_edge,cell_rise,0 0,eighty,100\n" $tables $kit
+} -returnCodes error -match glob -result {reference CSV line 2: cannot parse*}
+
+test verify-reference-2 {an unexpected header fails} -body {
+    ::yowl::verify::reference_rows "cell,arc,table\n" $tables $kit
+} -returnCodes error -match glob -result {reference CSV: unexpected header*}
+
+test verify-reference-3 {an arc the library does not hold fails} -body {
+    ::yowl::verify::reference_rows "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__dfrtp_4,D-Q@1,rising_edge,cell_rise,0 0,80,100\n" $tables $kit
+} -returnCodes error -match glob -result {*has no written arc D-Q@1}
+
+test verify-reference-4 {a missing CSV fails} -body {
+    ::yowl::verify::histogram [file join $cases no_such.csv]
+} -returnCodes error -match glob -result {cannot read*}
+
+test verify-limit-1 {the limit is read from the limits file} -body {
+    ::yowl::verify::read_limit [file join [file dirname $cases] .. signoff yowl.limits.toml] reference_plain_pct
+} -result 25
+
+test verify-limit-2 {a limit the file lacks fails} -body {
+    ::yowl::verify::read_limit [file join [file dirname $cases] .. signoff yowl.limits.toml] reference_made_up_pct
+} -returnCodes error -match glob -result {*no reference_made_up_pct}
+
+# unseen points: 5 % or 2 ps, whichever is larger
+test verify-unseen-1 {just inside 5 % of 1 ns} -body {
+    dict get [::yowl::verify::unseen_error 1.0499 1.0] pass
+} -result 1
+
+test verify-unseen-2 {just past 5 % of 1 ns} -body {
+    dict get [::yowl::verify::unseen_error 1.0501 1.0] pass
+} -result 0
+
+test verify-unseen-3 {just inside 2 ps on a 20 ps value} -body {
+    dict get [::yowl::verify::unseen_error 0.0219 0.020] pass
+} -result 1
+
+test verify-unseen-4 {just past 2 ps on a 20 ps value} -body {
+    dict get [::yowl::verify::unseen_error 0.0221 0.020] pass
+} -result 0
+
+test verify-unseen-5 {below the fresh value counts the same} -body {
+    list [dict get [::yowl::verify::unseen_error 0.9501 1.0] pass] [dict get [::yowl::verify::unseen_error 0.9499 1.0] pass]
+} -result {1 0}
+
+test verify-worst-1 {the worse point is kept, first order} -body {
+    set worst {}
+    ::yowl::verify::worst_update worst cell_rise [::yowl::verify::unseen_error 1.01 1.0] 0.1 0.01
+    ::yowl::verify::worst_update worst cell_rise [::yowl::verify::unseen_error 1.03 1.0] 0.2 0.02
+    lrange [dict get $worst cell_rise] 1 2
+} -result {0.2 0.02}
+
+test verify-worst-2 {the worse point is kept, other order} -body {
+    set worst {}
+    ::yowl::verify::worst_update worst cell_rise [::yowl::verify::unseen_error 1.03 1.0] 0.2 0.02
+    ::yowl::verify::worst_update worst cell_rise [::yowl::verify::unseen_error 1.01 1.0] 0.1 0.01
+    lrange [dict get $worst cell_rise] 1 2
+} -result {0.2 0.02}
+
+test verify-points-1 {one third and two thirds of log-space intervals, last interval included} -body {
+    set cases_dict {points {{0 1/3 1 2/3} {1 2/3 1 1/3}}}
+    lmap point [::yowl::verify::unseen_points $cases_dict {1 8 27} {0.001 0.008 0.064}] {lmap value $point {format %.4g $value}}
+} -result {{2 0.032} {18 0.016}}
+
+test verify-points-2 {an interval past the index fails} -body {
+    ::yowl::verify::unseen_points {points {{2 1/3 0 1/3}}} {1 8 27} {0.001 0.008 0.064}
+} -returnCodes error -match glob -result {*interval 2 is outside*}
+
+test verify-points-3 {a midpoint is refused, since refinement simulates it} -body {
+    ::yowl::verify::unseen_points {points {{0 1/2 0 1/3}}} {1 8 27} {0.001 0.008 0.064}
+} -returnCodes error -match glob -result {*not 1/3 or 2/3}
+
+test verify-members-1 {split groups take the side states their when names} -body {
+    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::verify::group_members {{when !CLK} {when CLK}} $variants test
+} -result {{0 1} {2 3}}
+
+test verify-members-2 {one group with a when of its own takes every state} -body {
+    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::verify::group_members {{when RESET_B}} $variants test
+} -result {{0 1 2 3}}
+
+test verify-members-3 {a state left out of every group fails} -body {
+    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::verify::group_members {{when !CLK&D}} $variants test
+} -returnCodes error -match glob -result {test: side state !CLK&!D is not in exactly one written group}
+
+cleanupTests

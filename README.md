@@ -1,0 +1,69 @@
+# YOWL
+
+YOWL (Your Own Waveform Library) characterises sequential cells of sky130_fd_sc_hd at the typical
+corner (tt, 1.80 V, 25 C) and writes a Liberty library, yowl_tt_025C_1v80. Every value in it comes
+from our own ngspice runs on the kit's SPICE netlists. The characteriser is written in Tcl 8.6. It
+renders SPICE decks from templates, runs them in ngspice in batch mode, caches each run under the
+SHA-256 of its deck text, and writes one Liberty file per cell, which make merges into the library.
+
+The library is being built up in steps. The current build characterises sky130_fd_sc_hd__dfrtp_4 and
+sky130_fd_sc_hd__edfxtp_1 with their delay arcs and pin capacitance. Everything of the specification
+that is not built yet stands in the pending list, signoff/pending, one row each with its reason.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make lib` | the main job, which writes build/lib/full/yowl_tt_025C_1v80.lib from every cell built so far |
+| `make test` | the CI job: unit tests, the CI sample library, `signoff run signoff/yowl.toml`, our accuracy gates, the pending-list check and the gate tests |
+
+`make signoff` builds the full library and runs `signoff run signoff/yowl-full.toml` on it, and
+`make clean` removes build/.
+
+The sign-off command is `signoff`. Its last line decides, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Tools
+
+| Tool | Notes |
+|---|---|
+| ngspice 45 | from the machine image, because Debian serves ngspice 44 only |
+| OpenSTA (`sta`) | from the machine image |
+| Yosys | from the machine image |
+| `signoff` | the project's sign-off command, from the machine image |
+| tclsh 8.6 with tcllib | Debian packages tcl8.6 and tcllib (tcllib supplies `sha256`) |
+| GNU make, GNU patch | Debian packages |
+
+.ci/run installs the Debian packages and fails if any of ngspice, sta, yosys or signoff is missing
+from PATH. The next release adds Magic for layout extraction.
+
+The kit is read from $PDK_ROOT/sky130A. We read its tt Liberty header for units, thresholds and
+index ranges, and copy each cell's netlist from its SPICE file into build/netlists/, so every
+deck carries the netlist text inline. The models are loaded from libs.tech/combined/sky130.lib.spice.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| bin/yowl | the command line, with one subcommand per stage (`kit`, `characterise`, `merge`, `verify`, `interp`) |
+| lib/yowl/ | the Tcl package `yowl` |
+| cells/ | one description per cell: pins, storage group, arcs and side states |
+| templates/ | SPICE deck templates, one per kind of measurement |
+| sta/, synth/ | OpenSTA scripts, and the counter RTL with its Yosys script |
+| signoff/ | yowl.toml (CI sample), yowl-full.toml (every cell), yowl.limits.toml (locked copy, never edited) and pending |
+| tests/ | tcltest suites (`tclsh tests/all.tcl unit`), with our own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and deliberate test bugs in tests/faults/ |
+| doc/ | design notes and the design review |
+| .ci/run | installs what CI uses and runs `make test` |
+| build/ | everything generated (never committed) |
+
+## Tests and the pending list
+
+Each tests/NAME.test runs alone with `tclsh tests/NAME.test`. `tclsh tests/all.tcl unit` runs every
+file but gates.test in its own tclsh, and `tclsh tests/all.tcl gates` runs gates.test. A file that
+crashes, exits non-zero or prints no tcltest summary counts as a failure, and skipped tests are named
+but not counted as passed. A known miss is a test with the constraint `listedMiss`. The runner
+switches that constraint on and reports the outcome under "listed misses" without failing.
+
+In signoff/pending, rows keyed yowl or yowl-full are judged by `signoff`, and the other rows are our
+own. An accuracy gate (the kit median, the unseen points and the timed path) must never stand on the
+list, and `bin/yowl verify pending signoff/pending` fails CI when one does.
