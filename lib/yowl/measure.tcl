@@ -739,12 +739,16 @@ proc ::yowl::measure::characterise {cell group} {
 
     set library [::yowl::util::build_dir lib cells $cell.lib]
     ::yowl::liberty::write_cell $tables_file $library $header
-    puts "$cell: [llength $groups] timing groups written to $library in [expr {([clock milliseconds] - $started) / 1000}] s"
-    dict for {name lines} $report {
-        foreach line $lines {
-            puts "  $name: $line"
+    set lines [list "$cell: [llength $groups] timing groups written to $library in [expr {([clock milliseconds] - $started) / 1000}] s" \
+        [format "ngspice: %d processes run, %.1f s of process time (cache hits not counted)" $::yowl::spice::processes $::yowl::spice::seconds]]
+    dict for {name arc_lines} $report {
+        foreach line $arc_lines {
+            lappend lines "  $name: $line"
         }
     }
+    set text [join $lines \n]\n
+    ::yowl::util::write_file [::yowl::util::build_dir reports $cell.characterise.txt] $text
+    puts -nonewline $text
 }
 
 # rows and columns to insert where bilinear lookup misses a centre by more than half the arc bound
