@@ -8,7 +8,8 @@ namespace eval ::yowl::measure {
 
     variable step_min 1e-12
     variable step_max 10e-12
-    variable points_per_deck 8
+    # each process loads the models once (about 3.9 s), so a deck carries many points
+    variable points_per_deck 16
     variable refine_rounds 3
 
     # inputs other than the related pin move with a 50 ps ramp

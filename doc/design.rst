@@ -1,0 +1,131 @@
+How YOWL characterises a cell
+=============================
+
+A cell goes through four stages, each reading the files of the one before, so any stage can be run again alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Command
+     - Writes
+   * - kit facts
+     - ``bin/yowl kit CELL...``
+     - build/kit/header.tcl (units, thresholds, operating condition, voltage map of the shipped tt Liberty),
+       build/kit/models.tcl (SHA-256 of every model file of the tt section), build/kit/CELL.tcl (area from the
+       LEF, ports, the kit's index vectors) and build/netlists/CELL.spice (the cell's subcircuit)
+   * - characterisation
+     - ``bin/yowl characterise CELL ?--group ARC?``
+     - build/tables/CELL.tcl, build/lib/cells/CELL.lib and build/reports/CELL.characterise.txt
+   * - merge
+     - ``bin/yowl merge OUT LIBNAME CELL.lib...`` (make ci-lib, make lib)
+     - build/lib/ci/yowl_tt_025C_1v80.lib and build/lib/full/yowl_tt_025C_1v80.lib
+   * - checks
+     - ``signoff run``, ``bin/yowl verify histogram``, ``bin/yowl verify unseen CELL...``
+     - build/signoff/NAME/ and build/reports/
+
+No table value of the shipped library is read. Only its header and its index vectors are.
+
+Cell descriptions
+-----------------
+
+A cell is plain data in cells/SHORT.tcl: its inputs, outputs, clock pins, output functions, storage group and arcs.
+An arc names its Liberty attributes (pin, related_pin, timing_type, timing_sense, when, sdf_cond) and a stimulus
+sequence. The sequence gives every input a starting level and then a list of phases, each setting some pins and
+optionally measuring one output edge. For dfrtp_4 CLK to Q it reads:
+
+.. code-block:: tcl
+
+   init {CLK 0 D 0 RESET_B 1}
+   phases {
+       {CLK 1} {CLK 0} {D 1}
+       {CLK 1 measure {Q rise}} {CLK 0} {D 0}
+       {CLK 1 measure {Q fall}}
+   }
+
+The first clock edge only writes the starting state. Side inputs that the arc's ``when`` leaves free are listed under
+``free`` and written as ``@PIN`` in the phases. Every combination of their levels is simulated.
+
+Decks and runs
+--------------
+
+The related pin moves with a linear ramp whose 20 to 80 % time is the index slew, so the ramp lasts slew/0.6 and
+crosses 50 % at its middle. That 50 % point is known exactly, so only the output crossings are measured. Other inputs
+move with a 50 ps slew. Each phase lasts its ramp plus a settling time long enough for the output to reach its rail.
+The crossing times at 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9 and 0.95 of VDD are recorded for every edge.
+The delay is the 0.5 crossing, and the slew is the 0.2 to 0.8 span in the direction of the edge, divided by
+slew_derate_from_library.
+
+A deck holds up to sixteen points, each set by ``alterparam`` and ``reset`` inside the control block, because
+loading the models takes about 3.9 s and a point well under 1 s (see doc/accuracy.rst). The deck text is hashed with SHA-256, and a run whose every
+measurement parsed is cached under build/cache/HASH/. The netlist copy is inline and the model digest is a comment,
+so an edited netlist or kit gives a new hash. One ngspice process runs per core, each single-threaded, each in its
+own folder build/runs/HASH/. A run fails on an abort, a "Timestep too small", any error or warning line, a missing
+measurement, a missing sentinel (``yowl_done POINT``), or an end time short of the stop time. A failed run stops the
+cell with the deck hash and the reason, and nothing is written.
+
+Steps and windows
+-----------------
+
+Fast outputs need a fine step. With a 10 ps step, 12 to 40 ps transitions came out up to 18.5 % off. So every arc
+starts with a pilot run at the fastest slew over every load, with a long settling time and a 5 ps step. It gives the
+expected delay and transition by load. Each point then uses a maximum step of a twentieth of its expected transition,
+between 1 and 10 ps, and a settling time of the expected delay plus six transitions, 0.3 ns and half the input ramp.
+One point per arc is run again at half the step, and the cell stops if a delay or slew moves by more than a quarter
+of the arc bound.
+
+Grid refinement
+---------------
+
+The grid starts from the kit's own index of the cell (7 slews by 7 loads). Every grid cell's log-space centre is
+simulated and compared with bilinear lookup, which is linear in the raw index as OpenSTA does it. Where a centre
+misses by more than half the arc bound (2.5 % or 1 ps, whichever is larger), a row and a column are inserted through
+that centre. This repeats at most three times. On the CI sample, CLK to Q of both flops passed in the first round.
+RESET_B to Q of dfrtp_4 grew to 14 by 17, because its fall transition bends at light loads and slow slews.
+
+Side states
+-----------
+
+A free side input splits an arc into one timing group per level when two states that differ in that input alone
+are further apart than the arc bound (5 % or 2 ps of the faster one) at any point. The other free inputs keep the
+slowest state, point by point. RESET_B to Q of dfrtp_4 splits on CLK and not on D, which moves nothing, so it is
+written as two clear groups under when "!CLK" and when "CLK". In the characterisation run of doc/accuracy.rst the
+!CLK state was 7.4 % slower at 1.5 ns slew and the lightest load (815 against 759 ps).
+
+Tables file
+-----------
+
+build/tables/CELL.tcl is one Tcl dict that the Liberty writer and the checks read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - cell, area
+     - full cell name, area in um2 from the LEF
+   * - pins
+     - per pin: direction, capacitance, rise_capacitance, fall_capacitance, max_transition, clock; on outputs
+       function and max_capacitance
+   * - storage
+     - the ff or latch group (kind, names, clocked_on, next_state, clear)
+   * - arcs
+     - one dict per timing group: pin, related_pin, timing_type, timing_sense, when, sdf_cond, index_1 (ns),
+       index_2 (pF), tables (cell_rise, rise_transition, cell_fall, fall_transition) and waveforms (per edge, rows
+       of crossing-time lists in ns from the input's 50 % point)
+   * - voltages, report
+     - the normalized voltages of the waveforms, and the characterisation report lines
+
+Pin capacitance is the charge drawn from the input source over its 100 ps ramp and 0.5 ns after it, divided by VDD,
+for each edge in every state of the other inputs. The larger of the rise and fall values is the capacitance.
+
+Checks
+------
+
+``signoff run`` reads the library with OpenSTA and Yosys, compares it with the kit's tables, and simulates delays,
+slews and capacitance again. Our own gates cover what it does not judge. ``bin/yowl verify histogram`` reads
+signoff's models/reference.tt.csv and prints the kit error of each arc class, and its gate is the median over every
+clock-to-output entry at the kit's own index points, which refinement cannot move. ``bin/yowl verify unseen`` runs
+ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one third and two thirds of
+log-space intervals, never simulated during characterisation) and compares delays, slews and every waveform crossing
+with bilinear lookup of the written tables.

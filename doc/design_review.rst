@@ -1,0 +1,170 @@
+Design review findings
+======================
+
+Findings R1 to R16 come from the first review of the plan ("Design review of the architecture"), held before any
+design work against the specification. Each finding below has the case that fails, its severity, the fix, and the
+test or run that covers it. Where the part is not built yet, the pending row that keeps it open is named instead, and
+the fix stands as the rule that part must follow.
+
+First review (R1 to R16)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Decks pulled the netlist in with ``.include`` of the kit file, so an edited copy in build/netlists kept the
+       deck hash and the X26 fault was served from the cache.
+     - high
+     - Every characterisation deck carries the copy's subcircuit inline, and a comment line per model file with
+       its SHA-256 (lib/yowl/deck.tcl, build/kit/models.tcl).
+     - ``spice-hash-1`` in tests/spice.test (one L edited, new hash); the ``x26_length`` fault of
+       ``signoff run``, which characterises CLK to Q again from the edited copy.
+   * - R2
+     - Leakage read as a transient average was 10 to 86 times too high, because stack nodes settle over hundreds of
+       microseconds.
+     - high
+     - Write each state with a short transient, then ``.op`` with ``.nodeset`` and gmin 1e-15.
+     - Not built. Pending ``yowl-power:leakage`` and ``yowl-power:dc_leakage``.
+   * - R3
+     - Yosys mapped the counter without the clock gate or the enable flop.
+     - medium
+     - Clock-gate pin attributes on dlclkp_2, and ``clockgate -liberty`` ahead of ``dfflibmap`` and ``abc``.
+     - Not built. Pending ``yowl-map:counter``.
+   * - R4
+     - ``write_path_spice`` failed on the kit netlist, taking ``l=150000u`` as a subcircuit name.
+     - medium
+     - A generated subcircuit file whose transistor lines end in a ``$`` comment and whose ``.ends`` names the cell.
+     - Not built. Pending ``yowl-path:write_path_spice``.
+   * - R5
+     - A timed path through the kit's own gates misses 10 % for the kit's sake (extracted tables run 30 to 40 %
+       above plain netlists).
+     - medium
+     - The path uses our cells only, dfrtp_4 CLK to Q into edfxtp_1 D.
+     - Not built. Pending ``yowl-path:write_path_spice``.
+   * - R6
+     - An aborted transient inside a control loop printed zero for its measures and ngspice still exited 0.
+     - high
+     - A run fails on an abort, "Timestep too small", any error or warning line, a missing sentinel, an end time
+       short of the stop time, or a missing measurement, and only a clean run is cached (lib/yowl/spice.tcl).
+     - ``spice-run-1`` (tests/cases/abort.sp, a deck that really aborts) and ``spice-log-1`` to ``spice-log-7`` in
+       tests/spice.test.
+   * - R7
+     - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low) would be simulated as if they existed.
+     - medium
+     - Only reachable states are simulated, the storage nodes are read back, and the health rule lists the
+       excluded ones.
+     - Not built. Pending ``yowl-power:leakage``.
+   * - R8
+     - A reversed voltage list passes as a falling waveform when a check reads the voltages from the group itself.
+     - high
+     - Every index must increase strictly and equal its template, and every check takes the voltages from the
+       template.
+     - Not built. Pending ``yowl-ecsm:waveforms`` and ``yowl-faults:voltages_reversed``.
+   * - R9
+     - For a falling output t(0.8) comes before t(0.2), so the plain difference is negative and an absolute value
+       in the wrong place hides a swapped edge.
+     - medium
+     - The slew is the 20 to 80 % span taken in the direction of the edge, and a span of the wrong sign fails
+       (``edge_record`` in lib/yowl/measure.tcl).
+     - ``measure-edge-1`` to ``measure-edge-3`` in tests/measure.test, a rise and a fall against hand-computed
+       crossings and a rise read as a fall.
+   * - R10
+     - The flop pass rule applied to the latch found a 1.82 ns setup.
+     - medium
+     - For dlxtn_1 the delay held to 10 % is D to Q, and the stored value must hold after GATE_N closes.
+     - Not built. Pending ``yowl-full:liberty:sky130_fd_sc_hd__dlxtn_1/tt/present`` and
+       ``yowl-constraints:setup``.
+   * - R11
+     - A first bisection bracket with both ends passing converged on the edge of its range.
+     - high
+     - Both ends of the first bracket are probed and a pair that does not bracket is an error.
+     - Not built. Pending ``yowl-constraints:setup`` and ``yowl-constraints:hold``.
+   * - R12
+     - The plan counted 340 constraint bisections where the side states give 519.
+     - low
+     - Neighbour brackets of 64 ps and a 1 ps stop, about 7 probes each.
+     - Not built. Pending ``yowl-constraints:setup``.
+   * - R13
+     - The whole library does not fit CI's 60 minutes on a 2-core machine.
+     - high
+     - CI characterises a fixed sample of cells cold, and yowl-full.toml signs off all six before a release.
+     - signoff/yowl.toml names the sample (two cells until dlxtn_1 and dlclkp_2 are built). The cold CI figures are
+       in doc/accuracy.rst.
+   * - R14
+     - A finer bisection at every constraint point costs hours.
+     - medium
+     - A fixed sample of one setup and one hold per cell, bracketed around the written value.
+     - Not built. Pending ``yowl-constraints:finer_bisection``. Case 1 of the second review changes this fix.
+   * - R15
+     - The X26 fault rebuilt every table of dfrtp_4, about 10 CPU minutes for one group that changes.
+     - low
+     - ``bin/yowl characterise CELL --group CLK-Q`` characterises one arc again and keeps the rest of the cell's
+       tables file.
+     - The ``x26_length`` fault of ``signoff run signoff/yowl.toml`` (43 s wall on 8 cores, caught on dfrtp_4
+       CLK to Q fall at +39.4 %).
+   * - R16
+     - A 10 ps maximum step put 12 to 40 ps output transitions up to 18.5 % off.
+     - high
+     - A pilot run per arc gives the expected transition by load, and each point's step is a twentieth of it,
+       between 1 and 10 ps.
+     - Every characterisation repeats one point per arc at half the step and stops the cell when a delay or slew
+       moves by more than a quarter of the arc bound; the result is the "half step" line of
+       build/reports/CELL.characterise.txt.
+
+Second review (cases S1 to S5)
+------------------------------
+
+These cases were found by reading the plan and the specification. None of the parts they concern is built yet, so
+nothing was simulated for them. Each case holds for the plan as written, and its rule below is what the part must do
+when it is built. Each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Pending row
+   * - S1
+     - The finer bisection starts 5 ps either side of the written value and never probes the ends, so a written
+       setup of 40 ps against a true 70 ps converges on 45 ps and reports just under 5 ps.
+     - high
+     - Probe both ends of the fine bracket first, and fail the check unless one end passes and the other fails.
+     - ``yowl-constraints:finer_bisection``
+   * - S2
+     - A dlclkp_2 hold probe where GATE falls slightly early lets GCLK rise with its normal delay and then collapse
+       while CLK is still high. The new-value rule accepts the runt pulse.
+     - high
+     - Where GCLK must rise, it must also stay within 10 % of VDD from the end of its rise until CLK falls.
+     - ``yowl-constraints:gating_hold``
+   * - S3
+     - Later constraint points search 64 ps either side of their neighbour without probing the ends. An input stage
+       that switches 5 % of VDD from its midpoint moves the limit by 83 ps between the 0.5 and 1.5 ns slews, outside
+       the bracket, and the search returns the bracket edge.
+     - high
+     - Probe both ends of every starting bracket and widen it until one end passes and the other fails. The two
+       end probes are added to the budget of every point.
+     - ``yowl-constraints:brackets``
+   * - S4
+     - Flop hold is probed only with Q already equal to the captured value, so a weak master that flips the slave
+       late is never seen.
+     - high
+     - Probe each flop hold from both previous Q states. Where Q must change, apply the 10 % delay rule and check
+       the final value, and write the larger hold.
+     - ``yowl-constraints:hold``
+   * - S5
+     - The only CLK to GCLK group has when GATE, so the fall of GCLK after GATE has dropped (CLK high, latch at 1)
+       has no timing group under its own condition.
+     - medium
+     - Write the rise and fall of CLK to GCLK as separate groups: the rise under when GATE, the fall under when "1",
+       simulated with GATE high and low before CLK falls.
+     - ``yowl-full:liberty:sky130_fd_sc_hd__dlclkp_2/tt/present`` and ``yowl-arcs:dlclkp_2_fall``

@@ -49,10 +49,9 @@ deck carries the netlist text inline. The models are loaded from libs.tech/combi
 | lib/yowl/ | the Tcl package `yowl` |
 | cells/ | one description per cell: pins, storage group, arcs and side states |
 | templates/ | SPICE deck templates, one per kind of measurement |
-| sta/, synth/ | OpenSTA scripts, and the counter RTL with its Yosys script |
 | signoff/ | yowl.toml (CI sample), yowl-full.toml (every cell), yowl.limits.toml (locked copy, never edited) and pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl unit`), with our own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and deliberate test bugs in tests/faults/ |
-| doc/ | design notes and the design review |
+| doc/ | design notes (design.rst), the design review (design_review.rst) and the accuracy report of the CI sample (accuracy.rst) |
 | .ci/run | installs what CI uses and runs `make test` |
 | build/ | everything generated (never committed) |
 
