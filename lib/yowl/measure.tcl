@@ -239,20 +239,10 @@ proc ::yowl::measure::pilots {context header arc variants loads slew label} {
         lappend points [dict create slew $slew load $load step 5e-12 \
             settle [expr {2e-9 + 15e-9 * $load}]]
     }
-    set all_jobs {}
-    set counts {}
-    foreach variant $variants {
-        set jobs [edge_jobs $context $header $arc $variant $points "$label pilot"]
-        lappend counts [llength $jobs]
-        lappend all_jobs {*}$jobs
-    }
-    set results [::yowl::spice::run_all $all_jobs]
+    set per_variant [run_variants $context $header $arc $variants [lrepeat [llength $variants] $points] "$label pilot"]
 
     set pilots {}
-    set offset 0
-    foreach count $counts {
-        set last [expr {$offset + $count - 1}]
-        set records [edge_results [lrange $all_jobs $offset $last] [lrange $results $offset $last] $header]
+    foreach records $per_variant {
         set pilot {}
         foreach load $loads record $records {
             set delay 0
@@ -264,9 +254,29 @@ proc ::yowl::measure::pilots {context header arc variants loads slew label} {
             dict set pilot $load [dict create delay $delay transition $transition]
         }
         lappend pilots $pilot
-        incr offset $count
     }
     return $pilots
+}
+
+# every side state's points in one batch of runs; one list of records per side state
+proc ::yowl::measure::run_variants {context header arc variants points_by_variant label} {
+    set all_jobs {}
+    set counts {}
+    foreach variant $variants points $points_by_variant {
+        set jobs [edge_jobs $context $header $arc $variant $points $label]
+        lappend counts [llength $jobs]
+        lappend all_jobs {*}$jobs
+    }
+    set results [::yowl::spice::run_all $all_jobs]
+
+    set per_variant {}
+    set offset 0
+    foreach count $counts {
+        set last [expr {$offset + $count - 1}]
+        lappend per_variant [edge_results [lrange $all_jobs $offset $last] [lrange $results $offset $last] $header]
+        incr offset $count
+    }
+    return $per_variant
 }
 
 proc ::yowl::measure::plan_point {pilot header slew load {scale 1.0}} {
@@ -346,28 +356,17 @@ proc ::yowl::measure::simulate {store_var context header arc variants pilots wan
     if {![llength $wanted]} {
         return
     }
-    set all_jobs {}
-    set owners {}
-    foreach variant $variants pilot $pilots {
+    set points_by_variant {}
+    foreach pilot $pilots {
         set points {}
         foreach pair $wanted {
             lassign $pair slew load
             lappend points [plan_point $pilot $header $slew $load]
         }
-        set jobs [edge_jobs $context $header $arc $variant $points $label]
-        lappend owners [llength $jobs]
-        lappend all_jobs {*}$jobs
+        lappend points_by_variant $points
     }
-    set results [::yowl::spice::run_all $all_jobs]
+    set per_variant [run_variants $context $header $arc $variants $points_by_variant $label]
 
-    set offset 0
-    set per_variant {}
-    foreach count $owners {
-        set jobs [lrange $all_jobs $offset [expr {$offset + $count - 1}]]
-        set values [lrange $results $offset [expr {$offset + $count - 1}]]
-        lappend per_variant [edge_results $jobs $values $header]
-        incr offset $count
-    }
     set index 0
     foreach pair $wanted {
         set records {}

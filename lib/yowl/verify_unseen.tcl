@@ -109,21 +109,8 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
             settle [expr {1e-9 * (1.5 * $delay + 6.0 * $transition + 0.3) + $ramp / 2.0}]]
     }
 
-    set all_jobs {}
-    set counts {}
-    foreach variant $variants {
-        set jobs [::yowl::measure::edge_jobs $context $header $arc $variant $plans "[::yowl::cells::short_name $cell] unseen"]
-        lappend counts [llength $jobs]
-        lappend all_jobs {*}$jobs
-    }
-    set results [::yowl::spice::run_all $all_jobs]
-    set per_variant {}
-    set offset 0
-    foreach count $counts {
-        set last [expr {$offset + $count - 1}]
-        lappend per_variant [::yowl::measure::edge_results [lrange $all_jobs $offset $last] [lrange $results $offset $last] $header]
-        incr offset $count
-    }
+    set per_variant [::yowl::measure::run_variants $context $header $arc $variants \
+        [lrepeat [llength $variants] $plans] "[::yowl::cells::short_name $cell] unseen"]
 
     set lines {}
     set group_index 0
