@@ -78,16 +78,20 @@ Grid refinement
 ---------------
 
 The grid starts from the kit's own index of the cell (7 slews by 7 loads). Every grid cell's log-space centre is
-simulated and compared with bilinear lookup, which is linear in the raw index as OpenSTA does it. Where a centre
-misses by more than half the arc bound (2.5 % or 1 ps, whichever is larger), a row and a column are inserted through
-that centre. This repeats at most three times. On the CI sample, CLK to Q of both flops passed in the first round.
-RESET_B to Q of dfrtp_4 grew to 14 by 17, because its fall transition bends at light loads and slow slews.
+simulated, and its delay, transition and eleven waveform crossings are compared with bilinear lookup of the tables
+that will be written, which is linear in the raw index as OpenSTA does it. Where a centre misses by more than half the
+arc bound (2.5 % or 1 ps, whichever is larger), a row and a column are inserted through that centre. This repeats at
+most three times. If a centre still misses the full bound after the last round, the cell stops and nothing is
+written for it. On the CI sample, CLK to Q of both flops passes in the first round, and RESET_B to Q of dfrtp_4 needs
+more rows and columns because its fall transition bends at light loads and slow slews.
 
 Side states
 -----------
 
 A free side input splits an arc into one timing group per level when two states that differ in that input alone
-are further apart than the arc bound (5 % or 2 ps of the faster one) at any point. The other free inputs keep the
+are further apart than the arc bound (5 % or 2 ps of the smaller value) in delay, transition or any waveform
+crossing, at any simulated point. Delay alone is not enough, because two states of RESET_B to Q came within 0.13 % in
+delay while their fall transitions were 40.6 and 28.1 ps. The other free inputs keep the
 slowest state, point by point. RESET_B to Q of dfrtp_4 splits on CLK and not on D, which moves nothing, so it is
 written as two clear groups under when "!CLK" and when "CLK". In the characterisation run of doc/accuracy.rst the
 !CLK state was 7.4 % slower at 1.5 ns slew and the lightest load (815 against 759 ps).
@@ -116,8 +120,8 @@ build/tables/CELL.tcl is one Tcl dict that the Liberty writer and the checks rea
    * - voltages, report
      - the normalized voltages of the waveforms, and the characterisation report lines
 
-Pin capacitance is the charge drawn from the input source over its 100 ps ramp and 0.5 ns after it, divided by VDD,
-for each edge in every state of the other inputs. The larger of the rise and fall values is the capacitance.
+Pin capacitance is the charge drawn from the input source over its ramp (100 ps from 20 to 80 %, so 167 ps in all)
+and 0.5 ns after it, divided by VDD, for each edge in every state of the other inputs. The larger of the rise and fall values is the capacitance.
 
 Checks
 ------
@@ -126,6 +130,7 @@ Checks
 slews and capacitance again. Our own gates cover what it does not judge. ``bin/yowl verify histogram`` reads
 signoff's models/reference.tt.csv and prints the kit error of each arc class, and its gate is the median over every
 clock-to-output entry at the kit's own index points, which refinement cannot move. ``bin/yowl verify unseen`` runs
-ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one third and two thirds of
-log-space intervals, never simulated during characterisation) and compares delays, slews and every waveform crossing
-with bilinear lookup of the written tables.
+ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one point in every pair of
+kit intervals, at one third or two thirds of each in log space, never simulated during characterisation) and compares
+delays, slews and every waveform crossing with bilinear lookup of the written tables. Its windows come from the written
+table, and its step is half of a twentieth of the table's transition at that point.

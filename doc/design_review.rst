@@ -168,3 +168,72 @@ when it is built. Each stands on the pending list.
      - Write the rise and fall of CLK to GCLK as separate groups: the rise under when GATE, the fall under when "1",
        simulated with GATE high and low before CLK falls.
      - ``yowl-full:liberty:sky130_fd_sc_hd__dlclkp_2/tt/present`` and ``yowl-arcs:dlclkp_2_fall``
+
+Review of the method as built (A1 to A7)
+----------------------------------------
+
+The characterisation method departed from the plan in six places: the side-state rule, pilot-planned steps and
+windows, refinement on the written tables, the 50 ps side slew and the pin capacitance method, sixteen points a
+process, and the unseen-point windows. One reviewer with no part in the work went through these changes against the
+specification and the design notes. Where the review says a simulation was run, it used a copy of the code and the
+cached runs under /tmp. No fault was found in the steps and windows (headroom of 0.98 ns or more after the 95 %
+crossing in every pilot, and 0.42 ps or less at a tenth of the step), in the pin capacitance method, or in sixteen
+points a process (points run alone matched to seven digits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The split test and the slowest pick looked at delay only. RESET_B to Q at 0.528 ns and 0.67 fF had CLK states
+       0.13 % apart in delay and 40.6 against 28.1 ps in fall transition, so a merged table would understate the
+       transition by 31 % (found in the cached runs).
+     - medium
+     - States split when delay, transition or any waveform crossing differ by more than the arc bound
+       (``edges_agree`` in lib/yowl/measure.tcl).
+     - ``measure-split-6`` to ``measure-split-9`` in tests/measure.test, each just past the bound, in both orders.
+   * - A2
+     - ``@D`` was substituted inside ``@DE``, so free inputs D and DE on edfxtp_1 would give a phase ``{DE 0E}``.
+     - low
+     - Side levels are substituted for whole pin names only.
+     - ``measure-variants-1`` in tests/measure.test.
+   * - A3
+     - Refinement could stop after three rounds with a centre outside the full bound and write the arc anyway, and
+       the centre check ignored waveform crossings, which the unseen gate holds to the bound. The unseen points
+       covered 11 of the 36 kit intervals.
+     - medium
+     - Centres are checked on delay, transition and all eleven crossings. A centre outside the full bound after the
+       last round stops the cell. tests/cases/unseen_points.tcl holds one point in every pair of kit intervals.
+     - ``measure-refine-3`` to ``measure-refine-5`` in tests/measure.test; the unseen gate in CI.
+   * - A4
+     - RESET_B to Q of dfrtp_4 costs about 33 CPU minutes, because every point runs in four side states and every
+       failing centre adds a whole row and column. Half of those runs simulate the two D states, which never differ
+       by more than 0.43 ps.
+     - medium
+     - None yet. Every free state is simulated, as the plan requires. The cold CI cost is measured and kept in
+       doc/accuracy.rst, where the job fits the 60 minutes of CI. Inserting only along the failing axis is the
+       first saving to try when the CI sample grows.
+     - doc/accuracy.rst (cold CI run).
+   * - A5
+     - A cell description whose arc measures no edge was accepted, cost 92 runs, and left a tables file with empty
+       tables beside the old Liberty file.
+     - low
+     - ``cells::check`` refuses an arc without a measured edge, the centre check fails when it has nothing to
+       compare, and the tables file replaces the old one only after its Liberty file is written.
+     - ``measure-cells-1`` and ``measure-refine-5`` in tests/measure.test.
+   * - A6
+     - The unseen gate's step was described as half the characterisation step, but it is planned from the written
+       table's transition, which grows with input slew, so the ratio was about 0.64 at one reset point.
+     - low
+     - The design notes now give the rule as it is: half of a twentieth of the table's transition at that point.
+     - doc/design.rst, Checks.
+   * - A7
+     - The design notes gave the pin capacitance ramp as 100 ps, where 100 ps is its 20 to 80 % slew.
+     - low
+     - Corrected to a 167 ps ramp.
+     - doc/design.rst, Tables file.

@@ -164,6 +164,71 @@ test measure-split-5 {a split group under a when of its own} -body {
     lmap group $groups {list [dict get $group when] [dict get $group sdf_cond]}
 } -result {{RESET_B&!SCE {RESET_B && !SCE}} {RESET_B&SCE {RESET_B && SCE}}}
 
+test measure-split-6 {equal delays but transitions just past the bound still split} -body {
+    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0406]] [dict create fall [edge 0.4536 0.0385]]]]
+    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+} -result {!CLK CLK}
+
+test measure-split-7 {the same, other order} -body {
+    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0385]] [dict create fall [edge 0.4536 0.0406]]]]
+    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+} -result {!CLK CLK}
+
+test measure-split-8 {transitions 2 ps apart on a 40 ps edge stay merged} -body {
+    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0400]] [dict create fall [edge 0.4536 0.0419]]]]
+    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+} -result all
+
+test measure-split-9 {a waveform crossing just past the bound splits} -body {
+    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set one [dict create delay 0.4 transition 0.04 waveform {0.30 0.40 0.50}]
+    set other [dict create delay 0.4 transition 0.04 waveform {0.30 0.40 0.5252}]
+    set store [dict create 0.5,0.001 [list [dict create rise $one] [dict create rise $other]]]
+    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+} -result {!CLK CLK}
+
+# side states named in the phases
+test measure-variants-1 {@D and @DE are substituted as whole names} -body {
+    set arc {related_pin CLK pin Q free {D DE} init {CLK 0 D 0 DE 0} phases {{D @D} {DE @DE} {CLK 1 measure {Q rise}}}}
+    lmap variant [::yowl::cells::variants $arc] {lrange [dict get $variant sequence phases] 0 1}
+} -result {{{D 0} {DE 0}} {{D 0} {DE 1}} {{D 1} {DE 0}} {{D 1} {DE 1}}}
+
+test measure-cells-1 {an arc that measures no edge is refused} -body {
+    ::yowl::cells::check {cell x inputs {CLK} outputs {Q} functions {Q IQ} storage {} arcs {
+        CLK-Q {pin Q related_pin CLK timing_type rising_edge timing_sense non_unate when 1 sdf_cond {} init {CLK 0} phases {{CLK 1}}}
+    }} cells/x.tcl
+} -returnCodes error -result {cells/x.tcl: arc CLK-Q measures no output edge}
+
+test measure-refine-3 {a waveform crossing just past half the bound inserts its row and column} -body {
+    set slews {0.01 0.04}
+    set loads {0.001 0.004}
+    set crossings {{{0.30 0.50} {0.32 0.52}} {{0.31 0.51} {0.33 0.53}}}
+    set delays {{0.50 0.52} {0.51 0.53}}
+    set tables [list [dict create \
+        rise.delay [dict create index_1 $slews index_2 $loads values $delays] \
+        rise.crossing0 [dict create index_1 $slews index_2 $loads values {{0.30 0.32} {0.31 0.33}}] \
+        rise.crossing1 [dict create index_1 $slews index_2 $loads values $delays]]]
+    set slew [::yowl::measure::log_centre 0.01 0.04]
+    set load [::yowl::measure::log_centre 0.001 0.004]
+    set estimate [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.crossing0] $slew $load] value]
+    set delay [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.delay] $slew $load] value]
+    set record [dict create rise [dict create delay $delay transition 0.05 waveform [list [expr {$estimate / 1.026}] $delay]]]
+    set verdict [::yowl::measure::centre_check $tables [list [list 0 0 $slew $load]] [list [list $record]] {{label all members 0}} $slews $loads]
+    list [dict keys [dict get $verdict rows]] [dict get $verdict where] [dict get $verdict misses]
+} -result {0 {rise.crossing0 1} 0}
+
+test measure-refine-4 {a centre past the full bound is counted as a miss} -body {
+    set verdict [refine_case [expr {1 / 1.06}]]
+    dict get $verdict misses
+} -result 1
+
+test measure-refine-5 {no table to compare fails} -body {
+    ::yowl::measure::centre_check {{}} {{0 0 0.02 0.002}} {{{}}} {{label all members 0}} {0.01 0.04} {0.001 0.004}
+} -returnCodes error -result {no table value to compare at the grid centres}
+
 # pin capacitance on a plain 2 fF capacitor in place of a cell
 test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body {
     set netlist ".subckt fakecap A B VGND VNB VPB VPWR\nC1 A VGND 2f\nC2 B VGND 3f\n.ends"

@@ -54,6 +54,15 @@ proc ::yowl::cells::check {description path} {
         if {[lsort [dict keys [dict get $arc init]]] ne [lsort $inputs]} {
             ::yowl::util::fail "$path: arc $name does not start every input"
         }
+        set measured 0
+        foreach phase [dict get $arc phases] {
+            if {[dict exists $phase measure]} {
+                incr measured
+            }
+        }
+        if {!$measured} {
+            ::yowl::util::fail "$path: arc $name measures no output edge"
+        }
     }
 }
 
@@ -72,13 +81,13 @@ proc ::yowl::cells::variants {arc} {
     set variants {}
     foreach state $states {
         set terms {}
-        set mapping {}
+        set phases [dict get $arc phases]
         dict for {pin level} $state {
             lappend terms [expr {$level ? $pin : "!$pin"}]
-            lappend mapping @$pin $level
+            # whole names only, so @D never eats the start of @DE
+            set phases [regsub -all "@${pin}(?!\\w)" $phases $level]
         }
         set label [expr {[llength $terms] ? [join $terms &] : "all"}]
-        set phases [string map $mapping [dict get $arc phases]]
         if {[string first @ $phases] >= 0} {
             ::yowl::util::fail "arc [dict get $arc related_pin] to [dict get $arc pin] has an unset side input in $phases"
         }

@@ -338,7 +338,11 @@ proc ::yowl::measure::arc {context header arc index_1 index_2 label} {
             break
         }
         if {$round == $refine_rounds} {
-            lappend report "refinement stopped after $refine_rounds rounds with centres still outside half the bound"
+            # past the last round, a centre outside the full bound leaves the arc unwritten
+            if {[dict get $verdict misses]} {
+                ::yowl::util::fail "$label [dict get $arc related_pin]-[dict get $arc pin]: [dict get $verdict misses] centre values miss the arc bound after $refine_rounds rounds (worst [format %.2f [expr {100 * $worst}]] %)"
+            }
+            lappend report "refinement stopped after $refine_rounds rounds with centres outside half the bound but inside the bound"
             break
         }
         set slews [lsort -real [concat $slews [dict values $rows]]]
@@ -393,6 +397,11 @@ proc ::yowl::measure::grid_tables {store slews loads partitions} {
                     foreach quantity {delay transition} {
                         dict lappend rows_of $direction.$quantity [dict get $edge $quantity]
                     }
+                    set level 0
+                    foreach crossing [dict get $edge waveform] {
+                        dict lappend rows_of $direction.crossing$level $crossing
+                        incr level
+                    }
                 }
             }
             dict for {name row} $rows_of {
@@ -416,8 +425,22 @@ proc ::yowl::measure::partition_record {records members} {
     return [slowest $chosen]
 }
 
+# two side states agree when delay, transition and every waveform crossing lie within the arc bound
+proc ::yowl::measure::edges_agree {one other} {
+    set pairs [list [dict get $one delay] [dict get $other delay] [dict get $one transition] [dict get $other transition]]
+    foreach first [dict get $one waveform] second [dict get $other waveform] {
+        lappend pairs $first $second
+    }
+    foreach {first second} $pairs {
+        if {![within_bound [expr {max($first, $second)}] [expr {min($first, $second)}] 1.0]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Side inputs split an arc into one group per state where two states that differ in that input
-# alone are further apart than the arc bound; the other side inputs keep their slowest state.
+# alone are further apart than the arc bound anywhere; the other side inputs keep their slowest state.
 proc ::yowl::measure::partitions {variants store} {
     set free [dict keys [dict get [lindex $variants 0] state]]
     set splitting {}
@@ -437,8 +460,7 @@ proc ::yowl::measure::partitions {variants store} {
                         if {![dict exists $one $direction] || ![dict exists $other $direction]} {
                             continue
                         }
-                        set delays [list [dict get $one $direction delay] [dict get $other $direction delay]]
-                        if {![within_bound [tcl::mathfunc::max {*}$delays] [tcl::mathfunc::min {*}$delays] 1.0]} {
+                        if {![edges_agree [dict get $one $direction] [dict get $other $direction]]} {
                             dict set splitting $pin 1
                         }
                     }
@@ -735,10 +757,11 @@ proc ::yowl::measure::characterise {cell group} {
             dict set tables $optional [dict get $description $optional]
         }
     }
-    ::yowl::util::write_file $tables_file $tables\n
-
+    # the tables file replaces the old one only once its Liberty is written
     set library [::yowl::util::build_dir lib cells $cell.lib]
-    ::yowl::liberty::write_cell $tables_file $library $header
+    ::yowl::util::write_file $tables_file.new $tables\n
+    ::yowl::liberty::write_cell $tables_file.new $library $header
+    file rename -force $tables_file.new $tables_file
     set lines [list "$cell: [llength $groups] timing groups written to $library in [expr {([clock milliseconds] - $started) / 1000}] s" \
         [format "ngspice: %d processes run, %.1f s of process time (cache hits not counted)" $::yowl::spice::processes $::yowl::spice::seconds]]
     dict for {name arc_lines} $report {
@@ -758,6 +781,8 @@ proc ::yowl::measure::centre_check {table_sets centres centre_records partitions
     set columns {}
     set where {}
     set worst 0
+    set misses 0
+    set compared 0
     foreach centre $centres records $centre_records {
         lassign $centre i j slew load
         set candidates {}
@@ -770,9 +795,17 @@ proc ::yowl::measure::centre_check {table_sets centres centre_records partitions
                 if {![dict exists $record $direction]} {
                     continue
                 }
-                set simulated [dict get $record $direction $quantity]
+                if {[regexp {^crossing(\d+)$} $quantity -> level]} {
+                    set simulated [lindex [dict get $record $direction waveform] $level]
+                } else {
+                    set simulated [dict get $record $direction $quantity]
+                }
                 set estimate [dict get [::yowl::table::lookup $table $slew $load] value]
                 set worst [expr {max($worst, abs($estimate - $simulated) / max(abs($simulated), 1e-9))}]
+                incr compared
+                if {![within_bound $estimate $simulated 1.0]} {
+                    incr misses
+                }
                 if {![within_bound $estimate $simulated 0.5]} {
                     dict incr where $name
                     dict set rows $i [log_centre [lindex $slews $i] [lindex $slews [expr {$i + 1}]]]
@@ -781,5 +814,8 @@ proc ::yowl::measure::centre_check {table_sets centres centre_records partitions
             }
         }
     }
-    return [dict create rows $rows columns $columns worst $worst where $where]
+    if {!$compared} {
+        ::yowl::util::fail "no table value to compare at the grid centres"
+    }
+    return [dict create rows $rows columns $columns worst $worst where $where misses $misses]
 }
