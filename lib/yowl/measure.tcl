@@ -137,7 +137,7 @@ proc ::yowl::measure::expect {pilot load} {
     foreach name {delay transition} {
         set a [dict get $pilot $low $name]
         set b [dict get $pilot $high $name]
-        dict set result $name [expr {max($a, $b) > 0 ? $a + $share * ($b - $a) : 0}]
+        dict set result $name [expr {$a + $share * ($b - $a)}]
     }
     return $result
 }
@@ -296,7 +296,6 @@ proc ::yowl::measure::arc {context header arc index_1 index_2 label} {
     set store {}
     set slews $index_1
     set loads $index_2
-    set inserted {}
     set report {}
     for {set round 0} {1} {incr round} {
         set wanted {}
