@@ -229,6 +229,52 @@ test measure-refine-5 {no table to compare fails} -body {
     ::yowl::measure::centre_check {{}} {{0 0 0.02 0.002}} {{{}}} {{label all members 0}} {0.01 0.04} {0.001 0.004}
 } -returnCodes error -result {no table value to compare at the grid centres}
 
+# the half-step test holds delay and slew to a quarter of the arc bound
+test measure-bound-5 {quarter bound: just inside 1.25 % of 1 ns} -body {
+    ::yowl::measure::within_bound 1.0124 1.0 0.25
+} -result 1
+
+test measure-bound-6 {quarter bound: just past 1.25 % of 1 ns} -body {
+    ::yowl::measure::within_bound 1.0126 1.0 0.25
+} -result 0
+
+test measure-bound-7 {quarter bound: just past its 0.5 ps floor} -body {
+    list [::yowl::measure::within_bound 0.0204 0.020 0.25] [::yowl::measure::within_bound 0.0206 0.020 0.25]
+} -result {1 0}
+
+test measure-refine-6 {a centre just inside the full bound is no miss, just past it is} -body {
+    list [dict get [refine_case [expr {1 / 1.049}]] misses] [dict get [refine_case [expr {1 / 1.051}]] misses]
+} -result {0 1}
+
+# an output counts as settled only past 95 % of its swing
+test measure-settled-1 {rise just below and just above 95 % of VDD} -body {
+    list [::yowl::measure::settled rise 1.709 1.8] [::yowl::measure::settled rise 1.711 1.8]
+} -result {0 1}
+
+test measure-settled-2 {fall just above and just below 5 % of VDD} -body {
+    list [::yowl::measure::settled fall 0.091 1.8] [::yowl::measure::settled fall 0.089 1.8]
+} -result {0 1}
+
+# pin capacitance keeps the largest state of each edge
+test measure-pincap-2 {larger rise and fall of two states, first order} -body {
+    set caps [::yowl::measure::pincap_values {c0 D c1 D} {c0_rise -3.6e-15 c0_fall 3.0e-15 c1_rise -2.7e-15 c1_fall 3.6e-15} 1.8]
+    lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
+} -result {0.0020 0.0020 0.0020}
+
+test measure-pincap-3 {the same, other order} -body {
+    set caps [::yowl::measure::pincap_values {c0 D c1 D} {c0_rise -2.7e-15 c0_fall 3.6e-15 c1_rise -3.6e-15 c1_fall 3.0e-15} 1.8]
+    lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
+} -result {0.0020 0.0020 0.0020}
+
+test measure-pincap-4 {rise and fall differ: capacitance is the larger} -body {
+    set caps [::yowl::measure::pincap_values {c0 D} {c0_rise -3.6e-15 c0_fall 1.8e-15} 1.8]
+    lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
+} -result {0.0020 0.0010 0.0020}
+
+test measure-pincap-5 {charge of the wrong sign fails} -body {
+    ::yowl::measure::pincap_values {c0 D} {c0_rise 3.6e-15 c0_fall 3.6e-15} 1.8
+} -returnCodes error -match glob -result {pin D: charge of the wrong sign*}
+
 # pin capacitance on a plain 2 fF capacitor in place of a cell
 test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body {
     set netlist ".subckt fakecap A B VGND VNB VPB VPWR\nC1 A VGND 2f\nC2 B VGND 3f\n.ends"

@@ -26,6 +26,11 @@ test spice-log-4 {a transient that stopped early fails} -body {
     ::yowl::spice::parse_log [good_log] {p0_a} {p0 4e-9}
 } -returnCodes error -match glob -result {p0 stopped at 3.000000e-09*}
 
+test spice-log-4b {an end time just inside and just past 0.1 % of the stop time} -body {
+    list [catch {::yowl::spice::parse_log [good_log] {p0_a} {p0 3.0029e-9}}] \
+        [catch {::yowl::spice::parse_log [good_log] {p0_a} {p0 3.0031e-9}}]
+} -result {0 1}
+
 test spice-log-5 {an abort line fails} -body {
     ::yowl::spice::parse_log "tran simulation(s) aborted\n[good_log]" {p0_a} {p0 3e-9}
 } -returnCodes error -match glob -result {ngspice: tran simulation(s) aborted}

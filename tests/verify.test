@@ -117,6 +117,14 @@ test verify-points-3 {a midpoint is refused, since refinement simulates it} -bod
     ::yowl::verify::unseen_points {points {{0 1/2 0 1/3}}} {1 8 27} {0.001 0.008 0.064}
 } -returnCodes error -match glob -result {*not 1/3 or 2/3}
 
+test verify-unseen-6 {a cell that the unseen cases do not list fails} -body {
+    ::yowl::verify::unseen sky130_fd_sc_hd__nocell
+} -returnCodes error -match glob -result {*lists no arcs of sky130_fd_sc_hd__nocell}
+
+test verify-unseen-7 {no cell named fails} -body {
+    ::yowl::verify::unseen
+} -returnCodes error -result {usage: yowl verify unseen CELL...}
+
 test verify-members-1 {split groups take the side states their when names} -body {
     set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
     ::yowl::verify::group_members {{when !CLK} {when CLK}} $variants test

@@ -96,6 +96,14 @@ proc ::yowl::measure::edge_record {crossings start_in direction levels derate} {
     return [dict create delay $delay transition [expr {$span / $derate}] waveform $waveform]
 }
 
+# a measured output must end past its 95 % crossing before the next phase starts
+proc ::yowl::measure::settled {direction final vdd} {
+    if {$direction eq "rise"} {
+        return [expr {$final > 0.95 * $vdd}]
+    }
+    return [expr {$final < 0.05 * $vdd}]
+}
+
 # pick the slowest side state for each edge; a tie keeps the first
 proc ::yowl::measure::slowest {records} {
     set result {}
@@ -216,8 +224,7 @@ proc ::yowl::measure::edge_results {jobs results header} {
                     lappend crossings [dict get $values ${name}_e${edge}_v$level]
                 }
                 set final [dict get $values ${name}_e${edge}_end]
-                set settled [expr {$direction eq "rise" ? $final > 0.95 * $vdd : $final < 0.05 * $vdd}]
-                if {!$settled} {
+                if {![settled $direction $final $vdd]} {
                     ::yowl::util::fail "[dict get $job label] slew [dict get $point slew] load [dict get $point load]: $pin $direction ends at $final V"
                 }
                 if {[dict exists $record $direction]} {

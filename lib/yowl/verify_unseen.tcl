@@ -36,6 +36,11 @@ proc ::yowl::verify::unseen {args} {
     }
     set cases [::yowl::util::read_file [file join $::yowl::root tests cases unseen_points.tcl]]
     set cases [join [lsearch -all -inline -not -regexp [split $cases \n] {^\s*#}] \n]
+    foreach cell $args {
+        if {![dict exists $cases arcs $cell]} {
+            ::yowl::util::fail "tests/cases/unseen_points.tcl lists no arcs of $cell"
+        }
+    }
     set header [::yowl::kit::load_header]
     set paths [::yowl::kit::paths]
     set models [dict create file [dict get $paths models] section [dict get $paths section] \
@@ -45,9 +50,6 @@ proc ::yowl::verify::unseen {args} {
     set lines {}
     set misses 0
     foreach cell $args {
-        if {![dict exists $cases arcs $cell]} {
-            ::yowl::util::fail "tests/cases/unseen_points.tcl lists no arcs of $cell"
-        }
         set facts [::yowl::kit::load_cell $cell]
         set description [::yowl::cells::load $cell]
         set tables [::yowl::util::read_file [::yowl::util::build_dir tables $cell.tcl]]
