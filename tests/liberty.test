@@ -2,9 +2,9 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases liberty]
-set header [::yowl::liberty::read_dict [file join $cases header.tcl]]
-set flop [::yowl::liberty::read_dict [file join $cases dfrtp_4.tcl]]
-set gate [::yowl::liberty::read_dict [file join $cases dlclkp_2.tcl]]
+set header [::yowl::util::read_dict [file join $cases header.tcl]]
+set flop [::yowl::util::read_dict [file join $cases dfrtp_4.tcl]]
+set gate [::yowl::util::read_dict [file join $cases dlclkp_2.tcl]]
 set libname yowl_tt_025C_1v80
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] yowl-liberty-[pid]]

@@ -275,6 +275,16 @@ test measure-pincap-5 {charge of the wrong sign fails} -body {
     ::yowl::measure::pincap_values {c0 D} {c0_rise 3.6e-15 c0_fall 3.6e-15} 1.8
 } -returnCodes error -match glob -result {pin D: charge of the wrong sign*}
 
+test measure-data-1 {a data file that is not a dict fails} -body {
+    set path [::tcltest::makeFile "# a comment\ncell x inputs" notadict.tcl]
+    ::yowl::util::read_dict $path
+} -returnCodes error -match glob -result {*notadict.tcl is not a Tcl dict}
+
+test measure-data-2 {whole-line comments are dropped} -body {
+    set path [::tcltest::makeFile "# a comment\n  # indented\ncell x\ninputs {A B}" adict.tcl]
+    string trim [::yowl::util::read_dict $path]
+} -result "cell x\ninputs {A B}"
+
 # pin capacitance on a plain 2 fF capacitor in place of a cell
 test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body {
     set netlist ".subckt fakecap A B VGND VNB VPB VPWR\nC1 A VGND 2f\nC2 B VGND 3f\n.ends"

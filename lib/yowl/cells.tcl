@@ -15,17 +15,7 @@ proc ::yowl::cells::short_name {cell} {
 # a description is plain data: a Tcl dict in cells/SHORT.tcl
 proc ::yowl::cells::load {cell} {
     set path [file join $::yowl::root cells [short_name $cell].tcl]
-    set text [::yowl::util::read_file $path]
-    set lines {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*#} $line]} {
-            lappend lines $line
-        }
-    }
-    set description [join $lines \n]
-    if {[catch {dict size $description}]} {
-        ::yowl::util::fail "$path is not a dict"
-    }
+    set description [::yowl::util::read_dict $path]
     check $description $path
     return $description
 }

@@ -80,20 +80,6 @@ proc ::yowl::liberty::short_name {cell} {
     return $cell
 }
 
-proc ::yowl::liberty::read_dict {path} {
-    set lines {}
-    foreach line [split [read_file $path] \n] {
-        if {![regexp {^\s*#} $line]} {
-            lappend lines $line
-        }
-    }
-    set body [join $lines \n]
-    if {[catch {dict size $body}]} {
-        fail "$path is not a Tcl dict"
-    }
-    return $body
-}
-
 # Header
 
 proc ::yowl::liberty::check_header {header} {
@@ -620,7 +606,7 @@ proc ::yowl::liberty::write_cell {tables_file out_file args} {
         fail "no Liberty header for $out_file: ::yowl::kit::load_header is not loaded and none was given"
     }
     set libname [library_name $header]
-    set tables [read_dict $tables_file]
+    set tables [::yowl::util::read_dict $tables_file]
     if {[catch {library_text $header $libname [list $tables]} text options]} {
         if {[dict get $options -errorcode] eq "YOWL"} {
             fail "$tables_file: $text"

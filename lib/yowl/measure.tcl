@@ -688,7 +688,7 @@ proc ::yowl::measure::characterise {cell group} {
         if {![dict exists $arcs $group]} {
             ::yowl::util::fail "$cell has no arc $group (arcs: [dict keys $arcs])"
         }
-        set previous [::yowl::util::read_file $tables_file]
+        set previous [::yowl::util::read_dict $tables_file]
         set pins [dict get $previous pins]
         set report [dict get $previous report]
     } else {

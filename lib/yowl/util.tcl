@@ -15,6 +15,21 @@ proc ::yowl::util::read_file {path} {
     return $text
 }
 
+# a data file: a Tcl dict, with whole-line comments
+proc ::yowl::util::read_dict {path} {
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend lines $line
+        }
+    }
+    set body [join $lines \n]
+    if {[catch {dict size $body}]} {
+        fail "$path is not a Tcl dict"
+    }
+    return $body
+}
+
 proc ::yowl::util::write_file {path text} {
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]

@@ -161,7 +161,7 @@ proc ::yowl::verify::histogram {args} {
     foreach line [lrange [split [string trim $text] \n] 1 end] {
         set cell [lindex [split $line ,] 0]
         if {![dict exists $tables $cell]} {
-            dict set tables $cell [::yowl::util::read_file [::yowl::util::build_dir tables $cell.tcl]]
+            dict set tables $cell [::yowl::util::read_dict [::yowl::util::build_dir tables $cell.tcl]]
             dict set kit $cell [::yowl::kit::load_cell $cell]
         }
     }

@@ -34,8 +34,7 @@ proc ::yowl::verify::unseen {args} {
     if {![llength $args]} {
         ::yowl::util::fail "usage: yowl verify unseen CELL..."
     }
-    set cases [::yowl::util::read_file [file join $::yowl::root tests cases unseen_points.tcl]]
-    set cases [join [lsearch -all -inline -not -regexp [split $cases \n] {^\s*#}] \n]
+    set cases [::yowl::util::read_dict [file join $::yowl::root tests cases unseen_points.tcl]]
     foreach cell $args {
         if {![dict exists $cases arcs $cell]} {
             ::yowl::util::fail "tests/cases/unseen_points.tcl lists no arcs of $cell"
@@ -52,7 +51,7 @@ proc ::yowl::verify::unseen {args} {
     foreach cell $args {
         set facts [::yowl::kit::load_cell $cell]
         set description [::yowl::cells::load $cell]
-        set tables [::yowl::util::read_file [::yowl::util::build_dir tables $cell.tcl]]
+        set tables [::yowl::util::read_dict [::yowl::util::build_dir tables $cell.tcl]]
         set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
         foreach name [dict get $cases arcs $cell] {
             set arc [dict get $description arcs $name]
