@@ -13,13 +13,23 @@ KIT_STAMP  := build/kit/stamp
 KIT_CELLS  := build/kit/cells
 CI_LIB     := build/lib/ci/$(LIBNAME).lib
 FULL_LIB   := build/lib/full/$(LIBNAME).lib
-PACKAGE    := $(wildcard lib/yowl/*.tcl)
 TEMPLATES  := $(wildcard templates/*.sp)
 
+# the code each stage runs, so that editing one stage reruns only what follows it
+PACKAGE    := lib/yowl/yowl.tcl lib/yowl/pkgIndex.tcl lib/yowl/util.tcl $(YOWL)
+KIT_CODE   := $(PACKAGE) lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/models.tcl
+TABLE_CODE := lib/yowl/tables.tcl
+MEASURE_CODE := $(PACKAGE) $(TABLE_CODE) lib/yowl/cells.tcl lib/yowl/characterise.tcl lib/yowl/deck.tcl \
+	lib/yowl/edge.tcl lib/yowl/pincap.tcl lib/yowl/refine.tcl lib/yowl/side.tcl lib/yowl/spice.tcl \
+	lib/yowl/table.tcl
+WRITER_CODE := $(PACKAGE) $(TABLE_CODE) lib/yowl/liberty.tcl
+MERGE_CODE := $(PACKAGE) lib/yowl/merge.tcl
+
+cell_tables = $(patsubst %,build/tables/%.tcl,$(1))
 cell_libs = $(patsubst %,build/lib/cells/%.lib,$(1))
 
 .DEFAULT_GOAL := lib
-.PHONY: kit cells ci-lib lib merge-ci merge-full verify-ci signoff unit test clean FORCE
+.PHONY: kit tables cells ci-lib lib merge-ci merge-full verify-ci signoff unit test clean
 .DELETE_ON_ERROR:
 
 # characterise runs its own ngspice worker pool, so make runs one job at a time
@@ -28,32 +38,36 @@ cell_libs = $(patsubst %,build/lib/cells/%.lib,$(1))
 # kit facts and netlist copies
 kit: $(KIT_STAMP)
 
-# The cell list is kept in a file that changes only with CELLS, so adding a cell
-# reruns the kit reader without touching it on every make.
-$(KIT_CELLS): FORCE
-	@mkdir -p $(@D)
-	@echo '$(CELLS)' | cmp -s - $@ || echo '$(CELLS)' > $@
+# The cell list is kept in a file that changes only with CELLS, so adding a cell reruns the
+# kit reader. It is written while the Makefile is read, not by a rule, because make -n would
+# take a rule that always runs as a change and list every stage after it.
+$(shell mkdir -p $(dir $(KIT_CELLS)) && (echo '$(CELLS)' | cmp -s - $(KIT_CELLS) || echo '$(CELLS)' > $(KIT_CELLS)))
 
-$(KIT_STAMP): $(KIT_CELLS) $(PACKAGE) $(YOWL)
+$(KIT_STAMP): $(KIT_CELLS) $(KIT_CODE)
 	$(YOWL) kit $(CELLS)
 	touch $@
 
-# per-cell Liberty
+# per-cell tables, then per-cell Liberty
+tables: $(call cell_tables,$(CELLS))
+
+build/tables/$(PREFIX)%.tcl: cells/%.tcl $(TEMPLATES) $(MEASURE_CODE) $(KIT_STAMP)
+	$(YOWL) characterise $(PREFIX)$*
+
 cells: $(call cell_libs,$(CELLS))
 
-build/lib/cells/$(PREFIX)%.lib: cells/%.tcl $(TEMPLATES) $(PACKAGE) $(YOWL) $(KIT_STAMP)
-	$(YOWL) characterise $(PREFIX)$*
+build/lib/cells/$(PREFIX)%.lib: build/tables/$(PREFIX)%.tcl $(WRITER_CODE) $(KIT_STAMP)
+	$(YOWL) write $(PREFIX)$*
 
 # merged libraries
 ci-lib: $(CI_LIB)
 
-$(CI_LIB): $(call cell_libs,$(CI_CELLS))
-	$(YOWL) merge $@ $(LIBNAME) $^
+$(CI_LIB): $(call cell_libs,$(CI_CELLS)) $(MERGE_CODE)
+	$(YOWL) merge $@ $(LIBNAME) $(call cell_libs,$(CI_CELLS))
 
 lib: $(FULL_LIB)
 
-$(FULL_LIB): $(call cell_libs,$(CELLS))
-	$(YOWL) merge $@ $(LIBNAME) $^
+$(FULL_LIB): $(call cell_libs,$(CELLS)) $(MERGE_CODE)
+	$(YOWL) merge $@ $(LIBNAME) $(call cell_libs,$(CELLS))
 
 # merge what is built without characterising again, for the fault builds
 merge-ci:
@@ -85,4 +99,3 @@ test:
 clean:
 	rm -rf build
 
-FORCE:

@@ -1,7 +1,7 @@
 How YOWL characterises a cell
 =============================
 
-A cell goes through four stages, each reading the files of the one before, so any stage can be run again alone.
+A cell goes through five stages, each reading the files of the one before, so any stage can be run again alone.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,11 @@ A cell goes through four stages, each reading the files of the one before, so an
        build/kit/models.tcl (SHA-256 of every model file of the tt section), build/kit/CELL.tcl (area from the
        LEF, ports, the kit's index vectors) and build/netlists/CELL.spice (the cell's subcircuit)
    * - characterisation
-     - ``bin/yowl characterise CELL ?--group ARC?``
-     - build/tables/CELL.tcl, build/lib/cells/CELL.lib and build/reports/CELL.characterise.txt
+     - ``bin/yowl characterise CELL ?--arc ARC?``
+     - build/tables/CELL.tcl (the tables file) and build/reports/CELL.characterise.txt
+   * - write
+     - ``bin/yowl write CELL``
+     - build/lib/cells/CELL.lib, a one-cell library written from the tables file and the kit header
    * - merge
      - ``bin/yowl merge OUT LIBNAME CELL.lib...`` (make ci-lib, make lib)
      - build/lib/ci/yowl_tt_025C_1v80.lib and build/lib/full/yowl_tt_025C_1v80.lib
@@ -25,6 +28,19 @@ A cell goes through four stages, each reading the files of the one before, so an
      - build/signoff/NAME/ and build/reports/
 
 No table value of the shipped library is read. Only its header and its index vectors are.
+
+Make runs the stages in order, and each rule depends only on the code of its own stage. Editing the writer
+(lib/yowl/liberty.tcl) writes the Liberty files again from the tables files without any simulation, and
+editing the measurement code characterises again without reading the kit. The tables file is the contract
+between measuring and writing: characterisation fills it, one section per measurement kind, and the
+writer reads nothing else of the characterisation.
+
+The measurement code is split by kind. lib/yowl/edge.tcl plans, batches and reads the edge points,
+lib/yowl/refine.tcl refines the grid, lib/yowl/side.tcl knows the side states and how a ``when`` maps to
+them, lib/yowl/pincap.tcl measures pin capacitance, and lib/yowl/characterise.tcl calls them in that
+order. Deck text is built in lib/yowl/deck.tcl only. The kit reader (lib/yowl/kit.tcl) uses the Liberty
+reader (lib/yowl/liberty_reader.tcl, which also reads a whole library into a tree of groups) and the model
+digest (lib/yowl/models.tcl).
 
 Cell descriptions
 -----------------
@@ -99,26 +115,44 @@ written as two clear groups under when "!CLK" and when "CLK". In the characteris
 Tables file
 -----------
 
-build/tables/CELL.tcl is one Tcl dict that the Liberty writer and the checks read:
+build/tables/CELL.tcl is one Tcl dict, a section a line, whose keys are Liberty's names. lib/yowl/tables.tcl owns
+it: it reads, writes and checks the file, and the writer and the checks read it only through that module. A
+file with a section missing, an unknown section, a value that is not a finite number or a table whose rows do not
+match its indices is refused, whoever reads it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Key
+   * - Section
+     - Filled by
      - Contents
-   * - cell, area
-     - full cell name, area in um2 from the LEF
+   * - cell, area, storage, cell_attributes, pin_attributes
+     - the cell description and the kit LEF
+     - full cell name, area in um2, the ff or latch group (kind, names, clocked_on, next_state, clear) and any
+       extra cell or pin attributes
+   * - normalized_voltage
+     - edge points
+     - the output levels, as fractions of VDD, at which every waveform crossing is recorded
    * - pins
+     - pin capacitance, then the outputs' limits from the timing groups
      - per pin: direction, capacitance, rise_capacitance, fall_capacitance, max_transition, clock; on outputs
-       function and max_capacitance
-   * - storage
-     - the ff or latch group (kind, names, clocked_on, next_state, clear)
-   * - arcs
-     - one dict per timing group: pin, related_pin, timing_type, timing_sense, when, sdf_cond, index_1 (ns),
-       index_2 (pF), tables (cell_rise, rise_transition, cell_fall, fall_transition) and waveforms (per edge, rows
-       of crossing-time lists in ns from the input's 50 % point)
-   * - voltages, report
-     - the normalized voltages of the waveforms, and the characterisation report lines
+       function, max_capacitance (the largest load index) and max_transition (the largest transition written)
+   * - timing
+     - edge points, refinement and side states
+     - per arc name (for example ``CLK-Q``), a list of timing groups, each with pin, related_pin, timing_type,
+       timing_sense, when, sdf_cond, index_1 (ns), index_2 (pF), tables and ecsm_waveform
+   * - report
+     - every kind
+     - per arc, the characterisation report lines
+   * - leakage_power, cell_leakage_power, internal_power
+     - power, not built yet
+     - the writer refuses these sections while they hold anything, because it cannot write them yet
+
+A timing group's ``tables`` holds cell_rise, rise_transition, cell_fall and fall_transition for a delay arc, or
+rise_constraint and fall_constraint for a constraint (setup, hold, recovery, removal and min_pulse_width groups
+sit on the constrained pin and may have one index). Its ``ecsm_waveform`` holds, under the name of the
+transition table the waveforms belong to, one row per slew and one list of crossing times per load, in ns from
+the input's 50 % point, one time per normalized voltage.
 
 Pin capacitance is the charge drawn from the input source over its ramp (100 ps from 20 to 80 %, so 167 ps in all)
 and 0.5 ns after it, divided by VDD, for each edge in every state of the other inputs. The larger of the rise and fall values is the capacitance.
@@ -132,5 +166,7 @@ signoff's models/reference.tt.csv and prints the kit error of each arc class, an
 clock-to-output entry at the kit's own index points, which refinement cannot move. ``bin/yowl verify unseen`` runs
 ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one point in every pair of
 kit intervals, at one third or two thirds of each in log space, never simulated during characterisation) and compares
-delays, slews and every waveform crossing with bilinear lookup of the written tables. Its windows come from the written
-table, and its step is half of a twentieth of the table's transition at that point.
+delays, slews and every waveform crossing with bilinear lookup of the written tables. Its windows and steps come from the written
+table. The step is half of a twentieth of the table's transition at that point, and the window after the edge is
+1.5 times the table's delay plus six transitions and 0.3 ns, so that a table wrong by far more than the bound still
+gives a complete run and the gate reports the error rather than a window failure.

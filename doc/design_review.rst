@@ -24,7 +24,8 @@ First review (R1 to R16)
      - high
      - Every characterisation deck carries the copy's subcircuit inline, and a comment line per model file with
        its SHA-256 (lib/yowl/deck.tcl, build/kit/models.tcl).
-     - ``spice-hash-1`` in tests/spice.test (one L edited, new hash); the ``x26_length`` fault of
+     - ``spice-hash-1`` in tests/spice.test (one L edited in the build copy gives a new key and a cache miss
+       through the characterisation's own deck path); the ``x26_length`` fault of
        ``signoff run``, which characterises CLK to Q again from the edited copy.
    * - R2
      - Leakage read as a transient average was 10 to 86 times too high, because stack nodes settle over hundreds of
@@ -72,7 +73,7 @@ First review (R1 to R16)
        in the wrong place hides a swapped edge.
      - medium
      - The slew is the 20 to 80 % span taken in the direction of the edge, and a span of the wrong sign fails
-       (``edge_record`` in lib/yowl/measure.tcl).
+       (``::yowl::edge::record`` in lib/yowl/edge.tcl).
      - ``measure-edge-1`` to ``measure-edge-3`` in tests/measure.test, a rise and a fall against hand-computed
        crossings and a rise read as a fall.
    * - R10
@@ -105,8 +106,8 @@ First review (R1 to R16)
    * - R15
      - The X26 fault rebuilt every table of dfrtp_4, about 10 CPU minutes for one group that changes.
      - low
-     - ``bin/yowl characterise CELL --group CLK-Q`` characterises one arc again and keeps the rest of the cell's
-       tables file.
+     - ``bin/yowl characterise CELL --arc CLK-Q`` characterises one arc again and keeps the rest of the cell's
+       tables file, and ``bin/yowl write CELL`` writes its Liberty file.
      - The ``x26_length`` fault of ``signoff run signoff/yowl.toml`` (43 s wall on 8 cores, caught on dfrtp_4
        CLK to Q fall at +39.4 %).
    * - R16
@@ -195,13 +196,13 @@ points a process (points run alone matched to seven digits).
        transition by 31 % (found in the cached runs).
      - medium
      - States split when delay, transition or any waveform crossing differ by more than the arc bound
-       (``edges_agree`` in lib/yowl/measure.tcl).
+       (``::yowl::side::edges_agree`` in lib/yowl/side.tcl).
      - ``measure-split-6`` to ``measure-split-9`` in tests/measure.test, each just past the bound, in both orders.
    * - A2
      - ``@D`` was substituted inside ``@DE``, so free inputs D and DE on edfxtp_1 would give a phase ``{DE 0E}``.
      - low
      - Side levels are substituted for whole pin names only.
-     - ``measure-variants-1`` in tests/measure.test.
+     - ``measure-states-1`` in tests/measure.test.
    * - A3
      - Refinement could stop after three rounds with a centre outside the full bound and write the arc anyway, and
        the centre check ignored waveform crossings, which the unseen gate holds to the bound. The unseen points
@@ -224,8 +225,9 @@ points a process (points run alone matched to seven digits).
        tables beside the old Liberty file.
      - low
      - ``cells::check`` refuses an arc without a measured edge, the centre check fails when it has nothing to
-       compare, and the tables file replaces the old one only after its Liberty file is written.
-     - ``measure-cells-1`` and ``measure-refine-5`` in tests/measure.test.
+       compare, and the tables file replaces the old one only after it passes the schema check of
+       lib/yowl/tables.tcl, which refuses a timing group with no tables.
+     - ``measure-cells-1`` and ``measure-refine-5`` in tests/measure.test; ``tables-check-7`` in tests/tables.test.
    * - A6
      - The unseen gate's step was described as half the characterisation step, but it is planned from the written
        table's transition, which grows with input slew, so the ratio was about 0.64 at one reset point.

@@ -1,4 +1,4 @@
-* yowl edge @CELL@ @ARC@ @VARIANT@ @SIMULATOR@
+* yowl edge @CELL@ @ARC@ @STATE@ @SIMULATOR@
 @MODELDIGEST@
 .option scale=1e-6
 .lib "@MODELS@" @SECTION@

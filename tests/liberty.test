@@ -13,32 +13,50 @@ file mkdir $scratch
 
 # helpers
 
-proc arc_set {tables number args} {
-    set arcs [dict get $tables arcs]
-    set arc [lindex $arcs $number]
-    dict set arc {*}$args
-    lset arcs $number $arc
-    dict set tables arcs $arcs
+# arc name and place of the NUMBER-th timing group, counting across arcs
+proc group_place {tables number} {
+    dict for {arc groups} [dict get $tables timing] {
+        if {$number < [llength $groups]} {
+            return [list $arc $number]
+        }
+        incr number -[llength $groups]
+    }
+    error "no timing group $number"
+}
+
+proc group {tables number} {
+    lassign [group_place $tables $number] arc index
+    return [lindex [dict get $tables timing $arc] $index]
+}
+
+proc group_replace {tables number group} {
+    lassign [group_place $tables $number] arc index
+    set groups [dict get $tables timing $arc]
+    lset groups $index $group
+    dict set tables timing $arc $groups
     return $tables
+}
+
+proc arc_set {tables number args} {
+    set group [group $tables $number]
+    dict set group {*}$args
+    return [group_replace $tables $number $group]
 }
 
 proc arc_unset {tables number key} {
-    set arcs [dict get $tables arcs]
-    set arc [lindex $arcs $number]
-    dict unset arc $key
-    lset arcs $number $arc
-    dict set tables arcs $arcs
-    return $tables
+    set group [group $tables $number]
+    dict unset group $key
+    return [group_replace $tables $number $group]
 }
 
 proc table_row {tables number kind row value} {
-    set grid [dict get [lindex [dict get $tables arcs] $number] tables $kind]
+    set grid [dict get [group $tables $number] tables $kind]
     lset grid $row $value
     return [arc_set $tables $number tables $kind $grid]
 }
 
 proc table_entry {tables number kind row column value} {
-    set grid [dict get [lindex [dict get $tables arcs] $number] tables $kind]
+    set grid [dict get [group $tables $number] tables $kind]
     lset grid $row $column $value
     return [arc_set $tables $number tables $kind $grid]
 }
@@ -95,7 +113,7 @@ proc sample_files {} {
     set merged [file join $scratch sample $libname.lib]
     ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $cell $header
     ::yowl::liberty::write_cell [file join $cases dlclkp_2.tcl] $other $header
-    ::yowl::liberty::merge $merged $libname [list $cell $other]
+    ::yowl::merge::merge $merged $libname [list $cell $other]
     return [list $cell $merged]
 }
 
@@ -103,7 +121,7 @@ proc sample_files {} {
 
 test liberty-number-1 {numbers keep seven digits and never use exponents} -body {
     lmap value {28.7776 1.5 1e-05 0.000123456789 12345678 -0.0 -0.051 0.5000001} {
-        ::yowl::liberty::number $value
+        ::yowl::liberty::format_value $value
     }
 } -result {28.7776 1.5 0.00001 0.0001234568 12345678 0 -0.051 0.5000001}
 
@@ -281,8 +299,8 @@ test liberty-cell-9 {cell and pin attributes and the latch group are written} -b
     [list [list {            enable : "!CLK";} {            data_in : "GATE";}]] \
     {            clock_gate_enable_pin : "true";} {            clock_gate_out_pin : "true";} {            function : "CLK&IQ";}]
 
-test liberty-cell-10 {unknown arc and cell keys are ignored} -body {
-    set extended [arc_set $flop 0 waveforms {rise {{0.1 0.2}}}]
+test liberty-cell-10 {the report and unknown group keys are not written} -body {
+    set extended [arc_set $flop 0 comment {a key no writer takes}]
     dict set extended report {CLK-Q {slowest side state kept}}
     expr {[::yowl::liberty::cell_text $extended first] eq [::yowl::liberty::cell_text $flop second]}
 } -result 1
@@ -290,156 +308,156 @@ test liberty-cell-10 {unknown arc and cell keys are ignored} -body {
 # cell checks
 
 test liberty-check-1 {the made-up cells pass} -body {
-    list [::yowl::liberty::check_cell $flop] [::yowl::liberty::check_cell $gate]
+    list [::yowl::tables::check $flop] [::yowl::tables::check $gate]
 } -result {{} {}}
 
 test liberty-check-2 {an index with a repeated entry fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 index_1 {0.01 0.5 0.5}]
+    ::yowl::tables::check [arc_set $flop 0 index_1 {0.01 0.5 0.5}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_rise: index_1 does not increase strictly (0.5 then 0.5)}
 
 test liberty-check-3 {a decreasing load index fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 1 index_2 {0.0005 0.2 0.05}]
+    ::yowl::tables::check [arc_set $flop 1 index_2 {0.0005 0.2 0.05}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc RESET_B to Q (clear) table cell_fall: index_2 does not increase strictly (0.2 then 0.05)}
 
 test liberty-check-4 {an index just increasing passes} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 index_1 {0.01 0.5 0.5000001}]
+    ::yowl::tables::check [arc_set $flop 0 index_1 {0.01 0.5 0.5000001}]
 } -result {}
 
 test liberty-check-5 {a short row fails} -body {
-    ::yowl::liberty::check_cell [table_row $flop 0 rise_transition 1 {0.036 0.229}]
+    ::yowl::tables::check [table_row $flop 0 rise_transition 1 {0.036 0.229}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_transition: row 2 has 2 entries for 3 index entries}
 
 test liberty-check-6 {a long row fails} -body {
-    ::yowl::liberty::check_cell [table_row $flop 2 fall_constraint 0 {0.198 0.389 0.655 0.9}]
+    ::yowl::tables::check [table_row $flop 2 fall_constraint 0 {0.198 0.389 0.655 0.9}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin D arc CLK to D (setup_rising) table fall_constraint: row 1 has 4 entries for 3 index entries}
 
 test liberty-check-7 {a missing row fails} -body {
-    set grid [dict get [lindex [dict get $flop arcs] 0] tables cell_fall]
-    ::yowl::liberty::check_cell [arc_set $flop 0 tables cell_fall [lrange $grid 0 1]]
+    set grid [dict get [group $flop 0] tables cell_fall]
+    ::yowl::tables::check [arc_set $flop 0 tables cell_fall [lrange $grid 0 1]]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_fall: 2 rows for 3 index entries}
 
 test liberty-check-8 {a short one-dimensional table fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 4 tables rise_constraint {0.187 0.302}]
+    ::yowl::tables::check [arc_set $flop 4 tables rise_constraint {0.187 0.302}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin CLK arc CLK to CLK (min_pulse_width) table rise_constraint: row 1 has 2 entries for 3 index entries}
 
 test liberty-check-9 {NaN in a table fails} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 0 cell_fall 1 2 NaN]
+    ::yowl::tables::check [table_entry $flop 0 cell_fall 1 2 NaN]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_fall: row 2 entry 'NaN' is not a finite number}
 
 test liberty-check-10 {Inf in a table fails} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 3 rise_constraint 0 0 -Inf]
+    ::yowl::tables::check [table_entry $flop 3 rise_constraint 0 0 -Inf]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin D arc CLK to D (hold_rising) table rise_constraint: row 1 entry '-Inf' is not a finite number}
 
 test liberty-check-11 {a word in a table fails} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 0 cell_rise 0 1 fast]
+    ::yowl::tables::check [table_entry $flop 0 cell_rise 0 1 fast]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_rise: row 1 entry 'fast' is not a finite number}
 
 test liberty-check-12 {NaN in an index fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 index_2 {0.0005 NaN 0.2}]
+    ::yowl::tables::check [arc_set $flop 0 index_2 {0.0005 NaN 0.2}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_rise: index_2 entry 'NaN' is not a finite number}
 
 test liberty-check-13 {a zero input transition fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 index_1 {0 0.5 1.5}]
+    ::yowl::tables::check [arc_set $flop 0 index_1 {0 0.5 1.5}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_rise: index_1 starts at a transition of 0, which must be above 0}
 
 test liberty-check-14 {a small positive input transition passes} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 index_1 {0.000001 0.5 1.5}]
+    ::yowl::tables::check [arc_set $flop 0 index_1 {0.000001 0.5 1.5}]
 } -result {}
 
 test liberty-check-15 {a zero output transition fails} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 1 fall_transition 0 0 0]
+    ::yowl::tables::check [table_entry $flop 1 fall_transition 0 0 0]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc RESET_B to Q (clear) table fall_transition: row 1 holds a transition of 0, which must be above 0}
 
 test liberty-check-16 {a negative output transition fails} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 0 rise_transition 2 2 -0.812]
+    ::yowl::tables::check [table_entry $flop 0 rise_transition 2 2 -0.812]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_transition: row 3 holds a transition of -0.812, which must be above 0}
 
 test liberty-check-17 {a small positive output transition passes} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 0 rise_transition 0 0 0.000001]
+    ::yowl::tables::check [table_entry $flop 0 rise_transition 0 0 0.000001]
 } -result {}
 
 test liberty-check-18 {a negative load fails and a zero load passes} -body {
-    list [catch {::yowl::liberty::check_cell [arc_set $flop 0 index_2 {-0.0001 0.05 0.2}]} message] $message \
-        [::yowl::liberty::check_cell [arc_set $flop 0 index_2 {0 0.05 0.2}]]
+    list [catch {::yowl::tables::check [arc_set $flop 0 index_2 {-0.0001 0.05 0.2}]} message] $message \
+        [::yowl::tables::check [arc_set $flop 0 index_2 {0 0.05 0.2}]]
 } -result {1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table cell_rise: index_2 starts at a load of -0.0001, which must not be negative} {}}
 
 test liberty-check-19 {negative constraint values pass} -body {
-    ::yowl::liberty::check_cell [table_entry $flop 2 rise_constraint 0 0 -0.2]
+    ::yowl::tables::check [table_entry $flop 2 rise_constraint 0 0 -0.2]
 } -result {}
 
 test liberty-check-20 {an input without capacitance fails} -body {
-    ::yowl::liberty::check_cell [without $flop pins D capacitance]
+    ::yowl::tables::check [without $flop pins D capacitance]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin D: no capacitance}
 
 test liberty-check-21 {a zero capacitance fails} -body {
-    ::yowl::liberty::check_cell [with $flop pins RESET_B capacitance 0]
+    ::yowl::tables::check [with $flop pins RESET_B capacitance 0]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin RESET_B: capacitance '0' is not a positive number}
 
 test liberty-check-22 {an output without function fails} -body {
-    ::yowl::liberty::check_cell [without $flop pins Q function]
+    ::yowl::tables::check [without $flop pins Q function]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q: no function}
 
 test liberty-check-23 {an output without max_capacitance fails} -body {
-    ::yowl::liberty::check_cell [without $flop pins Q max_capacitance]
+    ::yowl::tables::check [without $flop pins Q max_capacitance]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q: no max_capacitance}
 
 test liberty-check-24 {a pin without direction fails} -body {
-    ::yowl::liberty::check_cell [without $flop pins CLK direction]
+    ::yowl::tables::check [without $flop pins CLK direction]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin CLK: no direction}
 
 test liberty-check-25 {an arc without when fails} -body {
-    ::yowl::liberty::check_cell [arc_unset $flop 0 when]
+    ::yowl::tables::check [arc_unset $flop 0 when]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge): no when}
 
 test liberty-check-26 {an arc with an empty when fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 2 when {}]
+    ::yowl::tables::check [arc_set $flop 2 when {}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin D arc CLK to D (setup_rising): no when}
 
 test liberty-check-27 {an arc without related_pin, timing_type or timing_sense fails} -body {
     lmap key {related_pin timing_type timing_sense} {
-        catch {::yowl::liberty::check_cell [arc_unset $flop 1 $key]} message
+        catch {::yowl::tables::check [arc_unset $flop 1 $key]} message
         set message
     }
 } -result {{sky130_fd_sc_hd__dfrtp_4 pin Q arc ? to Q (clear): no related_pin} {sky130_fd_sc_hd__dfrtp_4 pin Q arc RESET_B to Q (?): no timing_type} {sky130_fd_sc_hd__dfrtp_4 pin Q arc RESET_B to Q (clear): no timing_sense}}
 
 test liberty-check-28 {a timing_sense that is not a unateness fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 timing_sense rising]
+    ::yowl::tables::check [arc_set $flop 0 timing_sense rising]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge): timing_sense 'rising' is not a unateness}
 
 test liberty-check-29 {a related pin that the cell lacks fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 related_pin CK]
+    ::yowl::tables::check [arc_set $flop 0 related_pin CK]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CK to Q (rising_edge): related_pin CK is not a pin of the cell}
 
 test liberty-check-30 {an unknown table kind fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 tables rise_power {{1 2 3} {1 2 3} {1 2 3}}]
+    ::yowl::tables::check [arc_set $flop 0 tables rise_power {{1 2 3} {1 2 3} {1 2 3}}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_power: unknown table kind}
 
 test liberty-check-31 {a delay table on an input fails} -body {
-    ::yowl::liberty::check_cell [arc_set $flop 0 pin D]
+    ::yowl::tables::check [arc_set $flop 0 pin D]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin D arc CLK to D (rising_edge) table cell_rise: a delay table belongs on an output, D is an input}
 
 test liberty-check-32 {an ff without clocked_on fails} -body {
-    ::yowl::liberty::check_cell [without $flop storage clocked_on]
+    ::yowl::tables::check [without $flop storage clocked_on]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: ff storage has no clocked_on}
 
 test liberty-check-33 {a latch without data_in fails} -body {
-    ::yowl::liberty::check_cell [without $gate storage data_in]
+    ::yowl::tables::check [without $gate storage data_in]
 } -returnCodes error -result {sky130_fd_sc_hd__dlclkp_2: latch storage has no data_in}
 
 test liberty-check-34 {a misspelled storage attribute fails} -body {
-    ::yowl::liberty::check_cell [with $flop storage claer !RESET_B]
+    ::yowl::tables::check [with $flop storage claer !RESET_B]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: ff storage has an unknown attribute claer}
 
 test liberty-check-35 {a cell without area fails} -body {
-    ::yowl::liberty::check_cell [dict remove $flop area]
+    ::yowl::tables::check [dict remove $flop area]
 } -returnCodes error -result {the cell tables have no area}
 
 test liberty-check-36 {tables that are not a dict fail} -body {
-    ::yowl::liberty::check_cell {cell sky130_fd_sc_hd__dfrtp_4 area}
+    ::yowl::tables::check {cell sky130_fd_sc_hd__dfrtp_4 area}
 } -returnCodes error -result {the cell tables are not a dict}
 
 test liberty-check-37 {pin attributes for a missing pin fail} -body {
-    ::yowl::liberty::check_cell [with $gate pin_attributes ENABLE {clock_gate_enable_pin true}]
+    ::yowl::tables::check [with $gate pin_attributes ENABLE {clock_gate_enable_pin true}]
 } -returnCodes error -result {sky130_fd_sc_hd__dlclkp_2: pin_attributes name ENABLE, which is not a pin}
 
 test liberty-check-38 {cell_text refuses a garbled cell} -body {
@@ -470,8 +488,8 @@ test liberty-template-3 {two same-size grids get distinct names in order of firs
 
 test liberty-template-4 {the other arc order swaps the names} -body {
     set changed [arc_set $flop 1 index_2 {0.0005 0.04 0.2}]
-    set arcs [dict get $changed arcs]
-    dict set changed arcs [list [lindex $arcs 1] [lindex $arcs 0]]
+    set timing [dict get $changed timing]
+    dict set changed timing [dict merge [dict create RESET_B-Q [dict get $timing RESET_B-Q]] $timing]
     set templates {}
     ::yowl::liberty::cell_text $changed templates
     list [dict get $templates del_dfrtp_4_3x3 index_2] [dict get $templates del_dfrtp_4_3x3_2 index_2]
@@ -479,9 +497,9 @@ test liberty-template-4 {the other arc order swaps the names} -body {
 
 test liberty-template-5 {a third grid of the same size gets _3} -body {
     set changed [arc_set $flop 1 index_2 {0.0005 0.04 0.2}]
-    set arc [lindex [dict get $changed arcs] 0]
-    dict set arc index_1 {0.02 0.5 1.5}
-    dict lappend changed arcs $arc
+    set extra [group $changed 0]
+    dict set extra index_1 {0.02 0.5 1.5}
+    dict set changed timing extra [list $extra]
     set templates {}
     ::yowl::liberty::cell_text $changed templates
     dict get $templates del_dfrtp_4_3x3_3 index_1
@@ -522,36 +540,29 @@ test liberty-write-1 {write_cell names the library after the default operating c
     expr {[read_text $path] eq [::yowl::liberty::library_text $header yowl_tt_025C_1v80 [list $flop]]}
 } -result 1
 
-test liberty-write-2 {write_cell takes the kit header when none is given} -setup {
-    if {[info commands ::yowl::kit::load_header] ne ""} {
-        rename ::yowl::kit::load_header ::yowl::kit::saved_load_header
-    }
-    namespace eval ::yowl::kit {}
-    proc ::yowl::kit::load_header {} {
-        return [with $::header nom_temperature 25.0]
-    }
+# the write stage on a tables file of tests/cases, in a build folder of its own
+test liberty-write-2 {yowl write turns build/tables/CELL.tcl into build/lib/cells/CELL.lib} -setup {
+    set saved $::yowl::build
+    set ::yowl::build [file join $scratch build]
+    ::yowl::kit::write_facts [::yowl::util::build_dir kit header.tcl] "test header" $header
+    file mkdir [::yowl::util::build_dir tables]
+    file copy -force [file join $cases dfrtp_4.tcl] [::yowl::tables::path sky130_fd_sc_hd__dfrtp_4]
 } -body {
-    set path [file join $scratch write kit.lib]
-    ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $path
-    lsearch -inline [split [read_text $path] \n] {*nom_temperature*}
+    ::yowl::liberty::main sky130_fd_sc_hd__dfrtp_4
+    expr {[read_text [::yowl::util::build_dir lib cells sky130_fd_sc_hd__dfrtp_4.lib]] eq
+        [::yowl::liberty::library_text $header yowl_tt_025C_1v80 [list $flop]]}
 } -cleanup {
-    rename ::yowl::kit::load_header {}
-    if {[info commands ::yowl::kit::saved_load_header] ne ""} {
-        rename ::yowl::kit::saved_load_header ::yowl::kit::load_header
-    }
-} -result {    nom_temperature : 25.0;}
+    set ::yowl::build $saved
+} -output "sky130_fd_sc_hd__dfrtp_4: written to [file join $scratch build lib cells sky130_fd_sc_hd__dfrtp_4.lib]\n" -result 1
 
-test liberty-write-3 {write_cell without any header fails} -setup {
-    if {[info commands ::yowl::kit::load_header] ne ""} {
-        rename ::yowl::kit::load_header ::yowl::kit::saved_load_header
-    }
+test liberty-write-3 {yowl write without a tables file fails naming it} -setup {
+    set saved $::yowl::build
+    set ::yowl::build [file join $scratch build]
 } -body {
-    ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] [file join $scratch write none.lib]
+    ::yowl::liberty::main sky130_fd_sc_hd__dfxbp_1
 } -cleanup {
-    if {[info commands ::yowl::kit::saved_load_header] ne ""} {
-        rename ::yowl::kit::saved_load_header ::yowl::kit::load_header
-    }
-} -returnCodes error -match glob -result {no Liberty header for *}
+    set ::yowl::build $saved
+} -returnCodes error -result "cannot read [file join $scratch build tables sky130_fd_sc_hd__dfxbp_1.tcl]"
 
 test liberty-write-4 {a missing tables file fails} -body {
     ::yowl::liberty::write_cell [file join $scratch nothing.tcl] [file join $scratch write nothing.lib] $header
@@ -583,20 +594,20 @@ test liberty-merge-2 {merge_main takes OUT LIBNAME CELLFILE...} -body {
     ::yowl::liberty::write_cell [file join $cases dlclkp_2.tcl] $first $header
     ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $second $header
     set out [file join $scratch merge out.lib]
-    ::yowl::liberty::merge_main $out other_name $first $second
+    ::yowl::merge::main $out other_name $first $second
     set text [read_text $out]
     list [expr {[lindex [split $text \n] 0] eq "library (\"other_name\") \{"}] \
         [regexp -all -inline -line {^    cell \("[^"]+"\)} $text]
 } -result {1 {{    cell ("sky130_fd_sc_hd__dlclkp_2")} {    cell ("sky130_fd_sc_hd__dfrtp_4")}}}
 
 test liberty-merge-3 {merge_main without cell files fails} -body {
-    ::yowl::liberty::merge_main [file join $scratch merge none.lib] $libname
+    ::yowl::merge::main [file join $scratch merge none.lib] $libname
 } -returnCodes error -result {usage: yowl merge OUT LIBNAME CELLFILE...}
 
 test liberty-merge-4 {a missing cell file fails} -body {
     set first [file join $scratch merge a.lib]
     ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $first $header
-    ::yowl::liberty::merge [file join $scratch merge missing.lib] $libname [list $first [file join $scratch merge absent.lib]]
+    ::yowl::merge::merge [file join $scratch merge missing.lib] $libname [list $first [file join $scratch merge absent.lib]]
 } -returnCodes error -result "cannot read [file join $scratch merge absent.lib]"
 
 test liberty-merge-5 {a template of the same name with other indices fails, naming both files} -body {
@@ -607,7 +618,7 @@ test liberty-merge-5 {a template of the same name with other indices fails, nami
     set text [string map {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfrtp_2} $text]
     set text [string map [list "index_2 (\"0.0005, 0.05, 0.2\");\n    \}" "index_2 (\"0.0005, 0.06, 0.2\");\n    \}"] $text]
     write_text $second $text
-    ::yowl::liberty::merge [file join $scratch merge clash_out.lib] $libname [list $first $second]
+    ::yowl::merge::merge [file join $scratch merge clash_out.lib] $libname [list $first $second]
 } -returnCodes error -result "template del_dfrtp_4_3x3 differs between [file join $scratch merge a.lib] and [file join $scratch merge clash.lib]"
 
 test liberty-merge-6 {a header that differs fails} -body {
@@ -615,13 +626,13 @@ test liberty-merge-6 {a header that differs fails} -body {
     set second [file join $scratch merge warm.lib]
     ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $first $header
     ::yowl::liberty::write_cell [file join $cases dlclkp_2.tcl] $second [with $header nom_temperature 26]
-    ::yowl::liberty::merge [file join $scratch merge warm_out.lib] $libname [list $first $second]
+    ::yowl::merge::merge [file join $scratch merge warm_out.lib] $libname [list $first $second]
 } -returnCodes error -result "[file join $scratch merge warm.lib]: header differs from the header of [file join $scratch merge a.lib]"
 
 test liberty-merge-7 {a cell in two files fails} -body {
     set first [file join $scratch merge a.lib]
     ::yowl::liberty::write_cell [file join $cases dfrtp_4.tcl] $first $header
-    ::yowl::liberty::merge [file join $scratch merge twice.lib] $libname [list $first $first]
+    ::yowl::merge::merge [file join $scratch merge twice.lib] $libname [list $first $first]
 } -returnCodes error -match glob -result {cell sky130_fd_sc_hd__dfrtp_4 is in both *}
 
 test liberty-merge-8 {a file not in the writer's form fails} -body {
@@ -634,7 +645,7 @@ test liberty-merge-8 {a file not in the writer's form fails} -body {
     write_text $garbled [string map {"\n    cell (" "\n  cell ("} [read_text $first]]
     set results {}
     foreach path [list $cut $garbled] {
-        catch {::yowl::liberty::merge [file join $scratch merge form.lib] $libname [list $first $path]} message
+        catch {::yowl::merge::merge [file join $scratch merge form.lib] $libname [list $first $path]} message
         lappend results [string map [list [file join $scratch merge] DIR] $message]
     }
     set results
@@ -643,7 +654,7 @@ test liberty-merge-8 {a file not in the writer's form fails} -body {
 test liberty-merge-9 {a file without a cell fails} -body {
     set empty [file join $scratch merge empty.lib]
     write_text $empty "[::yowl::liberty::header_text $header $libname {}]\}\n"
-    ::yowl::liberty::merge [file join $scratch merge empty_out.lib] $libname [list $empty]
+    ::yowl::merge::merge [file join $scratch merge empty_out.lib] $libname [list $empty]
 } -returnCodes error -result "[file join $scratch merge empty.lib]: no cell group"
 
 # readers

@@ -17,17 +17,17 @@ proc edge {delay {transition 0.05}} {
 
 # slowest side state
 test measure-slowest-1 {the slower state wins, first order} -body {
-    set picked [::yowl::measure::slowest [list [dict create fall [edge 0.30 0.05]] [dict create fall [edge 0.31 0.04]]]]
+    set picked [::yowl::side::slowest [list [dict create fall [edge 0.30 0.05]] [dict create fall [edge 0.31 0.04]]]]
     dict get $picked fall
 } -result {delay 0.31 transition 0.04 waveform {}}
 
 test measure-slowest-2 {the slower state wins, other order} -body {
-    set picked [::yowl::measure::slowest [list [dict create fall [edge 0.31 0.04]] [dict create fall [edge 0.30 0.05]]]]
+    set picked [::yowl::side::slowest [list [dict create fall [edge 0.31 0.04]] [dict create fall [edge 0.30 0.05]]]]
     dict get $picked fall
 } -result {delay 0.31 transition 0.04 waveform {}}
 
 test measure-slowest-3 {each edge takes its own slowest state} -body {
-    set picked [::yowl::measure::slowest [list \
+    set picked [::yowl::side::slowest [list \
         [dict create rise [edge 0.40] fall [edge 0.30]] \
         [dict create rise [edge 0.35] fall [edge 0.33]]]]
     list [dict get $picked rise delay] [dict get $picked fall delay]
@@ -35,19 +35,19 @@ test measure-slowest-3 {each edge takes its own slowest state} -body {
 
 # arc bound and its half
 test measure-bound-1 {half bound: 2.5 % of 1 ns passes just inside} -body {
-    ::yowl::measure::within_bound 1.0249 1.0 0.5
+    ::yowl::edge::within_bound 1.0249 1.0 0.5
 } -result 1
 
 test measure-bound-2 {half bound: just past 2.5 % of 1 ns fails} -body {
-    ::yowl::measure::within_bound 1.0251 1.0 0.5
+    ::yowl::edge::within_bound 1.0251 1.0 0.5
 } -result 0
 
 test measure-bound-3 {half bound: 1 ps floor on a 20 ps value, just inside} -body {
-    ::yowl::measure::within_bound 0.0209 0.020 0.5
+    ::yowl::edge::within_bound 0.0209 0.020 0.5
 } -result 1
 
 test measure-bound-4 {half bound: just past the 1 ps floor} -body {
-    ::yowl::measure::within_bound 0.0211 0.020 0.5
+    ::yowl::edge::within_bound 0.0211 0.020 0.5
 } -result 0
 
 # refinement rule on a 3 by 3 grid whose four cells have centres at known values
@@ -60,8 +60,8 @@ proc refine_case {centre_delay} {
     set centres {}
     set records {}
     foreach {i j} {0 0 0 1 1 0 1 1} {
-        set slew [::yowl::measure::log_centre [lindex $slews $i] [lindex $slews $i+1]]
-        set load [::yowl::measure::log_centre [lindex $loads $j] [lindex $loads $j+1]]
+        set slew [::yowl::refine::log_centre [lindex $slews $i] [lindex $slews $i+1]]
+        set load [::yowl::refine::log_centre [lindex $loads $j] [lindex $loads $j+1]]
         set value [dict get [::yowl::table::lookup $table $slew $load] value]
         if {$i == 1 && $j == 1} {
             set value [expr {$value * $centre_delay}]
@@ -69,7 +69,7 @@ proc refine_case {centre_delay} {
         lappend centres [list $i $j $slew $load]
         lappend records [list [dict create fall [edge $value]]]
     }
-    return [::yowl::measure::centre_check $tables $centres $records {{label all members 0}} $slews $loads]
+    return [::yowl::refine::centre_check $tables $centres $records {{label all members 0}} $slews $loads]
 }
 
 test measure-refine-1 {a centre 2.4 % off the lookup inserts nothing} -body {
@@ -85,27 +85,27 @@ test measure-refine-2 {a centre just past half the bound inserts its row and col
 
 # crossings to delay and slew; a falling output crosses 80 % before 20 %
 test measure-edge-1 {rise: delay from the 50 % crossing, slew 20 to 80 %} -body {
-    set levels [::yowl::measure::thresholds $::header]
+    set levels [::yowl::edge::thresholds $::header]
     set crossings {1.10e-9 1.12e-9 1.15e-9 1.17e-9 1.19e-9 1.20e-9 1.21e-9 1.23e-9 1.25e-9 1.29e-9 1.33e-9}
-    set record [::yowl::measure::edge_record $crossings 1.0e-9 rise $levels 1.0]
+    set record [::yowl::edge::record $crossings 1.0e-9 rise $levels 1.0]
     list [format %.4f [dict get $record delay]] [format %.4f [dict get $record transition]]
 } -result {0.2000 0.1000}
 
 test measure-edge-2 {fall: slew is the 80 % to 20 % time, positive} -body {
-    set levels [::yowl::measure::thresholds $::header]
+    set levels [::yowl::edge::thresholds $::header]
     set crossings {1.33e-9 1.29e-9 1.25e-9 1.23e-9 1.21e-9 1.20e-9 1.19e-9 1.17e-9 1.15e-9 1.12e-9 1.10e-9}
-    set record [::yowl::measure::edge_record $crossings 1.0e-9 fall $levels 1.0]
+    set record [::yowl::edge::record $crossings 1.0e-9 fall $levels 1.0]
     list [format %.4f [dict get $record delay]] [format %.4f [dict get $record transition]]
 } -result {0.2000 0.1000}
 
 test measure-edge-3 {a rise read as a fall fails} -body {
-    set levels [::yowl::measure::thresholds $::header]
+    set levels [::yowl::edge::thresholds $::header]
     set crossings {1.10e-9 1.12e-9 1.15e-9 1.17e-9 1.19e-9 1.20e-9 1.21e-9 1.23e-9 1.25e-9 1.29e-9 1.33e-9}
-    ::yowl::measure::edge_record $crossings 1.0e-9 fall $levels 1.0
+    ::yowl::edge::record $crossings 1.0e-9 fall $levels 1.0
 } -returnCodes error -result {fall edge crosses its slew thresholds in the wrong order}
 
 test measure-threshold-1 {a threshold outside the recorded voltages fails} -body {
-    ::yowl::measure::thresholds [dict replace $::header slew_lower_threshold_pct_rise 30 slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_rise 70 slew_upper_threshold_pct_fall 70 input_threshold_pct_rise 45 input_threshold_pct_fall 45 output_threshold_pct_rise 45 output_threshold_pct_fall 45]
+    ::yowl::edge::thresholds [dict replace $::header slew_lower_threshold_pct_rise 30 slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_rise 70 slew_upper_threshold_pct_fall 70 input_threshold_pct_rise 45 input_threshold_pct_fall 45 output_threshold_pct_rise 45 output_threshold_pct_fall 45]
 } -returnCodes error -match glob -result {threshold 45 % is not among*}
 
 # timelines: the related pin moves with the index ramp, side pins with their own
@@ -122,20 +122,20 @@ test measure-timeline-2 {a measured phase that does not move the related pin fai
 
 # split or slowest for free side states: CLK moves the delay by the given values, D never does
 proc split_case {clk_low clk_high} {
-    set variants {}
+    set states {}
     set records {}
     foreach clk {0 1} delay [list $clk_low $clk_high] {
         foreach d {0 1} {
-            lappend variants [dict create label x state [dict create CLK $clk D $d]]
+            lappend states [dict create label x levels [dict create CLK $clk D $d]]
             lappend records [dict create fall [edge $delay]]
         }
     }
     set store [dict create 0.01,0.001 $records]
-    set partitions [::yowl::measure::partitions $variants $store]
-    set result [dict create slews 0.01 loads 0.001 store $store variants $variants partitions $partitions]
+    set groups [::yowl::side::groups $states $store]
+    set result [dict create slews 0.01 loads 0.001 store $store states $states groups $groups]
     set arc {pin Q related_pin RESET_B timing_type clear timing_sense positive_unate when 1}
-    lassign [::yowl::measure::timing_groups $arc $result] split groups
-    return [list $split [lmap group $groups {dict get $group when}] [lmap group $groups {dict get $group tables cell_fall}]]
+    set timing [::yowl::side::timing_groups $arc $result]
+    return [list [expr {[llength $timing] > 1}] [lmap group $timing {dict get $group when}] [lmap group $timing {dict get $group tables cell_fall}]]
 }
 
 test measure-split-1 {states within the bound: one group holding the slower} -body {
@@ -155,45 +155,44 @@ test measure-split-4 {the same, other order} -body {
 } -result {1 {!CLK CLK} {0.4202 0.400}}
 
 test measure-split-5 {a split group under a when of its own} -body {
-    set variants {{label !SCE state {SCE 0}} {label SCE state {SCE 1}}}
+    set states {{label !SCE levels {SCE 0}} {label SCE levels {SCE 1}}}
     set store [dict create 0.01,0.001 [list [dict create rise [edge 0.3]] [dict create rise [edge 0.5]]]]
-    set result [dict create slews 0.01 loads 0.001 store $store variants $variants \
-        partitions [::yowl::measure::partitions $variants $store]]
+    set result [dict create slews 0.01 loads 0.001 store $store states $states \
+        groups [::yowl::side::groups $states $store]]
     set arc {pin Q related_pin CLK timing_type rising_edge timing_sense non_unate when RESET_B}
-    lassign [::yowl::measure::timing_groups $arc $result] split groups
-    lmap group $groups {list [dict get $group when] [dict get $group sdf_cond]}
+    lmap group [::yowl::side::timing_groups $arc $result] {list [dict get $group when] [dict get $group sdf_cond]}
 } -result {{RESET_B&!SCE {RESET_B && !SCE}} {RESET_B&SCE {RESET_B && SCE}}}
 
 test measure-split-6 {equal delays but transitions just past the bound still split} -body {
-    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set states {{label !CLK levels {CLK 0}} {label CLK levels {CLK 1}}}
     set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0406]] [dict create fall [edge 0.4536 0.0385]]]]
-    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+    lmap group [::yowl::side::groups $states $store] {dict get $group label}
 } -result {!CLK CLK}
 
 test measure-split-7 {the same, other order} -body {
-    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set states {{label !CLK levels {CLK 0}} {label CLK levels {CLK 1}}}
     set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0385]] [dict create fall [edge 0.4536 0.0406]]]]
-    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+    lmap group [::yowl::side::groups $states $store] {dict get $group label}
 } -result {!CLK CLK}
 
 test measure-split-8 {transitions 2 ps apart on a 40 ps edge stay merged} -body {
-    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set states {{label !CLK levels {CLK 0}} {label CLK levels {CLK 1}}}
     set store [dict create 0.5,0.001 [list [dict create fall [edge 0.4536 0.0400]] [dict create fall [edge 0.4536 0.0419]]]]
-    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+    lmap group [::yowl::side::groups $states $store] {dict get $group label}
 } -result all
 
 test measure-split-9 {a waveform crossing just past the bound splits} -body {
-    set variants {{label !CLK state {CLK 0}} {label CLK state {CLK 1}}}
+    set states {{label !CLK levels {CLK 0}} {label CLK levels {CLK 1}}}
     set one [dict create delay 0.4 transition 0.04 waveform {0.30 0.40 0.50}]
     set other [dict create delay 0.4 transition 0.04 waveform {0.30 0.40 0.5252}]
     set store [dict create 0.5,0.001 [list [dict create rise $one] [dict create rise $other]]]
-    lmap partition [::yowl::measure::partitions $variants $store] {dict get $partition label}
+    lmap group [::yowl::side::groups $states $store] {dict get $group label}
 } -result {!CLK CLK}
 
 # side states named in the phases
-test measure-variants-1 {@D and @DE are substituted as whole names} -body {
+test measure-states-1 {@D and @DE are substituted as whole names} -body {
     set arc {related_pin CLK pin Q free {D DE} init {CLK 0 D 0 DE 0} phases {{D @D} {DE @DE} {CLK 1 measure {Q rise}}}}
-    lmap variant [::yowl::cells::variants $arc] {lrange [dict get $variant sequence phases] 0 1}
+    lmap state [::yowl::side::states $arc] {lrange [dict get $state sequence phases] 0 1}
 } -result {{{D 0} {DE 0}} {{D 0} {DE 1}} {{D 1} {DE 0}} {{D 1} {DE 1}}}
 
 test measure-cells-1 {an arc that measures no edge is refused} -body {
@@ -211,12 +210,12 @@ test measure-refine-3 {a waveform crossing just past half the bound inserts its 
         rise.delay [dict create index_1 $slews index_2 $loads values $delays] \
         rise.crossing0 [dict create index_1 $slews index_2 $loads values {{0.30 0.32} {0.31 0.33}}] \
         rise.crossing1 [dict create index_1 $slews index_2 $loads values $delays]]]
-    set slew [::yowl::measure::log_centre 0.01 0.04]
-    set load [::yowl::measure::log_centre 0.001 0.004]
+    set slew [::yowl::refine::log_centre 0.01 0.04]
+    set load [::yowl::refine::log_centre 0.001 0.004]
     set estimate [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.crossing0] $slew $load] value]
     set delay [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.delay] $slew $load] value]
     set record [dict create rise [dict create delay $delay transition 0.05 waveform [list [expr {$estimate / 1.026}] $delay]]]
-    set verdict [::yowl::measure::centre_check $tables [list [list 0 0 $slew $load]] [list [list $record]] {{label all members 0}} $slews $loads]
+    set verdict [::yowl::refine::centre_check $tables [list [list 0 0 $slew $load]] [list [list $record]] {{label all members 0}} $slews $loads]
     list [dict keys [dict get $verdict rows]] [dict get $verdict where] [dict get $verdict misses]
 } -result {0 {rise.crossing0 1} 0}
 
@@ -226,20 +225,20 @@ test measure-refine-4 {a centre past the full bound is counted as a miss} -body 
 } -result 1
 
 test measure-refine-5 {no table to compare fails} -body {
-    ::yowl::measure::centre_check {{}} {{0 0 0.02 0.002}} {{{}}} {{label all members 0}} {0.01 0.04} {0.001 0.004}
+    ::yowl::refine::centre_check {{}} {{0 0 0.02 0.002}} {{{}}} {{label all members 0}} {0.01 0.04} {0.001 0.004}
 } -returnCodes error -result {no table value to compare at the grid centres}
 
 # the half-step test holds delay and slew to a quarter of the arc bound
 test measure-bound-5 {quarter bound: just inside 1.25 % of 1 ns} -body {
-    ::yowl::measure::within_bound 1.0124 1.0 0.25
+    ::yowl::edge::within_bound 1.0124 1.0 0.25
 } -result 1
 
 test measure-bound-6 {quarter bound: just past 1.25 % of 1 ns} -body {
-    ::yowl::measure::within_bound 1.0126 1.0 0.25
+    ::yowl::edge::within_bound 1.0126 1.0 0.25
 } -result 0
 
 test measure-bound-7 {quarter bound: just past its 0.5 ps floor} -body {
-    list [::yowl::measure::within_bound 0.0204 0.020 0.25] [::yowl::measure::within_bound 0.0206 0.020 0.25]
+    list [::yowl::edge::within_bound 0.0204 0.020 0.25] [::yowl::edge::within_bound 0.0206 0.020 0.25]
 } -result {1 0}
 
 test measure-refine-6 {a centre just inside the full bound is no miss, just past it is} -body {
@@ -248,31 +247,31 @@ test measure-refine-6 {a centre just inside the full bound is no miss, just past
 
 # an output counts as settled only past 95 % of its swing
 test measure-settled-1 {rise just below and just above 95 % of VDD} -body {
-    list [::yowl::measure::settled rise 1.709 1.8] [::yowl::measure::settled rise 1.711 1.8]
+    list [::yowl::edge::settled rise 1.709 1.8] [::yowl::edge::settled rise 1.711 1.8]
 } -result {0 1}
 
 test measure-settled-2 {fall just above and just below 5 % of VDD} -body {
-    list [::yowl::measure::settled fall 0.091 1.8] [::yowl::measure::settled fall 0.089 1.8]
+    list [::yowl::edge::settled fall 0.091 1.8] [::yowl::edge::settled fall 0.089 1.8]
 } -result {0 1}
 
 # pin capacitance keeps the largest state of each edge
 test measure-pincap-2 {larger rise and fall of two states, first order} -body {
-    set caps [::yowl::measure::pincap_values {c0 D c1 D} {c0_rise -3.6e-15 c0_fall 3.0e-15 c1_rise -2.7e-15 c1_fall 3.6e-15} 1.8]
+    set caps [::yowl::pincap::values {c0 D c1 D} {c0_rise -3.6e-15 c0_fall 3.0e-15 c1_rise -2.7e-15 c1_fall 3.6e-15} 1.8]
     lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
 } -result {0.0020 0.0020 0.0020}
 
 test measure-pincap-3 {the same, other order} -body {
-    set caps [::yowl::measure::pincap_values {c0 D c1 D} {c0_rise -2.7e-15 c0_fall 3.6e-15 c1_rise -3.6e-15 c1_fall 3.0e-15} 1.8]
+    set caps [::yowl::pincap::values {c0 D c1 D} {c0_rise -2.7e-15 c0_fall 3.6e-15 c1_rise -3.6e-15 c1_fall 3.0e-15} 1.8]
     lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
 } -result {0.0020 0.0020 0.0020}
 
 test measure-pincap-4 {rise and fall differ: capacitance is the larger} -body {
-    set caps [::yowl::measure::pincap_values {c0 D} {c0_rise -3.6e-15 c0_fall 1.8e-15} 1.8]
+    set caps [::yowl::pincap::values {c0 D} {c0_rise -3.6e-15 c0_fall 1.8e-15} 1.8]
     lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [dict get $caps D $name]}
 } -result {0.0020 0.0010 0.0020}
 
 test measure-pincap-5 {charge of the wrong sign fails} -body {
-    ::yowl::measure::pincap_values {c0 D} {c0_rise 3.6e-15 c0_fall 3.6e-15} 1.8
+    ::yowl::pincap::values {c0 D} {c0_rise 3.6e-15 c0_fall 3.6e-15} 1.8
 } -returnCodes error -match glob -result {pin D: charge of the wrong sign*}
 
 test measure-data-1 {a data file that is not a dict fails} -body {
@@ -291,7 +290,7 @@ test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body 
     set paths [::yowl::kit::paths]
     set models [dict create file [dict get $paths models] section tt digest {}]
     set context [::yowl::deck::context fakecap $::header $models $netlist {A B VGND VNB VPB VPWR}]
-    set caps [::yowl::measure::pincap $context $::header {inputs {A B}} fakecap]
+    set caps [::yowl::pincap::measure $context $::header {A B} fakecap]
     set result {}
     foreach pin {A B} expected {0.002 0.003} {
         foreach name {rise_capacitance fall_capacitance capacitance} {

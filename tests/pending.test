@@ -96,10 +96,27 @@ test pending-3.4 {a missing list fails} -body {
     outcome {::yowl::verify::pending [file join [temporaryDirectory] no_such_pending]}
 } -match glob -result {1 YOWL {*does not exist*}}
 
-test pending-4.1 {main dispatches pending} -body {
-    set path [makeFile $clean pending.txt]
-    llength [::yowl::verify::main pending $path]
-} -output * -match glob -result 0
+# keys of the rows that main pending returns for the clean list
+proc dispatched_keys {} {
+    set path [makeFile $::clean pending.txt]
+    return [lmap row [::yowl::verify::main pending $path] {lindex $row 0}]
+}
+
+set clean_keys {yowl:liberty:sky130_fd_sc_hd__dlxtn_1/tt/present yowl-full:arcs:sky130_fd_sc_hd__dfrtp_4/tt/capacitance/D yowl-ecsm:waveforms yowl-faults:voltages_reversed}
+
+test pending-4.1 {main dispatches pending and returns its rows} -body {
+    dispatched_keys
+} -output * -match glob -result $clean_keys
+
+test pending-4.1b {pending-4.1 fails when verify::pending does nothing} -setup {
+    rename ::yowl::verify::pending ::yowl::verify::saved_pending
+    proc ::yowl::verify::pending {path} {}
+} -body {
+    expr {[dispatched_keys] eq $clean_keys}
+} -cleanup {
+    rename ::yowl::verify::pending {}
+    rename ::yowl::verify::saved_pending ::yowl::verify::pending
+} -result 0
 
 test pending-4.2 {main fails on a verify proc that is not loaded} -setup {
     set saved [info commands ::yowl::verify::unseen]

@@ -151,7 +151,7 @@ test waveform-7 {a time that is not a number fails} -body {
 
 # garbled tables
 test check-1 {the good tables pass} -body {
-    list [::yowl::table::check $grid] [::yowl::table::check $waves waveform]
+    list [::yowl::tables::check_table $grid] [::yowl::tables::check_table $waves waveform]
 } -result {{} {}}
 
 test check-2 {a repeated index_1 entry fails} -body {
@@ -161,7 +161,7 @@ test check-2 {a repeated index_1 entry fails} -body {
 
 test check-3 {a decreasing index_2 fails} -body {
     set bad [dict replace $grid index_2 {0.01 0.05 0.02 0.13}]
-    yowl_error {::yowl::table::check $bad}
+    yowl_error {::yowl::tables::check_table $bad}
 } -match glob -result {1 YOWL {index_2 does not increase strictly*}}
 
 test check-4 {a row one entry short fails} -body {
@@ -171,7 +171,7 @@ test check-4 {a row one entry short fails} -body {
 
 test check-5 {a missing row fails} -body {
     set bad [dict replace $grid values {{1.0 1.5 2.5 4.0} {2.0 2.8 4.4 7.0}}]
-    yowl_error {::yowl::table::check $bad}
+    yowl_error {::yowl::tables::check_table $bad}
 } -match glob -result {1 YOWL {values has 2 rows*}}
 
 test check-6 {an entry that is not a number fails} -body {
@@ -182,7 +182,7 @@ test check-6 {an entry that is not a number fails} -body {
 test check-7 {NaN and Inf entries fail} -body {
     lmap word {NaN Inf} {
         set bad [dict replace $grid values [list {1.0 1.5 2.5 4.0} {2.0 2.8 4.4 7.0} [list 5.0 $word 9.0 13.0]]]
-        lrange [yowl_error {::yowl::table::check $bad}] 0 1
+        lrange [yowl_error {::yowl::tables::check_table $bad}] 0 1
     }
 } -result {{1 YOWL} {1 YOWL}}
 
@@ -193,15 +193,15 @@ test check-8 {each missing key fails} -body {
 } -result {{1 YOWL {table has no index_1}} {1 YOWL {table has no index_2}} {1 YOWL {table has no values}}}
 
 test check-9 {an index of one entry fails} -body {
-    yowl_error {::yowl::table::check [dict replace $grid index_1 {0.1} values {{1.0 1.5 2.5 4.0}}]}
+    yowl_error {::yowl::tables::check_table [dict replace $grid index_1 {0.1} values {{1.0 1.5 2.5 4.0}}]}
 } -match glob -result {1 YOWL {index_1 has 1 entries*}}
 
 test check-10 {text that is not a dict fails} -body {
-    yowl_error {::yowl::table::check {index_1 {0.1 0.3} index_2}}
+    yowl_error {::yowl::tables::check_table {index_1 {0.1 0.3} index_2}}
 } -result {1 YOWL {table is not a dict}}
 
 test check-11 {an index entry that is not a number fails} -body {
-    yowl_error {::yowl::table::check [dict replace $grid index_2 {0.01 0.02 load 0.13}]}
+    yowl_error {::yowl::tables::check_table [dict replace $grid index_2 {0.01 0.02 load 0.13}]}
 } -match glob -result {1 YOWL {index_2 entry 'load' is not a number}}
 
 test check-12 {a point that is not a number fails} -body {

@@ -9,9 +9,9 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 set grid {index_1 {0.01 0.02 0.05} index_2 {0.001 0.002 0.004}}
 set tables [dict create sky130_fd_sc_hd__dfrtp_4 [dict create \
     storage {kind ff} \
-    arcs [list \
-        [dict merge $grid {pin Q related_pin CLK when RESET_B}] \
-        [dict merge $grid {pin Q related_pin RESET_B when !CLK}]]]]
+    timing [dict create \
+        CLK-Q [list [dict merge $grid {pin Q related_pin CLK when RESET_B}]] \
+        RESET_B-Q [list [dict merge $grid {pin Q related_pin RESET_B when !CLK}]]]]]
 set kit [dict create sky130_fd_sc_hd__dfrtp_4 {indices {Q {index_1 {0.01 0.05} index_2 {0.001 0.004}}}}]
 
 # medians
@@ -126,18 +126,18 @@ test verify-unseen-7 {no cell named fails} -body {
 } -returnCodes error -result {usage: yowl verify unseen CELL...}
 
 test verify-members-1 {split groups take the side states their when names} -body {
-    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
-    ::yowl::verify::group_members {{when !CLK} {when CLK}} $variants test
+    set states [::yowl::side::states {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::side::members {{when !CLK} {when CLK}} $states test
 } -result {{0 1} {2 3}}
 
 test verify-members-2 {one group with a when of its own takes every state} -body {
-    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
-    ::yowl::verify::group_members {{when RESET_B}} $variants test
+    set states [::yowl::side::states {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::side::members {{when RESET_B}} $states test
 } -result {{0 1 2 3}}
 
 test verify-members-3 {a state left out of every group fails} -body {
-    set variants [::yowl::cells::variants {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
-    ::yowl::verify::group_members {{when !CLK&D}} $variants test
+    set states [::yowl::side::states {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
+    ::yowl::side::members {{when !CLK&D}} $states test
 } -returnCodes error -match glob -result {test: side state !CLK&!D is not in exactly one written group}
 
 cleanupTests

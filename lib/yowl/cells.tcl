@@ -55,34 +55,3 @@ proc ::yowl::cells::check {description path} {
         }
     }
 }
-
-# every state of the free side inputs, as {label substitutions}
-proc ::yowl::cells::variants {arc} {
-    set free [expr {[dict exists $arc free] ? [dict get $arc free] : {}}]
-    set states {{}}
-    foreach pin $free {
-        set grown {}
-        foreach state $states {
-            lappend grown [concat $state [list $pin 0]] [concat $state [list $pin 1]]
-        }
-        set states $grown
-    }
-
-    set variants {}
-    foreach state $states {
-        set terms {}
-        set phases [dict get $arc phases]
-        dict for {pin level} $state {
-            lappend terms [expr {$level ? $pin : "!$pin"}]
-            # whole names only, so @D never eats the start of @DE
-            set phases [regsub -all "@${pin}(?!\\w)" $phases $level]
-        }
-        set label [expr {[llength $terms] ? [join $terms &] : "all"}]
-        if {[string first @ $phases] >= 0} {
-            ::yowl::util::fail "arc [dict get $arc related_pin] to [dict get $arc pin] has an unset side input in $phases"
-        }
-        lappend variants [dict create label $label state $state \
-            sequence [dict create init [dict get $arc init] phases $phases]]
-    }
-    return $variants
-}

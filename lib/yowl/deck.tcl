@@ -1,3 +1,4 @@
+# SPICE deck text: every deck is rendered here from its template
 namespace eval ::yowl::deck {
     variable lead 0.2e-9
 }
@@ -19,7 +20,7 @@ proc ::yowl::deck::render {text mapping} {
     return $deck
 }
 
-proc ::yowl::deck::number {value} {
+proc ::yowl::deck::spice_value {value} {
     return [format %.6e $value]
 }
 
@@ -33,10 +34,10 @@ proc ::yowl::deck::context {cell header models netlist ports} {
     }
 
     set supplies {}
-    set voltages [dict get $header voltage_map]
+    set voltage_map [dict get $header voltage_map]
     foreach port $ports {
-        if {[dict exists $voltages $port]} {
-            lappend supplies "V$port $port 0 [dict get $voltages $port]"
+        if {[dict exists $voltage_map $port]} {
+            lappend supplies "V$port $port 0 [dict get $voltage_map $port]"
         }
     }
     if {[llength $supplies] != 4} {
@@ -54,7 +55,7 @@ proc ::yowl::deck::context {cell header models netlist ports} {
         SUPPLIES [join $supplies \n] \
         PORTS $ports \
         vdd $vdd \
-        supply_ports [dict keys $voltages]]
+        supply_ports [dict keys $voltage_map]]
 }
 
 # phase start times and PWL breakpoints of one stimulus sequence
@@ -122,7 +123,7 @@ proc ::yowl::deck::sources {timeline vdd} {
 proc ::yowl::deck::param_lines {params} {
     set lines {}
     dict for {name value} $params {
-        lappend lines ".param $name=[number $value]"
+        lappend lines ".param $name=[spice_value $value]"
     }
     return [join $lines \n]
 }
@@ -130,18 +131,18 @@ proc ::yowl::deck::param_lines {params} {
 proc ::yowl::deck::alter_lines {params} {
     set lines {}
     dict for {name value} $params {
-        lappend lines "alterparam $name=[number $value]"
+        lappend lines "alterparam $name=[spice_value $value]"
     }
     return $lines
 }
 
 # one transient of an edge deck, with its crossings and sentinel
 # returns {control-lines expected-names}
-proc ::yowl::deck::edge_point {name timeline params step voltages vdd} {
+proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd} {
     set lines [alter_lines $params]
     lappend lines reset
     set stop [dict get $timeline stop]
-    lappend lines "tran [number $step] [number $stop] 0 [number $step]"
+    lappend lines "tran [spice_value $step] [spice_value $stop] 0 [spice_value $step]"
 
     set names {}
     set starts [dict get $timeline starts]
@@ -152,18 +153,92 @@ proc ::yowl::deck::edge_point {name timeline params step voltages vdd} {
         set to [lindex $starts [expr {$phase + 1}]]
         set sense [expr {$direction eq "rise" ? "RISE" : "FALL"}]
         set level 0
-        foreach voltage $voltages {
+        foreach voltage $normalized_voltage {
             set measure_name ${name}_e${edge}_v$level
-            lappend lines "meas tran $measure_name WHEN v($pin)=[number [expr {$voltage * $vdd}]] $sense=1 FROM=[number $from] TO=[number $to]"
+            lappend lines "meas tran $measure_name WHEN v($pin)=[spice_value [expr {$voltage * $vdd}]] $sense=1 FROM=[spice_value $from] TO=[spice_value $to]"
             lappend names $measure_name
             incr level
         }
         set measure_name ${name}_e${edge}_end
         # one step short of the phase end, because the last phase ends at tstop, just past the last time point
-        lappend lines "meas tran $measure_name FIND v($pin) AT=[number [expr {$to - $step}]]"
+        lappend lines "meas tran $measure_name FIND v($pin) AT=[spice_value [expr {$to - $step}]]"
         lappend names $measure_name
         incr edge
     }
-    lappend lines "let ${name}_tend = time\[length(time)-1\]" "print ${name}_tend" "echo yowl_done $name"
+    lappend lines {*}[sentinel $name]
     return [list $lines $names]
+}
+
+# end time and sentinel of one transient, which the log check requires
+proc ::yowl::deck::sentinel {name} {
+    return [list "let ${name}_tend = time\[length(time)-1\]" "print ${name}_tend" "echo yowl_done $name"]
+}
+
+proc ::yowl::deck::fields {context} {
+    return [dict remove $context vdd supply_ports]
+}
+
+proc ::yowl::deck::load_param {pin} {
+    return cload_[string tolower $pin]
+}
+
+# Edge decks
+
+proc ::yowl::deck::edge_deck {context arc state pin params sources points} {
+    set mapping [dict merge [fields $context] [dict create \
+        ARC $arc \
+        STATE $state \
+        PARAMS [param_lines $params] \
+        SOURCES $sources \
+        LOADS "C$pin $pin 0 \{[load_param $pin]\}" \
+        POINTS [join $points \n]]]
+    return [render [template edge] $mapping]
+}
+
+# Pin capacitance decks
+
+# every input rises at RISE_AT and falls at FALL_AT; its levels are parameters, so a probe holds it still
+proc ::yowl::deck::pincap_sources {inputs rise_at fall_at ramp} {
+    set lines {}
+    foreach pin $inputs {
+        set name [string tolower $pin]
+        lappend lines "V$pin $pin 0 PWL(0 \{l_$name\} [spice_value $rise_at] \{l_$name\} [spice_value [expr {$rise_at + $ramp}]] \{h_$name\} [spice_value $fall_at] \{h_$name\} [spice_value [expr {$fall_at + $ramp}]] \{l_$name\})"
+    }
+    return [join $lines \n]
+}
+
+# levels of one probe: PIN swings, every other input holds its level in STATE
+proc ::yowl::deck::pincap_levels {inputs pin state vdd} {
+    set params {}
+    foreach input $inputs {
+        set name [string tolower $input]
+        if {$input eq $pin} {
+            dict set params l_$name 0
+            dict set params h_$name $vdd
+        } else {
+            set level [expr {[dict get $state $input] ? $vdd : 0}]
+            dict set params l_$name $level
+            dict set params h_$name $level
+        }
+    }
+    return $params
+}
+
+# charge drawn from the source of PIN over each edge
+proc ::yowl::deck::pincap_probe {probe pin params rise_at fall_at stop} {
+    set lines [alter_lines $params]
+    lappend lines reset
+    lappend lines "tran 1e-12 [spice_value $stop] 0 1e-12"
+    lappend lines "meas tran ${probe}_rise INTEG i(V$pin) FROM=[spice_value $rise_at] TO=[spice_value $fall_at]"
+    lappend lines "meas tran ${probe}_fall INTEG i(V$pin) FROM=[spice_value $fall_at] TO=[spice_value $stop]"
+    lappend lines {*}[sentinel $probe]
+    return $lines
+}
+
+proc ::yowl::deck::pincap_deck {context params sources points} {
+    set mapping [dict merge [fields $context] [dict create \
+        PARAMS [param_lines $params] \
+        SOURCES $sources \
+        POINTS [join $points \n]]]
+    return [render [template pincap] $mapping]
 }

@@ -1,4 +1,4 @@
-# Liberty writer and merger
+# Liberty writer: one cell file from its tables file
 namespace eval ::yowl::liberty {
     namespace path ::yowl::util
 
@@ -12,16 +12,6 @@ namespace eval ::yowl::liberty {
         operating_conditions voltage_map
     }
 
-    # table kinds in the order they are written, with their template prefix and variables
-    variable table_kinds {
-        cell_rise       {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
-        rise_transition {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
-        cell_fall       {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
-        fall_transition {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
-        rise_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
-        fall_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
-    }
-
     variable pg_pins {
         VPWR {pg_type primary_power related_bias_pin VPB}
         VGND {pg_type primary_ground related_bias_pin VNB}
@@ -29,28 +19,13 @@ namespace eval ::yowl::liberty {
         VNB  {pg_type pwell physical_connection device_layer}
     }
 
-    variable storage_keys {
-        ff    {required {clocked_on next_state} optional {clear preset clear_preset_var1 clear_preset_var2}}
-        latch {required {enable data_in} optional {clear preset clear_preset_var1 clear_preset_var2}}
-    }
-
     variable prefix sky130_fd_sc_hd__
 }
 
 # Numbers and text
 
-proc ::yowl::liberty::finite {text} {
-    if {![string is double -strict $text]} {
-        return 0
-    }
-    if {[catch {expr {abs(double($text))}} magnitude]} {
-        return 0
-    }
-    return [expr {$magnitude < Inf}]
-}
-
 # Seven significant digits, never in exponent form, so every index and value reads the same way.
-proc ::yowl::liberty::number {value} {
+proc ::yowl::liberty::format_value {value} {
     set text [format %.7g $value]
     if {[string first e $text] >= 0} {
         set exponent [expr {int(floor(log10(abs(double($value)))))}]
@@ -120,12 +95,12 @@ proc ::yowl::liberty::check_header {header} {
     if {![dict exists $conditions [dict get $header default_operating_conditions]]} {
         fail "default_operating_conditions [dict get $header default_operating_conditions] is not among the operating conditions"
     }
-    set voltages [dict get $header voltage_map]
-    if {[catch {dict size $voltages}]} {
+    set voltage_map [dict get $header voltage_map]
+    if {[catch {dict size $voltage_map}]} {
         fail "header voltage_map is not a dict"
     }
     foreach supply {VPWR VGND VPB VNB} {
-        if {![dict exists $voltages $supply]} {
+        if {![dict exists $voltage_map $supply]} {
             fail "header voltage_map has no $supply"
         }
     }
@@ -204,7 +179,7 @@ proc ::yowl::liberty::template_name {cell ni nj {suffix {}}} {
 
 # Same-size grids with different indices get _2, _3 and so on in order of first use.
 proc ::yowl::liberty::template_for {templates_var cell kind index_1 index_2} {
-    variable table_kinds
+    set table_kinds $::yowl::tables::table_kinds
     upvar 1 $templates_var templates
     set prefix [dict get $table_kinds $kind prefix]
     lassign [dict get $table_kinds $kind variables] variable_1 variable_2
@@ -236,214 +211,6 @@ proc ::yowl::liberty::template_for {templates_var cell kind index_1 index_2} {
     }
 }
 
-# Cell checks
-
-proc ::yowl::liberty::arc_label {arc} {
-    set related [expr {[dict exists $arc related_pin] ? [dict get $arc related_pin] : "?"}]
-    set pin [expr {[dict exists $arc pin] ? [dict get $arc pin] : "?"}]
-    set type [expr {[dict exists $arc timing_type] ? [dict get $arc timing_type] : "?"}]
-    return "arc $related to $pin ($type)"
-}
-
-proc ::yowl::liberty::check_index {where name index positive} {
-    if {[catch {llength $index}] || [llength $index] == 0} {
-        fail "$where: $name is empty or not a list"
-    }
-    set previous {}
-    foreach entry $index {
-        if {![finite $entry]} {
-            fail "$where: $name entry '$entry' is not a finite number"
-        }
-        if {$previous ne "" && $entry <= $previous} {
-            fail "$where: $name does not increase strictly ($previous then $entry)"
-        }
-        set previous $entry
-    }
-    if {$positive && [lindex $index 0] <= 0} {
-        fail "$where: $name starts at a transition of [lindex $index 0], which must be above 0"
-    }
-}
-
-proc ::yowl::liberty::check_cell {tables} {
-    variable table_kinds
-    variable storage_keys
-    if {[catch {dict size $tables}]} {
-        fail "the cell tables are not a dict"
-    }
-    foreach key {cell area pins arcs} {
-        if {![dict exists $tables $key]} {
-            fail "the cell tables have no $key"
-        }
-    }
-    set cell [dict get $tables cell]
-    if {![finite [dict get $tables area]] || [dict get $tables area] <= 0} {
-        fail "$cell: area '[dict get $tables area]' is not a positive number"
-    }
-
-    # pins
-    set pins [dict get $tables pins]
-    if {[catch {dict size $pins}] || [dict size $pins] == 0} {
-        fail "$cell: pins are empty or not a dict"
-    }
-    dict for {pin attributes} $pins {
-        if {[catch {dict size $attributes}]} {
-            fail "$cell pin $pin: attributes are not a dict"
-        }
-        if {![dict exists $attributes direction]} {
-            fail "$cell pin $pin: no direction"
-        }
-        switch -- [dict get $attributes direction] {
-            input {set required {capacitance}}
-            output {set required {function max_capacitance}}
-            default {fail "$cell pin $pin: direction '[dict get $attributes direction]' is neither input nor output"}
-        }
-        foreach key $required {
-            if {![dict exists $attributes $key] || [dict get $attributes $key] eq ""} {
-                fail "$cell pin $pin: no $key"
-            }
-        }
-        foreach key {capacitance rise_capacitance fall_capacitance max_transition max_capacitance} {
-            if {[dict exists $attributes $key]} {
-                set value [dict get $attributes $key]
-                if {![finite $value] || $value <= 0} {
-                    fail "$cell pin $pin: $key '$value' is not a positive number"
-                }
-            }
-        }
-    }
-    if {[dict exists $tables pin_attributes]} {
-        dict for {pin attributes} [dict get $tables pin_attributes] {
-            if {![dict exists $pins $pin]} {
-                fail "$cell: pin_attributes name $pin, which is not a pin"
-            }
-            if {[catch {dict size $attributes}]} {
-                fail "$cell pin $pin: pin_attributes are not a dict"
-            }
-        }
-    }
-    if {[dict exists $tables cell_attributes] && [catch {dict size [dict get $tables cell_attributes]}]} {
-        fail "$cell: cell_attributes are not a dict"
-    }
-
-    # storage
-    if {[dict exists $tables storage]} {
-        set storage [dict get $tables storage]
-        if {[catch {dict size $storage}] || ![dict exists $storage kind] || ![dict exists $storage_keys [dict get $storage kind]]} {
-            fail "$cell: storage is not an ff or latch description"
-        }
-        set kind [dict get $storage kind]
-        if {![dict exists $storage names] || [llength [dict get $storage names]] != 2} {
-            fail "$cell: $kind storage needs names of two state variables"
-        }
-        foreach key [dict get $storage_keys $kind required] {
-            if {![dict exists $storage $key] || [dict get $storage $key] eq ""} {
-                fail "$cell: $kind storage has no $key"
-            }
-        }
-        set known [concat kind names [dict get $storage_keys $kind required] [dict get $storage_keys $kind optional]]
-        foreach key [dict keys $storage] {
-            if {$key ni $known} {
-                fail "$cell: $kind storage has an unknown attribute $key"
-            }
-        }
-    }
-
-    # arcs
-    if {[catch {llength [dict get $tables arcs]}]} {
-        fail "$cell: arcs are not a list"
-    }
-    foreach arc [dict get $tables arcs] {
-        if {[catch {dict size $arc}]} {
-            fail "$cell: an arc is not a dict"
-        }
-        set label [arc_label $arc]
-        if {![dict exists $arc pin]} {
-            fail "$cell $label: no pin"
-        }
-        set pin [dict get $arc pin]
-        set where "$cell pin $pin $label"
-        if {![dict exists $pins $pin]} {
-            fail "$where: $pin is not a pin of the cell"
-        }
-        foreach key {related_pin timing_type timing_sense when} {
-            if {![dict exists $arc $key] || [dict get $arc $key] eq ""} {
-                fail "$where: no $key"
-            }
-        }
-        if {![dict exists $pins [dict get $arc related_pin]]} {
-            fail "$where: related_pin [dict get $arc related_pin] is not a pin of the cell"
-        }
-        if {[dict get $arc timing_sense] ni {positive_unate negative_unate non_unate}} {
-            fail "$where: timing_sense '[dict get $arc timing_sense]' is not a unateness"
-        }
-        foreach key {index_1 tables} {
-            if {![dict exists $arc $key]} {
-                fail "$where: no $key"
-            }
-        }
-        set tables_of_arc [dict get $arc tables]
-        if {[catch {dict size $tables_of_arc}] || [dict size $tables_of_arc] == 0} {
-            fail "$where: tables are empty or not a dict"
-        }
-        set index_2 [expr {[dict exists $arc index_2] ? [dict get $arc index_2] : {}}]
-
-        dict for {kind values} $tables_of_arc {
-            set at "$where table $kind"
-            if {![dict exists $table_kinds $kind]} {
-                fail "$at: unknown table kind"
-            }
-            set class [dict get $table_kinds $kind class]
-            set direction [dict get $pins $pin direction]
-            if {$class eq "delay" && $direction ne "output"} {
-                fail "$at: a delay table belongs on an output, $pin is an $direction"
-            }
-            if {$class eq "constraint" && $direction ne "input"} {
-                fail "$at: a constraint table belongs on an input, $pin is an $direction"
-            }
-            check_index $at index_1 [dict get $arc index_1] [expr {$class eq "delay"}]
-            if {$class eq "delay" || [llength $index_2] > 0} {
-                check_index $at index_2 $index_2 0
-            }
-            if {$class eq "delay" && [lindex $index_2 0] < 0} {
-                fail "$at: index_2 starts at a load of [lindex $index_2 0], which must not be negative"
-            }
-            set rows [llength [dict get $arc index_1]]
-            if {[llength $index_2] == 0} {
-                set grid [list $values]
-                set rows 1
-                set columns [llength [dict get $arc index_1]]
-            } else {
-                set grid $values
-                set columns [llength $index_2]
-            }
-            if {[catch {llength $grid} count]} {
-                fail "$at: values are not a list"
-            }
-            if {$count != $rows} {
-                fail "$at: $count rows for $rows index entries"
-            }
-            set row_number 0
-            foreach row $grid {
-                incr row_number
-                if {[catch {llength $row} count]} {
-                    fail "$at: row $row_number is not a list"
-                }
-                if {$count != $columns} {
-                    fail "$at: row $row_number has $count entries for $columns index entries"
-                }
-                foreach entry $row {
-                    if {![finite $entry]} {
-                        fail "$at: row $row_number entry '$entry' is not a finite number"
-                    }
-                    if {[string match *_transition $kind] && $entry <= 0} {
-                        fail "$at: row $row_number holds a transition of $entry, which must be above 0"
-                    }
-                }
-            }
-        }
-    }
-}
-
 # Cell group
 
 proc ::yowl::liberty::table_text {kind template index_1 index_2 values} {
@@ -458,7 +225,7 @@ proc ::yowl::liberty::table_text {kind template index_1 index_2 values} {
     foreach row $values {
         set numbers {}
         foreach entry $row {
-            lappend numbers [number $entry]
+            lappend numbers [format_value $entry]
         }
         lappend rows "\"[join $numbers {, }]\""
     }
@@ -468,19 +235,24 @@ proc ::yowl::liberty::table_text {kind template index_1 index_2 values} {
 }
 
 proc ::yowl::liberty::cell_text {tables templates_var} {
-    variable table_kinds
     variable pg_pins
-    variable storage_keys
+    set table_kinds $::yowl::tables::table_kinds
+    set storage_keys $::yowl::tables::storage_keys
     upvar 1 $templates_var templates
     if {![info exists templates]} {
         set templates {}
     }
-    check_cell $tables
+    ::yowl::tables::check $tables
+    foreach section $::yowl::tables::unwritten {
+        if {[dict exists $tables $section] && [llength [dict get $tables $section]] > 0} {
+            fail "[dict get $tables cell]: no writer takes the $section section yet"
+        }
+    }
     set cell [dict get $tables cell]
     set pins [dict get $tables pins]
 
     set text "    cell (\"$cell\") \{\n"
-    append text "        area : [number [dict get $tables area]];\n"
+    append text "        area : [format_value [dict get $tables area]];\n"
     if {[dict exists $tables cell_attributes]} {
         dict for {name value} [dict get $tables cell_attributes] {
             append text "        $name : [quote $value];\n"
@@ -524,7 +296,7 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         append text "            related_ground_pin : \"VGND\";\n"
         foreach key {capacitance rise_capacitance fall_capacitance max_transition} {
             if {[dict exists $attributes $key]} {
-                append text "            $key : [number [dict get $attributes $key]];\n"
+                append text "            $key : [format_value [dict get $attributes $key]];\n"
             }
         }
         if {[dict exists $attributes clock]} {
@@ -532,7 +304,7 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         }
         if {$direction eq "output"} {
             append text "            function : \"[dict get $attributes function]\";\n"
-            append text "            max_capacitance : [number [dict get $attributes max_capacitance]];\n"
+            append text "            max_capacitance : [format_value [dict get $attributes max_capacitance]];\n"
         }
         if {[dict exists $tables pin_attributes $pin]} {
             dict for {name value} [dict get $tables pin_attributes $pin] {
@@ -541,29 +313,29 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         }
 
         # timing groups
-        foreach arc [dict get $tables arcs] {
-            if {[dict get $arc pin] ne $pin} {
+        foreach group [::yowl::tables::groups $tables] {
+            if {[dict get $group pin] ne $pin} {
                 continue
             }
             append text "            timing () \{\n"
             foreach key {related_pin timing_type timing_sense when} {
-                append text "                $key : \"[dict get $arc $key]\";\n"
+                append text "                $key : \"[dict get $group $key]\";\n"
             }
-            if {[dict exists $arc sdf_cond] && [dict get $arc sdf_cond] ne ""} {
-                append text "                sdf_cond : \"[dict get $arc sdf_cond]\";\n"
+            if {[dict exists $group sdf_cond] && [dict get $group sdf_cond] ne ""} {
+                append text "                sdf_cond : \"[dict get $group sdf_cond]\";\n"
             }
-            set index_1 [lmap entry [dict get $arc index_1] {number $entry}]
+            set index_1 [lmap entry [dict get $group index_1] {format_value $entry}]
             set index_2 {}
-            if {[dict exists $arc index_2]} {
-                set index_2 [lmap entry [dict get $arc index_2] {number $entry}]
+            if {[dict exists $group index_2]} {
+                set index_2 [lmap entry [dict get $group index_2] {format_value $entry}]
             }
-            set arc_tables [dict get $arc tables]
+            set group_tables [dict get $group tables]
             dict for {kind properties} $table_kinds {
-                if {![dict exists $arc_tables $kind]} {
+                if {![dict exists $group_tables $kind]} {
                     continue
                 }
                 set template [template_for templates $cell $kind $index_1 $index_2]
-                append text [table_text $kind $template $index_1 $index_2 [dict get $arc_tables $kind]]
+                append text [table_text $kind $template $index_1 $index_2 [dict get $group_tables $kind]]
             }
             append text "            \}\n"
         }
@@ -580,7 +352,6 @@ proc ::yowl::liberty::library_text {header libname tables_list} {
     set cells {}
     set body {}
     foreach tables $tables_list {
-        check_cell $tables
         set cell [dict get $tables cell]
         if {$cell in $cells} {
             fail "$cell is given twice"
@@ -594,20 +365,9 @@ proc ::yowl::liberty::library_text {header libname tables_list} {
     return "[header_text $header $libname $templates]$body\}\n"
 }
 
-proc ::yowl::liberty::write_cell {tables_file out_file args} {
-    if {[llength $args] > 1} {
-        fail "usage: write_cell TABLESFILE OUTFILE ?HEADER?"
-    }
-    if {[llength $args] == 1} {
-        set header [lindex $args 0]
-    } elseif {[info commands ::yowl::kit::load_header] ne ""} {
-        set header [::yowl::kit::load_header]
-    } else {
-        fail "no Liberty header for $out_file: ::yowl::kit::load_header is not loaded and none was given"
-    }
-    set libname [library_name $header]
-    set tables [::yowl::util::read_dict $tables_file]
-    if {[catch {library_text $header $libname [list $tables]} text options]} {
+proc ::yowl::liberty::write_cell {tables_file out_file header} {
+    set tables [::yowl::tables::read $tables_file]
+    if {[catch {library_text $header [library_name $header] [list $tables]} text options]} {
         if {[dict get $options -errorcode] eq "YOWL"} {
             fail "$tables_file: $text"
         }
@@ -616,144 +376,12 @@ proc ::yowl::liberty::write_cell {tables_file out_file args} {
     write_file $out_file $text
 }
 
-# Split a library in the writer's form into its header items, templates and cells.
-proc ::yowl::liberty::parse_library {path} {
-    set text [read_file $path]
-    set lines [split [string trimright $text \n] \n]
-    if {![regexp {^library \("([^"]+)"\) \{$} [lindex $lines 0] -> name]} {
-        fail "$path: first line is not a library group in the writer's form"
+proc ::yowl::liberty::main {args} {
+    if {[llength $args] != 1} {
+        fail "usage: yowl write CELL"
     }
-    if {[lindex $lines end] ne "\}"} {
-        fail "$path: last line does not close the library group"
-    }
-
-    set header {}
-    set templates {}
-    set cells {}
-    set section header
-    set count [expr {[llength $lines] - 1}]
-    for {set number 1} {$number < $count} {incr number} {
-        set line [lindex $lines $number]
-        set at "$path:[expr {$number + 1}]"
-        if {[regexp {^    [a-z_]+ ?\(.*\);$|^    [a-z_]+ : .*;$} $line]} {
-            if {$section ne "header"} {
-                fail "$at: header attribute after the templates or cells"
-            }
-            lappend header $line
-            continue
-        }
-        if {![regexp {^    ([a-z_]+) \((.*)\) \{$} $line -> group argument]} {
-            fail "$at: line is not in the writer's form"
-        }
-
-        # group body up to its closing brace at the same depth
-        set body [list $line]
-        while {1} {
-            incr number
-            if {$number >= $count} {
-                fail "$at: $group group is not closed"
-            }
-            set inner [lindex $lines $number]
-            lappend body $inner
-            if {$inner eq "    \}"} {
-                break
-            }
-            if {![string match "        *" $inner]} {
-                fail "$path:[expr {$number + 1}]: line is not in the writer's form"
-            }
-        }
-        set body [join $body \n]
-
-        switch -- $group {
-            lu_table_template {
-                if {$section eq "cells"} {
-                    fail "$at: template after the cells"
-                }
-                set section templates
-                if {![regexp {^"([^"]+)"$} $argument -> template]} {
-                    fail "$at: template name is not quoted"
-                }
-                if {[dict exists $templates $template]} {
-                    fail "$at: template $template is written twice"
-                }
-                dict set templates $template $body
-            }
-            cell {
-                set section cells
-                if {![regexp {^"([^"]+)"$} $argument -> cell]} {
-                    fail "$at: cell name is not quoted"
-                }
-                lappend cells $cell $body
-            }
-            default {
-                if {$section ne "header"} {
-                    fail "$at: header group $group after the templates or cells"
-                }
-                lappend header $body
-            }
-        }
-    }
-    if {[llength $cells] == 0} {
-        fail "$path: no cell group"
-    }
-    return [dict create name $name header $header templates $templates cells $cells]
-}
-
-proc ::yowl::liberty::merge {out_file libname cell_files} {
-    if {[llength $cell_files] == 0} {
-        fail "no cell library to merge into $out_file"
-    }
-    set first [lindex $cell_files 0]
-    set reference [parse_library $first]
-    set templates {}
-    set origin {}
-    set cells {}
-    set cell_origin {}
-
-    foreach path $cell_files {
-        set library [expr {$path eq $first ? $reference : [parse_library $path]}]
-        if {[dict get $library name] ne [dict get $reference name]} {
-            fail "$path: library [dict get $library name] differs from [dict get $reference name] of $first"
-        }
-        if {[dict get $library header] ne [dict get $reference header]} {
-            fail "$path: header differs from the header of $first"
-        }
-        dict for {name body} [dict get $library templates] {
-            if {[dict exists $templates $name]} {
-                if {[dict get $templates $name] ne $body} {
-                    fail "template $name differs between [dict get $origin $name] and $path"
-                }
-                continue
-            }
-            dict set templates $name $body
-            dict set origin $name $path
-        }
-        foreach {cell body} [dict get $library cells] {
-            if {[dict exists $cell_origin $cell]} {
-                fail "cell $cell is in both [dict get $cell_origin $cell] and $path"
-            }
-            dict set cell_origin $cell $path
-            lappend cells $body
-        }
-    }
-
-    set text "library (\"$libname\") \{\n"
-    foreach item [dict get $reference header] {
-        append text $item \n
-    }
-    foreach name [lsort [dict keys $templates]] {
-        append text [dict get $templates $name] \n
-    }
-    foreach body $cells {
-        append text $body \n
-    }
-    append text "\}\n"
-    write_file $out_file $text
-}
-
-proc ::yowl::liberty::merge_main {args} {
-    if {[llength $args] < 3} {
-        fail "usage: yowl merge OUT LIBNAME CELLFILE..."
-    }
-    merge [lindex $args 0] [lindex $args 1] [lrange $args 2 end]
+    set cell [lindex $args 0]
+    set library [build_dir lib cells $cell.lib]
+    write_cell [::yowl::tables::path $cell] $library [::yowl::kit::load_header]
+    puts "$cell: written to $library"
 }

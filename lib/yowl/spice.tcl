@@ -5,6 +5,9 @@ namespace eval ::yowl::spice {
     variable finished {}
     variable seconds 0.0
     variable processes 0
+
+    # cache entries that did not hold every value and ran again
+    variable reruns {}
 }
 
 proc ::yowl::spice::version {} {
@@ -89,6 +92,37 @@ proc ::yowl::spice::cache_path {key} {
     return [::yowl::util::build_dir cache $key results.tcl]
 }
 
+# Values of a cache entry, or "" when there is none. An entry cut short (a full disk, a copy
+# that was killed) counts as absent, so its deck runs again and the report says so.
+proc ::yowl::spice::cached {key expected sentinels} {
+    variable reruns
+    set path [cache_path $key]
+    if {![file exists $path]} {
+        return ""
+    }
+    set values [::yowl::util::read_file $path]
+    set names $expected
+    foreach point [dict keys $sentinels] {
+        lappend names ${point}_tend
+    }
+    set complete [expr {![catch {dict size $values}]}]
+    foreach name $names {
+        if {!$complete} {
+            break
+        }
+        set name [string tolower $name]
+        if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
+            set complete 0
+        }
+    }
+    if {!$complete} {
+        lappend reruns "$key (incomplete results)"
+        puts stderr "cache entry $key is incomplete and runs again"
+        return ""
+    }
+    return $values
+}
+
 proc ::yowl::spice::run_all {jobs} {
     variable running
     variable finished
@@ -101,9 +135,9 @@ proc ::yowl::spice::run_all {jobs} {
     foreach job $jobs {
         set key [hash [dict get $job deck]]
         dict set job key $key
-        set cached [cache_path $key]
-        if {[file exists $cached]} {
-            dict set results $index [::yowl::util::read_file $cached]
+        set values [cached $key [dict get $job expected] [dict get $job sentinels]]
+        if {$values ne ""} {
+            dict set results $index $values
         } else {
             lappend pending $index $job
         }
@@ -150,8 +184,11 @@ proc ::yowl::spice::start {index job} {
 
     set here [pwd]
     cd $folder
-    set channel [open [list | ngspice -b deck.sp 2>@1] r]
-    cd $here
+    try {
+        set channel [open [list | ngspice -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
     fconfigure $channel -blocking 0
     dict set running $channel [list $index $job $folder [clock milliseconds]]
     set ::yowl::spice::output($channel) ""

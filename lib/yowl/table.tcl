@@ -3,100 +3,13 @@ namespace eval ::yowl::table {
     namespace path ::yowl::util
 }
 
-# NaN and Inf pass string is double, so they are refused here
-proc ::yowl::table::number {text} {
-    if {![string is double -strict $text]} {
-        return 0
-    }
-    if {[catch {expr {abs(double($text))}} magnitude]} {
-        return 0
-    }
-    return [expr {$magnitude < Inf}]
-}
-
-proc ::yowl::table::elements {text what} {
-    if {[catch {llength $text}]} {
-        fail "$what is not a well-formed list"
-    }
-    return $text
-}
-
-proc ::yowl::table::check {table {kind scalar}} {
-    if {$kind ni {scalar waveform}} {
-        fail "unknown table kind '$kind'"
-    }
-    if {[catch {dict size $table}]} {
-        fail "table is not a dict"
-    }
-    foreach key {index_1 index_2 values} {
-        if {![dict exists $table $key]} {
-            fail "table has no $key"
-        }
-    }
-
-    # indices
-    foreach axis {index_1 index_2} {
-        set index [elements [dict get $table $axis] $axis]
-        if {[llength $index] < 2} {
-            fail "$axis has [llength $index] entries, at least 2 are needed"
-        }
-        set previous {}
-        foreach entry $index {
-            if {![number $entry]} {
-                fail "$axis entry '$entry' is not a number"
-            }
-            if {$previous ne {} && $entry <= $previous} {
-                fail "$axis does not increase strictly at $previous, $entry"
-            }
-            set previous $entry
-        }
-        set size($axis) [llength $index]
-    }
-
-    # values
-    set rows [elements [dict get $table values] values]
-    if {[llength $rows] != $size(index_1)} {
-        fail "values has [llength $rows] rows, index_1 has $size(index_1) entries"
-    }
-    set width {}
-    for {set i 0} {$i < $size(index_1)} {incr i} {
-        set row [elements [lindex $rows $i] "values row $i"]
-        if {[llength $row] != $size(index_2)} {
-            fail "values row $i has [llength $row] entries, index_2 has $size(index_2)"
-        }
-        for {set j 0} {$j < $size(index_2)} {incr j} {
-            set entry [lindex $row $j]
-            if {$kind eq "scalar"} {
-                if {![number $entry]} {
-                    fail "values entry ($i,$j) '$entry' is not a number"
-                }
-                continue
-            }
-            set times [elements $entry "values entry ($i,$j)"]
-            if {[llength $times] == 0} {
-                fail "values entry ($i,$j) is empty"
-            }
-            if {$width eq {}} {
-                set width [llength $times]
-            } elseif {[llength $times] != $width} {
-                fail "values entry ($i,$j) has [llength $times] times, entry (0,0) has $width"
-            }
-            foreach time $times {
-                if {![number $time]} {
-                    fail "values entry ($i,$j) holds '$time', which is not a number"
-                }
-            }
-        }
-    }
-}
-
 proc ::yowl::table::interval {index x} {
-    set index [elements $index index]
+    set index [::yowl::tables::elements $index index]
     set count [llength $index]
     if {$count < 2} {
         fail "index has $count entries, at least 2 are needed"
     }
-    if {![number $x]} {
+    if {![finite $x]} {
         fail "'$x' is not a number"
     }
 
@@ -124,7 +37,7 @@ proc ::yowl::table::locate {table x y} {
     set result {}
     set flags {}
     foreach axis {index_1 index_2} point [list $x $y] {
-        if {![number $point]} {
+        if {![finite $point]} {
             fail "$axis point '$point' is not a number"
         }
         set point [expr {double($point)}]
@@ -152,7 +65,7 @@ proc ::yowl::table::blend {v00 v10 v01 v11 dx dy} {
 }
 
 proc ::yowl::table::lookup {table x y} {
-    check $table scalar
+    ::yowl::tables::check_table $table scalar
     lassign [locate $table $x $y] i dx j dy flags
     set values [dict get $table values]
     set value [blend [lindex $values $i $j] [lindex $values $i+1 $j] \
@@ -161,7 +74,7 @@ proc ::yowl::table::lookup {table x y} {
 }
 
 proc ::yowl::table::lookup_waveform {table x y} {
-    check $table waveform
+    ::yowl::tables::check_table $table waveform
     lassign [locate $table $x $y] i dx j dy flags
     set values [dict get $table values]
     set value [lmap v00 [lindex $values $i $j] v10 [lindex $values $i+1 $j] \

@@ -42,3 +42,14 @@ proc ::yowl::util::write_file {path text} {
 proc ::yowl::util::build_dir {args} {
     return [file join $::yowl::build {*}$args]
 }
+
+# NaN and Inf pass string is double, so they are refused here
+proc ::yowl::util::finite {text} {
+    if {![string is double -strict $text]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($text))}} magnitude]} {
+        return 0
+    }
+    return [expr {$magnitude < Inf}]
+}

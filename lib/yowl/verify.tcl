@@ -17,7 +17,7 @@ proc ::yowl::verify::main {args} {
             if {[llength $rest] != 1} {
                 ::yowl::util::fail "usage: yowl verify pending FILE"
             }
-            pending [lindex $rest 0]
+            return [pending [lindex $rest 0]]
         }
         histogram -
         unseen {
@@ -25,14 +25,13 @@ proc ::yowl::verify::main {args} {
                 ::yowl::util::fail "verify $what is not available:" \
                     "::yowl::verify::$what is not defined (lib/yowl/verify_$what.tcl not loaded)"
             }
-            $what {*}$rest
+            return [$what {*}$rest]
         }
         default {
             ::yowl::util::fail "unknown verify subcommand '$what'," \
                 "expected histogram, unseen or pending"
         }
     }
-    return
 }
 
 # signoff treats only * as special in NAME and ITEM

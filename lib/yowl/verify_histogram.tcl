@@ -76,7 +76,7 @@ proc ::yowl::verify::reference_rows {text tables kit} {
             ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
         }
         set group ""
-        foreach candidate [dict get $tables $cell arcs] {
+        foreach candidate [::yowl::tables::groups [dict get $tables $cell]] {
             if {[dict get $candidate related_pin] eq $related && [dict get $candidate pin] eq $pin
                 && [dict get $candidate when] eq $when} {
                 set group $candidate
@@ -161,7 +161,7 @@ proc ::yowl::verify::histogram {args} {
     foreach line [lrange [split [string trim $text] \n] 1 end] {
         set cell [lindex [split $line ,] 0]
         if {![dict exists $tables $cell]} {
-            dict set tables $cell [::yowl::util::read_dict [::yowl::util::build_dir tables $cell.tcl]]
+            dict set tables $cell [::yowl::tables::read [::yowl::tables::path $cell]]
             dict set kit $cell [::yowl::kit::load_cell $cell]
         }
     }

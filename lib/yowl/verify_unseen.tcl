@@ -43,7 +43,7 @@ proc ::yowl::verify::unseen {args} {
     set header [::yowl::kit::load_header]
     set paths [::yowl::kit::paths]
     set models [dict create file [dict get $paths models] section [dict get $paths section] \
-        digest [concat {*}[::yowl::kit::load_models]]]
+        digest [::yowl::kit::load_models]]
     set netlist ".include \"[dict get $paths spice]\""
 
     set lines {}
@@ -51,21 +51,16 @@ proc ::yowl::verify::unseen {args} {
     foreach cell $args {
         set facts [::yowl::kit::load_cell $cell]
         set description [::yowl::cells::load $cell]
-        set tables [::yowl::util::read_dict [::yowl::util::build_dir tables $cell.tcl]]
+        set tables [::yowl::tables::read [::yowl::tables::path $cell]]
         set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
         foreach name [dict get $cases arcs $cell] {
             set arc [dict get $description arcs $name]
             set indices [dict get $facts indices [dict get $arc pin]]
             set points [unseen_points $cases [dict get $indices index_1] [dict get $indices index_2]]
-            set groups {}
-            foreach group [dict get $tables arcs] {
-                if {"[dict get $group related_pin]-[dict get $group pin]" eq $name} {
-                    lappend groups $group
-                }
-            }
-            if {![llength $groups]} {
+            if {![dict exists $tables timing $name]} {
                 ::yowl::util::fail "$cell has no written timing group for $name"
             }
+            set groups [dict get $tables timing $name]
             foreach line [unseen_arc $context $header $cell $name $arc $groups $points] {
                 lappend lines $line
                 if {[string match *MISS* $line]} {
@@ -85,10 +80,12 @@ proc ::yowl::verify::unseen {args} {
 }
 
 proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
-    set variants [::yowl::cells::variants $arc]
-    set members [group_members $groups $variants "$cell $name"]
+    set states [::yowl::side::states $arc]
+    set members [::yowl::side::members $groups $states "$cell $name"]
 
-    # windows and steps planned from the written table, at half the characterisation step
+    # Windows and steps are planned from the written table: the step is half of a twentieth of its
+    # transition, and the window takes 1.5 times its delay, so that a table wrong by far more than
+    # the bound still gives a complete run and the error is reported rather than a window failure.
     set reference [lindex $groups 0]
     set plans {}
     foreach point $points {
@@ -104,14 +101,14 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
                 set transition [expr {max($transition, $value)}]
             }
         }
-        set ramp [::yowl::measure::ramp [expr {$slew * 1e-9}] $header]
+        set ramp [::yowl::edge::ramp [expr {$slew * 1e-9}] $header]
         lappend plans [dict create slew $slew load $load \
-            step [expr {[::yowl::measure::step_for $transition] / 2.0}] \
+            step [expr {[::yowl::edge::step_for $transition] / 2.0}] \
             settle [expr {1e-9 * (1.5 * $delay + 6.0 * $transition + 0.3) + $ramp / 2.0}]]
     }
 
-    set per_variant [::yowl::measure::run_variants $context $header $arc $variants \
-        [lrepeat [llength $variants] $plans] "[::yowl::cells::short_name $cell] unseen"]
+    set per_state [::yowl::edge::run_states $context $header $arc $states \
+        [lrepeat [llength $states] $plans] "[::yowl::cells::short_name $cell] unseen"]
 
     set lines {}
     set group_index 0
@@ -121,10 +118,10 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
         foreach point $points {
             lassign $point slew load
             set records {}
-            foreach variant_records $per_variant {
-                lappend records [lindex $variant_records $index]
+            foreach state_records $per_state {
+                lappend records [lindex $state_records $index]
             }
-            set fresh [::yowl::measure::partition_record $records [lindex $members $group_index]]
+            set fresh [::yowl::side::group_record $records [lindex $members $group_index]]
             dict for {direction edge} $fresh {
                 foreach {table_name quantity} [list cell_$direction delay ${direction}_transition transition] {
                     set table [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
@@ -134,7 +131,7 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
                     worst_update worst $table_name $verdict $slew $load
                 }
                 set table [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
-                    values [dict get $group waveforms $direction]]
+                    values [dict get $group ecsm_waveform ${direction}_transition]]
                 set crossings [dict get [::yowl::table::lookup_waveform $table $slew $load] value]
                 foreach lookup $crossings fresh_time [dict get $edge waveform] {
                     worst_update worst ${direction}_waveform [unseen_error $lookup $fresh_time] $slew $load
@@ -165,36 +162,4 @@ proc ::yowl::verify::worst_update {worst_var name verdict slew load} {
         }
     }
     dict set worst $name [list $verdict $slew $load]
-}
-
-# side states that each written group covers, read from its when; every state must fall in exactly one group
-proc ::yowl::verify::group_members {groups variants label} {
-    set members {}
-    set covered {}
-    foreach group $groups {
-        set indices {}
-        set index 0
-        foreach variant $variants {
-            set state [dict get $variant state]
-            set inside 1
-            foreach term [split [dict get $group when] &] {
-                set pin [string trimleft $term !]
-                if {[dict exists $state $pin] && [dict get $state $pin] != ([string index $term 0] ne "!")} {
-                    set inside 0
-                }
-            }
-            if {$inside} {
-                lappend indices $index
-                dict incr covered $index
-            }
-            incr index
-        }
-        lappend members $indices
-    }
-    for {set index 0} {$index < [llength $variants]} {incr index} {
-        if {![dict exists $covered $index] || [dict get $covered $index] != 1} {
-            ::yowl::util::fail "$label: side state [dict get [lindex $variants $index] label] is not in exactly one written group"
-        }
-    }
-    return $members
 }

@@ -7,16 +7,14 @@ namespace eval ::yowl {
     variable build [file join $root build]
 }
 
+# util first, because other namespaces put it on their path
 set folder [file dirname [file normalize [info script]]]
-foreach stage {util kit cells deck spice table measure liberty verify} {
-    set path [file join $folder $stage.tcl]
-    if {[file exists $path]} {
+source [file join $folder util.tcl]
+foreach path [lsort [glob -directory $folder *.tcl]] {
+    if {[file tail $path] ni {util.tcl yowl.tcl pkgIndex.tcl}} {
         source $path
     }
 }
-foreach path [lsort [glob -nocomplain -directory $folder verify_*.tcl]] {
-    source $path
-}
-unset -nocomplain stage path folder
+unset -nocomplain path folder
 
 package provide yowl 0.1

@@ -1,0 +1,156 @@
+# characterise: measures one cell into its tables file
+namespace eval ::yowl::characterise {
+    namespace path ::yowl::util
+}
+
+proc ::yowl::characterise::main {args} {
+    set arc ""
+    set cells {}
+    while {[llength $args]} {
+        set args [lassign $args word]
+        switch -glob -- $word {
+            --arc {
+                if {![llength $args]} {
+                    fail "--arc needs an arc name"
+                }
+                set args [lassign $args arc]
+            }
+            -* {
+                fail "unknown option $word (usage: yowl characterise CELL ?--arc ARC?)"
+            }
+            default {
+                lappend cells $word
+            }
+        }
+    }
+    if {[llength $cells] != 1} {
+        fail "usage: yowl characterise CELL ?--arc ARC?"
+    }
+    characterise [lindex $cells 0] $arc
+}
+
+# Pin capacitance first, then every arc; with ARC, that arc alone replaces its groups in the
+# existing tables file.
+proc ::yowl::characterise::characterise {cell arc} {
+    set started [clock milliseconds]
+    set setup [setup $cell]
+    set description [dict get $setup description]
+    set path [::yowl::tables::path $cell]
+    set arcs [dict get $description arcs]
+    if {$arc ne ""} {
+        if {![dict exists $arcs $arc]} {
+            fail "$cell has no arc $arc (arcs: [dict keys $arcs])"
+        }
+        set tables [::yowl::tables::read $path]
+        set arcs [dict create $arc [dict get $arcs $arc]]
+    } else {
+        set tables [skeleton $setup]
+        set capacitances [::yowl::pincap::measure [dict get $setup context] [dict get $setup header] \
+            [dict get $description inputs] [dict get $setup label]]
+        dict set tables pins [input_pins $description $capacitances [dict get $setup header]]
+    }
+
+    dict for {name arc_description} $arcs {
+        set indices [dict get $setup facts indices [dict get $arc_description pin]]
+        set result [::yowl::refine::arc [dict get $setup context] [dict get $setup header] $arc_description \
+            [dict get $indices index_1] [dict get $indices index_2] [dict get $setup label]]
+        set groups [::yowl::side::timing_groups $arc_description $result]
+        dict set tables timing $name $groups
+        dict set tables report $name [concat [dict get $result report] [list [expr {[llength $groups] > 1 \
+            ? "side states differ by more than the arc bound: one group per state" : "slowest side state kept"}]]]
+    }
+    dict set tables pins [output_pins $description $tables]
+
+    ::yowl::tables::write $path $tables "bin/yowl characterise"
+    report $cell $tables $started
+}
+
+# header, kit facts, description and the deck fields of one cell
+proc ::yowl::characterise::setup {cell} {
+    set header [::yowl::kit::load_header]
+    set facts [::yowl::kit::load_cell $cell]
+    set paths [::yowl::kit::paths]
+    set models [dict create file [dict get $paths models] section [dict get $paths section] \
+        digest [::yowl::kit::load_models]]
+    set description [::yowl::cells::load $cell]
+    if {[dict get $description cell] ne $cell} {
+        fail "cells/[::yowl::cells::short_name $cell].tcl describes [dict get $description cell]"
+    }
+    set netlist [read_file [build_dir netlists $cell.spice]]
+    set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
+    return [dict create header $header facts $facts description $description context $context \
+        label [::yowl::cells::short_name $cell]]
+}
+
+# sections that come from the description and the kit, before anything is measured
+proc ::yowl::characterise::skeleton {setup} {
+    set description [dict get $setup description]
+    set tables [dict create cell [dict get $description cell] area [dict get $setup facts area] \
+        normalized_voltage $::yowl::edge::normalized_voltage pins {} timing {} report {} \
+        storage [dict get $description storage]]
+    foreach optional {cell_attributes pin_attributes} {
+        if {[dict exists $description $optional]} {
+            dict set tables $optional [dict get $description $optional]
+        }
+    }
+    return $tables
+}
+
+proc ::yowl::characterise::input_pins {description capacitances header} {
+    set pins {}
+    foreach pin [dict get $description inputs] {
+        set attributes [dict get $capacitances $pin]
+        dict set attributes direction input
+        dict set attributes max_transition [dict get $header default_max_transition]
+        if {$pin in [dict get $description clocks]} {
+            dict set attributes clock true
+        }
+        dict set pins $pin $attributes
+    }
+    return $pins
+}
+
+# outputs: the largest load index and the largest transition reached
+proc ::yowl::characterise::output_pins {description tables} {
+    set pins [dict get $tables pins]
+    foreach pin [dict get $description outputs] {
+        set transition 0
+        set load 0
+        foreach group [::yowl::tables::groups $tables] {
+            if {[dict get $group pin] ne $pin} {
+                continue
+            }
+            set load [expr {max($load, [lindex [dict get $group index_2] end])}]
+            dict for {name table} [dict get $group tables] {
+                if {[string match *_transition $name]} {
+                    foreach row $table {
+                        set transition [expr {max($transition, [tcl::mathfunc::max {*}$row])}]
+                    }
+                }
+            }
+        }
+        if {$load == 0} {
+            fail "[dict get $description cell] output $pin has no timing group"
+        }
+        dict set pins $pin [dict create direction output function [dict get $description functions $pin] \
+            max_capacitance $load max_transition $transition]
+    }
+    return $pins
+}
+
+proc ::yowl::characterise::report {cell tables started} {
+    set path [::yowl::tables::path $cell]
+    set lines [list "$cell: [llength [::yowl::tables::groups $tables]] timing groups written to $path in [expr {([clock milliseconds] - $started) / 1000}] s" \
+        [format "ngspice: %d processes run, %.1f s of process time (cache hits not counted)" $::yowl::spice::processes $::yowl::spice::seconds]]
+    foreach entry $::yowl::spice::reruns {
+        lappend lines "cache entry run again: $entry"
+    }
+    dict for {name arc_lines} [dict get $tables report] {
+        foreach line $arc_lines {
+            lappend lines "  $name: $line"
+        }
+    }
+    set text [join $lines \n]\n
+    write_file [build_dir reports $cell.characterise.txt] $text
+    puts -nonewline $text
+}

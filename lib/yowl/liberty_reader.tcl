@@ -1,0 +1,499 @@
+# Liberty reader: the header, the index vectors of one cell and the whole library
+namespace eval ::yowl::reader {
+    # library-level simple attributes, kept in this order
+    variable header_attributes {
+        time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
+        default_max_transition default_operating_conditions
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library nom_process nom_temperature nom_voltage delay_model
+    }
+    # all but the units, the condition name and the delay model
+    variable numeric_attributes [lsearch -all -inline -not -regexp $header_attributes \
+        {_unit$|^default_operating_conditions$|^delay_model$}]
+    variable condition_attributes {voltage process temperature tree_type}
+
+    variable delay_variables {input_net_transition total_output_net_capacitance}
+    variable constraint_variables {related_pin_transition constrained_pin_transition}
+}
+
+# Liberty line reader
+
+proc ::yowl::reader::open_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        ::yowl::util::fail "cannot read $path"
+    }
+    return [open $path r]
+}
+
+# Removes /* */ comments, keeping in the lexer state whether one is still open
+proc ::yowl::reader::strip_comments {line stateVar} {
+    upvar 1 $stateVar state
+    if {[dict get $state comment]} {
+        set end [string first "*/" $line]
+        if {$end < 0} {
+            return ""
+        }
+        set line " [string range $line $end+2 end]"
+        dict set state comment 0
+    }
+    regsub -all {/\*.*?\*/} $line " " line
+    set start [string first "/*" $line]
+    if {$start >= 0} {
+        set line [string range $line 0 $start-1]
+        dict set state comment 1
+    }
+    return $line
+}
+
+# Sorts one comment-free line into a kind and its parts. The list kinds
+# (start, more, end) belong to a quoted list continued with backslashes.
+proc ::yowl::reader::classify {text inList} {
+    set quoted {"[^"]*"(?:\s*,\s*"[^"]*")*}
+    if {[string trim $text] eq ""} {
+        return {blank}
+    }
+    if {$inList} {
+        if {[regexp "^\\s*($quoted)\\s*,\\s*\\\\\\s*\$" $text -> items]} {
+            return [list more $items]
+        }
+        if {[regexp "^\\s*($quoted)\\s*\\)\\s*;\\s*\$" $text -> items]} {
+            return [list end $items]
+        }
+        return {}
+    }
+    if {[regexp {^\s*\}\s*$} $text]} {
+        return {close}
+    }
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*\(((?:"[^"]*"|[^"(){};])*)\)\s*\{\s*$} $text -> name arguments]} {
+        return [list group $name $arguments]
+    }
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*:\s*("[^"]*"|[^\s";{}]+)\s*;\s*$} $text -> name value]} {
+        return [list simple $name [regsub {^"(.*)"$} $value {\1}]]
+    }
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*\(((?:"[^"]*"|[^"(){};])*)\)\s*;\s*$} $text -> name arguments]} {
+        return [list complex $name $arguments]
+    }
+    if {[regexp "^\\s*(\[A-Za-z_\]\\w*)\\s*\\(\\s*($quoted)\\s*,\\s*\\\\\\s*\$" $text -> name items]} {
+        return [list start $name $items]
+    }
+    return {}
+}
+
+# Splits a Liberty argument list on commas outside quotes and unquotes each item.
+proc ::yowl::reader::split_arguments {text} {
+    set items {}
+    set rest [string trim $text]
+    if {$rest eq ""} {
+        return {}
+    }
+    while {1} {
+        if {[regexp {^"([^"]*)"\s*(.*)$} $rest -> item rest]} {
+        } elseif {[regexp {^([^,"]*[^,"\s])\s*(.*)$} $rest -> item rest]} {
+        } else {
+            return -code error "bad argument list"
+        }
+        lappend items $item
+        if {$rest eq ""} {
+            return $items
+        }
+        if {![regexp {^,\s*(.+)$} $rest -> rest]} {
+            return -code error "bad argument list"
+        }
+    }
+}
+
+proc ::yowl::reader::arguments {file number text {count {}}} {
+    if {[catch {split_arguments $text} items]} {
+        ::yowl::util::fail "$file:$number: cannot parse arguments ($text)"
+    }
+    if {$count ne "" && [llength $items] != $count} {
+        ::yowl::util::fail "$file:$number: expected $count arguments, found [llength $items] ($text)"
+    }
+    return $items
+}
+
+proc ::yowl::reader::require_number {file number name value} {
+    if {![string is double -strict $value]} {
+        ::yowl::util::fail "$file:$number: $name is not a number: $value"
+    }
+    return $value
+}
+
+# Reads one Liberty statement from the channel and classifies it. The state
+# dict carries the line number, the line the statement started on, an open
+# comment and an open quoted list. Returns {} at end of file.
+proc ::yowl::reader::next_line {channel file stateVar} {
+    upvar 1 $stateVar state
+    while {[gets $channel line] >= 0} {
+        dict incr state number
+        set text [strip_comments $line state]
+        set parts [classify $text [expr {[dict get $state list] ne ""}]]
+        switch -- [lindex $parts 0] {
+            "" {
+                ::yowl::util::fail "$file:[dict get $state number]: cannot parse: [string trim $line]"
+            }
+            blank {
+                continue
+            }
+            start {
+                dict set state start [dict get $state number]
+                dict set state list [lindex $parts 1]
+                dict set state items [lindex $parts 2]
+                continue
+            }
+            more {
+                dict append state items ", [lindex $parts 1]"
+                continue
+            }
+            end {
+                dict append state items ", [lindex $parts 1]"
+                set parts [list complex [dict get $state list] [dict get $state items]]
+                dict set state list ""
+            }
+            default {
+                dict set state start [dict get $state number]
+            }
+        }
+        lappend parts $line
+        return $parts
+    }
+    if {[dict get $state comment]} {
+        ::yowl::util::fail "$file:[dict get $state number]: comment not closed at end of file"
+    }
+    if {[dict get $state list] ne ""} {
+        ::yowl::util::fail "$file:[dict get $state number]: quoted list not closed at end of file"
+    }
+    return {}
+}
+
+proc ::yowl::reader::new_state {} {
+    return {number 0 start 0 comment 0 list {} items {}}
+}
+
+# Liberty header
+
+# Parses the header from an open channel up to the first cell group. Returns
+# {header HEADER templates TEMPLATES cell_line LINE} with state left after that line.
+proc ::yowl::reader::parse_header {channel file stateVar} {
+    variable header_attributes
+    variable numeric_attributes
+    variable condition_attributes
+    upvar 1 $stateVar state
+
+    set stack {}
+    set values {}
+    set conditions {}
+    set voltages {}
+    set templates {}
+    set cell_line ""
+    while {[set parts [next_line $channel $file state]] ne ""} {
+        set number [dict get $state number]
+        set line [lindex $parts end]
+        if {[regexp {^\s*cell\s*\(} $line]} {
+            if {[llength $stack] != 1} {
+                ::yowl::util::fail "$file:$number: cell group outside the library group"
+            }
+            set cell_line $line
+            break
+        }
+        lassign $parts kind name text
+        set depth [llength $stack]
+        if {$depth == 0 && $kind ne "group"} {
+            ::yowl::util::fail "$file:$number: cannot parse: [string trim $line] (outside the library group)"
+        }
+        switch -- $kind {
+            group {
+                if {$depth == 0} {
+                    if {$name ne "library"} {
+                        ::yowl::util::fail "$file:$number: expected the library group, found $name"
+                    }
+                    dict set values library [lindex [arguments $file $number $text 1] 0]
+                }
+                if {$depth == 1 && $name in {operating_conditions lu_table_template}} {
+                    set label [lindex [arguments $file $number $text 1] 0]
+                    if {$name eq "operating_conditions"} {
+                        if {[dict exists $conditions $label]} {
+                            ::yowl::util::fail "$file:$number: operating_conditions $label given twice"
+                        }
+                        dict set conditions $label {}
+                    } else {
+                        dict set templates $label {}
+                    }
+                    lappend stack [list $name $label]
+                } else {
+                    lappend stack [list $name {}]
+                }
+            }
+            close {
+                set stack [lrange $stack 0 end-1]
+                if {[llength $stack] == 0} {
+                    ::yowl::util::fail "$file:$number: library group closed before any cell"
+                }
+            }
+            simple {
+                if {$depth == 1 && $name in $header_attributes} {
+                    if {[dict exists $values $name]} {
+                        ::yowl::util::fail "$file:$number: $name given twice"
+                    }
+                    if {$name in $numeric_attributes} {
+                        require_number $file $number $name $text
+                    }
+                    dict set values $name $text
+                } elseif {$depth == 2 && [lindex $stack end 0] eq "operating_conditions" && $name in $condition_attributes} {
+                    if {$name ne "tree_type"} {
+                        require_number $file $number $name $text
+                    }
+                    dict set conditions [lindex $stack end 1] $name $text
+                } elseif {$depth == 2 && [lindex $stack end 0] eq "lu_table_template" && [regexp {^variable_(\d)$} $name -> slot]} {
+                    dict set templates [lindex $stack end 1] $slot $text
+                }
+            }
+            complex {
+                if {$depth == 1 && $name eq "capacitive_load_unit"} {
+                    set unit [arguments $file $number $text 2]
+                    require_number $file $number $name [lindex $unit 0]
+                    dict set values capacitive_load_unit $unit
+                } elseif {$depth == 1 && $name eq "voltage_map"} {
+                    lassign [arguments $file $number $text 2] supply volts
+                    require_number $file $number "voltage_map $supply" $volts
+                    if {[dict exists $voltages $supply]} {
+                        ::yowl::util::fail "$file:$number: voltage_map $supply given twice"
+                    }
+                    dict set voltages $supply $volts
+                }
+            }
+        }
+    }
+    if {$cell_line eq ""} {
+        ::yowl::util::fail "$file: no cell group found after the library header"
+    }
+
+    # required keys, in a fixed order
+    set header {}
+    foreach key [list library {*}[lrange $header_attributes 0 4] capacitive_load_unit {*}[lrange $header_attributes 5 end]] {
+        if {![dict exists $values $key]} {
+            ::yowl::util::fail "$file: library header has no $key"
+        }
+        dict set header $key [dict get $values $key]
+    }
+    if {[dict size $conditions] == 0} {
+        ::yowl::util::fail "$file: library header has no operating_conditions"
+    }
+    dict for {label condition} $conditions {
+        foreach key $condition_attributes {
+            if {![dict exists $condition $key]} {
+                ::yowl::util::fail "$file: operating_conditions $label has no $key"
+            }
+        }
+        dict set conditions $label [dict create {*}[concat {*}[lmap key $condition_attributes {list $key [dict get $condition $key]}]]]
+    }
+    if {![dict exists $conditions [dict get $header default_operating_conditions]]} {
+        ::yowl::util::fail "$file: default_operating_conditions [dict get $header default_operating_conditions] names no operating_conditions group"
+    }
+    dict set header operating_conditions $conditions
+    if {[dict size $voltages] == 0} {
+        ::yowl::util::fail "$file: library header has no voltage_map"
+    }
+    dict set header voltage_map $voltages
+
+    # template variables as a list, variable_1 first
+    dict for {label slots} $templates {
+        set variables {}
+        for {set slot 1} {[dict exists $slots $slot]} {incr slot} {
+            lappend variables [dict get $slots $slot]
+        }
+        if {[llength $variables] != [dict size $slots]} {
+            ::yowl::util::fail "$file: lu_table_template $label has a gap in its variables"
+        }
+        dict set templates $label $variables
+    }
+    return [list header $header templates $templates cell_line $cell_line]
+}
+
+proc ::yowl::reader::read_header {path} {
+    set channel [open_file $path]
+    set state [new_state]
+    try {
+        set parsed [parse_header $channel $path state]
+    } finally {
+        close $channel
+    }
+    return [dict get $parsed header]
+}
+
+# Cell index vectors
+
+proc ::yowl::reader::index_values {file number name text} {
+    set items [arguments $file $number $text 1]
+    set values {}
+    foreach item [split [lindex $items 0] ,] {
+        lappend values [require_number $file $number $name [string trim $item]]
+    }
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] <= [lindex $values $i-1]} {
+            ::yowl::util::fail "$file:$number: $name is not increasing: [join $values {, }]"
+        }
+    }
+    return $values
+}
+
+proc ::yowl::reader::cell_indices {path cell} {
+    variable delay_variables
+    variable constraint_variables
+    set channel [open_file $path]
+    set state [new_state]
+    try {
+        set parsed [parse_header $channel $path state]
+        set templates [dict replace [dict get $parsed templates] scalar {}]
+
+        # find the cell group
+        set line [dict get $parsed cell_line]
+        set pattern {^\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{\s*$}
+        while {!([string first $cell $line] >= 0 && [regexp $pattern $line -> name] && $name eq $cell)} {
+            if {[gets $channel line] < 0} {
+                ::yowl::util::fail "$path: no cell $cell"
+            }
+            dict incr state number
+        }
+
+        set result {}
+        set constraint {}
+        set stack {cell}
+        set pin {}
+        set table {}
+        while {[llength $stack] > 0} {
+            set parts [next_line $channel $path state]
+            set number [dict get $state number]
+            if {$parts eq ""} {
+                ::yowl::util::fail "$path:$number: cell $cell not closed at end of file"
+            }
+            lassign $parts kind name text
+            set depth [llength $stack]
+            switch -- $kind {
+                group {
+                    if {$name in {bus bundle cell}} {
+                        ::yowl::util::fail "$path:$number: $name group in cell $cell is not supported"
+                    }
+                    if {$name eq "pin" && $depth == 1} {
+                        set pin [dict create names [arguments $path $number $text] direction {} delay {}]
+                    }
+                    set items [arguments $path $number $text]
+                    if {$depth == 3 && [lindex $stack 1] eq "pin" && [lindex $stack 2] eq "timing" && [llength $items] == 1} {
+                        set template [lindex $items 0]
+                        if {![dict exists $templates $template]} {
+                            ::yowl::util::fail "$path:$number: template $template of $name is not in the library header"
+                        }
+                        set variables [dict get $templates $template]
+                        if {$variables eq $delay_variables} {
+                            set table [dict create kind delay name $name line $number]
+                        } elseif {$name in {rise_constraint fall_constraint} && $variables eq $constraint_variables} {
+                            set table [dict create kind constraint name $name line $number]
+                        }
+                    }
+                    lappend stack $name
+                }
+                close {
+                    if {$depth == 4 && $table ne ""} {
+                        foreach axis {index_1 index_2} {
+                            if {![dict exists $table $axis]} {
+                                ::yowl::util::fail "$path:[dict get $table line]: [dict get $table name] of $cell has no $axis"
+                            }
+                        }
+                        set indices [dict filter $table key index_*]
+                        if {[dict get $table kind] eq "delay" && [dict get $pin delay] eq ""} {
+                            dict set pin delay $indices
+                        } elseif {[dict get $table kind] eq "constraint" && $constraint eq ""} {
+                            set constraint $indices
+                        }
+                        set table {}
+                    }
+                    if {$depth == 2 && [lindex $stack 1] eq "pin"} {
+                        set direction [dict get $pin direction]
+                        if {$direction eq ""} {
+                            ::yowl::util::fail "$path:$number: pin [dict get $pin names] of $cell has no direction"
+                        }
+                        if {$direction eq "output"} {
+                            if {[dict get $pin delay] eq ""} {
+                                ::yowl::util::fail "$path:$number: output [dict get $pin names] of $cell has no 2-D delay table"
+                            }
+                            foreach name [dict get $pin names] {
+                                dict set result $name [dict get $pin delay]
+                            }
+                        }
+                        set pin {}
+                    }
+                    set stack [lrange $stack 0 end-1]
+                }
+                simple {
+                    if {$depth == 2 && [lindex $stack 1] eq "pin" && $name eq "direction"} {
+                        dict set pin direction $text
+                    }
+                }
+                complex {
+                    if {$depth == 4 && $table ne "" && $name in {index_1 index_2}} {
+                        dict set table $name [index_values $path $number $name $text]
+                    }
+                }
+            }
+        }
+    } finally {
+        close $channel
+    }
+
+    if {$constraint ne ""} {
+        dict set result constraint $constraint
+    }
+    return $result
+}
+
+# Whole library
+
+# Reads one group up to its closing brace into a dict {name arguments line
+# attributes groups}. An attribute is {NAME VALUE LINE}, the value being the
+# unquoted value of a simple attribute or the argument list of a complex one.
+proc ::yowl::reader::read_group {channel file stateVar name arguments line} {
+    upvar 1 $stateVar state
+    set attributes {}
+    set groups {}
+    while {[set parts [next_line $channel $file state]] ne ""} {
+        set number [dict get $state start]
+        lassign $parts kind label text
+        switch -- $kind {
+            group {
+                lappend groups [read_group $channel $file state $label [arguments $file $number $text] $number]
+            }
+            close {
+                return [dict create name $name arguments $arguments line $line attributes $attributes groups $groups]
+            }
+            simple {
+                lappend attributes [list $label $text $number]
+            }
+            complex {
+                lappend attributes [list $label [arguments $file $number $text] $number]
+            }
+        }
+    }
+    ::yowl::util::fail "$file:[dict get $state number]: $name group from line $line not closed at end of file"
+}
+
+proc ::yowl::reader::read_library {path} {
+    set channel [open_file $path]
+    set state [new_state]
+    try {
+        lassign [next_line $channel $path state] kind name text
+        set number [dict get $state start]
+        if {$kind ne "group" || $name ne "library"} {
+            ::yowl::util::fail "$path:[dict get $state number]: the file does not open with the library group"
+        }
+        set library [read_group $channel $path state library [arguments $path $number $text 1] $number]
+        if {[set parts [next_line $channel $path state]] ne ""} {
+            ::yowl::util::fail "$path:[dict get $state start]: cannot parse: [string trim [lindex $parts end]] (after the library group)"
+        }
+    } finally {
+        close $channel
+    }
+    return $library
+}

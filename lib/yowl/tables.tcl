@@ -1,0 +1,415 @@
+# Tables files: build/tables/CELL.tcl, the values that measuring hands to writing
+namespace eval ::yowl::tables {
+    namespace path ::yowl::util
+
+    # sections, under Liberty's names where Liberty has one
+    variable required {cell area normalized_voltage pins timing report}
+    variable optional {storage cell_attributes pin_attributes leakage_power cell_leakage_power internal_power}
+
+    # power sections are named here so that their measurements have a place, but no writer takes them yet
+    variable unwritten {leakage_power cell_leakage_power internal_power}
+
+    # table kinds in the order they are written, with their template prefix and variables
+    variable table_kinds {
+        cell_rise       {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
+        rise_transition {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
+        cell_fall       {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
+        fall_transition {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
+        rise_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
+        fall_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
+    }
+
+    # ecsm_waveform rows sit in the transition table of their edge
+    variable waveform_tables {rise_transition fall_transition}
+
+    variable storage_keys {
+        ff    {required {clocked_on next_state} optional {clear preset clear_preset_var1 clear_preset_var2}}
+        latch {required {enable data_in} optional {clear preset clear_preset_var1 clear_preset_var2}}
+    }
+}
+
+proc ::yowl::tables::path {cell} {
+    return [build_dir tables $cell.tcl]
+}
+
+proc ::yowl::tables::read {path} {
+    set tables [read_dict $path]
+    if {[catch {check $tables} message options]} {
+        if {[dict get $options -errorcode] eq "YOWL"} {
+            fail "$path: $message"
+        }
+        return -options $options $message
+    }
+    return $tables
+}
+
+# one section a line, so a diff of two builds reads by section
+proc ::yowl::tables::write {path tables generator} {
+    check $tables
+    set text "# tables of [dict get $tables cell], written by $generator\n"
+    dict for {section value} $tables {
+        append text [list $section $value] \n
+    }
+    write_file $path $text
+}
+
+# every timing group of the cell, arc by arc
+proc ::yowl::tables::groups {tables} {
+    set groups {}
+    dict for {arc arc_groups} [dict get $tables timing] {
+        lappend groups {*}$arc_groups
+    }
+    return $groups
+}
+
+proc ::yowl::tables::arc_label {group} {
+    set related [expr {[dict exists $group related_pin] ? [dict get $group related_pin] : "?"}]
+    set pin [expr {[dict exists $group pin] ? [dict get $group pin] : "?"}]
+    set type [expr {[dict exists $group timing_type] ? [dict get $group timing_type] : "?"}]
+    return "arc $related to $pin ($type)"
+}
+
+# Schema checks
+
+proc ::yowl::tables::check_index {where name index positive} {
+    if {[catch {llength $index}] || [llength $index] == 0} {
+        fail "$where: $name is empty or not a list"
+    }
+    set previous {}
+    foreach entry $index {
+        if {![finite $entry]} {
+            fail "$where: $name entry '$entry' is not a finite number"
+        }
+        if {$previous ne "" && $entry <= $previous} {
+            fail "$where: $name does not increase strictly ($previous then $entry)"
+        }
+        set previous $entry
+    }
+    if {$positive && [lindex $index 0] <= 0} {
+        fail "$where: $name starts at a transition of [lindex $index 0], which must be above 0"
+    }
+}
+
+proc ::yowl::tables::is_dict {value} {
+    return [expr {![catch {dict size $value}]}]
+}
+
+proc ::yowl::tables::check {tables} {
+    variable required
+    variable optional
+    if {![is_dict $tables]} {
+        fail "the cell tables are not a dict"
+    }
+    foreach key $required {
+        if {![dict exists $tables $key]} {
+            fail "the cell tables have no $key"
+        }
+    }
+    set cell [dict get $tables cell]
+    foreach key [dict keys $tables] {
+        if {$key ni $required && $key ni $optional} {
+            fail "$cell: unknown section $key"
+        }
+    }
+    if {![finite [dict get $tables area]] || [dict get $tables area] <= 0} {
+        fail "$cell: area '[dict get $tables area]' is not a positive number"
+    }
+    set levels [dict get $tables normalized_voltage]
+    check_index "$cell normalized_voltage" values $levels 0
+    if {[lindex $levels 0] <= 0 || [lindex $levels end] >= 1} {
+        fail "$cell: normalized_voltage runs from [lindex $levels 0] to [lindex $levels end], not inside 0 to 1"
+    }
+    if {![is_dict [dict get $tables report]]} {
+        fail "$cell: report is not a dict"
+    }
+    check_pins $cell $tables
+    check_storage $cell $tables
+    check_timing $cell $tables [llength $levels]
+}
+
+proc ::yowl::tables::check_pins {cell tables} {
+    set pins [dict get $tables pins]
+    if {![is_dict $pins] || [dict size $pins] == 0} {
+        fail "$cell: pins are empty or not a dict"
+    }
+    dict for {pin attributes} $pins {
+        if {![is_dict $attributes]} {
+            fail "$cell pin $pin: attributes are not a dict"
+        }
+        if {![dict exists $attributes direction]} {
+            fail "$cell pin $pin: no direction"
+        }
+        switch -- [dict get $attributes direction] {
+            input {set needed {capacitance}}
+            output {set needed {function max_capacitance}}
+            default {fail "$cell pin $pin: direction '[dict get $attributes direction]' is neither input nor output"}
+        }
+        foreach key $needed {
+            if {![dict exists $attributes $key] || [dict get $attributes $key] eq ""} {
+                fail "$cell pin $pin: no $key"
+            }
+        }
+        foreach key {capacitance rise_capacitance fall_capacitance max_transition max_capacitance} {
+            if {[dict exists $attributes $key]} {
+                set value [dict get $attributes $key]
+                if {![finite $value] || $value <= 0} {
+                    fail "$cell pin $pin: $key '$value' is not a positive number"
+                }
+            }
+        }
+    }
+    if {[dict exists $tables pin_attributes]} {
+        dict for {pin attributes} [dict get $tables pin_attributes] {
+            if {![dict exists $pins $pin]} {
+                fail "$cell: pin_attributes name $pin, which is not a pin"
+            }
+            if {![is_dict $attributes]} {
+                fail "$cell pin $pin: pin_attributes are not a dict"
+            }
+        }
+    }
+    if {[dict exists $tables cell_attributes] && ![is_dict [dict get $tables cell_attributes]]} {
+        fail "$cell: cell_attributes are not a dict"
+    }
+}
+
+proc ::yowl::tables::check_storage {cell tables} {
+    variable storage_keys
+    if {![dict exists $tables storage]} {
+        return
+    }
+    set storage [dict get $tables storage]
+    if {![is_dict $storage] || ![dict exists $storage kind] || ![dict exists $storage_keys [dict get $storage kind]]} {
+        fail "$cell: storage is not an ff or latch description"
+    }
+    set kind [dict get $storage kind]
+    if {![dict exists $storage names] || [llength [dict get $storage names]] != 2} {
+        fail "$cell: $kind storage needs names of two state variables"
+    }
+    foreach key [dict get $storage_keys $kind required] {
+        if {![dict exists $storage $key] || [dict get $storage $key] eq ""} {
+            fail "$cell: $kind storage has no $key"
+        }
+    }
+    set known [concat kind names [dict get $storage_keys $kind required] [dict get $storage_keys $kind optional]]
+    foreach key [dict keys $storage] {
+        if {$key ni $known} {
+            fail "$cell: $kind storage has an unknown attribute $key"
+        }
+    }
+}
+
+proc ::yowl::tables::check_timing {cell tables levels} {
+    set timing [dict get $tables timing]
+    if {![is_dict $timing]} {
+        fail "$cell: timing is not a dict of arcs"
+    }
+    dict for {arc groups} $timing {
+        if {[catch {llength $groups}] || [llength $groups] == 0} {
+            fail "$cell: arc $arc has no timing group"
+        }
+        foreach group $groups {
+            if {![is_dict $group]} {
+                fail "$cell: a timing group of $arc is not a dict"
+            }
+            check_group $cell [dict get $tables pins] $group $levels
+        }
+    }
+}
+
+proc ::yowl::tables::check_group {cell pins group levels} {
+    variable table_kinds
+    variable waveform_tables
+    set label [arc_label $group]
+    if {![dict exists $group pin]} {
+        fail "$cell $label: no pin"
+    }
+    set pin [dict get $group pin]
+    set where "$cell pin $pin $label"
+    if {![dict exists $pins $pin]} {
+        fail "$where: $pin is not a pin of the cell"
+    }
+    foreach key {related_pin timing_type timing_sense when} {
+        if {![dict exists $group $key] || [dict get $group $key] eq ""} {
+            fail "$where: no $key"
+        }
+    }
+    if {![dict exists $pins [dict get $group related_pin]]} {
+        fail "$where: related_pin [dict get $group related_pin] is not a pin of the cell"
+    }
+    if {[dict get $group timing_sense] ni {positive_unate negative_unate non_unate}} {
+        fail "$where: timing_sense '[dict get $group timing_sense]' is not a unateness"
+    }
+    foreach key {index_1 tables} {
+        if {![dict exists $group $key]} {
+            fail "$where: no $key"
+        }
+    }
+    set group_tables [dict get $group tables]
+    if {![is_dict $group_tables] || [dict size $group_tables] == 0} {
+        fail "$where: tables are empty or not a dict"
+    }
+    set index_1 [dict get $group index_1]
+    set index_2 [expr {[dict exists $group index_2] ? [dict get $group index_2] : {}}]
+
+    dict for {kind values} $group_tables {
+        set at "$where table $kind"
+        if {![dict exists $table_kinds $kind]} {
+            fail "$at: unknown table kind"
+        }
+        set class [dict get $table_kinds $kind class]
+        set direction [dict get $pins $pin direction]
+        if {$class eq "delay" && $direction ne "output"} {
+            fail "$at: a delay table belongs on an output, $pin is an $direction"
+        }
+        if {$class eq "constraint" && $direction ne "input"} {
+            fail "$at: a constraint table belongs on an input, $pin is an $direction"
+        }
+        check_index $at index_1 $index_1 [expr {$class eq "delay"}]
+        if {$class eq "delay" || [llength $index_2] > 0} {
+            check_index $at index_2 $index_2 0
+        }
+        if {$class eq "delay" && [lindex $index_2 0] < 0} {
+            fail "$at: index_2 starts at a load of [lindex $index_2 0], which must not be negative"
+        }
+        check_values $at $kind $values $index_1 $index_2 0
+    }
+
+    if {![dict exists $group ecsm_waveform]} {
+        return
+    }
+    set waveforms [dict get $group ecsm_waveform]
+    if {![is_dict $waveforms]} {
+        fail "$where: ecsm_waveform is not a dict"
+    }
+    dict for {kind rows} $waveforms {
+        if {$kind ni $waveform_tables || ![dict exists $group_tables $kind]} {
+            fail "$where: ecsm_waveform of $kind, which is not a transition table of the group"
+        }
+        check_values "$where ecsm_waveform of $kind" $kind $rows $index_1 $index_2 $levels
+    }
+}
+
+# rows against both indices; LEVELS above 0 means each entry is a list of that many crossing times
+proc ::yowl::tables::check_values {at kind values index_1 index_2 levels} {
+    if {[llength $index_2] == 0} {
+        set grid [list $values]
+        set rows 1
+        set columns [llength $index_1]
+    } else {
+        set grid $values
+        set rows [llength $index_1]
+        set columns [llength $index_2]
+    }
+    if {[catch {llength $grid} count]} {
+        fail "$at: values are not a list"
+    }
+    if {$count != $rows} {
+        fail "$at: $count rows for $rows index entries"
+    }
+    set row_number 0
+    foreach row $grid {
+        incr row_number
+        if {[catch {llength $row} count]} {
+            fail "$at: row $row_number is not a list"
+        }
+        if {$count != $columns} {
+            fail "$at: row $row_number has $count entries for $columns index entries"
+        }
+        foreach entry $row {
+            set numbers [list $entry]
+            if {$levels > 0} {
+                if {[catch {llength $entry} count] || $count != $levels} {
+                    fail "$at: row $row_number holds '$entry', not $levels crossing times"
+                }
+                set numbers $entry
+            }
+            foreach number $numbers {
+                if {![finite $number]} {
+                    fail "$at: row $row_number entry '$number' is not a finite number"
+                }
+                if {$levels == 0 && [string match *_transition $kind] && $number <= 0} {
+                    fail "$at: row $row_number holds a transition of $number, which must be above 0"
+                }
+            }
+        }
+    }
+}
+
+# One 2-D table, as the interpolator takes it: index_1, index_2 and values.
+# A waveform table holds a list of crossing times in each entry.
+proc ::yowl::tables::check_table {table {kind scalar}} {
+    if {$kind ni {scalar waveform}} {
+        fail "unknown table kind '$kind'"
+    }
+    if {![is_dict $table]} {
+        fail "table is not a dict"
+    }
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $table $key]} {
+            fail "table has no $key"
+        }
+    }
+
+    # indices
+    foreach axis {index_1 index_2} {
+        set index [elements [dict get $table $axis] $axis]
+        if {[llength $index] < 2} {
+            fail "$axis has [llength $index] entries, at least 2 are needed"
+        }
+        set previous {}
+        foreach entry $index {
+            if {![finite $entry]} {
+                fail "$axis entry '$entry' is not a number"
+            }
+            if {$previous ne {} && $entry <= $previous} {
+                fail "$axis does not increase strictly at $previous, $entry"
+            }
+            set previous $entry
+        }
+        set size($axis) [llength $index]
+    }
+
+    # values
+    set rows [elements [dict get $table values] values]
+    if {[llength $rows] != $size(index_1)} {
+        fail "values has [llength $rows] rows, index_1 has $size(index_1) entries"
+    }
+    set width {}
+    for {set i 0} {$i < $size(index_1)} {incr i} {
+        set row [elements [lindex $rows $i] "values row $i"]
+        if {[llength $row] != $size(index_2)} {
+            fail "values row $i has [llength $row] entries, index_2 has $size(index_2)"
+        }
+        for {set j 0} {$j < $size(index_2)} {incr j} {
+            set entry [lindex $row $j]
+            if {$kind eq "scalar"} {
+                if {![finite $entry]} {
+                    fail "values entry ($i,$j) '$entry' is not a number"
+                }
+                continue
+            }
+            set times [elements $entry "values entry ($i,$j)"]
+            if {[llength $times] == 0} {
+                fail "values entry ($i,$j) is empty"
+            }
+            if {$width eq {}} {
+                set width [llength $times]
+            } elseif {[llength $times] != $width} {
+                fail "values entry ($i,$j) has [llength $times] times, entry (0,0) has $width"
+            }
+            foreach time $times {
+                if {![finite $time]} {
+                    fail "values entry ($i,$j) holds '$time', which is not a number"
+                }
+            }
+        }
+    }
+}
+
+proc ::yowl::tables::elements {text what} {
+    if {[catch {llength $text}]} {
+        fail "$what is not a well-formed list"
+    }
+    return $text
+}

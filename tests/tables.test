@@ -1,0 +1,103 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require yowl
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set flop [::yowl::util::read_dict [file join $cases liberty dfrtp_4.tcl]]
+set scratch [file join [::tcltest::temporaryDirectory] tables-[pid]]
+
+# CLK to Q of the case flop with two crossing times an entry (at 0.2 and 0.8 of VDD)
+proc with_waveforms {tables rows} {
+    set tables [dict replace $tables normalized_voltage {0.2 0.8}]
+    set group [lindex [dict get $tables timing CLK-Q] 0]
+    dict set group ecsm_waveform [dict create rise_transition $rows]
+    dict set tables timing CLK-Q [list $group]
+    return $tables
+}
+
+set rising {{{0.2 0.3} {0.3 0.5} {0.5 1.1}} {{0.3 0.4} {0.4 0.6} {0.6 1.2}} {{0.4 0.5} {0.5 0.7} {0.7 1.3}}}
+
+proc check_file {text} {
+    set path [file join $::scratch case.tcl]
+    ::yowl::util::write_file $path $text
+    ::yowl::tables::read $path
+}
+
+test tables-read-1 {the case file passes and reads back through write} -body {
+    set path [file join $scratch written.tcl]
+    ::yowl::tables::write $path $flop test
+    expr {[::yowl::tables::read $path] eq $flop}
+} -result 1
+
+test tables-read-2 {a section missing fails naming the file and the section} -body {
+    check_file [dict remove $flop timing]
+} -returnCodes error -result "[file join $scratch case.tcl]: the cell tables have no timing"
+
+test tables-read-3 {a garbled number fails naming group and table} -body {
+    set group [lindex [dict get $flop timing RESET_B-Q] 0]
+    dict set group tables cell_fall {{0.331 0.428 0.606} {0.412 0.5o9 0.688} {0.537 0.634 0.813}}
+    check_file [dict replace $flop timing [dict replace [dict get $flop timing] RESET_B-Q [list $group]]]
+} -returnCodes error -result "[file join $scratch case.tcl]: sky130_fd_sc_hd__dfrtp_4 pin Q arc RESET_B to Q (clear) table cell_fall: row 2 entry '0.5o9' is not a finite number"
+
+test tables-read-4 {an index longer than its rows fails} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    dict set group index_2 {0.0005 0.05 0.2 0.4}
+    check_file [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $group]]]
+} -returnCodes error -match glob -result {*table cell_rise: row 1 has 3 entries for 4 index entries}
+
+test tables-read-5 {a missing file fails} -body {
+    ::yowl::tables::read [file join $scratch absent.tcl]
+} -returnCodes error -result "cannot read [file join $scratch absent.tcl]"
+
+test tables-check-1 {an unknown section fails} -body {
+    ::yowl::tables::check [dict replace $flop leakage {}]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: unknown section leakage}
+
+test tables-check-2 {normalized_voltage must increase strictly and lie inside 0 to 1} -body {
+    list [catch {::yowl::tables::check [dict replace $flop normalized_voltage {0.8 0.5 0.2}]} first] $first \
+        [catch {::yowl::tables::check [dict replace $flop normalized_voltage {0.5 1.0}]} second] $second \
+        [catch {::yowl::tables::check [dict replace $flop normalized_voltage {0 0.5}]} third] $third
+} -result {1 {sky130_fd_sc_hd__dfrtp_4 normalized_voltage: values does not increase strictly (0.8 then 0.5)} 1 {sky130_fd_sc_hd__dfrtp_4: normalized_voltage runs from 0.5 to 1.0, not inside 0 to 1} 1 {sky130_fd_sc_hd__dfrtp_4: normalized_voltage runs from 0 to 0.5, not inside 0 to 1}}
+
+test tables-check-3 {waveform rows pass with one crossing time per normalized voltage} -body {
+    ::yowl::tables::check [with_waveforms $flop $rising]
+} -result {}
+
+test tables-check-4 {a waveform entry with one time too few fails} -body {
+    set rows $rising
+    lset rows 2 1 {0.5}
+    ::yowl::tables::check [with_waveforms $flop $rows]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) ecsm_waveform of rise_transition: row 3 holds '0.5', not 2 crossing times}
+
+test tables-check-5 {a waveform row short of the load index fails} -body {
+    set rows $rising
+    lset rows 0 [lrange [lindex $rows 0] 0 1]
+    ::yowl::tables::check [with_waveforms $flop $rows]
+} -returnCodes error -match glob -result {*ecsm_waveform of rise_transition: row 1 has 2 entries for 3 index entries}
+
+test tables-check-6 {a waveform beside a table the group lacks fails} -body {
+    set tables [with_waveforms $flop $rising]
+    set group [lindex [dict get $tables timing RESET_B-Q] 0]
+    dict set group ecsm_waveform [dict create rise_transition $rising]
+    ::yowl::tables::check [dict replace $tables timing [dict replace [dict get $tables timing] RESET_B-Q [list $group]]]
+} -returnCodes error -match glob -result {*ecsm_waveform of rise_transition, which is not a transition table of the group}
+
+test tables-check-7 {an arc with no timing group fails} -body {
+    ::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q {}]]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: arc CLK-Q has no timing group}
+
+test tables-groups-1 {groups come arc by arc in file order} -body {
+    lmap group [::yowl::tables::groups $flop] {dict get $group timing_type}
+} -result {rising_edge clear setup_rising hold_rising min_pulse_width}
+
+test tables-write-1 {a power section that no writer takes yet stops the writer} -body {
+    ::yowl::liberty::cell_text [dict replace $flop leakage_power {{when !CLK value 1.2}}] templates
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: no writer takes the leakage_power section yet}
+
+test tables-write-2 {an empty power section is allowed} -body {
+    expr {[::yowl::liberty::cell_text [dict replace $flop internal_power {}] first] eq [::yowl::liberty::cell_text $flop second]}
+} -result 1
+
+file delete -force $scratch
+cleanupTests

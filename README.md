@@ -4,7 +4,8 @@ YOWL (Your Own Waveform Library) characterises sequential cells of sky130_fd_sc_
 corner (tt, 1.80 V, 25 C) and writes a Liberty library, yowl_tt_025C_1v80. Every value in it comes
 from our own ngspice runs on the kit's SPICE netlists. The characteriser is written in Tcl 8.6. It
 renders SPICE decks from templates, runs them in ngspice in batch mode, caches each run under the
-SHA-256 of its deck text, and writes one Liberty file per cell, which make merges into the library.
+SHA-256 of its deck text, and writes one tables file per cell. A separate stage writes each tables
+file as a one-cell Liberty file, and make merges those into the library.
 
 The library is being built up in steps. The current build characterises sky130_fd_sc_hd__dfrtp_4 and
 sky130_fd_sc_hd__edfxtp_1 with their delay arcs and pin capacitance. Everything of the specification
@@ -45,12 +46,12 @@ deck carries the netlist text inline. The models are loaded from libs.tech/combi
 
 | Path | Contents |
 |---|---|
-| bin/yowl | the command line, with one subcommand per stage (`kit`, `characterise`, `merge`, `verify`, `interp`) |
+| bin/yowl | the command line, with one subcommand per stage (`kit`, `characterise`, `write`, `merge`, `verify`, `interp`) |
 | lib/yowl/ | the Tcl package `yowl` |
 | cells/ | one description per cell: pins, storage group, arcs and side states |
 | templates/ | SPICE deck templates, one per kind of measurement |
 | signoff/ | yowl.toml (CI sample), yowl-full.toml (every cell), yowl.limits.toml (locked copy, never edited) and pending |
-| tests/ | tcltest suites (`tclsh tests/all.tcl unit`), with our own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and deliberate test bugs in tests/faults/ |
+| tests/ | tcltest suites (`tclsh tests/all.tcl unit`), with our own inputs in tests/cases/ and deliberate test bugs in tests/faults/. Files taken from elsewhere would go in tests/fixtures/, but no test uses one yet |
 | doc/ | design notes (design.rst), the design review (design_review.rst) and the accuracy report of the CI sample (accuracy.rst) |
 | .ci/run | installs what CI uses and runs `make test` |
 | build/ | everything generated (never committed) |
