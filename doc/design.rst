@@ -72,8 +72,12 @@ The crossing times at 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9 and 0.95
 The delay is the 0.5 crossing, and the slew is the 0.2 to 0.8 span in the direction of the edge, divided by
 slew_derate_from_library.
 
-A deck holds up to sixteen points, each set by ``alterparam`` and ``reset`` inside the control block, because
-loading the models takes about 3.9 s and a point well under 1 s (see doc/accuracy.rst). The deck text is hashed with SHA-256, and a run whose every
+A deck holds many points, each set by ``alterparam`` and ``reset`` inside the control block, because loading the
+models takes about 4 s and a point well under 1 s. A batch of runs (a round of refinement with all its side states)
+is cut into decks of at least 50 points, or into one deck per worker when that gives more, and each side state's
+points are spread evenly over its decks. Every deck asks ngspice for its netlist loading time (``rusage
+netloadtime``), so the characterisation report gives the share of process time spent loading models, measured in
+each run (see doc/accuracy.rst). The deck text is hashed with SHA-256, and a run whose every
 measurement parsed is cached under build/cache/HASH/. The netlist copy is inline and the model digest is a comment,
 so an edited netlist or kit gives a new hash. One ngspice process runs per core, each single-threaded, each in its
 own folder build/runs/HASH/. A run fails on an abort, a "Timestep too small", any error or warning line, a missing
@@ -87,8 +91,8 @@ Fast outputs need a fine step. With a 10 ps step, 12 to 40 ps transitions came o
 starts with a pilot run at the fastest slew over every load, with a long settling time and a 5 ps step. It gives the
 expected delay and transition by load. Each point then uses a maximum step of a twentieth of its expected transition,
 between 1 and 10 ps, and a settling time of the expected delay plus six transitions, 0.3 ns and half the input ramp.
-One point per arc is run again at half the step, and the cell stops if a delay or slew moves by more than a quarter
-of the arc bound.
+One point per arc (the middle kit slew at the lightest kit load, in the first side state) is run again at half the
+step in the first round's batch, and the cell stops if a delay or slew moves by more than a quarter of the arc bound.
 
 Grid refinement
 ---------------
@@ -111,6 +115,13 @@ delay while their fall transitions were 40.6 and 28.1 ps. The other free inputs 
 slowest state, point by point. RESET_B to Q of dfrtp_4 splits on CLK and not on D, which moves nothing, so it is
 written as two clear groups under when "!CLK" and when "CLK". In the characterisation run of doc/accuracy.rst the
 !CLK state was 7.4 % slower at 1.5 ns slew and the lightest load (815 against 759 ps).
+
+A free input is inert when the two levels of every pair of states that differ in it alone agree within a tenth of
+the arc bound (0.5 % or 0.2 ps) in delay, transition and every crossing, at every point of the first round. Later
+rounds then simulate only the level whose delays summed over the first round are larger, and the report names each
+free input with the largest difference seen. D on RESET_B to Q of dfrtp_4 is such an input, since the reset clears
+the flop whatever D holds. An inert input cannot split an arc, because a split needs a difference ten times as large,
+so every timing group still holds states at the kept level. The unseen-point gate runs every side state.
 
 Tables file
 -----------

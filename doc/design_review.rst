@@ -216,10 +216,12 @@ points a process (points run alone matched to seven digits).
        failing centre adds a whole row and column. Half of those runs simulate the two D states, which never differ
        by more than 0.43 ps.
      - medium
-     - None yet. Every free state is simulated, as the plan requires. The cold CI cost is measured and kept in
-       doc/accuracy.rst, where the job fits the 60 minutes of CI. Inserting only along the failing axis is the
-       first saving to try when the CI sample grows.
-     - doc/accuracy.rst (cold CI run).
+     - A free input whose levels agree within a tenth of the arc bound at every point of the first round is inert,
+       and later rounds simulate only its slower level (``::yowl::side::inert`` in lib/yowl/side.tcl). Decks carry
+       at least 50 points, so loading the models fell from 33.0 % to 14.6 % of ngspice time. The unseen-point gate
+       still runs every side state.
+     - ``measure-inert-1`` to ``measure-inert-6`` and ``measure-decks-1`` to ``measure-decks-3`` in
+       tests/measure.test; the builds of doc/accuracy.rst, Cost of the cold build.
    * - A5
      - A cell description whose arc measures no edge was accepted, cost 92 runs, and left a tables file with empty
        tables beside the old Liberty file.

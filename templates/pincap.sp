@@ -21,6 +21,8 @@ XDUT @PORTS@ @CELL@
 
 .control
 set num_threads=1
+* time spent reading the netlist and the models, for the cost report
+rusage netloadtime
 @POINTS@
 .endc
 .end

@@ -300,5 +300,59 @@ test measure-pincap-1 {charge over swing of a 2 fF capacitor, within 1 %} -body 
     set result
 } -result {1 1 1 1 1 1}
 
+# inert side inputs: D low against D high, one fall edge, a tenth of the bound is 0.5 % or 0.2 ps
+proc inert_case {low high} {
+    set states {{label !D levels {D 0}} {label D levels {D 1}}}
+    set store [dict create 0.01,0.001 [list [dict create fall [edge $low]] [dict create fall [edge $high]]]]
+    set verdict [dict get [::yowl::side::inert $states $store] D]
+    return [list [dict get $verdict inert] [dict get $verdict level] [format %.4f [dict get $verdict difference]]]
+}
+
+test measure-inert-1 {levels just inside a tenth of the bound: inert, the slower level kept} -body {
+    list [inert_case 0.400 0.4019] [inert_case 0.4019 0.400]
+} -result {{1 1 0.0019} {1 0 0.0019}}
+
+test measure-inert-2 {levels just past a tenth of the bound: not inert, in both orders} -body {
+    list [inert_case 0.400 0.4021] [inert_case 0.4021 0.400]
+} -result {{0 1 0.0021} {0 0 0.0021}}
+
+test measure-inert-3 {the 0.2 ps floor on a 20 ps delay, just inside and just past} -body {
+    list [lindex [inert_case 0.02 0.02019] 0] [lindex [inert_case 0.02021 0.02] 0]
+} -result {1 0}
+
+test measure-inert-4 {a transition past a tenth of the bound makes the input live} -body {
+    set states {{label !D levels {D 0}} {label D levels {D 1}}}
+    set store [dict create 0.01,0.001 [list [dict create fall [edge 0.4 0.0400]] [dict create fall [edge 0.4 0.0403]]]]
+    dict get [::yowl::side::inert $states $store] D inert
+} -result 0
+
+test measure-inert-5 {later rounds keep the states with each inert input at its kept level} -body {
+    set arc {related_pin RESET_B pin Q free {CLK D} init {CLK 0 D 0 RESET_B 1} phases {{CLK @CLK} {D @D} {RESET_B 0 measure {Q fall}}}}
+    set states [::yowl::side::states $arc]
+    list [::yowl::side::active $states {CLK {inert 0 difference 0.01 level 0} D {inert 1 difference 0.0001 level 1}}] \
+        [::yowl::side::active $states {CLK {inert 0 difference 0.01 level 0} D {inert 1 difference 0.0001 level 0}}] \
+        [::yowl::side::active $states {CLK {inert 0 difference 0.01 level 0} D {inert 0 difference 0.01 level 1}}]
+} -result {{1 3} {0 2} {0 1 2 3}}
+
+test measure-inert-6 {an input with no pair of records to compare fails} -body {
+    set states {{label !D levels {D 0}} {label D levels {D 1}}}
+    ::yowl::side::inert $states [dict create 0.01,0.001 [list [dict create fall [edge 0.4]] {}]]
+} -returnCodes error -result {side input D: no pair of states to compare}
+
+# deck sizes: at least fifty points, or the batch spread over the workers
+test measure-decks-1 {deck size at and just past fifty points a worker} -body {
+    list [::yowl::edge::deck_size 85 8] [::yowl::edge::deck_size 400 8] [::yowl::edge::deck_size 401 8] [::yowl::edge::deck_size 456 8]
+} -result {50 50 51 57}
+
+test measure-decks-2 {points are spread evenly over as few decks as hold them} -body {
+    lmap count {85 50 51 1 0} {
+        lmap chunk [::yowl::edge::chunks [lsearch -all [lrepeat $count x] x] 50] {llength $chunk}
+    }
+} -result {{43 42} 50 {26 25} 1 {}}
+
+test measure-decks-3 {chunks keep the points in order} -body {
+    ::yowl::edge::chunks {a b c d e} 2
+} -result {{a b} {c d} e}
+
 file delete -force $::yowl::build
 cleanupTests

@@ -39,6 +39,18 @@ test spice-log-6 {a failed measure fails} -body {
     ::yowl::spice::parse_log "Error: measure  p0_a  when(WHEN) : out of interval\n[good_log]" {p0_a} {p0 3e-9}
 } -returnCodes error -match glob -result {ngspice: Error: measure*}
 
+test spice-load-1 {the netlist loading time of a log} -body {
+    ::yowl::spice::load_time "Circuit: * x\nNetlist loading time= 4.34284\n[good_log]"
+} -result 4.34284
+
+test spice-load-2 {a log without a loading time fails} -body {
+    ::yowl::spice::load_time [good_log]
+} -returnCodes error -result {no netlist loading time in the log}
+
+test spice-load-3 {a garbled loading time fails} -body {
+    ::yowl::spice::load_time "Netlist loading time= 4.3.4\n[good_log]"
+} -returnCodes error -result {no netlist loading time in the log}
+
 test spice-log-7 {a value printed twice fails} -body {
     ::yowl::spice::parse_log "[good_log]p0_a = 2e-9\n" {p0_a} {p0 3e-9}
 } -returnCodes error -result {measurement p0_a printed twice}
@@ -56,7 +68,7 @@ proc edge_job {cell} {
     set arc [dict get $setup description arcs CLK-Q]
     set state [lindex [::yowl::side::states $arc] 0]
     set point {slew 0.1 load 0.01 step 5e-12 settle 1e-9}
-    set job [lindex [::yowl::edge::jobs [dict get $setup context] [dict get $setup header] $arc $state [list $point] test] 0]
+    set job [lindex [::yowl::edge::jobs [dict get $setup context] [dict get $setup header] $arc $state [list $point] 50 test] 0]
     return [dict set job key [::yowl::spice::hash [dict get $job deck]]]
 }
 

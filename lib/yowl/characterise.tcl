@@ -141,7 +141,7 @@ proc ::yowl::characterise::output_pins {description tables} {
 proc ::yowl::characterise::report {cell tables started} {
     set path [::yowl::tables::path $cell]
     set lines [list "$cell: [llength [::yowl::tables::groups $tables]] timing groups written to $path in [expr {([clock milliseconds] - $started) / 1000}] s" \
-        [format "ngspice: %d processes run, %.1f s of process time (cache hits not counted)" $::yowl::spice::processes $::yowl::spice::seconds]]
+        [ngspice_line]]
     foreach entry $::yowl::spice::reruns {
         lappend lines "cache entry run again: $entry"
     }
@@ -153,4 +153,13 @@ proc ::yowl::characterise::report {cell tables started} {
     set text [join $lines \n]\n
     write_file [build_dir reports $cell.characterise.txt] $text
     puts -nonewline $text
+}
+
+# process time and the share of it that went to loading the netlist and models
+proc ::yowl::characterise::ngspice_line {} {
+    set seconds $::yowl::spice::seconds
+    set loading $::yowl::spice::load_seconds
+    set share [expr {$seconds > 0 ? 100.0 * $loading / $seconds : 0.0}]
+    return [format "ngspice: %d processes run, %.1f s of process time, %.1f s (%.1f %%) of it loading the netlist and models (cache hits not counted)" \
+        $::yowl::spice::processes $seconds $loading $share]
 }

@@ -12,8 +12,9 @@ namespace eval ::yowl::edge {
     variable step_min 1e-12
     variable step_max 10e-12
 
-    # each process loads the models once (about 3.9 s), so a deck carries many points
-    variable points_per_deck 16
+    # Each process loads the models once (about 4 s), so a deck carries at least 50 points,
+    # which keeps loading under 15 % of ngspice time; larger batches spread over the workers.
+    variable deck_points 50
 
     # inputs other than the related pin move with a 50 ps ramp
     variable side_slew 0.05e-9
@@ -137,8 +138,7 @@ proc ::yowl::edge::plan_point {pilot header slew load {scale 1.0}} {
 # Runs
 
 # decks of one side state's points
-proc ::yowl::edge::jobs {context header arc state points label} {
-    variable points_per_deck
+proc ::yowl::edge::jobs {context header arc state points size label} {
     variable side_slew
     variable normalized_voltage
 
@@ -148,8 +148,7 @@ proc ::yowl::edge::jobs {context header arc state points label} {
     set sequence [dict get $state sequence]
 
     set jobs {}
-    for {set first 0} {$first < [llength $points]} {incr first $points_per_deck} {
-        set chunk [lrange $points $first [expr {$first + $points_per_deck - 1}]]
+    foreach chunk [chunks $points $size] {
         set control {}
         set expected {}
         set sentinels {}
@@ -212,12 +211,42 @@ proc ::yowl::edge::results {jobs results header} {
     return $records
 }
 
+# points a deck for a batch of TOTAL points: at least deck_points, or the batch over the workers
+proc ::yowl::edge::deck_size {total workers} {
+    variable deck_points
+    return [expr {max($deck_points, ($total + $workers - 1) / $workers)}]
+}
+
+# POINTS in as few decks of at most SIZE as will hold them, as even as they can be
+proc ::yowl::edge::chunks {points size} {
+    set count [llength $points]
+    if {$count == 0} {
+        return {}
+    }
+    set decks [expr {($count + $size - 1) / $size}]
+    set base [expr {$count / $decks}]
+    set larger [expr {$count % $decks}]
+    set chunks {}
+    set first 0
+    for {set deck 0} {$deck < $decks} {incr deck} {
+        set length [expr {$base + ($deck < $larger)}]
+        lappend chunks [lrange $points $first [expr {$first + $length - 1}]]
+        incr first $length
+    }
+    return $chunks
+}
+
 # every side state's points in one batch of runs; one list of records per side state
 proc ::yowl::edge::run_states {context header arc states points_by_state label} {
+    set total 0
+    foreach points $points_by_state {
+        incr total [llength $points]
+    }
+    set size [deck_size $total [::yowl::spice::workers]]
     set all_jobs {}
     set counts {}
     foreach state $states points $points_by_state {
-        set jobs [jobs $context $header $arc $state $points $label]
+        set jobs [jobs $context $header $arc $state $points $size $label]
         lappend counts [llength $jobs]
         lappend all_jobs {*}$jobs
     }
@@ -262,16 +291,11 @@ proc ::yowl::edge::pilots {context header arc states loads slew label} {
     return $pilots
 }
 
-# the step rule's own test: one point again at half the step, held to a quarter of the bound
-proc ::yowl::edge::half_step {context header arc states pilots slews loads store label} {
-    set slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set load [lindex $loads 0]
-    set state [lindex $states 0]
-    set pilot [lindex $pilots 0]
-    set point [plan_point $pilot $header $slew $load 0.5]
-    set jobs [jobs $context $header $arc $state [list $point] "$label half step"]
-    set record [lindex [results $jobs [::yowl::spice::run_all $jobs] $header] 0]
-    set reference [lindex [dict get $store [key $slew $load]] 0]
+# The step rule's own test: one point again at half the step, held to a quarter of the bound.
+# RECORD is the half-step run and REFERENCE the same point at the planned step.
+proc ::yowl::edge::half_step {point record reference label} {
+    set slew [dict get $point slew]
+    set load [dict get $point load]
     set lines {}
     dict for {direction edge} $record {
         foreach quantity {delay transition} {

@@ -13,8 +13,14 @@ proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
     variable rounds
     set states [::yowl::side::states $arc]
     set pilots [pilots $context $header $arc $states $index_2 [lindex $index_1 0] $label]
+    set active [lsearch -all $states *]
 
-    # store: key -> list of records, one per side state
+    # the step rule's own test rides along in the first round: one kit point at half the step
+    set half_slew [lindex $index_1 [expr {[llength $index_1] / 2}]]
+    set half_load [lindex $index_2 0]
+    set half_point [plan_point [lindex $pilots 0] $header $half_slew $half_load 0.5]
+
+    # store: key -> list of records, one per side state ({} where a state was not simulated)
     set store {}
     set slews $index_1
     set loads $index_2
@@ -39,7 +45,14 @@ proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
                 }
             }
         }
-        simulate store $context $header $arc $states $pilots $wanted "$label round $round"
+        set extra [expr {$round == 0 ? [list $half_point] : {}}]
+        set extra_records [simulate store $context $header $arc $states $active $pilots $wanted $extra "$label round $round"]
+        if {$round == 0} {
+            set half_record [lindex $extra_records 0]
+            set verdicts [::yowl::side::inert $states $store]
+            set active [::yowl::side::active $states $verdicts]
+            lappend report {*}[inert_lines $verdicts $states $active]
+        }
 
         # centres held to half the arc bound, on the tables that will be written
         set groups [::yowl::side::groups $states $store]
@@ -70,23 +83,31 @@ proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
         set loads [lsort -real [concat $loads [dict values $columns]]]
     }
 
-    set half [::yowl::edge::half_step $context $header $arc $states $pilots $slews $loads $store $label]
-    lappend report $half
+    lappend report [::yowl::edge::half_step $half_point $half_record \
+        [lindex [dict get $store [key $half_slew $half_load]] 0] $label]
 
     return [dict create slews $slews loads $loads store $store states $states groups $groups report $report]
 }
 
-proc ::yowl::refine::simulate {store_var context header arc states pilots wanted label} {
+# Simulates WANTED ({slew load} pairs) in the ACTIVE states and stores one record per state.
+# EXTRA points run with the first active state's batch; their records are returned.
+proc ::yowl::refine::simulate {store_var context header arc states active pilots wanted extra label} {
     upvar 1 $store_var store
-    if {![llength $wanted]} {
-        return
+    if {![llength $wanted] && ![llength $extra]} {
+        return {}
     }
+    set first [lindex $active 0]
     set points_by_state {}
-    foreach pilot $pilots {
+    foreach pilot $pilots index [lsearch -all $states *] {
         set points {}
-        foreach pair $wanted {
-            lassign $pair slew load
-            lappend points [plan_point $pilot $header $slew $load]
+        if {$index in $active} {
+            foreach pair $wanted {
+                lassign $pair slew load
+                lappend points [plan_point $pilot $header $slew $load]
+            }
+        }
+        if {$index == $first} {
+            lappend points {*}$extra
         }
         lappend points_by_state $points
     }
@@ -96,11 +117,29 @@ proc ::yowl::refine::simulate {store_var context header arc states pilots wanted
     foreach pair $wanted {
         set records {}
         foreach state_records $per_state {
-            lappend records [lindex $state_records $index]
+            lappend records [expr {$index < [llength $state_records] ? [lindex $state_records $index] : {}}]
         }
         dict set store [key {*}$pair] $records
         incr index
     }
+    return [lrange [lindex $per_state $first] [llength $wanted] end]
+}
+
+# report lines of the inert rule
+proc ::yowl::refine::inert_lines {verdicts states active} {
+    set lines {}
+    dict for {pin verdict} $verdicts {
+        set difference [format %.2f [expr {1000 * [dict get $verdict difference]}]]
+        if {[dict get $verdict inert]} {
+            lappend lines "$pin is inert (largest difference $difference ps, within a tenth of the bound at every point of round 0), so later rounds simulate $pin=[dict get $verdict level] only"
+        } else {
+            lappend lines "$pin is not inert (largest difference $difference ps)"
+        }
+    }
+    if {[llength $active] < [llength $states]} {
+        lappend lines "later rounds simulate [llength $active] of [llength $states] side states"
+    }
+    return $lines
 }
 
 # tables of each timing group, as a list of dicts "direction.quantity" -> table

@@ -60,18 +60,40 @@ proc ::yowl::side::group_record {records members} {
     return [slowest $chosen]
 }
 
-# two side states agree when delay, transition and every waveform crossing lie within the arc bound
-proc ::yowl::side::edges_agree {one other} {
+# delay, transition and every waveform crossing of two edges, side by side
+proc ::yowl::side::quantities {one other} {
     set pairs [list [dict get $one delay] [dict get $other delay] [dict get $one transition] [dict get $other transition]]
     foreach first [dict get $one waveform] second [dict get $other waveform] {
         lappend pairs $first $second
     }
-    foreach {first second} $pairs {
-        if {![::yowl::edge::within_bound [expr {max($first, $second)}] [expr {min($first, $second)}] 1.0]} {
+    return $pairs
+}
+
+# two side states agree when every quantity lies within FRACTION of the arc bound
+proc ::yowl::side::edges_agree {one other {fraction 1.0}} {
+    foreach {first second} [quantities $one $other] {
+        if {![::yowl::edge::within_bound [expr {max($first, $second)}] [expr {min($first, $second)}] $fraction]} {
             return 0
         }
     }
     return 1
+}
+
+# pairs of state indices that differ in PIN alone, the one with PIN low first
+proc ::yowl::side::pairs {states pin} {
+    set pairs {}
+    set count [llength $states]
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b 0} {$b < $count} {incr b} {
+            set first [dict get [lindex $states $a] levels]
+            set second [dict get [lindex $states $b] levels]
+            if {[dict get $first $pin] == 0 && [dict get $second $pin] == 1
+                && [dict remove $first $pin] eq [dict remove $second $pin]} {
+                lappend pairs [list $a $b]
+            }
+        }
+    }
+    return $pairs
 }
 
 # Free inputs split an arc into one timing group per level where two states that differ in that
@@ -81,24 +103,15 @@ proc ::yowl::side::groups {states store} {
     set free [dict keys [dict get [lindex $states 0] levels]]
     set splitting {}
     foreach pin $free {
-        set count [llength $states]
-        for {set a 0} {$a < $count} {incr a} {
-            for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-                set first [dict get [lindex $states $a] levels]
-                set second [dict get [lindex $states $b] levels]
-                if {[dict remove $first $pin] ne [dict remove $second $pin] || [dict get $first $pin] == [dict get $second $pin]} {
-                    continue
-                }
-                dict for {key records} $store {
-                    foreach direction {rise fall} {
-                        set one [lindex $records $a]
-                        set other [lindex $records $b]
-                        if {![dict exists $one $direction] || ![dict exists $other $direction]} {
-                            continue
-                        }
-                        if {![edges_agree [dict get $one $direction] [dict get $other $direction]]} {
-                            dict set splitting $pin 1
-                        }
+        foreach pair [pairs $states $pin] {
+            lassign $pair low high
+            dict for {key records} $store {
+                set one [lindex $records $low]
+                set other [lindex $records $high]
+                foreach direction {rise fall} {
+                    if {[dict exists $one $direction] && [dict exists $other $direction]
+                        && ![edges_agree [dict get $one $direction] [dict get $other $direction]]} {
+                        dict set splitting $pin 1
                     }
                 }
             }
@@ -123,6 +136,69 @@ proc ::yowl::side::groups {states store} {
         lappend groups [dict create label $label members $indices]
     }
     return $groups
+}
+
+# A free input is inert when the two levels of every pair of states that differ in it alone agree
+# within a tenth of the arc bound in delay, transition and every crossing, at every point of STORE.
+# Returns per free input: inert (0 or 1), the largest difference seen (ns), and the level to keep,
+# which is the one with the larger delay summed over the points.
+proc ::yowl::side::inert {states store} {
+    set free [dict keys [dict get [lindex $states 0] levels]]
+    set verdicts {}
+    foreach pin $free {
+        set inert 1
+        set largest 0.0
+        set compared 0
+        set delays {0 0.0 1 0.0}
+        foreach pair [pairs $states $pin] {
+            lassign $pair low high
+            dict for {key records} $store {
+                set one [lindex $records $low]
+                set other [lindex $records $high]
+                foreach direction {rise fall} {
+                    if {![dict exists $one $direction] || ![dict exists $other $direction]} {
+                        continue
+                    }
+                    set first [dict get $one $direction]
+                    set second [dict get $other $direction]
+                    foreach {a b} [quantities $first $second] {
+                        set largest [expr {max($largest, abs($a - $b))}]
+                    }
+                    if {![edges_agree $first $second 0.1]} {
+                        set inert 0
+                    }
+                    dict set delays 0 [expr {[dict get $delays 0] + [dict get $first delay]}]
+                    dict set delays 1 [expr {[dict get $delays 1] + [dict get $second delay]}]
+                    incr compared
+                }
+            }
+        }
+        if {!$compared} {
+            fail "side input $pin: no pair of states to compare"
+        }
+        dict set verdicts $pin [dict create inert $inert difference $largest \
+            level [expr {[dict get $delays 1] > [dict get $delays 0]}]]
+    }
+    return $verdicts
+}
+
+# indices of the states still simulated: every inert input at its kept level
+proc ::yowl::side::active {states verdicts} {
+    set active {}
+    set index 0
+    foreach state $states {
+        set kept 1
+        dict for {pin verdict} $verdicts {
+            if {[dict get $verdict inert] && [dict get $state levels $pin] != [dict get $verdict level]} {
+                set kept 0
+            }
+        }
+        if {$kept} {
+            lappend active $index
+        }
+        incr index
+    }
+    return $active
 }
 
 # Liberty form of a group's side state, for when and sdf_cond

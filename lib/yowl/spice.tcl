@@ -6,6 +6,9 @@ namespace eval ::yowl::spice {
     variable seconds 0.0
     variable processes 0
 
+    # netlist and model loading time that each process reports, summed
+    variable load_seconds 0.0
+
     # cache entries that did not hold every value and ran again
     variable reruns {}
 }
@@ -85,6 +88,15 @@ proc ::yowl::spice::parse_log {log expected sentinels} {
         }
     }
     return $values
+}
+
+# every deck template asks for its netlist loading time, so a log without it is not one of ours
+proc ::yowl::spice::load_time {log} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    if {![regexp -line "^Netlist loading time\\s*=\\s*($number)\\s*\$" $log -> seconds]} {
+        ::yowl::util::fail "no netlist loading time in the log"
+    }
+    return $seconds
 }
 
 # a job is a dict: deck (text), expected (names), sentinels (point -> stop time), label
@@ -220,6 +232,8 @@ proc ::yowl::spice::reap {channel} {
         if {!$exit_ok} {
             ::yowl::util::fail "ngspice exited with an error: $message"
         }
+        variable load_seconds
+        set load_seconds [expr {$load_seconds + [load_time $log]}]
         set cache [file dirname [cache_path [dict get $job key]]]
         file mkdir $cache
         ::yowl::util::write_file [file join $cache deck.sp] [dict get $job deck]
