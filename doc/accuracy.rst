@@ -1,17 +1,19 @@
 Accuracy and cost of the CI sample
 ==================================
 
-Every figure on this page comes from one run: ``bash .ci/run`` with CI=true on a fresh clone of commit 3f2811e,
-2026-12-22, on an 8-core machine with an empty build/ (a cold build). The CI sample is sky130_fd_sc_hd__dfrtp_4 and
-sky130_fd_sc_hd__edfxtp_1, with their delay arcs and pin capacitance.
+The accuracy figures on this page come from one run: ``bash .ci/run`` with CI=true and an empty HOME on a fresh
+clone of commit 0cc4280, 2026-12-22, on an 8-core machine with an empty build/ (a cold build). The CI sample is
+sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1, with their delay arcs and pin capacitance. The clone had
+no shared/ folder beside it, so signoff's lock check had nothing to compare and reported N/A in that run. The cost
+figures also name two ``make lib`` builds, described under Cost of the cold build.
 
 Sign-off
 --------
 
-``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs and faults passed.
-Its reference figure, the median error of every delay and slew entry against the kit's tt tables, was 19.8 % (limit
+``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with liberty, reference, logic, arcs and faults passed. Its
+reference figure, the median error of every delay and slew entry against the kit's tt tables, was 19.8 % (limit
 25 % for plain netlists) over 1400 entries. The ``x26_length`` fault was caught on the item it names, dfrtp_4 CLK to
-Q fall, in 47 s.
+Q fall (478.2 ps written against 343.2 ps from ngspice, +39.4 %), in 53 s.
 
 Kit error by arc class
 ----------------------
@@ -47,7 +49,8 @@ Unseen points
 
 ``bin/yowl verify unseen`` ran ngspice on the kit's own netlist at the 36 points of tests/cases/unseen_points.tcl for
 each arc, in every side state, and compared them with bilinear lookup of the written tables (bound 5 % or 2 ps,
-whichever is larger).
+whichever is larger). In this run the delay and slew tables were read from the tables files. Later commits read
+them from the written Liberty files, and the final CI run of the closing note covers that.
 
 .. list-table::
    :header-rows: 1
@@ -70,33 +73,51 @@ Every table passed. The worst point of a table is the one closest to its limit.
 Cost of the cold build
 ----------------------
 
+Every deck asks ngspice for its netlist loading time (``rusage netloadtime``), which is almost all model loading,
+and the characterisation report sums it. To measure the old method the same way, commit 1b72bd8 was built cold with
+``make lib`` after adding that one line to both templates. Its Liberty files were byte-identical to those of
+de09ca8, so the line changes no result. The new method is commit 0cc4280, which simulates inert side inputs at one
+level and puts at least 50 points in a deck.
+
 .. list-table::
    :header-rows: 1
 
-   * - Step
+   * - Build
      - ngspice processes
      - Process time
-     - Wall time
-   * - dfrtp_4 (CLK to Q 7 by 7, RESET_B to Q refined to 14 by 18 in four side states)
-     - 154
-     - 34.2 min
-     - 347 s
-   * - edfxtp_1 (CLK to Q 7 by 7)
-     - 9
-     - 2.1 min
-     - 48 s
-   * - whole CI job (apt, unit tests, both cells, signoff with its fault, gates)
-     -
-     - 45.9 min CPU (44.7 user, 1.1 system)
-     - 584 s
+     - Loading models
+   * - 1b72bd8 with the loading time reported (``make lib``, cold)
+     - 163
+     - 2327.4 s
+     - 767.5 s (33.0 %)
+   * - 0cc4280 (``make lib``, cold)
+     - 36
+     - 1123.3 s
+     - 164.1 s (14.6 %)
+   * - 0cc4280 (the CI run above)
+     - 36
+     - 1135.8 s
+     - 155.6 s (13.7 %)
 
-Loading the sky130 models took 3.8 to 4.2 s per process (an op-only deck of dfrtp_4, timed three times with
-/usr/bin/time on the idle machine). At 3.9 s for each of the 163 processes, loading was about 640 s, or 29 % of the
-2180 s of ngspice process time. With eight points a deck it had been about half (297 processes in the cold CI run of
-commit bf9f042), which is why a deck now carries sixteen.
+The whole CI job (apt, unit tests, both cells, signoff with its fault, gates) took 25.6 CPU minutes (1500.9 s user,
+37.7 s system) and 517 s wall in the run of 0cc4280, against 45.9 CPU minutes (44.7 user, 1.1 system) and 584 s
+wall in the cold CI run of 3f2811e that this page reported before. That older run gave no loading time of its own.
+An estimate of 29 % was made then from an op-only deck timed on the idle machine, and the method of that time,
+measured as above, spent 33.0 %.
 
-RESET_B to Q of dfrtp_4 costs most of it. Its refinement took three rounds (85, 228 and 222 new points), each point
-is simulated in four side states, and D does not change the result in any of them. On a 2-core machine the same
-46 CPU minutes would need about 23 minutes of wall time. That is an estimate from the CPU figure and was not run. It
-fits the 60 minutes that CI allows, but the architecture's two further CI cells (dlxtn_1 and dlclkp_2) will have to
-fit beside it.
+The saving comes mostly from RESET_B to Q of dfrtp_4. In the first round D moved no quantity by more than 0.13 ps,
+so rounds 1 and 2 (228 and 222 new points) simulated two side states instead of four. CLK moved a quantity by up to
+111.5 ps and is not inert, so the arc is still split into when "!CLK" and when "CLK". The grids, 7 by 7 for CLK to
+Q and 14 by 18 for RESET_B to Q, did not change.
+
+Liberty change of the new method
+--------------------------------
+
+Compared with the cold build of 1b72bd8 above, only the two RESET_B to Q groups of dfrtp_4 changed. Each table of
+one build was looked up bilinearly at every index point of the other. The largest change of a delay was 0.040 ps
+(0.005 %, cell_fall when !CLK at 0.0152 ns and 0.551 pF), and the largest relative change was 0.037 % (0.010 ps,
+fall_transition when CLK at 0.988 ns and 1.2 fF). These are the D states that the old method kept as the slower
+one and the new one no longer simulates. CLK to Q of both flops is unchanged to the last digit.
+
+On a 2-core machine the same 25.6 CPU minutes would need about 13 minutes of wall time. That is an estimate from the
+CPU figure and was not run.
