@@ -15,15 +15,18 @@ CI_LIB     := build/lib/ci/$(LIBNAME).lib
 FULL_LIB   := build/lib/full/$(LIBNAME).lib
 TEMPLATES  := $(wildcard templates/*.sp)
 
-# the code each stage runs, so that editing one stage reruns only what follows it
-PACKAGE    := lib/yowl/yowl.tcl lib/yowl/pkgIndex.tcl lib/yowl/util.tcl $(YOWL)
-KIT_CODE   := $(PACKAGE) lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/models.tcl
-TABLE_CODE := lib/yowl/tables.tcl
-MEASURE_CODE := $(PACKAGE) $(TABLE_CODE) lib/yowl/cells.tcl lib/yowl/characterise.tcl lib/yowl/deck.tcl \
-	lib/yowl/edge.tcl lib/yowl/pincap.tcl lib/yowl/refine.tcl lib/yowl/side.tcl lib/yowl/spice.tcl \
-	lib/yowl/table.tcl
-WRITER_CODE := $(PACKAGE) $(TABLE_CODE) lib/yowl/liberty.tcl
-MERGE_CODE := $(PACKAGE) lib/yowl/merge.tcl
+# The code each stage runs, so that editing one stage reruns only what follows it. A file that
+# no other list names counts as measurement code, so a new measurement kind is never left out.
+CODE        := $(wildcard lib/yowl/*.tcl) $(YOWL)
+PACKAGE     := lib/yowl/yowl.tcl lib/yowl/pkgIndex.tcl lib/yowl/util.tcl $(YOWL)
+KIT_ONLY    := lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/models.tcl
+WRITER_ONLY := lib/yowl/liberty.tcl
+MERGE_ONLY  := lib/yowl/merge.tcl
+CHECK_ONLY  := $(wildcard lib/yowl/verify*.tcl)
+KIT_CODE     := $(PACKAGE) $(KIT_ONLY)
+MEASURE_CODE := $(filter-out $(KIT_ONLY) $(WRITER_ONLY) $(MERGE_ONLY) $(CHECK_ONLY),$(CODE))
+WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl $(WRITER_ONLY)
+MERGE_CODE   := $(PACKAGE) $(MERGE_ONLY)
 
 cell_tables = $(patsubst %,build/tables/%.tcl,$(1))
 cell_libs = $(patsubst %,build/lib/cells/%.lib,$(1))
@@ -40,15 +43,22 @@ kit: $(KIT_STAMP)
 
 # The cell list is kept in a file that changes only with CELLS, so adding a cell reruns the
 # kit reader. It is written while the Makefile is read, not by a rule, because make -n would
-# take a rule that always runs as a change and list every stage after it.
+# take a rule that always runs as a change and list every stage after it. A dry run leaves it alone.
+ifeq ($(findstring n,$(firstword -$(MAKEFLAGS))),)
 $(shell mkdir -p $(dir $(KIT_CELLS)) && (echo '$(CELLS)' | cmp -s - $(KIT_CELLS) || echo '$(CELLS)' > $(KIT_CELLS)))
+endif
+
+$(KIT_CELLS):
+	@mkdir -p $(@D) && echo '$(CELLS)' > $@
 
 $(KIT_STAMP): $(KIT_CELLS) $(KIT_CODE)
 	$(YOWL) kit $(CELLS)
 	touch $@
 
-# per-cell tables, then per-cell Liberty
+# per-cell tables, then per-cell Liberty; a tables file is never removed as an intermediate
 tables: $(call cell_tables,$(CELLS))
+
+.PRECIOUS: build/tables/%.tcl
 
 build/tables/$(PREFIX)%.tcl: cells/%.tcl $(TEMPLATES) $(MEASURE_CODE) $(KIT_STAMP)
 	$(YOWL) characterise $(PREFIX)$*
@@ -77,7 +87,7 @@ merge-full:
 	$(YOWL) merge $(FULL_LIB) $(LIBNAME) $(call cell_libs,$(CELLS))
 
 # accuracy gates on the CI sample
-verify-ci:
+verify-ci: ci-lib
 	$(YOWL) verify histogram
 	$(YOWL) verify unseen $(CI_CELLS)
 

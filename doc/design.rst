@@ -29,7 +29,9 @@ A cell goes through five stages, each reading the files of the one before, so an
 
 No table value of the shipped library is read. Only its header and its index vectors are.
 
-Make runs the stages in order, and each rule depends only on the code of its own stage. Editing the writer
+Make runs the stages in order, and each rule depends only on the code of its own stage. A file of lib/yowl that
+the Makefile does not name as kit, writer, merge or check code counts as measurement code, so a new measurement
+kind is never left out of the rules. Editing the writer
 (lib/yowl/liberty.tcl) writes the Liberty files again from the tables files without any simulation, and
 editing the measurement code characterises again without reading the kit. The tables file is the contract
 between measuring and writing: characterisation fills it, one section per measurement kind, and the
@@ -155,6 +157,11 @@ match its indices is refused, whoever reads it.
    * - report
      - every kind
      - per arc, the characterisation report lines
+   * - code_digest
+     - characterisation
+     - per arc and for the pins, the SHA-256 of the measurement code, the deck templates and the cell description
+       that made it. A file whose digests differ was partly rewritten by ``--arc`` after a code change, and it is
+       refused, because the cell must be characterised whole again
    * - leakage_power, cell_leakage_power, internal_power
      - power, not built yet
      - the writer refuses these sections while they hold anything, because it cannot write them yet
@@ -177,7 +184,9 @@ signoff's models/reference.tt.csv and prints the kit error of each arc class, an
 clock-to-output entry at the kit's own index points, which refinement cannot move. ``bin/yowl verify unseen`` runs
 ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one point in every pair of
 kit intervals, at one third or two thirds of each in log space, never simulated during characterisation) and compares
-delays, slews and every waveform crossing with bilinear lookup of the written tables. Its windows and steps come from the written
+delays, slews and every waveform crossing with bilinear lookup of the written tables. Delays and slews are read
+from the written Liberty file with the Liberty reader, so the gate judges what the library holds. The crossings
+come from the tables file, because no Liberty file carries them yet. Its windows and steps come from the written
 table. The step is half of a twentieth of the table's transition at that point, and the window after the edge is
 1.5 times the table's delay plus six transitions and 0.3 ns, so that a table wrong by far more than the bound still
 gives a complete run and the gate reports the error rather than a window failure.

@@ -241,3 +241,76 @@ points a process (points run alone matched to seven digits).
      - low
      - Corrected to a 167 ps ramp.
      - doc/design.rst, Tables file.
+
+Review of the stage split (B1 to B9)
+------------------------------------
+
+Commit 1b72bd8 split characterisation from writing, made the tables file the contract between them and split the
+measurement and kit code by kind. One reviewer with no part in that change worked cases through it on copies of
+the tree under /tmp: make's dependency graph with each file touched in turn, the X26 fault build on a patched
+copy, ``--arc`` on an unchanged tree, mutated tables files through the writer, and cut cache entries. The fault
+build, ``--arc`` on an unchanged tree, the per-stage reruns and a warm build with no ngspice process held. The
+reviewer did not run ``signoff``, the gates or a cold characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - After an edit to lib/yowl/edge.tcl, ``characterise --arc CLK-Q`` rewrote the tables file, so make took the
+       cell as current while RESET_B to Q and the pin capacitance still came from the old code.
+     - medium
+     - The tables file records a code digest per arc and for the pins (measurement code, templates and cell
+       description, not the netlist copy), and a file whose digests differ is refused by every reader.
+     - ``tables-digest-1``, ``tables-digest-2`` in tests/tables.test; ``measure-digest-1`` in tests/measure.test
+   * - B2
+     - A new lib/yowl file was loaded by every stage but named by no Makefile rule, so editing it reran nothing.
+     - medium
+     - Measurement code is every lib/yowl file that the Makefile does not name as kit, writer, merge or check code.
+     - ``make-stages-1`` and ``make-stages-2`` in tests/make.test.
+   * - B3
+     - ``verify unseen`` judged the tables file, so a writer fault or a tables file written after the Liberty file
+       never reached the gate, and ``verify-ci`` did not depend on the library.
+     - medium
+     - Delays and slews are read from build/lib/cells/CELL.lib with the Liberty reader, and ``verify-ci`` depends
+       on ``ci-lib``.
+     - ``verify-written-1`` to ``verify-written-3`` in tests/verify.test; the unseen gate in CI.
+   * - B4
+     - The schema passed a group written under two arc names, a delay table under ``setup_rising``, an output as
+       related pin, a flop with a clock pin and no storage group, a quote inside ``when``, and an index whose
+       entries meet after rounding to seven digits.
+     - medium
+     - Each is refused, the rounding by the writer. Negative delays are still allowed, because a slow input ramp
+       can give one and Liberty takes it.
+     - ``tables-check-8`` to ``tables-check-12`` in tests/tables.test; ``liberty-check-1b`` in tests/liberty.test.
+   * - B5
+     - The writer silently dropped keys of a group or pin that it does not write (``three_state`` on Q).
+     - low
+     - Unknown keys of a pin or group are refused. ``ecsm_waveform`` is still not written and waits for the ECSM
+       writer, which the pending row ``yowl-ecsm:waveforms`` keeps open.
+     - ``tables-check-13`` in tests/tables.test; ``liberty-cell-11`` in tests/liberty.test.
+   * - B6
+     - A cache entry cut inside its last value (``p15_tend 1.0``) was served.
+     - low
+     - A cached entry must hold every end time equal to its stop time, as a fresh log must.
+     - ``spice-cache-4`` in tests/spice.test.
+   * - B7
+     - make deleted the tables file of a cell outside CELLS as an intermediate.
+     - low
+     - ``.PRECIOUS: build/tables/%.tcl``.
+     - Makefile. No test, since only a cell outside CELLS is affected.
+   * - B8
+     - ``make -n CELLS=...`` rewrote build/kit/cells, so the next build ran the kit stage again.
+     - low
+     - The cell list file is not written under ``-n``.
+     - ``make-dry-1`` and ``make-dry-2`` in tests/make.test.
+   * - B9
+     - ``verify unseen`` paired written and fresh crossings by position without comparing their voltage lists.
+     - low
+     - The gate fails when the tables file's normalized_voltage differs from the list the fresh runs use.
+     - lib/yowl/verify_unseen.tcl; no test of its own, since it needs a characterised cell.

@@ -299,17 +299,24 @@ test liberty-cell-9 {cell and pin attributes and the latch group are written} -b
     [list [list {            enable : "!CLK";} {            data_in : "GATE";}]] \
     {            clock_gate_enable_pin : "true";} {            clock_gate_out_pin : "true";} {            function : "CLK&IQ";}]
 
-test liberty-cell-10 {the report and unknown group keys are not written} -body {
-    set extended [arc_set $flop 0 comment {a key no writer takes}]
-    dict set extended report {CLK-Q {slowest side state kept}}
+test liberty-cell-10 {the report is not written} -body {
+    set extended [dict replace $flop report {CLK-Q {slowest side state kept}}]
     expr {[::yowl::liberty::cell_text $extended first] eq [::yowl::liberty::cell_text $flop second]}
 } -result 1
+
+test liberty-cell-11 {a group key that no writer takes is refused, not dropped} -body {
+    ::yowl::liberty::cell_text [arc_set $flop 0 comment {a key no writer takes}] templates
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge): unknown key comment}
 
 # cell checks
 
 test liberty-check-1 {the made-up cells pass} -body {
     list [::yowl::tables::check $flop] [::yowl::tables::check $gate]
 } -result {{} {}}
+
+test liberty-check-1b {an index whose entries meet after rounding to seven digits fails in the writer} -body {
+    ::yowl::liberty::cell_text [arc_set $flop 0 index_1 {0.01 0.5000000001 0.5000000004}] templates
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge): index_1 is written as 0.5 then 0.5}
 
 test liberty-check-2 {an index with a repeated entry fails} -body {
     ::yowl::tables::check [arc_set $flop 0 index_1 {0.01 0.5 0.5}]
@@ -499,6 +506,7 @@ test liberty-template-5 {a third grid of the same size gets _3} -body {
     set changed [arc_set $flop 1 index_2 {0.0005 0.04 0.2}]
     set extra [group $changed 0]
     dict set extra index_1 {0.02 0.5 1.5}
+    dict set extra when RESET_B&D
     dict set changed timing extra [list $extra]
     set templates {}
     ::yowl::liberty::cell_text $changed templates

@@ -354,5 +354,33 @@ test measure-decks-3 {chunks keep the points in order} -body {
     ::yowl::edge::chunks {a b c d e} 2
 } -result {{a b} {c d} e}
 
+# the code digest that keeps a tables file from mixing arcs of different code
+test measure-digest-1 {the digest follows measurement code, templates and the description, not the writer} -setup {
+    set saved $::yowl::root
+    set copy [file join [::tcltest::temporaryDirectory] root-[pid]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {lib templates cells} {
+        file copy [file join $saved $folder] [file join $copy $folder]
+    }
+    set ::yowl::root $copy
+    proc touch_text {path} {
+        set channel [open $path a]
+        puts $channel "# edited"
+        close $channel
+    }
+} -body {
+    set cell sky130_fd_sc_hd__dfrtp_4
+    set digests [list [::yowl::characterise::code_digest $cell]]
+    foreach path {lib/yowl/liberty.tcl lib/yowl/verify_unseen.tcl lib/yowl/edge.tcl templates/edge.sp cells/dfrtp_4.tcl cells/edfxtp_1.tcl} {
+        touch_text [file join $copy $path]
+        lappend digests [::yowl::characterise::code_digest $cell]
+    }
+    lmap previous [lrange $digests 0 end-1] next [lrange $digests 1 end] {expr {$previous ne $next}}
+} -cleanup {
+    set ::yowl::root $saved
+    file delete -force $copy
+} -result {0 0 1 1 1 0}
+
 file delete -force $::yowl::build
 cleanupTests

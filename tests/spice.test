@@ -127,6 +127,13 @@ test spice-cache-3 {a value that is not a number counts as no entry} -body {
     list [::yowl::spice::cached $key {p0_half} {p0 4e-9}] [llength $::yowl::spice::reruns]
 } -result {{} 1}
 
+test spice-cache-4 {an entry cut inside its last value counts as no entry} -body {
+    set key [string repeat 1 64]
+    ::yowl::util::write_file [::yowl::spice::cache_path $key] "p0_half 1.693646e-09 p0_tend 4.0"
+    set ::yowl::spice::reruns {}
+    list [::yowl::spice::cached $key {p0_half} {p0 4e-9}] [llength $::yowl::spice::reruns]
+} -result {{} 1}
+
 test spice-start-1 {a run that cannot start leaves the working folder as it was} -setup {
     set here [pwd]
     set saved $::env(PATH)

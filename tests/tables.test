@@ -99,5 +99,50 @@ test tables-write-2 {an empty power section is allowed} -body {
     expr {[::yowl::liberty::cell_text [dict replace $flop internal_power {}] first] eq [::yowl::liberty::cell_text $flop second]}
 } -result 1
 
+# what the writer would turn into a false line
+test tables-check-8 {one timing group under two arc names fails} -body {
+    ::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q2 [dict get $flop timing CLK-Q]]]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: arc CLK to Q (rising_edge) when RESET_B is written under both CLK-Q and CLK-Q2}
+
+test tables-check-9 {a delay table under a constraint timing type fails} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    dict set group timing_type setup_rising
+    ::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $group]]]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (setup_rising) table cell_rise: timing_type setup_rising does not take a delay table}
+
+test tables-check-10 {a related pin that is an output fails} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    dict set group related_pin Q
+    ::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $group]]]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc Q to Q (rising_edge): related_pin Q is not an input}
+
+test tables-check-11 {a quote or semicolon in a when fails, a plain one passes} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set results {}
+    foreach when {{RESET_B"; area : 0} {RESET_B;} {RESET_B&!D}} {
+        dict set group when $when
+        lappend results [catch {::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $group]]]}]
+    }
+    set results
+} -result {1 1 0}
+
+test tables-check-12 {a clock pin without a storage group fails} -body {
+    ::yowl::tables::check [dict remove $flop storage]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: clock pin CLK but no storage group}
+
+test tables-check-13 {a pin attribute that no writer takes is refused} -body {
+    ::yowl::tables::check [dict replace $flop pins [dict replace [dict get $flop pins] Q [dict replace [dict get $flop pins Q] three_state EN]]]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q: unknown attribute three_state}
+
+test tables-digest-1 {arcs from one code digest pass, from two fail} -body {
+    set digests [dict create CLK-Q aaa RESET_B-Q aaa CLK-D/setup_rising aaa CLK-D/hold_rising aaa CLK-CLK/min_pulse_width aaa]
+    list [::yowl::tables::check [dict replace $flop code_digest $digests]] \
+        [catch {::yowl::tables::check [dict replace $flop code_digest [dict replace $digests RESET_B-Q bbb]]} message] $message
+} -result {{} 1 {sky130_fd_sc_hd__dfrtp_4: CLK-Q and RESET_B-Q were characterised by different code; characterise the whole cell again}}
+
+test tables-digest-2 {an arc without a digest fails} -body {
+    ::yowl::tables::check [dict replace $flop code_digest {CLK-Q aaa}]
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: arc RESET_B-Q has no code digest}
+
 file delete -force $scratch
 cleanupTests

@@ -140,4 +140,40 @@ test verify-members-3 {a state left out of every group fails} -body {
     ::yowl::side::members {{when !CLK&D}} $states test
 } -returnCodes error -match glob -result {test: side state !CLK&!D is not in exactly one written group}
 
+# the unseen gate reads delays and slews from the written Liberty file
+set flop [::yowl::util::read_dict [file join $cases liberty dfrtp_4.tcl]]
+set liberty_header [::yowl::util::read_dict [file join $cases liberty header.tcl]]
+set written_path [file join [::tcltest::temporaryDirectory] written-[pid].lib]
+::yowl::liberty::write_cell [file join $cases liberty dfrtp_4.tcl] $written_path $liberty_header
+set written_library [::yowl::reader::read_library $written_path]
+
+test verify-written-1 {tables read back from the Liberty file equal the tables file's} -body {
+    set group [lindex [dict get $flop timing RESET_B-Q] 0]
+    set written [::yowl::verify::written_group $written_library sky130_fd_sc_hd__dfrtp_4 $group]
+    set same 1
+    foreach kind {cell_fall fall_transition} {
+        foreach row [dict get $written tables $kind] expected [dict get $group tables $kind] {
+            foreach value $row other $expected {
+                if {$value != $other} {
+                    set same 0
+                }
+            }
+        }
+    }
+    list $same [dict keys [dict get $written tables]] [dict get $written index_2] [dict get $written waveform_index_2]
+} -result {1 {cell_fall fall_transition} {0.0005 0.05 0.2} {0.0005 0.05 0.2}}
+
+test verify-written-2 {the Liberty value wins over the tables file's} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    dict set group tables cell_rise {{9 9 9} {9 9 9} {9 9 9}}
+    lindex [dict get [::yowl::verify::written_group $written_library sky130_fd_sc_hd__dfrtp_4 $group] tables cell_rise] 0
+} -result {0.251 0.382 0.611}
+
+test verify-written-3 {a group that the Liberty file lacks fails} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    dict set group when RESET_B&D
+    ::yowl::verify::written_group $written_library sky130_fd_sc_hd__dfrtp_4 $group
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B&D: 0 timing groups in the written Liberty file, not one}
+
+file delete -force $written_path
 cleanupTests

@@ -48,6 +48,7 @@ proc ::yowl::characterise::characterise {cell arc} {
         set capacitances [::yowl::pincap::measure [dict get $setup context] [dict get $setup header] \
             [dict get $description inputs] [dict get $setup label]]
         dict set tables pins [input_pins $description $capacitances [dict get $setup header]]
+        dict set tables code_digest pins [dict get $setup digest]
     }
 
     dict for {name arc_description} $arcs {
@@ -56,6 +57,7 @@ proc ::yowl::characterise::characterise {cell arc} {
             [dict get $indices index_1] [dict get $indices index_2] [dict get $setup label]]
         set groups [::yowl::side::timing_groups $arc_description $result]
         dict set tables timing $name $groups
+        dict set tables code_digest $name [dict get $setup digest]
         dict set tables report $name [concat [dict get $result report] [list [expr {[llength $groups] > 1 \
             ? "side states differ by more than the arc bound: one group per state" : "slowest side state kept"}]]]
     }
@@ -79,7 +81,25 @@ proc ::yowl::characterise::setup {cell} {
     set netlist [read_file [build_dir netlists $cell.spice]]
     set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
     return [dict create header $header facts $facts description $description context $context \
-        label [::yowl::cells::short_name $cell]]
+        label [::yowl::cells::short_name $cell] digest [code_digest $cell]]
+}
+
+# SHA-256 of the code, templates and description that measuring depends on. The netlist copy is
+# left out, so the X26 fault characterises one arc again from an edited netlist.
+proc ::yowl::characterise::code_digest {cell} {
+    set paths {}
+    foreach path [lsort [glob -directory [file join $::yowl::root lib yowl] *.tcl]] {
+        if {![regexp {^(liberty|merge|verify.*)\.tcl$} [file tail $path]]} {
+            lappend paths $path
+        }
+    }
+    lappend paths {*}[lsort [glob -directory [file join $::yowl::root templates] *.sp]]
+    lappend paths [file join $::yowl::root cells [::yowl::cells::short_name $cell].tcl]
+    set text {}
+    foreach path $paths {
+        append text [file tail $path] \n [read_file $path]
+    }
+    return [::yowl::spice::hash $text]
 }
 
 # sections that come from the description and the kit, before anything is measured
@@ -87,7 +107,7 @@ proc ::yowl::characterise::skeleton {setup} {
     set description [dict get $setup description]
     set tables [dict create cell [dict get $description cell] area [dict get $setup facts area] \
         normalized_voltage $::yowl::edge::normalized_voltage pins {} timing {} report {} \
-        storage [dict get $description storage]]
+        storage [dict get $description storage] code_digest {}]
     foreach optional {cell_attributes pin_attributes} {
         if {[dict exists $description $optional]} {
             dict set tables $optional [dict get $description $optional]

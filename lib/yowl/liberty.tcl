@@ -324,10 +324,11 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
             if {[dict exists $group sdf_cond] && [dict get $group sdf_cond] ne ""} {
                 append text "                sdf_cond : \"[dict get $group sdf_cond]\";\n"
             }
-            set index_1 [lmap entry [dict get $group index_1] {format_value $entry}]
+            set where "$cell pin $pin [::yowl::tables::arc_label $group]"
+            set index_1 [index_text $where index_1 [dict get $group index_1]]
             set index_2 {}
             if {[dict exists $group index_2]} {
-                set index_2 [lmap entry [dict get $group index_2] {format_value $entry}]
+                set index_2 [index_text $where index_2 [dict get $group index_2]]
             }
             set group_tables [dict get $group tables]
             dict for {kind properties} $table_kinds {
@@ -343,6 +344,17 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
     }
     append text "    \}\n"
     return $text
+}
+
+# an index as written, which must still increase strictly after rounding to seven digits
+proc ::yowl::liberty::index_text {where name index} {
+    set written [lmap entry $index {format_value $entry}]
+    foreach previous [lrange $written 0 end-1] next [lrange $written 1 end] {
+        if {$next <= $previous} {
+            fail "$where: $name is written as $previous then $next"
+        }
+    }
+    return $written
 }
 
 # Libraries

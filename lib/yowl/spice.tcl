@@ -105,7 +105,9 @@ proc ::yowl::spice::cache_path {key} {
 }
 
 # Values of a cache entry, or "" when there is none. An entry cut short (a full disk, a copy
-# that was killed) counts as absent, so its deck runs again and the report says so.
+# that was killed) counts as absent, so its deck runs again and the report says so. Every value
+# must be a number and every end time must match its stop time, as in a fresh log, so a cut
+# inside the last value is caught too.
 proc ::yowl::spice::cached {key expected sentinels} {
     variable reruns
     set path [cache_path $key]
@@ -113,17 +115,17 @@ proc ::yowl::spice::cached {key expected sentinels} {
         return ""
     }
     set values [::yowl::util::read_file $path]
-    set names $expected
-    foreach point [dict keys $sentinels] {
-        lappend names ${point}_tend
-    }
     set complete [expr {![catch {dict size $values}]}]
-    foreach name $names {
-        if {!$complete} {
-            break
-        }
+    foreach name $expected {
         set name [string tolower $name]
-        if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
+        if {$complete && (![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]])} {
+            set complete 0
+        }
+    }
+    dict for {point stop} $sentinels {
+        set name [string tolower ${point}_tend]
+        if {$complete && (![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]
+            || abs([dict get $values $name] - $stop) > 1e-3 * $stop)} {
             set complete 0
         }
     }

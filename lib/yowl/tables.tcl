@@ -4,7 +4,19 @@ namespace eval ::yowl::tables {
 
     # sections, under Liberty's names where Liberty has one
     variable required {cell area normalized_voltage pins timing report}
-    variable optional {storage cell_attributes pin_attributes leakage_power cell_leakage_power internal_power}
+    variable optional {storage cell_attributes pin_attributes code_digest leakage_power cell_leakage_power internal_power}
+
+    # keys of a pin and of a timing group; the writer writes every one of them
+    variable pin_keys {direction capacitance rise_capacitance fall_capacitance max_transition max_capacitance clock function}
+    variable group_keys {pin related_pin timing_type timing_sense when sdf_cond index_1 index_2 tables ecsm_waveform}
+
+    # timing types by table class
+    variable timing_types {
+        delay {rising_edge falling_edge combinational combinational_rise combinational_fall clear preset
+            three_state_enable three_state_disable}
+        constraint {setup_rising setup_falling hold_rising hold_falling recovery_rising recovery_falling
+            removal_rising removal_falling min_pulse_width}
+    }
 
     # power sections are named here so that their measurements have a place, but no writer takes them yet
     variable unwritten {leakage_power cell_leakage_power internal_power}
@@ -125,6 +137,37 @@ proc ::yowl::tables::check {tables} {
     check_pins $cell $tables
     check_storage $cell $tables
     check_timing $cell $tables [llength $levels]
+    check_digest $cell $tables
+}
+
+# every arc of one file must come from the same measurement code, so a file that --arc has
+# partly rewritten after a code change is refused
+proc ::yowl::tables::check_digest {cell tables} {
+    if {![dict exists $tables code_digest]} {
+        return
+    }
+    set digests [dict get $tables code_digest]
+    if {![is_dict $digests] || [dict size $digests] == 0} {
+        fail "$cell: code_digest is empty or not a dict"
+    }
+    set first [lindex $digests 1]
+    dict for {part digest} $digests {
+        if {$digest ne $first} {
+            fail "$cell: [lindex $digests 0] and $part were characterised by different code; characterise the whole cell again"
+        }
+    }
+    foreach arc [dict keys [dict get $tables timing]] {
+        if {![dict exists $digests $arc]} {
+            fail "$cell: arc $arc has no code digest"
+        }
+    }
+}
+
+# text that goes between quotes in Liberty must not end the string or the statement
+proc ::yowl::tables::check_text {where name value} {
+    if {[regexp {["\\;{}\n]} $value]} {
+        fail "$where: $name '$value' holds a character that Liberty cannot quote"
+    }
 }
 
 proc ::yowl::tables::check_pins {cell tables} {
@@ -132,9 +175,19 @@ proc ::yowl::tables::check_pins {cell tables} {
     if {![is_dict $pins] || [dict size $pins] == 0} {
         fail "$cell: pins are empty or not a dict"
     }
+    variable pin_keys
     dict for {pin attributes} $pins {
         if {![is_dict $attributes]} {
             fail "$cell pin $pin: attributes are not a dict"
+        }
+        check_text "$cell" "pin name" $pin
+        foreach key [dict keys $attributes] {
+            if {$key ni $pin_keys} {
+                fail "$cell pin $pin: unknown attribute $key"
+            }
+        }
+        if {[dict exists $attributes function]} {
+            check_text "$cell pin $pin" function [dict get $attributes function]
         }
         if {![dict exists $attributes direction]} {
             fail "$cell pin $pin: no direction"
@@ -176,6 +229,11 @@ proc ::yowl::tables::check_pins {cell tables} {
 proc ::yowl::tables::check_storage {cell tables} {
     variable storage_keys
     if {![dict exists $tables storage]} {
+        dict for {pin attributes} [dict get $tables pins] {
+            if {[dict exists $attributes clock]} {
+                fail "$cell: clock pin $pin but no storage group"
+            }
+        }
         return
     }
     set storage [dict get $tables storage]
@@ -192,9 +250,12 @@ proc ::yowl::tables::check_storage {cell tables} {
         }
     }
     set known [concat kind names [dict get $storage_keys $kind required] [dict get $storage_keys $kind optional]]
-    foreach key [dict keys $storage] {
+    dict for {key value} $storage {
         if {$key ni $known} {
             fail "$cell: $kind storage has an unknown attribute $key"
+        }
+        foreach text $value {
+            check_text "$cell $kind storage" $key $text
         }
     }
 }
@@ -204,6 +265,7 @@ proc ::yowl::tables::check_timing {cell tables levels} {
     if {![is_dict $timing]} {
         fail "$cell: timing is not a dict of arcs"
     }
+    set seen {}
     dict for {arc groups} $timing {
         if {[catch {llength $groups}] || [llength $groups] == 0} {
             fail "$cell: arc $arc has no timing group"
@@ -213,6 +275,11 @@ proc ::yowl::tables::check_timing {cell tables levels} {
                 fail "$cell: a timing group of $arc is not a dict"
             }
             check_group $cell [dict get $tables pins] $group $levels
+            set identity [lmap key {pin related_pin timing_type when} {dict get $group $key}]
+            if {[dict exists $seen $identity]} {
+                fail "$cell: [arc_label $group] when [dict get $group when] is written under both [dict get $seen $identity] and $arc"
+            }
+            dict set seen $identity $arc
         }
     }
 }
@@ -220,6 +287,8 @@ proc ::yowl::tables::check_timing {cell tables levels} {
 proc ::yowl::tables::check_group {cell pins group levels} {
     variable table_kinds
     variable waveform_tables
+    variable group_keys
+    variable timing_types
     set label [arc_label $group]
     if {![dict exists $group pin]} {
         fail "$cell $label: no pin"
@@ -234,8 +303,22 @@ proc ::yowl::tables::check_group {cell pins group levels} {
             fail "$where: no $key"
         }
     }
-    if {![dict exists $pins [dict get $group related_pin]]} {
-        fail "$where: related_pin [dict get $group related_pin] is not a pin of the cell"
+    foreach key [dict keys $group] {
+        if {$key ni $group_keys} {
+            fail "$where: unknown key $key"
+        }
+    }
+    foreach key {when sdf_cond} {
+        if {[dict exists $group $key]} {
+            check_text $where $key [dict get $group $key]
+        }
+    }
+    set related [dict get $group related_pin]
+    if {![dict exists $pins $related]} {
+        fail "$where: related_pin $related is not a pin of the cell"
+    }
+    if {[dict get $pins $related direction] ne "input"} {
+        fail "$where: related_pin $related is not an input"
     }
     if {[dict get $group timing_sense] ni {positive_unate negative_unate non_unate}} {
         fail "$where: timing_sense '[dict get $group timing_sense]' is not a unateness"
@@ -258,6 +341,9 @@ proc ::yowl::tables::check_group {cell pins group levels} {
             fail "$at: unknown table kind"
         }
         set class [dict get $table_kinds $kind class]
+        if {[dict get $group timing_type] ni [dict get $timing_types $class]} {
+            fail "$at: timing_type [dict get $group timing_type] does not take a $class table"
+        }
         set direction [dict get $pins $pin direction]
         if {$class eq "delay" && $direction ne "output"} {
             fail "$at: a delay table belongs on an output, $pin is an $direction"

@@ -29,6 +29,62 @@ proc ::yowl::verify::unseen_points {cases index_1 index_2} {
     return $points
 }
 
+# Delay and slew tables of one timing group as build/lib/cells/CELL.lib holds them, so the gate
+# judges what was written. The waveform crossings, which no Liberty file carries yet, come from
+# the tables file on its own indices.
+proc ::yowl::verify::written_group {library cell group} {
+    set found {}
+    foreach cell_group [dict get $library groups] {
+        if {[dict get $cell_group name] ne "cell" || [dict get $cell_group arguments] ne $cell} {
+            continue
+        }
+        foreach pin [dict get $cell_group groups] {
+            if {[dict get $pin name] ne "pin" || [dict get $pin arguments] ne [dict get $group pin]} {
+                continue
+            }
+            foreach timing [dict get $pin groups] {
+                set attributes {}
+                foreach attribute [dict get $timing attributes] {
+                    dict set attributes [lindex $attribute 0] [lindex $attribute 1]
+                }
+                set identity [lmap key {related_pin timing_type when} {
+                    expr {[dict exists $attributes $key] ? [dict get $attributes $key] : ""}
+                }]
+                if {[dict get $timing name] eq "timing"
+                    && $identity eq [lmap key {related_pin timing_type when} {dict get $group $key}]} {
+                    lappend found $timing
+                }
+            }
+        }
+    }
+    set label "$cell [dict get $group related_pin] to [dict get $group pin] when [dict get $group when]"
+    if {[llength $found] != 1} {
+        ::yowl::util::fail "$label: [llength $found] timing groups in the written Liberty file, not one"
+    }
+
+    set written [dict create waveform_index_1 [dict get $group index_1] waveform_index_2 [dict get $group index_2]]
+    foreach table [dict get [lindex $found 0] groups] {
+        set axes {}
+        foreach attribute [dict get $table attributes] {
+            lassign $attribute name arguments
+            set rows [lmap row $arguments {split [string map {" " ""} $row] ,}]
+            dict set axes $name [expr {$name eq "values" ? $rows : [lindex $rows 0]}]
+        }
+        foreach key {index_1 index_2 values} {
+            if {![dict exists $axes $key]} {
+                ::yowl::util::fail "$label: written [dict get $table name] has no $key"
+            }
+        }
+        dict set written index_1 [dict get $axes index_1]
+        dict set written index_2 [dict get $axes index_2]
+        dict set written tables [dict get $table name] [dict get $axes values]
+    }
+    if {![dict exists $written tables]} {
+        ::yowl::util::fail "$label: the written timing group holds no table"
+    }
+    return [dict merge $group $written]
+}
+
 # fresh runs on the kit's own netlist at points the characterisation never simulated
 proc ::yowl::verify::unseen {args} {
     if {![llength $args]} {
@@ -52,6 +108,10 @@ proc ::yowl::verify::unseen {args} {
         set facts [::yowl::kit::load_cell $cell]
         set description [::yowl::cells::load $cell]
         set tables [::yowl::tables::read [::yowl::tables::path $cell]]
+        if {[dict get $tables normalized_voltage] ne $::yowl::edge::normalized_voltage} {
+            ::yowl::util::fail "$cell: the tables file records crossings at [dict get $tables normalized_voltage], the fresh runs at $::yowl::edge::normalized_voltage"
+        }
+        set library [::yowl::reader::read_library [::yowl::util::build_dir lib cells $cell.lib]]
         set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
         foreach name [dict get $cases arcs $cell] {
             set arc [dict get $description arcs $name]
@@ -60,7 +120,7 @@ proc ::yowl::verify::unseen {args} {
             if {![dict exists $tables timing $name]} {
                 ::yowl::util::fail "$cell has no written timing group for $name"
             }
-            set groups [dict get $tables timing $name]
+            set groups [lmap group [dict get $tables timing $name] {written_group $library $cell $group}]
             foreach line [unseen_arc $context $header $cell $name $arc $groups $points] {
                 lappend lines $line
                 if {[string match *MISS* $line]} {
@@ -130,7 +190,7 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
                     set verdict [unseen_error $lookup [dict get $edge $quantity]]
                     worst_update worst $table_name $verdict $slew $load
                 }
-                set table [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
+                set table [dict create index_1 [dict get $group waveform_index_1] index_2 [dict get $group waveform_index_2] \
                     values [dict get $group ecsm_waveform ${direction}_transition]]
                 set crossings [dict get [::yowl::table::lookup_waveform $table $slew $load] value]
                 foreach lookup $crossings fresh_time [dict get $edge waveform] {
