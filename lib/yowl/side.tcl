@@ -96,6 +96,25 @@ proc ::yowl::side::pairs {states pin} {
     return $pairs
 }
 
+# Edges of every point of STORE for the pairs of states that differ in PIN alone, as
+# {low high} pairs of edge dicts, PIN low first. Points where either state has no edge are left out.
+proc ::yowl::side::paired_edges {states store pin} {
+    set edges {}
+    foreach pair [pairs $states $pin] {
+        lassign $pair low high
+        dict for {key records} $store {
+            set one [lindex $records $low]
+            set other [lindex $records $high]
+            foreach direction {rise fall} {
+                if {[dict exists $one $direction] && [dict exists $other $direction]} {
+                    lappend edges [list [dict get $one $direction] [dict get $other $direction]]
+                }
+            }
+        }
+    }
+    return $edges
+}
+
 # Free inputs split an arc into one timing group per level where two states that differ in that
 # input alone are further apart than the arc bound anywhere; the other free inputs keep their
 # slowest state. Returns the groups as dicts of label and members (indices into STATES).
@@ -103,17 +122,9 @@ proc ::yowl::side::groups {states store} {
     set free [dict keys [dict get [lindex $states 0] levels]]
     set splitting {}
     foreach pin $free {
-        foreach pair [pairs $states $pin] {
-            lassign $pair low high
-            dict for {key records} $store {
-                set one [lindex $records $low]
-                set other [lindex $records $high]
-                foreach direction {rise fall} {
-                    if {[dict exists $one $direction] && [dict exists $other $direction]
-                        && ![edges_agree [dict get $one $direction] [dict get $other $direction]]} {
-                        dict set splitting $pin 1
-                    }
-                }
+        foreach edges [paired_edges $states $store $pin] {
+            if {![edges_agree {*}$edges]} {
+                dict set splitting $pin 1
             }
         }
     }
@@ -150,28 +161,17 @@ proc ::yowl::side::inert {states store} {
         set largest 0.0
         set compared 0
         set delays {0 0.0 1 0.0}
-        foreach pair [pairs $states $pin] {
-            lassign $pair low high
-            dict for {key records} $store {
-                set one [lindex $records $low]
-                set other [lindex $records $high]
-                foreach direction {rise fall} {
-                    if {![dict exists $one $direction] || ![dict exists $other $direction]} {
-                        continue
-                    }
-                    set first [dict get $one $direction]
-                    set second [dict get $other $direction]
-                    foreach {a b} [quantities $first $second] {
-                        set largest [expr {max($largest, abs($a - $b))}]
-                    }
-                    if {![edges_agree $first $second 0.1]} {
-                        set inert 0
-                    }
-                    dict set delays 0 [expr {[dict get $delays 0] + [dict get $first delay]}]
-                    dict set delays 1 [expr {[dict get $delays 1] + [dict get $second delay]}]
-                    incr compared
-                }
+        foreach edges [paired_edges $states $store $pin] {
+            lassign $edges first second
+            foreach {a b} [quantities $first $second] {
+                set largest [expr {max($largest, abs($a - $b))}]
             }
+            if {![edges_agree $first $second 0.1]} {
+                set inert 0
+            }
+            dict set delays 0 [expr {[dict get $delays 0] + [dict get $first delay]}]
+            dict set delays 1 [expr {[dict get $delays 1] + [dict get $second delay]}]
+            incr compared
         }
         if {!$compared} {
             fail "side input $pin: no pair of states to compare"
