@@ -31,9 +31,6 @@ namespace eval ::yowl::tables {
         fall_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
     }
 
-    # ecsm_waveform rows sit in the transition table of their edge
-    variable waveform_tables {rise_transition fall_transition}
-
     variable storage_keys {
         ff    {required {clocked_on next_state} optional {clear preset clear_preset_var1 clear_preset_var2}}
         latch {required {enable data_in} optional {clear preset clear_preset_var1 clear_preset_var2}}
@@ -75,9 +72,9 @@ proc ::yowl::tables::groups {tables} {
 }
 
 proc ::yowl::tables::arc_label {group} {
-    set related [expr {[dict exists $group related_pin] ? [dict get $group related_pin] : "?"}]
-    set pin [expr {[dict exists $group pin] ? [dict get $group pin] : "?"}]
-    set type [expr {[dict exists $group timing_type] ? [dict get $group timing_type] : "?"}]
+    lassign [lmap key {related_pin pin timing_type} {
+        expr {[dict exists $group $key] ? [dict get $group $key] : "?"}
+    }] related pin type
     return "arc $related to $pin ($type)"
 }
 
@@ -140,8 +137,7 @@ proc ::yowl::tables::check {tables} {
     check_digest $cell $tables
 }
 
-# every arc of one file must come from the same measurement code, so a file that --arc has
-# partly rewritten after a code change is refused
+# one code for every arc, so a file that --arc rewrote in part after a code change is refused
 proc ::yowl::tables::check_digest {cell tables} {
     if {![dict exists $tables code_digest]} {
         return
@@ -286,7 +282,6 @@ proc ::yowl::tables::check_timing {cell tables levels} {
 
 proc ::yowl::tables::check_group {cell pins group levels} {
     variable table_kinds
-    variable waveform_tables
     variable group_keys
     variable timing_types
     set label [arc_label $group]
@@ -369,7 +364,8 @@ proc ::yowl::tables::check_group {cell pins group levels} {
         fail "$where: ecsm_waveform is not a dict"
     }
     dict for {kind rows} $waveforms {
-        if {$kind ni $waveform_tables || ![dict exists $group_tables $kind]} {
+        # the rows sit in the transition table of their edge
+        if {$kind ni {rise_transition fall_transition} || ![dict exists $group_tables $kind]} {
             fail "$where: ecsm_waveform of $kind, which is not a transition table of the group"
         }
         check_values "$where ecsm_waveform of $kind" $kind $rows $index_1 $index_2 $levels
