@@ -202,7 +202,7 @@ test check-10 {text that is not a dict fails} -body {
 
 test check-11 {an index entry that is not a number fails} -body {
     yowl_error {::yowl::tables::check_table [dict replace $grid index_2 {0.01 0.02 load 0.13}]}
-} -match glob -result {1 YOWL {index_2 entry 'load' is not a number}}
+} -match glob -result {1 YOWL {index_2 entry 'load' is not a finite number}}
 
 test check-12 {a point that is not a number fails} -body {
     list [lrange [yowl_error {::yowl::table::lookup $grid slow 0.03}] 0 1] \

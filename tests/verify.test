@@ -175,5 +175,18 @@ test verify-written-3 {a group that the Liberty file lacks fails} -body {
     ::yowl::verify::written_group $written_library sky130_fd_sc_hd__dfrtp_4 $group
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B&D: 0 timing groups in the written Liberty file, not one}
 
+test verify-written-4 {a written table on other indices than its group's first fails} -body {
+    set text [::yowl::util::read_file $written_path]
+    set old {index_2 ("0.0005, 0.05, 0.2")}
+    set first [string first $old $text [string first {rise_transition (} $text]]
+    set changed [string replace $text $first [expr {$first + [string length $old] - 1}] {index_2 ("0.0005, 0.06, 0.2")}]
+    set path [file join [::tcltest::temporaryDirectory] changed-[pid].lib]
+    ::yowl::util::write_file $path $changed
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set outcome [catch {::yowl::verify::written_group [::yowl::reader::read_library $path] sky130_fd_sc_hd__dfrtp_4 $group} message]
+    file delete $path
+    list $outcome $message
+} -result {1 {sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B: written rise_transition has another index_2 than the group's first table}}
+
 file delete -force $written_path
 cleanupTests

@@ -80,22 +80,24 @@ proc ::yowl::tables::arc_label {group} {
 
 # Schema checks
 
+# WHERE prefixes every message; an empty WHERE leaves it out
 proc ::yowl::tables::check_index {where name index positive} {
+    set at [expr {$where eq "" ? "" : "$where: "}]
     if {[catch {llength $index}] || [llength $index] == 0} {
-        fail "$where: $name is empty or not a list"
+        fail "$at$name is empty or not a list"
     }
     set previous {}
     foreach entry $index {
         if {![finite $entry]} {
-            fail "$where: $name entry '$entry' is not a finite number"
+            fail "$at$name entry '$entry' is not a finite number"
         }
         if {$previous ne "" && $entry <= $previous} {
-            fail "$where: $name does not increase strictly ($previous then $entry)"
+            fail "$at$name does not increase strictly ($previous then $entry)"
         }
         set previous $entry
     }
     if {$positive && [lindex $index 0] <= 0} {
-        fail "$where: $name starts at a transition of [lindex $index 0], which must be above 0"
+        fail "$at$name starts at a transition of [lindex $index 0], which must be above 0"
     }
 }
 
@@ -439,16 +441,7 @@ proc ::yowl::tables::check_table {table {kind scalar}} {
         if {[llength $index] < 2} {
             fail "$axis has [llength $index] entries, at least 2 are needed"
         }
-        set previous {}
-        foreach entry $index {
-            if {![finite $entry]} {
-                fail "$axis entry '$entry' is not a number"
-            }
-            if {$previous ne {} && $entry <= $previous} {
-                fail "$axis does not increase strictly at $previous, $entry"
-            }
-            set previous $entry
-        }
+        check_index "" $axis $index 0
         set size($axis) [llength $index]
     }
 

@@ -75,8 +75,12 @@ proc ::yowl::verify::written_group {library cell group} {
                 ::yowl::util::fail "$label: written [dict get $table name] has no $key"
             }
         }
-        dict set written index_1 [dict get $axes index_1]
-        dict set written index_2 [dict get $axes index_2]
+        foreach key {index_1 index_2} {
+            if {[dict exists $written $key] && [dict get $written $key] != [dict get $axes $key]} {
+                ::yowl::util::fail "$label: written [dict get $table name] has another $key than the group's first table"
+            }
+            dict set written $key [dict get $axes $key]
+        }
         dict set written tables [dict get $table name] [dict get $axes values]
     }
     if {![dict exists $written tables]} {
