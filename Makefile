@@ -90,6 +90,7 @@ merge-full:
 verify-ci: ci-lib
 	$(YOWL) verify histogram
 	$(YOWL) verify unseen $(CI_CELLS)
+	$(YOWL) verify finer $(CI_CELLS)
 
 signoff: lib
 	$(SIGNOFF) run signoff/yowl-full.toml

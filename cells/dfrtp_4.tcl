@@ -29,3 +29,58 @@ arcs {
         }
     }
 }
+
+# Each case is one bisected table: a precondition, then the related edge and the constrained
+# edge, and the outcome the output must show. Hold starts from both earlier Q levels.
+constraints {
+    D-setup {
+        pin D related_pin CLK timing_type setup_rising when RESET_B sdf_cond RESET_B
+        rise_constraint {
+            {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q rise}}
+        }
+        fall_constraint {
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 0} outcome {Q fall}}
+        }
+    }
+    D-hold {
+        pin D related_pin CLK timing_type hold_rising when RESET_B sdf_cond RESET_B
+        rise_constraint {
+            {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q low}}
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {D 1} outcome {Q fall}}
+        }
+        fall_constraint {
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 0} outcome {Q high}}
+            {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {D 0} outcome {Q rise}}
+        }
+    }
+    RESET_B-recovery {
+        pin RESET_B related_pin CLK timing_type recovery_rising when 1 sdf_cond {}
+        rise_constraint {
+            {init {CLK 0 D 1 RESET_B 0} phases {} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
+        }
+    }
+    RESET_B-removal {
+        pin RESET_B related_pin CLK timing_type removal_rising when 1 sdf_cond {}
+        rise_constraint {
+            {init {CLK 0 D 1 RESET_B 0} phases {} related {CLK 1} constrained {RESET_B 1} outcome {Q low}}
+        }
+    }
+    CLK-pulse {
+        pin CLK related_pin CLK timing_type min_pulse_width when RESET_B sdf_cond RESET_B
+        rise_constraint {
+            {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {CLK 0} outcome {Q rise}}
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {CLK 0} outcome {Q fall}}
+        }
+        fall_constraint {
+            {init {CLK 1 D 0 RESET_B 1} phases {{CLK 0} {CLK 1} {D 1}} related {CLK 0} constrained {CLK 1} outcome {Q rise} carrier constrained}
+            {init {CLK 1 D 1 RESET_B 1} phases {{CLK 0} {CLK 1} {D 0}} related {CLK 0} constrained {CLK 1} outcome {Q fall} carrier constrained}
+        }
+    }
+    RESET_B-pulse {
+        pin RESET_B related_pin RESET_B timing_type min_pulse_width when 1 sdf_cond {}
+        fall_constraint {
+            {state !CLK init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0}} related {RESET_B 0} constrained {RESET_B 1} outcome {Q fall}}
+            {state CLK init {CLK 0 D 1 RESET_B 1} phases {{CLK 1}} related {RESET_B 0} constrained {RESET_B 1} outcome {Q fall}}
+        }
+    }
+}

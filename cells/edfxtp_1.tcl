@@ -18,3 +18,62 @@ arcs {
         }
     }
 }
+
+# Each case is one bisected table: a precondition, then the related edge and the constrained
+# edge, and the outcome the output must show. D hold starts from both earlier Q levels; DE
+# matters only while D differs from Q, so its cases hold D at either level against the other Q.
+constraints {
+    D-setup {
+        pin D related_pin CLK timing_type setup_rising when DE sdf_cond DE
+        rise_constraint {
+            {init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q rise}}
+        }
+        fall_constraint {
+            {init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 0} outcome {Q fall}}
+        }
+    }
+    D-hold {
+        pin D related_pin CLK timing_type hold_rising when DE sdf_cond DE
+        rise_constraint {
+            {init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q low}}
+            {init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {D 1} outcome {Q fall}}
+        }
+        fall_constraint {
+            {init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 0} outcome {Q high}}
+            {init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {D 0} outcome {Q rise}}
+        }
+    }
+    DE-setup {
+        pin DE related_pin CLK timing_type setup_rising when 1 sdf_cond {}
+        rise_constraint {
+            {state D init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {DE 0} {D 1}} related {CLK 1} constrained {DE 1} outcome {Q rise}}
+            {state !D init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {DE 0} {D 0}} related {CLK 1} constrained {DE 1} outcome {Q fall}}
+        }
+        fall_constraint {
+            {state D init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {DE 0} outcome {Q low}}
+            {state !D init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {DE 0} outcome {Q high}}
+        }
+    }
+    DE-hold {
+        pin DE related_pin CLK timing_type hold_rising when 1 sdf_cond {}
+        rise_constraint {
+            {state D init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {DE 0} {D 1}} related {CLK 1} constrained {DE 1} outcome {Q low}}
+            {state !D init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {DE 0} {D 0}} related {CLK 1} constrained {DE 1} outcome {Q high}}
+        }
+        fall_constraint {
+            {state D init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {DE 0} outcome {Q rise}}
+            {state !D init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {DE 0} outcome {Q fall}}
+        }
+    }
+    CLK-pulse {
+        pin CLK related_pin CLK timing_type min_pulse_width when DE sdf_cond DE
+        rise_constraint {
+            {init {CLK 0 D 0 DE 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {CLK 0} outcome {Q rise}}
+            {init {CLK 0 D 1 DE 1} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {CLK 0} outcome {Q fall}}
+        }
+        fall_constraint {
+            {init {CLK 1 D 0 DE 1} phases {{CLK 0} {CLK 1} {D 1}} related {CLK 0} constrained {CLK 1} outcome {Q rise} carrier constrained}
+            {init {CLK 1 D 1 DE 1} phases {{CLK 0} {CLK 1} {D 0}} related {CLK 0} constrained {CLK 1} outcome {Q fall} carrier constrained}
+        }
+    }
+}

@@ -125,6 +125,85 @@ free input with the largest difference seen. D on RESET_B to Q of dfrtp_4 is suc
 the flop whatever D holds. An inert input cannot split an arc, because a split needs a difference ten times as large,
 so every timing group still holds states at the kept level. The unseen-point gate runs every side state.
 
+Constraints
+-----------
+
+Setup, hold, recovery, removal and pulse width are found by bisection inside ngspice. A constraint in the cell
+description lists, for its rise_constraint and fall_constraint tables, one or more cases. A case is a starting level
+for every input, precondition phases that write the state (with the 50 ps side slew and 0.6 ns of settling each),
+then the related edge and the constrained edge, and the outcome the output must show. For dfrtp_4 D setup with D
+rising it reads:
+
+.. code-block:: tcl
+
+   {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q rise}}
+
+The offset is measured between the 50 % points of the two edges. Setup and recovery put the constrained edge that
+far before the related one, hold and removal after it, and a pulse width puts the pulse's second edge that far after
+its first. Larger offsets always pass. The pass rule depends on the outcome:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Used for
+     - A probe passes when
+   * - rise, fall
+     - setup, recovery, pulse width, hold where Q must change
+     - the output ends within 10 % of its new rail and the delay from the edge that carries it (the related edge,
+       or the pulse's second edge for a low clock pulse) is at most 10 % above the relaxed delay
+       (violation_delay_degrade_pct of the kit's cell)
+   * - low, high
+     - hold, removal, DE setup with DE falling
+     - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
+       with a MAX or MIN measure
+
+The relaxed delay is the first probe of a point, at the largest offset (1.5 ns). A case holds one table, and one
+deck holds all the points of that table in order, so each point can start from its neighbour's result. The first
+point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first round start 64 ps either side
+of a neighbour's value, and refinement points start 16 ps either side of their bilinear estimate. Both ends of every
+starting bracket are probed and a failing end is moved out by a doubling step until the bracket holds one passing and
+one failing end. A first bracket that does not bracket is an error, and so is a bracket that reaches the range limit.
+Halving stops under 1 ps, and a point may take at most 24 probes. The result is the least passing offset.
+
+The loop runs in the deck's control block. Every probe echoes its offset, its verdict, the output at the start and
+end of the window, the delay or the extreme, its end time and a sentinel (``yowl_done p3_k7``). A point prints its
+probe count, and the runner requires every probe up to that count to have its sentinel and full end time. Then
+lib/yowl/bisect.tcl audits each point: it applies the pass rule again to every probe's printed values, checks that
+the first probe is the relaxed one, that the precondition left the output at the old rail, that every passing offset
+lies above every failing one, and that the reported result is the least passing offset with a failing one less than
+1 ps below it. A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the
+10 % limit keeps the deck's own verdict.
+
+Cases cover the states that change the result. Flop hold is bisected from both earlier Q levels, one keeping its
+value and one that must change, and the larger hold is written. DE of edfxtp_1 matters only while D differs from Q,
+so its cases hold D at either level against the other Q, labelled with the state D or !D. A pulse width has one case
+per output edge. Cases of one label take the largest value. Two labels split into groups of their own (``when
+"D"`` and ``when "!D"``) where they differ by more than 5 ps anywhere, otherwise the largest is written under the
+constraint's own ``when``. RESET_B pulse width of dfrtp_4 splits on CLK this way.
+
+A pulse must reach its rail, so the shortest pulse probed is its full ramp plus a 1 ps flat top. Where the cell meets
+that, the table holds the full-swing minimum (0.834 ns at 0.5 ns slew), as the kit's own pulse tables do, and the
+report counts these points.
+
+The grid starts from the kit's 3 by 3 constraint index (related pin slew by constrained pin slew; pulse widths use
+the first axis only). The log-space centres of the grid cells are bisected as well and compared with bilinear lookup
+of the tables that will be written. A centre more than 2.5 ps off inserts a row, a column or both through it. A
+parabola through three grid entries along each axis predicts that axis's share of the miss, and an axis whose share
+is at most 1.25 ps while the other's is larger is not split, because these tables bend along one slew far more than
+along the other. Only one round is run, so a table grows to 5 by 5 at most. With three rounds, and a row and a column
+for every missing centre as for delays, the recovery table of dfrtp_4 reached 9 by 8 after two rounds with a centre
+still 7.1 ps off, and the third round planned 13 by 10, at about 2 CPU s a bisection (8 CPU minutes for that one
+table). So the centres that still miss are reported with their worst error and stand on the pending list as
+``yowl-constraints:refinement``.
+
+Probes use a 10 ps maximum step, a 0.5 fF load (the first load index of the output) and a window that ends 1 ns after
+the last edge of the widest offset. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
+tests/cases/finer_points.tcl it bisects every case again on the kit's own netlist with a 1 ps step down to a 0.05 ps
+bracket, starting 5 ps either side of the value in the written Liberty file. Both ends are probed first. A case whose
+ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it
+and misses, and the largest case inside the bracket must lie within 5 ps of the written value.
+
 Tables file
 -----------
 

@@ -80,18 +80,22 @@ First review (R1 to R16)
      - The flop pass rule applied to the latch found a 1.82 ns setup.
      - medium
      - For dlxtn_1 the delay held to 10 % is D to Q, and the stored value must hold after GATE_N closes.
-     - Not built. Pending ``yowl-full:liberty:sky130_fd_sc_hd__dlxtn_1/tt/present`` and
-       ``yowl-constraints:setup``.
+     - Not built, since dlxtn_1 is not characterised yet. Pending
+       ``yowl-full:liberty:sky130_fd_sc_hd__dlxtn_1/tt/present``.
    * - R11
      - A first bisection bracket with both ends passing converged on the edge of its range.
      - high
-     - Both ends of the first bracket are probed and a pair that does not bracket is an error.
-     - Not built. Pending ``yowl-constraints:setup`` and ``yowl-constraints:hold``.
+     - Both ends of the first bracket are probed and a pair that does not bracket is an error (the control loop of
+       ``::yowl::deck::bisect_point``, and the audit of ``::yowl::bisect::audit``).
+     - ``bisect-deck-1`` in tests/constraint.test (a first bracket of 0.5 to 1.5 ns whose ends both pass stops the
+       run in ngspice) and ``bisect-audit-3`` (a point with no failing probe is refused).
    * - R12
      - The plan counted 340 constraint bisections where the side states give 519.
      - low
-     - Neighbour brackets of 64 ps and a 1 ps stop, about 7 probes each.
-     - Not built. Pending ``yowl-constraints:setup``.
+     - Neighbour brackets of 64 ps and a 1 ps stop; refinement points start 16 ps either side of their estimate.
+       With both ends probed (S3) a bisection takes about 9 probes.
+     - The cost line of every constraint in build/reports/CELL.characterise.txt (bisections, probes and seconds),
+       summed in doc/accuracy.rst for the CI run.
    * - R13
      - The whole library does not fit CI's 60 minutes on a 2-core machine.
      - high
@@ -101,8 +105,10 @@ First review (R1 to R16)
    * - R14
      - A finer bisection at every constraint point costs hours.
      - medium
-     - A fixed sample of one setup and one hold per cell, bracketed around the written value.
-     - Not built. Pending ``yowl-constraints:finer_bisection``. Case 1 of the second review changes this fix.
+     - A fixed sample of one setup and one hold per cell (and recovery and removal of dfrtp_4), bracketed 5 ps
+       either side of the written value with both ends probed (S1).
+     - ``bin/yowl verify finer`` in ``make verify-ci`` and ``gate-finer`` in tests/gates.test; the points are in
+       tests/cases/finer_points.tcl.
    * - R15
      - The X26 fault rebuilt every table of dfrtp_4, about 10 CPU minutes for one group that changes.
      - low
@@ -122,9 +128,9 @@ First review (R1 to R16)
 Second review (cases S1 to S5)
 ------------------------------
 
-These cases were found by reading the plan and the specification. None of the parts they concern is built yet, so
-nothing was simulated for them. Each case holds for the plan as written, and its rule below is what the part must do
-when it is built. Each stands on the pending list.
+These cases were found by reading the plan and the specification, and nothing was simulated for them. Each case
+holds for the plan as written, and its rule below is what the part must do. S1, S3 and S4 are built with the
+constraints, and the last column names what covers them. S2 and S5 wait for dlclkp_2 and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +140,15 @@ when it is built. Each stands on the pending list.
      - Failing case
      - Severity
      - Rule for the part
-     - Pending row
+     - Covered by, or pending row
    * - S1
      - The finer bisection starts 5 ps either side of the written value and never probes the ends, so a written
        setup of 40 ps against a true 70 ps converges on 45 ps and reports just under 5 ps.
      - high
      - Probe both ends of the fine bracket first, and fail the check unless one end passes and the other fails.
-     - ``yowl-constraints:finer_bisection``
+     - ``bin/yowl verify finer`` probes both ends of each case; ``bisect-audit-10`` and ``finer-value-2`` in
+       tests/constraint.test (a claimed open end is checked against its end probes, and a case above the bracket or
+       none inside it misses).
    * - S2
      - A dlclkp_2 hold probe where GATE falls slightly early lets GCLK rise with its normal delay and then collapse
        while CLK is still high. The new-value rule accepts the runt pulse.
@@ -154,14 +162,16 @@ when it is built. Each stands on the pending list.
      - high
      - Probe both ends of every starting bracket and widen it until one end passes and the other fails. The two
        end probes are added to the budget of every point.
-     - ``yowl-constraints:brackets``
+     - The control loop of ``::yowl::deck::bisect_point``; ``bisect-audit-2`` and ``bisect-audit-5`` (the result must
+       sit on a passing probe with a failing one under 1 ps below, and no failing probe above a passing one).
    * - S4
      - Flop hold is probed only with Q already equal to the captured value, so a weak master that flips the slave
        late is never seen.
      - high
      - Probe each flop hold from both previous Q states. Where Q must change, apply the 10 % delay rule and check
        the final value, and write the larger hold.
-     - ``yowl-constraints:hold``
+     - The D-hold cases of cells/dfrtp_4.tcl and cells/edfxtp_1.tcl; ``constraint-split-1`` (cases of one state
+       keep the larger value, in both orders).
    * - S5
      - The only CLK to GCLK group has when GATE, so the fall of GCLK after GATE has dropped (CLK high, latch at 1)
        has no timing group under its own condition.

@@ -21,4 +21,8 @@ test gate-unseen {delays, slews and crossings at unseen points within 5 % or 2 p
     verdict unseen.txt {^verdict (PASS|FAIL.*)$}
 } -result PASS
 
+test gate-finer {setup, hold, recovery and removal within 5 ps of a finer bisection} -body {
+    verdict finer.txt {^verdict (PASS|FAIL.*)$}
+} -result PASS
+
 cleanupTests

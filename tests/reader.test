@@ -153,7 +153,11 @@ test reader-indices-1 {dfrtp_4 indices are 7 by 7 over the kit's range} -body {
     list [dict keys $indices] [llength $slews] [llength $loads] \
         [near 0.01 [lindex $slews 0]] [near 1.5 [lindex $slews end]] \
         [near 0.0005 [lindex $loads 0]] [near 0.551157 [lindex $loads end]]
-} -result {{Q constraint} 7 7 1 1 1 1}
+} -result {{Q constraint violation_delay_degrade_pct} 7 7 1 1 1 1}
+
+test reader-degrade-1 {the push-out that defines dfrtp_4's constraints} -body {
+    dict get [::yowl::reader::cell_indices $liberty sky130_fd_sc_hd__dfrtp_4] violation_delay_degrade_pct
+} -result 10.000000000
 
 test reader-indices-2 {dfrtp_4 constraint indices are 3 by 3} -body {
     set indices [::yowl::reader::cell_indices $liberty sky130_fd_sc_hd__dfrtp_4]

@@ -2,6 +2,8 @@ namespace eval ::yowl::cells {
     variable prefix sky130_fd_sc_hd__
     variable required {cell inputs outputs functions storage arcs}
     variable arc_keys {pin related_pin timing_type timing_sense when sdf_cond init phases}
+    variable constraint_keys {pin related_pin timing_type when sdf_cond}
+    variable case_keys {init phases related constrained outcome}
 }
 
 proc ::yowl::cells::short_name {cell} {
@@ -53,5 +55,83 @@ proc ::yowl::cells::check {description path} {
         if {!$measured} {
             ::yowl::util::fail "$path: arc $name measures no output edge"
         }
+    }
+    if {[dict exists $description constraints]} {
+        dict for {name constraint} [dict get $description constraints] {
+            check_constraint $description $path $name $constraint
+        }
+    }
+}
+
+proc ::yowl::cells::check_constraint {description path name constraint} {
+    variable constraint_keys
+    variable case_keys
+    set inputs [dict get $description inputs]
+    set where "$path: constraint $name"
+    foreach key $constraint_keys {
+        if {![dict exists $constraint $key]} {
+            ::yowl::util::fail "$where has no '$key'"
+        }
+    }
+    foreach key [dict keys $constraint] {
+        if {$key ni [concat $constraint_keys rise_constraint fall_constraint]} {
+            ::yowl::util::fail "$where has an unknown key '$key'"
+        }
+    }
+    if {[dict get $constraint timing_type] ni [dict get $::yowl::tables::timing_types constraint]} {
+        ::yowl::util::fail "$where: timing_type [dict get $constraint timing_type] is not a constraint"
+    }
+    foreach pin [list [dict get $constraint pin] [dict get $constraint related_pin]] {
+        if {$pin ni $inputs} {
+            ::yowl::util::fail "$where names $pin, which is not an input"
+        }
+    }
+    set kinds 0
+    foreach kind {rise_constraint fall_constraint} {
+        if {![dict exists $constraint $kind]} {
+            continue
+        }
+        incr kinds
+        set number 0
+        foreach case [dict get $constraint $kind] {
+            set at "$where $kind case $number"
+            foreach key $case_keys {
+                if {![dict exists $case $key]} {
+                    ::yowl::util::fail "$at has no '$key'"
+                }
+            }
+            foreach key [dict keys $case] {
+                if {$key ni [concat $case_keys state carrier]} {
+                    ::yowl::util::fail "$at has an unknown key '$key'"
+                }
+            }
+            if {[lsort [dict keys [dict get $case init]]] ne [lsort $inputs]} {
+                ::yowl::util::fail "$at does not start every input"
+            }
+            foreach edge {related constrained} {
+                lassign [dict get $case $edge] pin level
+                if {$pin ni $inputs || $level ni {0 1}} {
+                    ::yowl::util::fail "$at: $edge edge '[dict get $case $edge]' is not an input and a level"
+                }
+            }
+            if {[lindex [dict get $case related] 0] ne [dict get $constraint related_pin]
+                || [lindex [dict get $case constrained] 0] ne [dict get $constraint pin]} {
+                ::yowl::util::fail "$at does not move [dict get $constraint related_pin] and then [dict get $constraint pin]"
+            }
+            lassign [dict get $case outcome] output outcome
+            if {$output ni [dict get $description outputs] || $outcome ni {rise fall low high}} {
+                ::yowl::util::fail "$at: outcome '[dict get $case outcome]' is not an output and rise, fall, low or high"
+            }
+            if {[dict exists $case carrier] && [dict get $case carrier] ni {related constrained}} {
+                ::yowl::util::fail "$at: carrier '[dict get $case carrier]' is neither related nor constrained"
+            }
+            incr number
+        }
+        if {!$number} {
+            ::yowl::util::fail "$where has no case under $kind"
+        }
+    }
+    if {!$kinds} {
+        ::yowl::util::fail "$where has neither rise_constraint nor fall_constraint"
     }
 }

@@ -37,12 +37,14 @@ proc ::yowl::characterise::characterise {cell arc} {
     set description [dict get $setup description]
     set path [::yowl::tables::path $cell]
     set arcs [dict get $description arcs]
+    set constraints [expr {[dict exists $description constraints] ? [dict get $description constraints] : {}}]
     if {$arc ne ""} {
-        if {![dict exists $arcs $arc]} {
-            fail "$cell has no arc $arc (arcs: [dict keys $arcs])"
+        if {![dict exists $arcs $arc] && ![dict exists $constraints $arc]} {
+            fail "$cell has no arc $arc (arcs: [concat [dict keys $arcs] [dict keys $constraints]])"
         }
         set tables [::yowl::tables::read $path]
-        set arcs [dict create $arc [dict get $arcs $arc]]
+        set arcs [dict filter $arcs key $arc]
+        set constraints [dict filter $constraints key $arc]
     } else {
         set tables [skeleton $setup]
         set capacitances [::yowl::pincap::measure [dict get $setup context] [dict get $setup header] \
@@ -60,6 +62,13 @@ proc ::yowl::characterise::characterise {cell arc} {
         dict set tables code_digest $name [dict get $setup digest]
         dict set tables report $name [concat [dict get $result report] [list [expr {[llength $groups] > 1 \
             ? "side states differ by more than the arc bound: one group per state" : "slowest side state kept"}]]]
+    }
+    if {[dict size $constraints]} {
+        dict for {name measured} [::yowl::constraint::measure $setup $constraints] {
+            dict set tables timing $name [dict get $measured groups]
+            dict set tables code_digest $name [dict get $setup digest]
+            dict set tables report $name [dict get $measured report]
+        }
     }
     dict set tables pins [output_pins $description $tables]
 

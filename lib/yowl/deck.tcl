@@ -242,3 +242,211 @@ proc ::yowl::deck::pincap_deck {context params sources points} {
         POINTS [join $points \n]]]
     return [render [template pincap] $mapping]
 }
+
+# Bisection decks
+
+# Sources of a probe: the precondition's breakpoints as numbers, then the reference edge at tref
+# and the probed edge off away from it (before it for SIGN -1), as expressions of the parameters
+proc ::yowl::deck::probe_sources {timeline pair vdd} {
+    set breaks [dict get $timeline breaks]
+    set levels {}
+    dict for {pin points} $breaks {
+        dict set levels $pin [lindex $points end]
+    }
+    lassign [dict get $pair reference] reference_pin reference_level
+    lassign [dict get $pair probed] probed_pin probed_level
+    set sign [expr {[dict get $pair sign] < 0 ? "-" : "+"}]
+    set edges [list $reference_pin $reference_level {tref-rr/2} {tref+rr/2} \
+        $probed_pin $probed_level "tref${sign}off-rc/2" "tref${sign}off+rc/2"]
+
+    set lines {}
+    dict for {pin points} $breaks {
+        set pwl {}
+        foreach {time level} $points {
+            lappend pwl [spice_value $time] [expr {$level ? $vdd : 0}]
+        }
+        set level [dict get $levels $pin]
+        foreach {edge_pin edge_level from to} $edges {
+            if {$edge_pin ne $pin} {
+                continue
+            }
+            if {$edge_level == $level} {
+                ::yowl::util::fail "the probe moves $pin to $edge_level, where it already is"
+            }
+            lappend pwl "\{$from\}" [expr {$level ? $vdd : 0}] "\{$to\}" [expr {$edge_level ? $vdd : 0}]
+            set level $edge_level
+        }
+        lappend lines "V$pin $pin 0 PWL([join $pwl { }])"
+    }
+    return [join $lines \n]
+}
+
+# Control lines of one bisected point. The loop runs inside ngspice: a relaxed probe first where
+# the outcome is a new value, then both ends of the starting bracket, widened until one end
+# passes and the other fails, then halving to under the tolerance. Every probe echoes its
+# record and sentinel; the records are audited in Tcl (lib/yowl/bisect.tcl).
+proc ::yowl::deck::bisect_point {point case} {
+    set name [dict get $point name]
+    set vdd [dict get $case vdd]
+    set output [dict get $case output]
+    set outcome [dict get $case outcome]
+    set change [expr {$outcome in {rise fall}}]
+    set tref [dict get $point tref]
+    set end_at [spice_value [expr {[dict get $point stop] - [dict get $point step]}]]
+    set pair_start [spice_value [dict get $point pair_start]]
+    set limit_lo [spice_value [dict get $point limit_lo]]
+    set limit_hi [spice_value [dict get $point limit_hi]]
+    set relaxed [spice_value [dict get $point relaxed_offset]]
+    set open [dict get $point open_ends]
+
+    lassign [dict get $point start] how centre
+    set window [dict get $point [expr {$how eq "near" ? "near_window" : "window"}]]
+    if {$how eq "wide"} {
+        set lo $limit_lo
+        set hi $limit_hi
+        set wide 1
+    } elseif {$how in {around near}} {
+        # a neighbour's value can lie outside this point's limits (a pulse below its floor)
+        set centre "max(min($centre, $limit_hi), $limit_lo)"
+        set lo "max($centre - $window, $limit_lo)"
+        set hi "min($centre + $window, $limit_hi)"
+        set wide 0
+    } else {
+        ::yowl::util::fail "point $name: unknown start '[dict get $point start]'"
+    }
+    # the edge whose delay to the output is held to the relaxed value
+    if {[dict get $case carrier] eq "related"} {
+        set carrier [spice_value $tref]
+        set carrier_half [spice_value [expr {[dict get $point rr] / 2}]]
+    } else {
+        set carrier "[spice_value $tref] [expr {[dict get $case sign] < 0 ? "-" : "+"}] off"
+        set carrier_half [spice_value [expr {[dict get $point rc] / 2}]]
+    }
+
+    set lines [list "* point $name: related slew [dict get $point related_slew] ns, constrained slew [dict get $point constrained_slew] ns" \
+        "alterparam rr = [spice_value [dict get $point rr]]" \
+        "alterparam rc = [spice_value [dict get $point rc]]" \
+        "alterparam tref = [spice_value $tref]" \
+        "let lo = $lo" "let hi = $hi" "let width = [spice_value $window]" \
+        "let lo_known = 0" "let floor_hit = 0" "let rel = 0" "let k = 0" "let passed = 0" \
+        "let off = 0" "let vstart = 0" "let vend = 0" "let vpeak = 0" "let tend = 0" "let delay = -1" \
+        "let tcarrier = 0" "let tfrom = 0" \
+        "let phase = [expr {$change ? 0 : 1}]"]
+
+    # choose the offset of this probe
+    lappend lines "while phase lt 4" "let k = k + 1" \
+        "if phase eq 0" "let off = $relaxed" "end" \
+        "if phase eq 1" "let off = hi" "end" \
+        "if phase eq 2" "let off = lo" "end" \
+        "if phase eq 3" "let off = (lo + hi) / 2" "end" \
+        "let tcarrier = $carrier" "let tfrom = tcarrier - $carrier_half" \
+        "alterparam off = \$&off" "reset" \
+        "tran [spice_value [dict get $point step]] [spice_value [dict get $point stop]] 0 [spice_value [dict get $point step]]"
+
+    # read the output
+    lappend lines "meas tran yowl_start FIND v($output) AT=$pair_start" \
+        "meas tran yowl_end FIND v($output) AT=$end_at" \
+        "let const.vstart = yowl_start" "let const.vend = yowl_end" "let const.tend = time\[length(time)-1\]"
+    set high [spice_value [expr {0.9 * $vdd}]]
+    set low [spice_value [expr {0.1 * $vdd}]]
+    switch -- $outcome {
+        rise {
+            lappend lines "let const.delay = -1" "if yowl_end ge $high" \
+                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] RISE=LAST FROM=\$&tfrom TO=$end_at" \
+                "let const.delay = yowl_cross - const.tcarrier" "end" "destroy all" \
+                "let reached = vend ge $high"
+        }
+        fall {
+            lappend lines "let const.delay = -1" "if yowl_end le $low" \
+                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] FALL=LAST FROM=\$&tfrom TO=$end_at" \
+                "let const.delay = yowl_cross - const.tcarrier" "end" "destroy all" \
+                "let reached = vend le $low"
+        }
+        low {
+            lappend lines "meas tran yowl_peak MAX v($output) FROM=$pair_start TO=$end_at" \
+                "let const.vpeak = yowl_peak" "destroy all" "let passed = vpeak lt $low"
+        }
+        high {
+            lappend lines "meas tran yowl_peak MIN v($output) FROM=$pair_start TO=$end_at" \
+                "let const.vpeak = yowl_peak" "destroy all" "let passed = vpeak gt $high"
+        }
+        default {
+            ::yowl::util::fail "unknown probe outcome $outcome"
+        }
+    }
+    if {$change} {
+        set limit [expr {1.0 + [dict get $case degrade]}]
+        lappend lines "if phase eq 0" "if reached" "let rel = delay" "else" \
+            "echo $name error: the relaxed probe at \$&off does not reach the new value" "let phase = 5" "end" "end" \
+            "let passed = reached and (delay le $limit * rel)"
+    }
+
+    # the probe's record and sentinel
+    foreach {field vector} [list offset off pass passed start vstart end vend] {
+        lappend lines "echo ${name}_k{\$&k}_$field = \$&$vector"
+    }
+    lappend lines [expr {$change ? "echo ${name}_k{\$&k}_delay = \$&delay" : "echo ${name}_k{\$&k}_peak = \$&vpeak"}] \
+        "echo ${name}_k{\$&k}_tend = \$&tend" "echo yowl_done ${name}_k{\$&k}"
+
+    # next probe
+    set floor [dict get $point floor]
+    # with open ends, an end that does not bracket is reported as above or below, not as an error
+    set above [expr {$open ? "echo ${name}_above = 1" : "echo $name error: the upper end \$&hi of the bracket fails"}]
+    set below [expr {$open ? "echo ${name}_below = 1" : "echo $name error: the lower end \$&lo of the bracket passes"}]
+    set stop_open [expr {$open ? 6 : 5}]
+    lappend lines "if phase eq 0" "let phase = 1" "if hi ge $relaxed" "let phase = 2" "end" "else" \
+        "if phase eq 1" \
+        "if passed" "let phase = 2" "if lo_known" "let phase = 3" "end" \
+        "else" \
+        "if $wide or (hi ge $limit_hi)" $above "let phase = $stop_open" \
+        "else" "let lo = hi" "let lo_known = 1" "let hi = hi + width" "let width = 2 * width" \
+        "if hi gt $limit_hi" "let hi = $limit_hi" "end" "end" \
+        "end" \
+        "else" \
+        "if phase eq 2" \
+        "if passed" \
+        "if lo le $limit_lo" \
+        [expr {$floor ? "let floor_hit = 1" : $below}] \
+        [expr {$floor ? "let hi = lo" : "let phase = $stop_open"}] \
+        [expr {$floor ? "let phase = 4" : "let phase = $stop_open"}] \
+        "else" \
+        "if $wide" $below "let phase = $stop_open" \
+        "else" "let hi = lo" "let lo = lo - width" "let width = 2 * width" \
+        "if lo lt $limit_lo" "let lo = $limit_lo" "end" "end" \
+        "end" \
+        "else" "let phase = 3" "end" \
+        "else" \
+        "if passed" "let hi = off" "else" "let lo = off" "end" \
+        "end" "end" "end"
+    lappend lines "if (phase eq 3) and (hi - lo lt [spice_value [dict get $point tolerance]])" "let phase = 4" "end" \
+        "if (phase lt 4) and (k ge [dict get $point max_probes])" \
+        "echo $name error: no bracket under [spice_value [dict get $point tolerance]] after \$&k probes" "let phase = 5" "end" \
+        "end"
+
+    # the result, and the neighbour's starting value
+    lappend lines "if phase eq 4" "echo ${name}_result = \$&hi" "echo ${name}_low = \$&lo" \
+        "echo ${name}_floor = \$&floor_hit" "let [dict get $point result_vector] = hi"
+    if {$change} {
+        lappend lines "echo ${name}_relaxed = \$&rel"
+    }
+    lappend lines "end" "echo ${name}_probes = \$&k"
+    set expected [list ${name}_probes]
+    if {!$open} {
+        lappend expected ${name}_result ${name}_low ${name}_floor
+        if {$change} {
+            lappend expected ${name}_relaxed
+        }
+    }
+    return [list $lines $expected]
+}
+
+proc ::yowl::deck::bisect_deck {context group state output load params sources points} {
+    set mapping [dict merge [fields $context] [dict create \
+        GROUP $group \
+        STATE $state \
+        PARAMS [param_lines $params] \
+        SOURCES $sources \
+        LOADS "C$output $output 0 [spice_value $load]" \
+        POINTS [join $points \n]]]
+    return [render [template bisect] $mapping]
+}

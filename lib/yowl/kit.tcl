@@ -209,11 +209,15 @@ proc ::yowl::kit::main {args} {
     set facts {}
     foreach cell $cells {
         set text [subckt [dict get $paths spice] $cell]
+        set indices [::yowl::reader::cell_indices $liberty $cell]
         dict set facts $cell [dict create \
             cell $cell \
             area [area [dict get $paths lef] $cell] \
             pins [subckt_pins $text] \
-            indices [::yowl::reader::cell_indices $liberty $cell]]
+            indices [dict remove $indices violation_delay_degrade_pct]]
+        if {[dict exists $indices violation_delay_degrade_pct]} {
+            dict set facts $cell violation_delay_degrade_pct [dict get $indices violation_delay_degrade_pct]
+        }
         dict set netlists $cell $text
     }
     set digest [::yowl::models::digest [dict get $paths models] [dict get $paths section]]

@@ -361,6 +361,7 @@ proc ::yowl::reader::cell_indices {path cell} {
 
         set result {}
         set constraint {}
+        set degrade {}
         set stack {cell}
         set pin {}
         set table {}
@@ -431,6 +432,9 @@ proc ::yowl::reader::cell_indices {path cell} {
                     if {$depth == 2 && [lindex $stack 1] eq "pin" && $name eq "direction"} {
                         dict set pin direction $text
                     }
+                    if {$depth == 3 && [lindex $stack 2] eq "timing" && $name eq "violation_delay_degrade_pct"} {
+                        lappend degrade [require_number $path $number $name [string trim $text {"}]]
+                    }
                 }
                 complex {
                     if {$depth == 4 && $table ne "" && $name in {index_1 index_2}} {
@@ -445,6 +449,12 @@ proc ::yowl::reader::cell_indices {path cell} {
 
     if {$constraint ne ""} {
         dict set result constraint $constraint
+    }
+    if {[llength [lsort -unique -real $degrade]] > 1} {
+        ::yowl::util::fail "$path: cell $cell gives violation_delay_degrade_pct as [join [lsort -unique -real $degrade] {, }]"
+    }
+    if {[llength $degrade]} {
+        dict set result violation_delay_degrade_pct [lindex $degrade 0]
     }
     return $result
 }

@@ -49,7 +49,7 @@ proc ::yowl::spice::hash {text} {
 # log checks
 # ngspice can abort one transient inside a control loop, print zeros and still exit 0,
 # so the log decides, not the exit status
-proc ::yowl::spice::parse_log {log expected sentinels} {
+proc ::yowl::spice::parse_log {log expected sentinels {probes {}}} {
     set values {}
     set done {}
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
@@ -62,6 +62,10 @@ proc ::yowl::spice::parse_log {log expected sentinels} {
             continue
         }
         if {[regexp "^(\[a-z0-9_\]+)\\s*=\\s*($number)(?:\\s|\$)" [string trim $line] -> name value]} {
+            # measures named yowl_ are a loop's scratch values, printed again on every pass
+            if {[string match yowl_* $name]} {
+                continue
+            }
             if {[dict exists $values $name]} {
                 return -code error -errorcode {YOWL} "measurement $name printed twice"
             }
@@ -87,7 +91,43 @@ proc ::yowl::spice::parse_log {log expected sentinels} {
             return -code error -errorcode {YOWL} "$point stopped at $end, not $stop"
         }
     }
+    probe_sentinels $values $probes [list $done]
     return $values
+}
+
+# A bisection decides its own number of probes. PROBES maps a point to its stop time; the
+# point prints its count, and every probe up to it must have ended at the stop time and, when
+# a log is read, echoed its sentinel (DONE holds the list of sentinels seen). A probe past the
+# count is an error too.
+proc ::yowl::spice::probe_sentinels {values probes {done {}}} {
+    dict for {point stop} $probes {
+        set name [string tolower ${point}_probes]
+        if {![dict exists $values $name]} {
+            return -code error -errorcode {YOWL} "probe count of $point missing"
+        }
+        set count [dict get $values $name]
+        if {![string is double -strict $count] || $count < 1 || $count != int($count)} {
+            return -code error -errorcode {YOWL} "probe count of $point is $count"
+        }
+        set count [expr {int($count)}]
+        for {set probe 1} {$probe <= $count} {incr probe} {
+            set label ${point}_k$probe
+            if {[llength $done] && $label ni [lindex $done 0]} {
+                return -code error -errorcode {YOWL} "sentinel of $label missing"
+            }
+            set name [string tolower ${label}_tend]
+            if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
+                return -code error -errorcode {YOWL} "end time of $label missing"
+            }
+            set end [dict get $values $name]
+            if {abs($end - $stop) > 1e-3 * $stop} {
+                return -code error -errorcode {YOWL} "$label stopped at $end, not $stop"
+            }
+        }
+        if {[llength [dict keys $values [string tolower ${point}_k[expr {$count + 1}]_*]]]} {
+            return -code error -errorcode {YOWL} "$point printed a probe past its count of $count"
+        }
+    }
 }
 
 # every deck template asks for its netlist loading time, so a log without it is not one of ours
@@ -108,7 +148,7 @@ proc ::yowl::spice::cache_path {key} {
 # that was killed) counts as absent, so its deck runs again and the report says so. Every value
 # must be a number and every end time must match its stop time, as in a fresh log, so a cut
 # inside the last value is caught too.
-proc ::yowl::spice::cached {key expected sentinels} {
+proc ::yowl::spice::cached {key expected sentinels {probes {}}} {
     variable reruns
     set path [cache_path $key]
     if {![file exists $path]} {
@@ -129,12 +169,19 @@ proc ::yowl::spice::cached {key expected sentinels} {
             set complete 0
         }
     }
+    if {$complete && [catch {probe_sentinels $values $probes}]} {
+        set complete 0
+    }
     if {!$complete} {
         lappend reruns "$key (incomplete results)"
         puts stderr "cache entry $key is incomplete and runs again"
         return ""
     }
     return $values
+}
+
+proc ::yowl::spice::job_probes {job} {
+    return [expr {[dict exists $job probes] ? [dict get $job probes] : {}}]
 }
 
 proc ::yowl::spice::run_all {jobs} {
@@ -149,7 +196,7 @@ proc ::yowl::spice::run_all {jobs} {
     foreach job $jobs {
         set key [hash [dict get $job deck]]
         dict set job key $key
-        set values [cached $key [dict get $job expected] [dict get $job sentinels]]
+        set values [cached $key [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
         if {$values ne ""} {
             dict set results $index $values
         } else {
@@ -230,7 +277,7 @@ proc ::yowl::spice::reap {channel} {
 
     set status ok
     if {[catch {
-        set values [parse_log $log [dict get $job expected] [dict get $job sentinels]]
+        set values [parse_log $log [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
         if {!$exit_ok} {
             ::yowl::util::fail "ngspice exited with an error: $message"
         }

@@ -7,7 +7,7 @@ namespace eval ::yowl::verify {
 
 proc ::yowl::verify::main {args} {
     if {[llength $args] == 0} {
-        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|pending FILE"
+        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|pending FILE"
     }
     set what [lindex $args 0]
     set rest [lrange $args 1 end]
@@ -20,7 +20,8 @@ proc ::yowl::verify::main {args} {
             return [pending [lindex $rest 0]]
         }
         histogram -
-        unseen {
+        unseen -
+        finer {
             if {[info commands ::yowl::verify::$what] eq ""} {
                 ::yowl::util::fail "verify $what is not available:" \
                     "::yowl::verify::$what is not defined (lib/yowl/verify_$what.tcl not loaded)"
@@ -29,7 +30,7 @@ proc ::yowl::verify::main {args} {
         }
         default {
             ::yowl::util::fail "unknown verify subcommand '$what'," \
-                "expected histogram, unseen or pending"
+                "expected histogram, unseen, finer or pending"
         }
     }
 }

@@ -1,0 +1,339 @@
+# Constraint bisection: probe decks, the pass rule and the audit of every probe
+namespace eval ::yowl::bisect {
+    namespace path ::yowl::util
+
+    # offsets probed lie within this distance of the reference edge (kit values reach 0.94 ns)
+    variable limit 1.5e-9
+
+    # Later points start this far either side of a neighbour's value; a refinement point starts
+    # nearer its bilinear estimate, whose error the centre check has just measured.
+    variable window 64e-12
+    variable near_window 16e-12
+    variable tolerance 1e-12
+    variable max_probes 24
+    # A 10 ps step moved results by 0.5 ps at most against 5 ps and 2 ps; the finer bisection
+    # checks it with a 1 ps step.
+    variable step 10e-12
+
+    # the output must have settled this long after the last edge of a probe
+    variable settle 1e-9
+
+    # precondition phases move their inputs with the side slew and wait this long
+    variable side_settle 0.6e-9
+
+    # A pulse reaches its rail with a 1 ps flat top at the least, so the shortest pulse probed is
+    # the full ramp plus 1 ps. Two breakpoints at one time would stop the deck.
+    variable flat_top 1e-12
+
+    # outcome levels: an output within this share of VDD of a rail is at that rail
+    variable rail 0.1
+
+    # probe fields echoed by the deck, by kind of outcome
+    variable fields {
+        change {offset pass start end delay tend}
+        keep   {offset pass start end peak tend}
+    }
+}
+
+# Where the probed edge sits against the reference edge: before it (-1), after it (1), or a pulse
+proc ::yowl::bisect::sense {timing_type} {
+    switch -glob -- $timing_type {
+        setup_* - recovery_* {
+            return -1
+        }
+        hold_* - removal_* {
+            return 1
+        }
+        min_pulse_width {
+            return pulse
+        }
+    }
+    fail "timing_type $timing_type is not a constraint"
+}
+
+proc ::yowl::bisect::changes {outcome} {
+    if {$outcome in {rise fall}} {
+        return 1
+    }
+    if {$outcome in {low high}} {
+        return 0
+    }
+    fail "unknown outcome $outcome"
+}
+
+# The pass rule. A new value (rise, fall) passes when the output ends within 10 % of its new
+# rail and the delay that carries it is at most DEGRADE above RELAXED; no change (low, high)
+# passes when the output stayed within 10 % of its rail over the window (PEAK is the max or min).
+proc ::yowl::bisect::passes {outcome record relaxed vdd degrade} {
+    variable rail
+    set high [expr {(1.0 - $rail) * $vdd}]
+    set low [expr {$rail * $vdd}]
+    switch -- $outcome {
+        rise {
+            return [expr {[dict get $record end] >= $high && [dict get $record delay] > 0
+                && [dict get $record delay] <= (1.0 + $degrade) * $relaxed}]
+        }
+        fall {
+            return [expr {[dict get $record end] <= $low && [dict get $record delay] > 0
+                && [dict get $record delay] <= (1.0 + $degrade) * $relaxed}]
+        }
+        low {
+            return [expr {[dict get $record peak] < $low}]
+        }
+        high {
+            return [expr {[dict get $record peak] > $high}]
+        }
+    }
+    fail "unknown outcome $outcome"
+}
+
+# True when a probe lies within print rounding (six digits) of its limit, where the deck's
+# own full-precision verdict stands
+proc ::yowl::bisect::at_limit {outcome record relaxed vdd degrade} {
+    variable rail
+    set margin 2e-5
+    if {[changes $outcome]} {
+        set limit [expr {(1.0 + $degrade) * $relaxed}]
+        set near [expr {abs([dict get $record delay] - $limit) <= $margin * abs($limit)}]
+        set level [expr {$outcome eq "rise" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
+        return [expr {$near || abs([dict get $record end] - $level) <= $margin * $vdd}]
+    }
+    set level [expr {$outcome eq "high" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
+    return [expr {abs([dict get $record peak] - $level) <= $margin * $vdd}]
+}
+
+# equal within the deck's six printed digits
+proc ::yowl::bisect::same {one other} {
+    return [expr {abs($one - $other) <= 1e-5 * max(abs($one), abs($other)) + 1e-18}]
+}
+
+# the probe records of one point, in order
+proc ::yowl::bisect::records {values name outcome} {
+    variable fields
+    set count [dict get $values ${name}_probes]
+    set records {}
+    for {set probe 1} {$probe <= $count} {incr probe} {
+        set record {}
+        foreach field [dict get $fields [expr {[changes $outcome] ? "change" : "keep"}]] {
+            set key ${name}_k${probe}_$field
+            if {![dict exists $values $key] || ![finite [dict get $values $key]]} {
+                fail "$name: probe $probe has no $field"
+            }
+            dict set record $field [dict get $values $key]
+        }
+        lappend records $record
+    }
+    return $records
+}
+
+# Checks a point's probes against the pass rule and its result against its probes. Returns
+# value, low (the largest failing offset), floor, probes and relaxed.
+proc ::yowl::bisect::audit {values point case} {
+    variable rail
+    set name [dict get $point name]
+    set outcome [dict get $case outcome]
+    set vdd [dict get $case vdd]
+    set degrade [dict get $case degrade]
+    set records [records $values $name $outcome]
+    set count [llength $records]
+    if {$count > [dict get $point max_probes]} {
+        fail "$name: $count probes, more than [dict get $point max_probes]"
+    }
+
+    set relaxed 0
+    set open [expr {[dict exists $values ${name}_above] || [dict exists $values ${name}_below]}]
+    if {[changes $outcome]} {
+        set key [expr {$open ? "${name}_k1_delay" : "${name}_relaxed"}]
+        if {![dict exists $values $key]} {
+            fail "$name: no relaxed delay"
+        }
+        set relaxed [dict get $values $key]
+        set first [lindex $records 0]
+        if {![same [dict get $first offset] [dict get $point relaxed_offset]]
+            || abs([dict get $first delay] - $relaxed) > 1e-5 * abs($relaxed)} {
+            fail "$name: the first probe is not the relaxed probe"
+        }
+        if {$relaxed <= 0} {
+            fail "$name: relaxed delay $relaxed"
+        }
+    }
+
+    # every verdict again, from the printed values
+    set passing {}
+    set failing {}
+    set probe 0
+    foreach record $records {
+        incr probe
+        set start [dict get $record start]
+        set old_high [expr {$outcome in {fall high}}]
+        if {($old_high && $start < (1.0 - $rail) * $vdd) || (!$old_high && $start > $rail * $vdd)} {
+            fail "$name: probe $probe starts with the output at $start V, so the precondition did not set it"
+        }
+        set verdict [passes $outcome $record $relaxed $vdd $degrade]
+        set printed [dict get $record pass]
+        if {$printed ni {0 1}} {
+            fail "$name: probe $probe prints a verdict of $printed"
+        }
+        if {$verdict != $printed && ![at_limit $outcome $record $relaxed $vdd $degrade]} {
+            fail "$name: probe $probe at offset [dict get $record offset] is printed as [expr {$printed ? "passing" : "failing"}] against the pass rule"
+        }
+        lappend [expr {$printed ? "passing" : "failing"}] [dict get $record offset]
+    }
+    # an open end: both ends pass (the boundary lies below) or the upper end fails (above)
+    if {$open} {
+        if {![dict get $point open_ends]} {
+            fail "$name: an open end where the bracket must close"
+        }
+        set claim [expr {[dict exists $values ${name}_above] ? "above" : "below"}]
+        set ends [list [dict get $point limit_lo] [dict get $point limit_hi]]
+        set seen {}
+        foreach record $records {
+            foreach end $ends {
+                if {[same [dict get $record offset] $end]} {
+                    dict set seen $end [dict get $record pass]
+                }
+            }
+        }
+        set upper [expr {[dict exists $seen [lindex $ends 1]] ? [dict get $seen [lindex $ends 1]] : ""}]
+        set lower [expr {[dict exists $seen [lindex $ends 0]] ? [dict get $seen [lindex $ends 0]] : ""}]
+        if {!(($claim eq "above" && $upper eq "0") || ($claim eq "below" && $upper eq "1" && $lower eq "1"))} {
+            fail "$name: reported $claim the bracket, which its end probes do not show"
+        }
+        return [dict create value {} side $claim probes $count relaxed $relaxed]
+    }
+    if {![llength $passing]} {
+        fail "$name: no probe passes"
+    }
+
+    # one boundary: every passing offset above every failing one
+    set value [tcl::mathfunc::min {*}$passing]
+    set result [dict get $values ${name}_result]
+    if {![same $result $value]} {
+        fail "$name: result $result is not the least passing offset $value"
+    }
+    set floor [dict get $values ${name}_floor]
+    if {$floor} {
+        if {!([dict get $point floor]) || ![same $value [dict get $point limit_lo]]} {
+            fail "$name: a floor result where the point has no floor at $value"
+        }
+        if {[llength $failing] && [tcl::mathfunc::max {*}$failing] > $value} {
+            fail "$name: a failing probe above the floor result"
+        }
+        return [dict create value $value low $value floor 1 probes $count relaxed $relaxed side within]
+    }
+    if {![llength $failing]} {
+        fail "$name: no probe fails, so nothing brackets the result"
+    }
+    set low [tcl::mathfunc::max {*}$failing]
+    if {$low >= $value} {
+        fail "$name: a probe fails at $low, above the passing offset $value"
+    }
+    # the loop compares full-precision offsets, the audit six-digit ones
+    if {$value - $low >= [dict get $point tolerance] * (1.0 + 1e-4)} {
+        fail "$name: the final bracket $low to $value is not under [dict get $point tolerance]"
+    }
+    return [dict create value $value low $low floor 0 probes $count relaxed $relaxed side within]
+}
+
+# Time layout of one point: parameters, window and offset limits
+proc ::yowl::bisect::layout {case related_slew constrained_slew header} {
+    variable limit
+    variable settle
+    variable flat_top
+    set rr [::yowl::edge::ramp [expr {$related_slew * 1e-9}] $header]
+    set rc [::yowl::edge::ramp [expr {$constrained_slew * 1e-9}] $header]
+    set pair_start [dict get $case timeline stop]
+    if {[dict get $case sign] eq "pulse"} {
+        set floor [expr {max($rr, $rc) + $flat_top}]
+        set tref [expr {$pair_start + $rr / 2}]
+        set stop [expr {$tref + $floor + $limit + $rc / 2 + $settle}]
+        return [dict create rr $rr rc $rc tref $tref stop $stop pair_start $pair_start \
+            limit_lo $floor limit_hi [expr {$floor + $limit}] floor 1]
+    }
+    set reach [expr {max($rr / 2, $limit + $rc / 2)}]
+    set tref [expr {$pair_start + $reach}]
+    return [dict create rr $rr rc $rc tref $tref stop [expr {$tref + $reach + $settle}] \
+        pair_start $pair_start limit_lo [expr {-$limit}] limit_hi $limit floor 0]
+}
+
+# One case of a constraint table, ready for decks: its precondition timeline and edges
+proc ::yowl::bisect::prepare {case timing_type header vdd degrade} {
+    variable side_settle
+    set side_ramp [::yowl::edge::ramp $::yowl::edge::side_slew $header]
+    set sequence [dict create init [dict get $case init] phases [dict get $case phases]]
+    set timeline [::yowl::deck::timeline $sequence "" $side_ramp $side_settle $side_ramp $side_settle]
+    set sign [sense $timing_type]
+    lassign [dict get $case outcome] output outcome
+    changes $outcome
+    return [dict merge $case [dict create timeline $timeline sign $sign output $output outcome $outcome \
+        vdd $vdd degrade $degrade pair [dict create reference [dict get $case related] \
+        probed [dict get $case constrained] sign [expr {$sign eq "pulse" ? 1 : $sign}]]]]
+}
+
+# One deck: the points of one case in order, each starting from its own START ({wide},
+# {around rN} for the result of point N of this deck, or {around VALUE})
+proc ::yowl::bisect::job {context case points load label options} {
+    set header [dict get $options header]
+    set settings {}
+    foreach key {step tolerance window near_window max_probes} {
+        dict set settings $key [expr {[dict exists $options $key] ? [dict get $options $key] : [set ::yowl::bisect::$key]}]
+    }
+
+    set control {}
+    set expected {}
+    set probes {}
+    set specs {}
+    set number 0
+    foreach point $points {
+        lassign $point related_slew constrained_slew start
+        set spec [layout $case $related_slew $constrained_slew $header]
+        dict set spec relaxed_offset [dict get $spec limit_hi]
+        dict set spec open_ends [expr {[dict exists $options open_ends] && [dict get $options open_ends]}]
+        if {[dict exists $options limits]} {
+            lassign [dict get $options limits $number] lo hi
+            dict set spec limit_lo $lo
+            dict set spec limit_hi $hi
+        }
+        dict set spec name p$number
+        dict set spec result_vector r$number
+        dict set spec related_slew $related_slew
+        dict set spec constrained_slew $constrained_slew
+        dict set spec start $start
+        set spec [dict merge $spec $settings]
+        lassign [::yowl::deck::bisect_point $spec $case] lines names
+        lappend control {*}$lines
+        lappend expected {*}$names
+        dict set probes p$number [dict get $spec stop]
+        lappend specs $spec
+        incr number
+    }
+
+    set sources [::yowl::deck::probe_sources [dict get $case timeline] [dict get $case pair] [dict get $case vdd]]
+    set first [lindex $specs 0]
+    set params [dict create tref [dict get $first tref] rr [dict get $first rr] rc [dict get $first rc] \
+        off [dict get $first limit_hi]]
+    set deck [::yowl::deck::bisect_deck $context [dict get $case group] [dict get $case label] \
+        [dict get $case output] $load $params $sources $control]
+    return [dict create deck $deck expected $expected sentinels {} probes $probes specs $specs \
+        label "$label [dict get $case group] [dict get $case label]"]
+}
+
+# Runs JOBS and audits every point; returns one list of audited results per job
+proc ::yowl::bisect::run {jobs cases} {
+    set results [::yowl::spice::run_all $jobs]
+    set audited {}
+    foreach job $jobs case $cases values $results {
+        set points {}
+        foreach spec [dict get $job specs] {
+            if {[catch {audit $values $spec $case} result options]} {
+                if {[dict get $options -errorcode] eq "YOWL"} {
+                    fail "[dict get $job label] (deck [::yowl::spice::hash [dict get $job deck]]): $result"
+                }
+                return -options $options $result
+            }
+            lappend points $result
+        }
+        lappend audited $points
+    }
+    return $audited
+}

@@ -1,0 +1,136 @@
+# Constraint groups: cases merged by state into the written timing groups, and their report
+
+# Written groups: cases of one state label take the largest value; labels split into groups of
+# their own where two differ by more than the bound anywhere, else the largest of all is kept
+proc ::yowl::constraint::groups {description cases store index_1 index_2} {
+    variable bound
+    set labels {}
+    foreach entry $cases {
+        set state [dict get [lindex $entry 2] state]
+        if {$state ni $labels} {
+            lappend labels $state
+        }
+    }
+    set per_label {}
+    foreach label $labels {
+        dict set per_label $label [kind_tables $description $cases $store $index_1 $index_2 [list $label]]
+    }
+    set split 0
+    if {[llength $labels] > 1} {
+        foreach kind {rise_constraint fall_constraint} {
+            foreach first $labels {
+                foreach second $labels {
+                    if {$first eq $second || ![dict exists $per_label $first $kind] || ![dict exists $per_label $second $kind]} {
+                        continue
+                    }
+                    foreach row_a [dict get $per_label $first $kind] row_b [dict get $per_label $second $kind] {
+                        foreach a $row_a b $row_b {
+                            if {abs($a - $b) > $bound} {
+                                set split 1
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$split} {
+        set result {}
+        foreach label $labels {
+            lappend result [dict create label $label tables [dict get $per_label $label]]
+        }
+        return $result
+    }
+    return [list [dict create label "" tables [kind_tables $description $cases $store $index_1 $index_2 $labels]]]
+}
+
+# rise and fall tables over the grid, each entry the largest over the cases whose label is in LABELS
+proc ::yowl::constraint::kind_tables {description cases store index_1 index_2 labels} {
+    set tables {}
+    foreach kind {rise_constraint fall_constraint} {
+        set members {}
+        set number 0
+        foreach entry $cases {
+            if {[lindex $entry 0] eq $kind && [dict get [lindex $entry 2] state] in $labels} {
+                lappend members $number
+            }
+            incr number
+        }
+        if {![llength $members]} {
+            continue
+        }
+        set values {}
+        foreach related $index_1 {
+            set row {}
+            foreach constrained $index_2 {
+                set results [dict get $store [store_key $description $related $constrained]]
+                set largest {}
+                foreach member $members {
+                    set value [dict get [lindex $results $member] value]
+                    if {$largest eq "" || $value > $largest} {
+                        set largest $value
+                    }
+                }
+                lappend row $largest
+            }
+            lappend values $row
+        }
+        dict set tables $kind $values
+    }
+    return $tables
+}
+
+# the tables file's timing groups of one constraint
+proc ::yowl::constraint::timing_groups {entry} {
+    set description [dict get $entry description]
+    set timing {}
+    foreach group [dict get $entry groups] {
+        set when [::yowl::side::conjoin [dict get $description when] [dict get $group label]]
+        # bisection works in seconds, the tables file in ns
+        set tables {}
+        dict for {kind values} [dict get $group tables] {
+            dict set tables $kind [lmap row $values {lmap value $row {expr {$value * 1e9}}}]
+        }
+        set written [dict create pin [dict get $description pin] related_pin [dict get $description related_pin] \
+            timing_type [dict get $description timing_type] timing_sense non_unate \
+            when $when sdf_cond [::yowl::side::sdf_condition $when] index_1 [dict get $entry index_1]]
+        if {[pulse $description]} {
+            dict for {kind values} $tables {
+                dict set tables $kind [lmap row $values {lindex $row 0}]
+            }
+        } else {
+            dict set written index_2 [dict get $entry index_2]
+        }
+        dict set written tables $tables
+        lappend timing $written
+    }
+    return $timing
+}
+
+proc ::yowl::constraint::report_lines {entry} {
+    set lines [dict get $entry report]
+    set bisections [dict get $entry bisections]
+    set probes [dict get $entry probes]
+    set seconds [expr {[dict exists $entry seconds] ? [dict get $entry seconds] : 0.0}]
+    lappend lines [format "cost: %d bisections, %d probes (%.1f a bisection), %.1f s of ngspice time (%.2f s a bisection, cache hits not counted)" \
+        $bisections $probes [expr {double($probes) / max($bisections, 1)}] $seconds [expr {$seconds / max($bisections, 1)}]]
+    set floors 0
+    dict for {key results} [dict get $entry store] {
+        foreach result $results {
+            if {$result ne "" && [dict get $result floor]} {
+                incr floors
+            }
+        }
+    }
+    if {$floors} {
+        lappend lines "$floors bisections ended at the shortest full-swing pulse (ramp plus 1 ps), which the cell meets"
+    }
+    foreach group [dict get $entry groups] {
+        dict for {kind values} [dict get $group tables] {
+            set all [concat {*}$values]
+            lappend lines [format "%s%s: %.1f to %.1f ps" $kind [expr {[dict get $group label] eq "" ? "" : " when [dict get $group label]"}] \
+                [expr {1e12 * [tcl::mathfunc::min {*}$all]}] [expr {1e12 * [tcl::mathfunc::max {*}$all]}]]
+        }
+    }
+    return $lines
+}

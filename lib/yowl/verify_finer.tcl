@@ -1,0 +1,168 @@
+# Finer bisection: written setup, hold, recovery and removal against a 0.05 ps bisection
+namespace eval ::yowl::verify {
+    variable finer_bound 5e-12
+    variable finer_step 1e-12
+    variable finer_tolerance 0.05e-12
+}
+
+# The constraint at one point is the largest over its cases. Each case reports a value inside
+# the bracket, or that its boundary lies below or above it. Returns the largest value, or
+# fails where a case lies above (the written value is too small) or none lies inside.
+proc ::yowl::verify::finer_value {results label} {
+    set largest {}
+    foreach result $results {
+        switch -- [dict get $result side] {
+            within {
+                if {$largest eq "" || [dict get $result value] > $largest} {
+                    set largest [dict get $result value]
+                }
+            }
+            above {
+                return -code error -errorcode {YOWL} "$label: a case needs more than the written value plus the bound"
+            }
+            below {}
+            default {
+                ::yowl::util::fail "$label: unknown side [dict get $result side]"
+            }
+        }
+    }
+    if {$largest eq ""} {
+        return -code error -errorcode {YOWL} "$label: every case passes the written value minus the bound"
+    }
+    return $largest
+}
+
+# the largest difference and where it is, from {label difference} pairs
+proc ::yowl::verify::finer_worst {differences} {
+    set worst {}
+    foreach entry $differences {
+        lassign $entry label difference
+        if {![::yowl::util::finite $difference]} {
+            ::yowl::util::fail "$label: difference '$difference' is not a number"
+        }
+        if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
+            set worst $entry
+        }
+    }
+    if {$worst eq ""} {
+        ::yowl::util::fail "no finer-bisection difference to judge"
+    }
+    return $worst
+}
+
+proc ::yowl::verify::finer {args} {
+    variable finer_bound
+    variable finer_step
+    variable finer_tolerance
+    if {![llength $args]} {
+        ::yowl::util::fail "usage: yowl verify finer CELL..."
+    }
+    set samples [::yowl::util::read_dict [file join $::yowl::root tests cases finer_points.tcl]]
+    set header [::yowl::kit::load_header]
+    set vdd [dict get $header nom_voltage]
+    set paths [::yowl::kit::paths]
+    set models [dict create file [dict get $paths models] section [dict get $paths section] \
+        digest [::yowl::kit::load_models]]
+    set netlist ".include \"[dict get $paths spice]\""
+
+    set jobs {}
+    set owners {}
+    set checks {}
+    foreach cell $args {
+        if {![dict exists $samples $cell]} {
+            ::yowl::util::fail "tests/cases/finer_points.tcl lists no point of $cell"
+        }
+        set facts [::yowl::kit::load_cell $cell]
+        set description [::yowl::cells::load $cell]
+        set tables [::yowl::tables::read [::yowl::tables::path $cell]]
+        set library [::yowl::reader::read_library [::yowl::util::build_dir lib cells $cell.lib]]
+        set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
+        set degrade [expr {[dict get $facts violation_delay_degrade_pct] / 100.0}]
+
+        foreach sample [dict get $samples $cell] {
+            lassign $sample name kind related constrained
+            set label "$cell $name $kind at $related ns, $constrained ns"
+            if {![dict exists $description constraints $name] || ![dict exists $tables timing $name]} {
+                ::yowl::util::fail "$label: no such constraint written"
+            }
+            set groups [dict get $tables timing $name]
+            if {[llength $groups] != 1} {
+                ::yowl::util::fail "$label: [llength $groups] written groups, the sample needs one"
+            }
+            set written [written_group $library $cell [lindex $groups 0]]
+            if {![dict exists $written tables $kind]} {
+                ::yowl::util::fail "$label: the written group has no $kind"
+            }
+            set i [lsearch -real -exact [dict get $written index_1] $related]
+            set j [lsearch -real -exact [dict get $written index_2] $constrained]
+            if {$i < 0 || $j < 0} {
+                ::yowl::util::fail "$label: not a point of the written index"
+            }
+            set value [expr {[lindex [dict get $written tables $kind] $i $j] * 1e-9}]
+
+            set limits [list [expr {$value - $finer_bound}] [expr {$value + $finer_bound}]]
+            set options [dict create header $header step $finer_step tolerance $finer_tolerance \
+                limits [list 0 $limits] open_ends 1]
+            set number 0
+            foreach entry [::yowl::constraint::cases $name [dict get $description constraints $name] $header $vdd $degrade] {
+                lassign $entry case_kind index case
+                if {$case_kind ne $kind} {
+                    continue
+                }
+                set load [expr {[lindex [dict get $facts indices [dict get $case output] index_2] 0] * 1e-12}]
+                lappend jobs [::yowl::bisect::job $context $case [list [list $related $constrained wide]] $load \
+                    "finer $cell" $options]
+                lappend owners [list [llength $checks] $case]
+                incr number
+            }
+            if {!$number} {
+                ::yowl::util::fail "$label: the description has no $kind case"
+            }
+            lappend checks [dict create label $label value $value]
+        }
+    }
+
+    set results [::yowl::bisect::run $jobs [lmap owner $owners {lindex $owner 1}]]
+    set per_check {}
+    foreach owner $owners result $results {
+        dict lappend per_check [lindex $owner 0] [lindex $result 0]
+    }
+
+    set lines {}
+    set differences {}
+    set misses 0
+    set index 0
+    foreach check $checks {
+        set label [dict get $check label]
+        set written [dict get $check value]
+        if {[catch {finer_value [dict get $per_check $index] $label} finer options]} {
+            if {[dict get $options -errorcode] ne "YOWL"} {
+                return -options $options $finer
+            }
+            lappend lines "$finer: MISS"
+            incr misses
+        } else {
+            set difference [expr {$finer - $written}]
+            lappend differences [list $label $difference]
+            set verdict [expr {abs($difference) <= $finer_bound ? "PASS" : "MISS"}]
+            if {$verdict eq "MISS"} {
+                incr misses
+            }
+            lappend lines [format "%s: written %.3f ps, finer %.3f ps, difference %+.3f ps %s" $label \
+                [expr {1e12 * $written}] [expr {1e12 * $finer}] [expr {1e12 * $difference}] $verdict]
+        }
+        incr index
+    }
+    if {[llength $differences]} {
+        lassign [finer_worst $differences] label difference
+        lappend lines [format "worst difference %+.3f ps, %s" [expr {1e12 * $difference}] $label]
+    }
+
+    set verdict [expr {$misses ? "FAIL: $misses point(s) miss the bound" : "PASS"}]
+    set text "constraints against a finer bisection on the kit netlist (1 ps step, 0.05 ps bracket, bound 5 ps)\n[join $lines \n]\nverdict $verdict\n"
+    ::yowl::util::write_file [::yowl::util::build_dir reports finer.txt] $text
+    puts -nonewline $text
+    if {$misses} {
+        ::yowl::util::fail "finer-bisection check missed"
+    }
+}

@@ -1,0 +1,29 @@
+* yowl bisect @CELL@ @GROUP@ @STATE@ @SIMULATOR@
+@MODELDIGEST@
+.option scale=1e-6
+.lib "@MODELS@" @SECTION@
+.temp @TEMP@
+
+* cell
+@NETLIST@
+
+* probe edges: reference edge at tref, the other edge off away; set again for every point and probe
+@PARAMS@
+
+* supplies
+@SUPPLIES@
+
+* inputs
+@SOURCES@
+
+* device under test and load
+XDUT @PORTS@ @CELL@
+@LOADS@
+
+.control
+set num_threads=1
+* time spent reading the netlist and the models, for the cost report
+rusage netloadtime
+@POINTS@
+.endc
+.end

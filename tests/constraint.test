@@ -1,0 +1,288 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require yowl
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set ::yowl::build [file join [::tcltest::temporaryDirectory] build-constraint-[pid]]
+
+# Pass rule
+
+test bisect-pass-1 {a new value just inside and just past 10 % push-out} -body {
+    list [::yowl::bisect::passes rise {end 1.8 delay 219.9e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.8 delay 220.1e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 delay 219.9e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 delay 220.1e-12} 200e-12 1.8 0.1]
+} -result {1 0 1 0}
+
+test bisect-pass-2 {a new value that ends just short of its rail fails} -body {
+    list [::yowl::bisect::passes rise {end 1.621 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.619 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.179 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.181 delay 100e-12} 200e-12 1.8 0.1]
+} -result {1 0 1 0}
+
+test bisect-pass-3 {no change: a rail excursion just inside and just past 10 %} -body {
+    list [::yowl::bisect::passes low {peak 0.179} 0 1.8 0.1] \
+        [::yowl::bisect::passes low {peak 0.181} 0 1.8 0.1] \
+        [::yowl::bisect::passes high {peak 1.621} 0 1.8 0.1] \
+        [::yowl::bisect::passes high {peak 1.619} 0 1.8 0.1]
+} -result {1 0 1 0}
+
+test bisect-pass-4 {an unknown outcome fails} -body {
+    ::yowl::bisect::passes up {end 1.8 delay 1e-10} 1e-10 1.8 0.1
+} -returnCodes error -result {unknown outcome up}
+
+# Audit of a point's probes
+
+# values of point p0 from probe rows {offset pass end delay}; the first row is the relaxed probe
+proc probe_values {rows {relaxed 200e-12}} {
+    set values {}
+    set number 0
+    foreach row $rows {
+        incr number
+        lassign $row offset pass end delay
+        foreach field {offset pass end delay} value [list $offset $pass $end $delay] {
+            dict set values p0_k${number}_$field $value
+        }
+        dict set values p0_k${number}_start 0.0
+        dict set values p0_k${number}_tend 5e-9
+    }
+    set passing [lmap row $rows {expr {[lindex $row 1] ? [lindex $row 0] : [continue]}}]
+    dict set values p0_probes $number
+    dict set values p0_result [tcl::mathfunc::min {*}$passing]
+    dict set values p0_floor 0
+    dict set values p0_relaxed $relaxed
+    return $values
+}
+
+proc audit_point {} {
+    return {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 1.5e-9 open_ends 0 tolerance 1e-12 max_probes 24 floor 0}
+}
+
+proc audit_case {} {
+    return {outcome rise vdd 1.8 degrade 0.1}
+}
+
+proc good_rows {low high} {
+    return [list {1.5e-9 1 1.8 200e-12} {-1.5e-9 0 0.0 -1} {5e-12 1 1.8 210e-12} \
+        [list $low 0 1.8 230e-12] [list $high 1 1.8 215e-12]]
+}
+
+test bisect-audit-1 {a bracketed point gives its least passing offset} -body {
+    dict get [::yowl::bisect::audit [probe_values [good_rows -0.6e-12 0.3e-12]] [audit_point] [audit_case]] value
+} -result 0.3e-12
+
+test bisect-audit-2 {a final bracket just under and just past 1 ps} -body {
+    list [catch {::yowl::bisect::audit [probe_values [good_rows -0.69e-12 0.3e-12]] [audit_point] [audit_case]}] \
+        [catch {::yowl::bisect::audit [probe_values [good_rows -0.71e-12 0.3e-12]] [audit_point] [audit_case]} message] $message
+} -result {0 1 {p0: the final bracket -0.71e-12 to 0.3e-12 is not under 1e-12}}
+
+test bisect-audit-3 {a point where no probe fails has no bracket (R11)} -body {
+    ::yowl::bisect::audit [probe_values {{1.5e-9 1 1.8 200e-12} {-1.5e-9 1 1.8 201e-12}}] [audit_point] [audit_case]
+} -returnCodes error -result {p0: no probe fails, so nothing brackets the result}
+
+test bisect-audit-4 {a probe printed as passing against the pass rule fails} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    lset rows 3 {-0.6e-12 1 1.8 230e-12}
+    ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
+} -returnCodes error -result {p0: probe 4 at offset -0.6e-12 is printed as passing against the pass rule}
+
+test bisect-audit-5 {a failing probe above a passing one fails} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    lappend rows {2e-12 0 1.8 230e-12}
+    ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
+} -returnCodes error -result {p0: a probe fails at 2e-12, above the passing offset 0.3e-12}
+
+test bisect-audit-6 {a precondition that left the output at the wrong rail fails} -body {
+    set values [probe_values [good_rows -0.6e-12 0.3e-12]]
+    dict set values p0_k3_start 1.7
+    ::yowl::bisect::audit $values [audit_point] [audit_case]
+} -returnCodes error -result {p0: probe 3 starts with the output at 1.7 V, so the precondition did not set it}
+
+test bisect-audit-7 {a garbled or missing probe field fails} -body {
+    set values [probe_values [good_rows -0.6e-12 0.3e-12]]
+    dict set values p0_k2_delay 1.2.3
+    set garbled [catch {::yowl::bisect::audit $values [audit_point] [audit_case]} message]
+    dict unset values p0_k2_delay
+    list $garbled $message [catch {::yowl::bisect::audit $values [audit_point] [audit_case]} message] $message
+} -result {1 {p0: probe 2 has no delay} 1 {p0: probe 2 has no delay}}
+
+test bisect-audit-8 {a first probe that is not the relaxed one fails} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    lset rows 0 {1.4e-9 1 1.8 200e-12}
+    ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
+} -returnCodes error -result {p0: the first probe is not the relaxed probe}
+
+test bisect-audit-9 {more probes than the limit of 24 fail} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    for {set extra 0} {$extra < 20} {incr extra} {
+        lappend rows [list [expr {1e-11 + $extra * 1e-12}] 1 1.8 210e-12]
+    }
+    ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
+} -returnCodes error -result {p0: 25 probes, more than 24}
+
+# Probe sentinels in a log
+
+proc probe_log {} {
+    return "p0_k1_tend = 5.00000E-09\nyowl_done p0_k1\np0_k2_tend = 5.00000E-09\nyowl_done p0_k2\np0_probes = 2\n"
+}
+
+test bisect-log-1 {every probe of a point ended at its stop time and echoed its sentinel} -body {
+    dict get [::yowl::spice::parse_log [probe_log] {p0_probes} {} {p0 5e-9}] p0_probes
+} -result 2
+
+test bisect-log-2 {a probe whose sentinel is missing fails} -body {
+    ::yowl::spice::parse_log [string map {"yowl_done p0_k2\n" ""} [probe_log]] {p0_probes} {} {p0 5e-9}
+} -returnCodes error -result {sentinel of p0_k2 missing}
+
+test bisect-log-3 {a probe that stopped early, a missing count and a probe past the count fail} -body {
+    list [catch {::yowl::spice::parse_log [probe_log] {} {} {p0 6e-9}} one] $one \
+        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" ""} [probe_log]] {} {} {p0 5e-9}} two] $two \
+        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" "p0_probes = 1"} [probe_log]] {} {} {p0 5e-9}} three] $three
+} -result {1 {p0_k1 stopped at 5.00000E-09, not 6e-9} 1 {probe count of p0 missing} 1 {p0 printed a probe past its count of 1}}
+
+# Grid refinement and written groups
+
+test constraint-curvature-1 {the parabola's interpolation error against a hand calculation} -body {
+    # y = x^2: the chord from 0 to 1 sits 0.25 above the curve at 0.5
+    ::yowl::constraint::curvature_error {0 1 2} {0 1 4} 0 0.5
+} -result 0.25
+
+# a store of two cases, labels D and !D, equal but for one entry of the !D case
+proc split_store {first second} {
+    set store {}
+    foreach related {0.01 0.5} {
+        foreach constrained {0.01 0.5} {
+            set key [::yowl::constraint::key $related $constrained]
+            set a 40e-12
+            set b 40e-12
+            if {$related == 0.5 && $constrained == 0.5} {
+                set a $first
+                set b $second
+            }
+            dict set store $key [list [dict create value $a] [dict create value $b]]
+        }
+    }
+    return $store
+}
+
+proc split_groups {first second} {
+    set cases [list [list rise_constraint 0 {state D}] [list rise_constraint 1 {state !D}]]
+    set groups [::yowl::constraint::groups {timing_type setup_rising} $cases [split_store $first $second] {0.01 0.5} {0.01 0.5}]
+    lmap group $groups {list [dict get $group label] [lindex [dict get $group tables] 1 end end]}
+}
+
+test constraint-split-1 {states just within the bound keep the larger, in both orders} -body {
+    list [split_groups 40e-12 44.9e-12] [split_groups 44.9e-12 40e-12]
+} -result {{{{} 44.9e-12}} {{{} 44.9e-12}}}
+
+test constraint-split-2 {states just past the bound split, in both orders} -body {
+    list [split_groups 40e-12 45.1e-12] [split_groups 45.1e-12 40e-12]
+} -result {{{D 40e-12} {!D 45.1e-12}} {{D 45.1e-12} {!D 40e-12}}}
+
+test constraint-cases-1 {a description naming no output or moving the wrong pin fails} -body {
+    set description {
+        cell sky130_fd_sc_hd__dfrtp_4 inputs {CLK D RESET_B} outputs {Q} functions {Q IQ} storage {} arcs {}
+        constraints {D-setup {pin D related_pin CLK timing_type setup_rising when 1 sdf_cond {}
+            rise_constraint {{init {CLK 0 D 0 RESET_B 1} phases {} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}}}}
+    }
+    ::yowl::cells::check $description cells/x.tcl
+} -returnCodes error -result {cells/x.tcl: constraint D-setup rise_constraint case 0 does not move CLK and then D}
+
+# Decks in ngspice: dfrtp_4 D rise setup at 0.01 ns on both pins
+
+proc setup_case {setup} {
+    set header [dict get $setup header]
+    set case [dict create group D-setup label rise init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0}} \
+        related {CLK 1} constrained {D 1} outcome {Q rise} carrier related state {}]
+    return [::yowl::bisect::prepare $case setup_rising $header [dict get $header nom_voltage] 0.1]
+}
+
+test bisect-deck-1 {a first bracket whose ends both pass stops the run (R11)} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__dfrtp_4]
+    set case [setup_case $setup]
+    set job [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+        [dict create header [dict get $setup header] limits {0 {0.5e-9 1.5e-9}}]]
+    ::yowl::bisect::run [list $job] [list $case]
+} -returnCodes error -match glob -result {*ngspice: p0 error: the lower end 5E-10 of the bracket passes*}
+
+# The bisected setup against a second deck of our own that sweeps D in 1 ps steps around it.
+# A swapped edge or sign moves the bisection far from where the sweep turns.
+test bisect-sweep-1 {one setup value against a 1 ps sweep} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__dfrtp_4]
+    set case [setup_case $setup]
+    set job [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+        [dict create header [dict get $setup header]]]
+    set value [dict get [lindex [::yowl::bisect::run [list $job] [list $case]] 0 0] value]
+
+    set paths [::yowl::kit::paths]
+    set first [expr {round($value * 1e12) - 5}]
+    set deck [string map [list @MODELS@ [dict get $paths models] @SECTION@ [dict get $paths section] \
+        @KITSPICE@ [dict get $paths spice] @COUNT@ 11 @FIRST@ ${first}e-12] \
+        [::yowl::util::read_file [file join $::cases setup_sweep.sp]]]
+    set folder [::yowl::util::build_dir sweep]
+    file mkdir $folder
+    ::yowl::util::write_file [file join $folder sweep.sp] $deck
+    set log [exec ngspice -b [file join $folder sweep.sp] 2>@1]
+    set rows [regexp -all -inline -line {^sweep (\S+) (\S+) (\S+)$} $log]
+    if {[llength $rows] != 48} {
+        error "sweep printed [expr {[llength $rows] / 4}] rows"
+    }
+    set relaxed [lindex $rows 3]
+    set turn ""
+    set verdicts {}
+    foreach {line offset final delay} [lrange $rows 4 end] {
+        set passed [expr {$final > 1.62 && $delay > 0 && $delay <= 1.1 * $relaxed}]
+        lappend verdicts $passed
+        if {$passed && $turn eq ""} {
+            set turn $offset
+        }
+    }
+    # the sweep must fail below and pass above, and turn within 2 ps of the bisection (1 ps steps both)
+    list [lindex $verdicts 0] [lindex $verdicts end] [expr {$turn ne "" && abs($turn - $value) <= 2.0e-12}]
+} -result {0 1 1}
+
+# Finer bisection
+
+test finer-value-1 {the largest case inside the bracket, in both orders} -body {
+    list [::yowl::verify::finer_value {{side within value 40e-12} {side within value 42e-12}} x] \
+        [::yowl::verify::finer_value {{side within value 42e-12} {side below} {side within value 40e-12}} x]
+} -result {42e-12 42e-12}
+
+test finer-value-2 {a case above the bracket, or none inside it, misses} -body {
+    list [catch {::yowl::verify::finer_value {{side within value 40e-12} {side above}} x} one] $one \
+        [catch {::yowl::verify::finer_value {{side below} {side below}} x} two] $two
+} -result {1 {x: a case needs more than the written value plus the bound} 1 {x: every case passes the written value minus the bound}}
+
+test finer-worst-1 {the largest difference by size, in both orders} -body {
+    list [::yowl::verify::finer_worst {{a 1.5e-12} {b -4.9e-12} {c 3e-12}}] \
+        [::yowl::verify::finer_worst {{c 3e-12} {b -4.9e-12} {a 1.5e-12}}]
+} -result {{b -4.9e-12} {b -4.9e-12}}
+
+test finer-worst-2 {a garbled difference or none at all fails} -body {
+    list [catch {::yowl::verify::finer_worst {{a 1e-12} {b 1.2.3}}} one] $one \
+        [catch {::yowl::verify::finer_worst {}} two] $two
+} -result {1 {b: difference '1.2.3' is not a number} 1 {no finer-bisection difference to judge}}
+
+test finer-bound-1 {a difference just inside and just past 5 ps} -body {
+    list [expr {abs(4.99e-12) <= $::yowl::verify::finer_bound}] [expr {abs(-5.01e-12) <= $::yowl::verify::finer_bound}]
+} -result {1 0}
+
+test bisect-audit-10 {an open end is believed only where its end probes show it} -body {
+    set point [dict replace [audit_point] open_ends 1 limit_lo 35e-12 limit_hi 45e-12]
+    set values {p0_probes 2 p0_below 1
+        p0_k1_offset 1.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_delay 200e-12 p0_k1_tend 5e-9
+        p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_delay 230e-12 p0_k2_tend 5e-9}
+    set wrong [catch {::yowl::bisect::audit $values $point [audit_case]} message]
+    dict unset values p0_below
+    dict set values p0_above 1
+    list $wrong $message [dict get [::yowl::bisect::audit $values $point [audit_case]] side]
+} -result {1 {p0: reported below the bracket, which its end probes do not show} above}
+
+file delete -force $::yowl::build
+cleanupTests
