@@ -188,10 +188,8 @@ report counts these points.
 
 The grid starts from the kit's 3 by 3 constraint index (related pin slew by constrained pin slew; pulse widths use
 the first axis only). The log-space centres of the grid cells are bisected as well and compared with bilinear lookup
-of the tables that will be written. A centre more than 2.5 ps off inserts a row, a column or both through it. A
-parabola through three grid entries along each axis predicts that axis's share of the miss, and an axis whose share
-is at most 1.25 ps while the other's is larger is not split, because these tables bend along one slew far more than
-along the other. Only one round is run, so a table grows to 5 by 5 at most. With three rounds, and a row and a column
+of the tables that will be written. A centre more than 2.5 ps off inserts a row and a column through it, as for the
+delay grid. Only one round is run, so a table grows to 5 by 5 at most. With three rounds, and a row and a column
 for every missing centre as for delays, the recovery table of dfrtp_4 reached 9 by 8 after two rounds with a centre
 still 7.1 ps off, and the third round planned 13 by 10, at about 2 CPU s a bisection (8 CPU minutes for that one
 table). So the centres that still miss are reported with their worst error and stand on the pending list as

@@ -88,6 +88,20 @@ test bisect-audit-4 {a probe printed as passing against the pass rule fails} -bo
     ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
 } -returnCodes error -result {p0: probe 4 at offset -0.6e-12 is printed as passing against the pass rule}
 
+test bisect-audit-11 {a probe near one limit is still judged on the other (end at 0.9 VDD, delay 50 % over)} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    lset rows 4 {0.3e-12 1 1.62002 300e-12}
+    ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
+} -returnCodes error -result {p0: probe 5 at offset 0.3e-12 is printed as passing against the pass rule}
+
+test bisect-audit-12 {a delay within print rounding of the 10 % limit keeps the deck's verdict either way} -body {
+    set rows [good_rows -0.6e-12 0.3e-12]
+    lset rows 4 {0.3e-12 1 1.8 220.001e-12}
+    set passing [dict get [::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]] value]
+    lset rows 3 {-0.6e-12 0 1.8 219.999e-12}
+    list $passing [dict get [::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]] value]
+} -result {0.3e-12 0.3e-12}
+
 test bisect-audit-5 {a failing probe above a passing one fails} -body {
     set rows [good_rows -0.6e-12 0.3e-12]
     lappend rows {2e-12 0 1.8 230e-12}
@@ -144,11 +158,6 @@ test bisect-log-3 {a probe that stopped early, a missing count and a probe past 
 
 # Grid refinement and written groups
 
-test constraint-curvature-1 {the parabola's interpolation error against a hand calculation} -body {
-    # y = x^2: the chord from 0 to 1 sits 0.25 above the curve at 0.5
-    ::yowl::constraint::curvature_error {0 1 2} {0 1 4} 0 0.5
-} -result 0.25
-
 # a store of two cases, labels D and !D, equal but for one entry of the !D case
 proc split_store {first second} {
     set store {}
@@ -189,6 +198,17 @@ test constraint-cases-1 {a description naming no output or moving the wrong pin 
     }
     ::yowl::cells::check $description cells/x.tcl
 } -returnCodes error -result {cells/x.tcl: constraint D-setup rise_constraint case 0 does not move CLK and then D}
+
+test constraint-cases-2 {a case whose edges do not match its table or timing type fails} -body {
+    set description {
+        cell sky130_fd_sc_hd__dfrtp_4 inputs {CLK D RESET_B} outputs {Q} functions {Q IQ} storage {} arcs {}
+        constraints {D-setup {pin D related_pin CLK timing_type setup_rising when 1 sdf_cond {}
+            rise_constraint {{init {CLK 0 D 1 RESET_B 1} phases {} related {CLK 1} constrained {D 0} outcome {Q fall}}}}}
+    }
+    set swapped [catch {::yowl::cells::check $description cells/x.tcl} message]
+    set falling [string map {{related {CLK 1} constrained {D 0}} {related {CLK 0} constrained {D 1}}} $description]
+    list $swapped $message [catch {::yowl::cells::check $falling cells/x.tcl} other] $other
+} -result {1 {cells/x.tcl: constraint D-setup rise_constraint case 0: edges 'CLK 1' and 'D 0' do not match setup_rising rise_constraint} 1 {cells/x.tcl: constraint D-setup rise_constraint case 0: edges 'CLK 0' and 'D 1' do not match setup_rising rise_constraint}}
 
 # Decks in ngspice: dfrtp_4 D rise setup at 0.01 ns on both pins
 

@@ -14,6 +14,35 @@ set tables [dict create sky130_fd_sc_hd__dfrtp_4 [dict create \
         RESET_B-Q [list [dict merge $grid {pin Q related_pin RESET_B when !CLK}]]]]]
 set kit [dict create sky130_fd_sc_hd__dfrtp_4 {indices {Q {index_1 {0.01 0.05} index_2 {0.001 0.004}}}}]
 
+# constraint rows of the reference file: errors in ps, since a constraint may be zero or negative
+set constraint_tables [dict create sky130_fd_sc_hd__dfrtp_4 [dict create storage {kind ff} timing [dict create \
+    D-setup [list {pin D related_pin CLK when RESET_B timing_type setup_rising index_1 {0.01 0.5} index_2 {0.01 0.5}
+        tables {rise_constraint {{0.04 0.1} {0.02 0.08}}}}] \
+    CLK-pulse [list {pin CLK related_pin CLK when 1 timing_type min_pulse_width index_1 {0.01 0.5}
+        tables {fall_constraint {0.12 0.83}}}]]]]
+proc constraint_csv {rows} {
+    return "cell,arc,timing_type,table,index,own_ps,kit_ps\n[join $rows \n]\n"
+}
+
+test verify-constraint-1 {a setup row and a pulse row give their errors in ps} -body {
+    set rows [::yowl::verify::reference_rows [constraint_csv [list \
+        {sky130_fd_sc_hd__dfrtp_4,CLK-D@RESET_B,setup_rising,rise_constraint,1 0,20,-13.2} \
+        {sky130_fd_sc_hd__dfrtp_4,CLK-CLK,min_pulse_width,fall_constraint,1,834,833}]] $constraint_tables {}]
+    lmap row $rows {list [dict get $row class] [format %.1f [dict get $row error]]}
+} -result {{constraint 33.2} {constraint 1.0}}
+
+test verify-constraint-2 {a garbled constraint row, an unknown group or an index off the table fails} -body {
+    set messages {}
+    foreach row [list \
+        {sky130_fd_sc_hd__dfrtp_4,CLK-D@RESET_B,setup_rising,rise_constraint,1 x,20,10} \
+        {sky130_fd_sc_hd__dfrtp_4,CLK-D@RESET_B,hold_rising,rise_constraint,1 0,20,10} \
+        {sky130_fd_sc_hd__dfrtp_4,CLK-D@RESET_B,setup_rising,rise_constraint,2 0,20,10}] {
+        catch {::yowl::verify::reference_rows [constraint_csv [list $row]] $constraint_tables {}} message
+        lappend messages $message
+    }
+    set messages
+} -result {{reference CSV line 2: cannot parse 'sky130_fd_sc_hd__dfrtp_4,CLK-D@RESET_B,setup_rising,rise_constraint,1 x,20,10'} {reference CSV line 2: sky130_fd_sc_hd__dfrtp_4 has no written hold_rising rise_constraint for CLK-D@RESET_B} {reference CSV line 2: index 2 0 is outside the written table}}
+
 # medians
 test verify-median-1 {odd count} -body {
     ::yowl::verify::median {30 10 20}

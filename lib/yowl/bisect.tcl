@@ -87,19 +87,34 @@ proc ::yowl::bisect::passes {outcome record relaxed vdd degrade} {
     fail "unknown outcome $outcome"
 }
 
-# True when a probe lies within print rounding (six digits) of its limit, where the deck's
-# own full-precision verdict stands
-proc ::yowl::bisect::at_limit {outcome record relaxed vdd degrade} {
+# Verdicts a probe can have at print precision. A condition within rounding (six digits) of
+# its limit may go either way, since the deck decided it at full precision; every other
+# condition is applied as it stands.
+proc ::yowl::bisect::possible {outcome record relaxed vdd degrade} {
     variable rail
     set margin 2e-5
     if {[changes $outcome]} {
         set limit [expr {(1.0 + $degrade) * $relaxed}]
-        set near [expr {abs([dict get $record delay] - $limit) <= $margin * abs($limit)}]
+        set delay [dict get $record delay]
         set level [expr {$outcome eq "rise" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
-        return [expr {$near || abs([dict get $record end] - $level) <= $margin * $vdd}]
+        set end [dict get $record end]
+        set reached [expr {$outcome eq "rise" ? $end >= $level : $end <= $level}]
+        set timely [expr {$delay > 0 && $delay <= $limit}]
+        set reached_options [expr {abs($end - $level) <= $margin * $vdd ? {0 1} : $reached}]
+        set timely_options [expr {$delay > 0 && abs($delay - $limit) <= $margin * abs($limit) ? {0 1} : $timely}]
+        set verdicts {}
+        foreach one $reached_options {
+            foreach other $timely_options {
+                lappend verdicts [expr {$one && $other}]
+            }
+        }
+        return [lsort -unique $verdicts]
     }
     set level [expr {$outcome eq "high" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
-    return [expr {abs([dict get $record peak] - $level) <= $margin * $vdd}]
+    if {abs([dict get $record peak] - $level) <= $margin * $vdd} {
+        return {0 1}
+    }
+    return [passes $outcome $record $relaxed $vdd $degrade]
 }
 
 # equal within the deck's six printed digits
@@ -169,12 +184,11 @@ proc ::yowl::bisect::audit {values point case} {
         if {($old_high && $start < (1.0 - $rail) * $vdd) || (!$old_high && $start > $rail * $vdd)} {
             fail "$name: probe $probe starts with the output at $start V, so the precondition did not set it"
         }
-        set verdict [passes $outcome $record $relaxed $vdd $degrade]
         set printed [dict get $record pass]
         if {$printed ni {0 1}} {
             fail "$name: probe $probe prints a verdict of $printed"
         }
-        if {$verdict != $printed && ![at_limit $outcome $record $relaxed $vdd $degrade]} {
+        if {$printed ni [possible $outcome $record $relaxed $vdd $degrade]} {
             fail "$name: probe $probe at offset [dict get $record offset] is printed as [expr {$printed ? "passing" : "failing"}] against the pass rule"
         }
         lappend [expr {$printed ? "passing" : "failing"}] [dict get $record offset]

@@ -118,6 +118,17 @@ proc ::yowl::cells::check_constraint {description path name constraint} {
                 || [lindex [dict get $case constrained] 0] ne [dict get $constraint pin]} {
                 ::yowl::util::fail "$at does not move [dict get $constraint related_pin] and then [dict get $constraint pin]"
             }
+            # the edges must be the ones the table and the timing type name
+            set rising [expr {$kind eq "rise_constraint"}]
+            set timing_type [dict get $constraint timing_type]
+            if {$timing_type eq "min_pulse_width"} {
+                set wanted [list $rising [expr {!$rising}]]
+            } else {
+                set wanted [list [string match *_rising $timing_type] $rising]
+            }
+            if {[list [lindex [dict get $case related] 1] [lindex [dict get $case constrained] 1]] ne $wanted} {
+                ::yowl::util::fail "$at: edges '[dict get $case related]' and '[dict get $case constrained]' do not match $timing_type $kind"
+            }
             lassign [dict get $case outcome] output outcome
             if {$output ni [dict get $description outputs] || $outcome ni {rise fall low high}} {
                 ::yowl::util::fail "$at: outcome '[dict get $case outcome]' is not an output and rise, fall, low or high"

@@ -96,29 +96,9 @@ proc ::yowl::constraint::centres {description index_1 index_2} {
     return $centres
 }
 
-# Linear interpolation error that a parabola through three grid entries predicts at X inside
-# the interval from entry LOWER of INDEX; the larger of the two neighbouring triples is taken
-proc ::yowl::constraint::curvature_error {index values lower x} {
-    set largest 0.0
-    foreach first [list [expr {$lower - 1}] $lower] {
-        if {$first < 0 || $first + 2 >= [llength $index]} {
-            continue
-        }
-        lassign [lrange $index $first [expr {$first + 2}]] x0 x1 x2
-        lassign [lrange $values $first [expr {$first + 2}]] y0 y1 y2
-        set second [expr {2.0 * (($y2 - $y1) / ($x2 - $x1) - ($y1 - $y0) / ($x1 - $x0)) / ($x2 - $x0)}]
-        set low [lindex $index $lower]
-        set high [lindex $index $lower+1]
-        set largest [expr {max($largest, abs($second / 2.0 * ($x - $low) * ($x - $high)))}]
-    }
-    return $largest
-}
-
 # Rows and columns to insert where a written table misses a simulated centre by more than half
-# the bound; MISSES counts centres outside the whole bound. A missing centre splits the axis
-# whose curvature explains the miss: where a parabola through the grid predicts at most a
-# quarter of the bound along one axis and more along the other, only the other is split,
-# because these tables bend along one slew far more than along the other.
+# the bound, a row and a column through each such centre as for the delay grid; MISSES counts
+# centres outside the whole bound
 proc ::yowl::constraint::centre_check {description groups cases store index_1 index_2 centres} {
     variable bound
     set rows {}
@@ -149,22 +129,8 @@ proc ::yowl::constraint::centre_check {description groups cases store index_1 in
                     dict set rows $i $related
                     continue
                 }
-                set along_related 0.0
-                foreach column [list $j [expr {$j + 1}]] {
-                    set line [lmap row $values {lindex $row $column}]
-                    set along_related [expr {max($along_related, [curvature_error $index_1 $line $i $related])}]
-                }
-                set along_constrained 0.0
-                foreach row [list $i [expr {$i + 1}]] {
-                    set along_constrained [expr {max($along_constrained, [curvature_error $index_2 [lindex $values $row] $j $constrained])}]
-                }
-                set quarter [expr {$bound / 4}]
-                if {!($along_related <= $quarter && $along_constrained > $quarter)} {
-                    dict set rows $i $related
-                }
-                if {!($along_constrained <= $quarter && $along_related > $quarter)} {
-                    dict set columns $j $constrained
-                }
+                dict set rows $i $related
+                dict set columns $j $constrained
             }
         }
     }

@@ -65,6 +65,10 @@ proc ::yowl::verify::reference_rows {text tables kit} {
             ::yowl::util::fail "reference CSV line $number: cannot parse '$line'"
         }
         lassign $fields cell arc timing_type table index own kit_value
+        if {$timing_type in [dict get $::yowl::tables::timing_types constraint]} {
+            lappend rows [constraint_row $number $line $tables $fields]
+            continue
+        }
         if {![string is double -strict $own] || ![string is double -strict $kit_value] || $kit_value <= 0
             || [llength $index] != 2 || ![string is integer -strict [lindex $index 0]] || ![string is integer -strict [lindex $index 1]]} {
             ::yowl::util::fail "reference CSV line $number: cannot parse '$line'"
@@ -106,6 +110,43 @@ proc ::yowl::verify::reference_rows {text tables kit} {
         ::yowl::util::fail "reference CSV holds no rows"
     }
     return $rows
+}
+
+# A constraint row: its error is |own - kit| in ps, since a constraint can be zero or negative
+proc ::yowl::verify::constraint_row {number line tables fields} {
+    lassign $fields cell arc timing_type table index own kit_value
+    if {$table ni {rise_constraint fall_constraint} || ![string is double -strict $own]
+        || ![string is double -strict $kit_value] || [llength $index] ni {1 2}
+        || [llength [lsearch -all -not -regexp $index {^[0-9]+$}]]} {
+        ::yowl::util::fail "reference CSV line $number: cannot parse '$line'"
+    }
+    if {![dict exists $tables $cell]} {
+        ::yowl::util::fail "reference CSV line $number: no tables of $cell"
+    }
+    # signoff names an arc with when "1" without the @ part
+    if {![regexp {^([^-@]+)-([^@]+)(?:@(.+))?$} $arc -> related pin when]} {
+        ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
+    }
+    if {$when eq ""} {
+        set when 1
+    }
+    set found 0
+    foreach group [::yowl::tables::groups [dict get $tables $cell]] {
+        if {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
+            && [dict get $group when] eq $when && [dict exists $group timing_type]
+            && [dict get $group timing_type] eq $timing_type && [dict exists $group tables $table]} {
+            set found 1
+            set values [dict get $group tables $table]
+            if {[catch {lindex $values {*}$index} written] || ![string is double -strict $written]} {
+                ::yowl::util::fail "reference CSV line $number: index $index is outside the written table"
+            }
+        }
+    }
+    if {!$found} {
+        ::yowl::util::fail "reference CSV line $number: $cell has no written $timing_type $table for $arc"
+    }
+    return [dict create cell $cell arc $arc table $table kind constraint on_kit 0 class constraint \
+        error [expr {abs($own - $kit_value)}]]
 }
 
 proc ::yowl::verify::histogram_lines {errors} {
@@ -169,7 +210,12 @@ proc ::yowl::verify::histogram {args} {
 
     set lines [list "kit error |own - kit| / kit by arc class, from $csv"]
     set groups {}
+    set constraints {}
     foreach row $rows {
+        if {[dict get $row class] eq "constraint"} {
+            lappend constraints [dict get $row error]
+            continue
+        }
         dict lappend groups "[dict get $row class] [dict get $row kind]" [dict get $row error]
         dict lappend groups "[dict get $row class] both" [dict get $row error]
     }
@@ -179,6 +225,10 @@ proc ::yowl::verify::histogram {args} {
         if {![string match "* both" $name]} {
             lappend lines {*}[histogram_lines $errors]
         }
+    }
+    if {[llength $constraints]} {
+        lappend lines [format "constraints (not gated): %d entries, median |own - kit| %.1f ps, largest %.1f ps" \
+            [llength $constraints] [median $constraints] [tcl::mathfunc::max {*}$constraints]]
     }
     set gate [kit_gate $rows $limit]
     lappend lines [format "gate: clock-to-output tables at the kit's index points, %d entries, median %.1f %% (limit %s %%): %s" \
