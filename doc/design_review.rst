@@ -324,3 +324,73 @@ reviewer did not run ``signoff``, the gates or a cold characterisation.
      - low
      - The gate fails when the tables file's normalized_voltage differs from the list the fresh runs use.
      - lib/yowl/verify_unseen.tcl; no test of its own, since it needs a characterised cell.
+
+Review of the constraint bisection (C1 to C7)
+---------------------------------------------
+
+The constraints brought nine departures from the plan: one refinement round, a parabola that chose which axis to
+split, 16 ps starting brackets for refinement points, a 10 ps step, pulse widths floored at the full ramp, the relaxed
+delay at the top of the offset range, print-rounding tolerance in the audit, cases merged by maximum and split by state,
+and the window layout. One reviewer with no part in the work read the code and the design notes against the plan and
+the specification and ran small decks on a copy under /tmp. No fault was found in the 10 ps step (a dfrtp_4 hold point
+at 1.5 ns clock slew agreed with a 1 ps step within 3.4 ps), the pulse floor, the window layout, the edges and
+``when`` labels of every case, the index order or the units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After the one refinement round every constraint table still misses a bisected centre by more than 5 ps, up to
+       10.4 ps on the optimistic side (edfxtp_1 D setup rise at 0.658 and 0.188 ns) and 55 ps on the pessimistic side
+       (edfxtp_1 CLK pulse width), and the pending row named neither the groups nor the figures.
+     - high
+     - Not met. Full refinement is past the CI budget (see C4), so the tables stay written, every value on the grid
+       bisected to 1 ps, and each constraint stands on the pending list by name with its worst centre error.
+     - The ``yowl-constraints:refinement:CELL/NAME`` rows of signoff/pending, from the "refinement stopped" lines
+       of build/reports/CELL.characterise.txt.
+   * - C2
+     - ``verify finer`` samples grid points only, so it cannot see the error between points. A finer bisection at
+       edfxtp_1 D setup rise, 0.658 and 0.188 ns, gave 108.57 ps against 99.24 ps from lookup, 9.3 ps apart.
+     - high
+     - Not fixed. The error between points is the figure of C1, measured by the centre bisections of every
+       constraint, and stands on the pending list with it. The finer check stays on the grid, as the plan samples it.
+     - The pending rows of C1.
+   * - C3
+     - The parabola blamed the related axis of RESET_B removal at (0.0707, 0.0707 ns), 21.4 against 1.12 ps, and no
+       column was inserted, yet the next round's centre (0.027, 0.0707) still missed by 6.73 ps. The three-point
+       parabola over 0.01 to 1.5 ns is concave where the table is convex below 0.5 ns.
+     - medium
+     - Removed. A missing centre inserts a row and a column, as for the delay grid.
+     - ``::yowl::constraint::centre_check``; doc/design.rst, Constraints.
+   * - C4
+     - The plan allows 519 bisections and 45 CPU minutes for all six cells. The two CI cells take 965 bisections and
+       about 38 CPU minutes, and the report's cost line prints 0 s on a warm build.
+     - medium
+     - The cold cost is reported in doc/accuracy.rst from the CI run, and the cost line says that cache hits are
+       not counted. The budget for dlxtn_1 and dlclkp_2 must be planned before they are added.
+     - doc/accuracy.rst, Constraints.
+   * - C5
+     - The audit kept a probe's printed verdict when either condition was within print rounding of its limit. A probe
+       ending at 1.62002 V with a delay 50 % over the relaxed one passed the audit.
+     - low
+     - Each condition within rounding of its limit may go either way, and every other condition is applied as it
+       stands (``::yowl::bisect::possible``).
+     - ``bisect-audit-11`` and ``bisect-audit-12`` in tests/constraint.test.
+   * - C6
+     - The cell check took a D setup rise_constraint case that moves D to 0, and a setup_rising case whose related
+       edge is CLK falling.
+     - low
+     - The constrained level must match the table (the first edge for a pulse) and the related level the timing type.
+     - ``constraint-cases-2`` in tests/constraint.test.
+   * - C7
+     - The relaxed probe sat at the top of the range, so the upper end of a first bracket passed by definition and
+       was never judged. A constraint past 1.5 ns would have come back as a value.
+     - low
+     - The relaxed probe sits 1 ns past the top of the range, so the top end is a probe of its own.
+     - ``::yowl::bisect::layout``; the audit requires the first probe at the relaxed offset (``bisect-audit-8``).
