@@ -121,3 +121,86 @@ one and the new one no longer simulates. CLK to Q of both flops is unchanged to 
 
 On a 2-core machine the same 25.6 CPU minutes would need about 13 minutes of wall time. That is an estimate from the
 CPU figure and was not run.
+
+Constraints
+-----------
+
+The constraint figures come from the cold CI run of commit a8e341e (``bash .ci/run``, CI=true, empty HOME, a fresh
+clone with shared/ beside it, 8 cores). That run ended SIGNOFF PASS and then stopped in ``bin/yowl verify histogram``,
+which could not yet read signoff's constraint rows. The remaining steps (histogram, unseen points, finer bisection,
+pending list and gate tests) were run by hand in the same clone with the histogram fix of 0350760, and all passed.
+A warm build of 0350760 from that run's cache wrote a library identical to it byte for byte, so the tables below are
+those of the later commits too.
+
+``signoff run`` judged 24 constraint items, at one grid point each, and passed all of them. For example, dfrtp_4 D
+setup with D falling gives 397.9 ps at 10 ps on CLK and 866 ps on D, and signoff found the cell working at 417.8 ps and
+disturbed at 278.6 ps. The pulse items at 10 ps slew (CLK high 120.2 ps, CLK low 126.1 ps, RESET_B low 249.1 and
+201.5 ps on dfrtp_4) passed the same way, so our pulse definition needs no ``differs`` entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Constraint
+     - Written range (rise table; fall table)
+     - Worst centre error after refinement
+   * - dfrtp_4
+     - D setup
+     - 10.1 to 152.1 ps; 3.0 to 551.3 ps
+     - 8.89 ps
+   * - dfrtp_4
+     - D hold
+     - -112.5 to -4.7 ps; -450.6 to 38.3 ps
+     - 9.65 ps
+   * - dfrtp_4
+     - RESET_B recovery
+     - -230.3 to 554.7 ps
+     - 24.09 ps
+   * - dfrtp_4
+     - RESET_B removal
+     - 171.4 to 673.9 ps
+     - 11.87 ps
+   * - dfrtp_4
+     - CLK pulse width (high; low)
+     - 118.9 to 2501 ps; 126.1 to 2501 ps
+     - 15.55 ps
+   * - dfrtp_4
+     - RESET_B pulse width (when !CLK; when CLK)
+     - 249.1 to 2501 ps; 201.5 to 2501 ps
+     - 44.95 ps
+   * - edfxtp_1
+     - D setup
+     - 51.5 to 251.5 ps; 89.6 to 620.9 ps
+     - 10.37 ps
+   * - edfxtp_1
+     - D hold
+     - -215.9 to -36.9 ps; -521.7 to -46.5 ps
+     - 9.68 ps
+   * - edfxtp_1
+     - DE setup (when D; when !D)
+     - 53.0 to 243.0 and 65.7 to 553.2 ps; 113.0 to 244.6 and 81.3 to 434.3 ps
+     - 10.11 ps
+   * - edfxtp_1
+     - DE hold (when D; when !D)
+     - -239.7 to -50.7 and -535.9 to -58.6 ps; -210.3 to -84.5 and -432.1 to -78.1 ps
+     - 10.19 ps
+   * - edfxtp_1
+     - CLK pulse width (high; low)
+     - 194.5 to 2501 ps; 159.8 to 2501 ps
+     - 54.95 ps
+
+The pulse tables reach 2501 ps because a full-swing pulse at 1.5 ns slew lasts 2.5 ns plus its 1 ps flat top. The
+last column is the largest difference between bilinear lookup of a written table and a bisected grid-cell centre
+after the one refinement round. Every constraint misses the 2.5 ps aim there, and each stands on the pending list.
+
+``bin/yowl verify finer`` re-bisected the six sample points on the kit's own netlist with a 1 ps step and a 0.05 ps
+bracket. The differences from the written values were -0.078 ps (dfrtp_4 D setup rise), +0.156 ps (D hold fall),
++0.156 ps (recovery), -0.898 ps (removal), +0.000 ps (edfxtp_1 D setup fall) and -0.352 ps (D hold rise), all at
+grid points and all within 5 ps. The histogram now prints the constraint rows of signoff's reference CSV beside the
+arc classes, ungated: 469 entries, with a median |own - kit| of 59.2 ps and a largest of 324.7 ps.
+
+The constraints took 965 bisections and 8216 probes (8.5 a bisection), and 2121.7 s of ngspice process time
+(2.2 s a bisection) of the 3113.3 s that both cells took in all. The CI job, up to the histogram step where it stopped
+just after ``signoff run``, took 53.7 CPU minutes (3224.9 s user, 66.4 s system) and 684.7 s of wall time, against 25.6 CPU minutes and 517 s for
+the whole job before the constraints. The architecture's budget of about 45 CPU minutes for the constraints of all six
+cells is therefore too small by a wide margin, since two cells take 35 ngspice minutes.

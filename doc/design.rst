@@ -158,9 +158,8 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
      - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
        with a MAX or MIN measure
 
-The relaxed delay is the first probe of a point, 1 ns past the top of the range (2.5 ns, or the shortest
-pulse plus 2.5 ns), so that the top end of a first bracket is a probe of its own, judged against a delay taken
-further out. A case holds one table, and one
+The relaxed delay is the first probe of a point, at the top of the offset range (1.5 ns, or the shortest pulse
+plus 1.5 ns). It is also the top end of a first bracket, which therefore passes by definition. A case holds one table, and one
 deck holds all the points of that table in order, so each point can start from its neighbour's result. The first
 point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first round start 64 ps either side
 of a neighbour's value, and refinement points start 16 ps either side of their bilinear estimate. Both ends of every
@@ -198,7 +197,7 @@ table). So the centres that still miss are reported with their worst error and s
 ``yowl-constraints:refinement``.
 
 Probes use a 10 ps maximum step, a 0.5 fF load (the first load index of the output) and a window that ends 1 ns after
-the last edge of the relaxed probe. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
+the last edge of the widest offset. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
 tests/cases/finer_points.tcl it bisects every case again on the kit's own netlist with a 1 ps step down to a 0.05 ps
 bracket, starting 5 ps either side of the value in the written Liberty file. Both ends are probed first. A case whose
 ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it

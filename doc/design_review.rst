@@ -392,5 +392,8 @@ at 1.5 ns clock slew agreed with a 1 ps step within 3.4 ps), the pulse floor, th
      - The relaxed probe sat at the top of the range, so the upper end of a first bracket passed by definition and
        was never judged. A constraint past 1.5 ns would have come back as a value.
      - low
-     - The relaxed probe sits 1 ns past the top of the range, so the top end is a probe of its own.
-     - ``::yowl::bisect::layout``; the audit requires the first probe at the relaxed offset (``bisect-audit-8``).
+     - Not fixed. Moving the relaxed probe 1 ns past the range lengthens every probe's window, and in the cold CI
+       run of 6e6926e (stopped after dfrtp_4) a bisection took 4.14 s of ngspice time against 2.17 s in the run of
+       a8e341e. The largest value written is 0.67 ns, under half the 1.5 ns range, and the finer check brackets its
+       points from both ends.
+     - No test. Named in the closing note of the issue.

@@ -18,10 +18,6 @@ namespace eval ::yowl::bisect {
     # the output must have settled this long after the last edge of a probe
     variable settle 1e-9
 
-    # The relaxed probe sits this far past the top of the range, so that the top end of a first
-    # bracket is a probe of its own and is judged against a delay taken further out.
-    variable relaxed_margin 1e-9
-
     # precondition phases move their inputs with the side slew and wait this long
     variable side_settle 0.6e-9
 
@@ -258,23 +254,20 @@ proc ::yowl::bisect::layout {case related_slew constrained_slew header} {
     variable limit
     variable settle
     variable flat_top
-    variable relaxed_margin
     set rr [::yowl::edge::ramp [expr {$related_slew * 1e-9}] $header]
     set rc [::yowl::edge::ramp [expr {$constrained_slew * 1e-9}] $header]
     set pair_start [dict get $case timeline stop]
     if {[dict get $case sign] eq "pulse"} {
         set floor [expr {max($rr, $rc) + $flat_top}]
-        set relaxed [expr {$floor + $limit + $relaxed_margin}]
         set tref [expr {$pair_start + $rr / 2}]
-        set stop [expr {$tref + $relaxed + $rc / 2 + $settle}]
+        set stop [expr {$tref + $floor + $limit + $rc / 2 + $settle}]
         return [dict create rr $rr rc $rc tref $tref stop $stop pair_start $pair_start \
-            limit_lo $floor limit_hi [expr {$floor + $limit}] relaxed_offset $relaxed floor 1]
+            limit_lo $floor limit_hi [expr {$floor + $limit}] floor 1]
     }
-    set relaxed [expr {$limit + $relaxed_margin}]
-    set reach [expr {max($rr / 2, $relaxed + $rc / 2)}]
+    set reach [expr {max($rr / 2, $limit + $rc / 2)}]
     set tref [expr {$pair_start + $reach}]
     return [dict create rr $rr rc $rc tref $tref stop [expr {$tref + $reach + $settle}] \
-        pair_start $pair_start limit_lo [expr {-$limit}] limit_hi $limit relaxed_offset $relaxed floor 0]
+        pair_start $pair_start limit_lo [expr {-$limit}] limit_hi $limit floor 0]
 }
 
 # One case of a constraint table, ready for decks: its precondition timeline and edges
@@ -308,6 +301,7 @@ proc ::yowl::bisect::job {context case points load label options} {
     foreach point $points {
         lassign $point related_slew constrained_slew start
         set spec [layout $case $related_slew $constrained_slew $header]
+        dict set spec relaxed_offset [dict get $spec limit_hi]
         dict set spec open_ends [expr {[dict exists $options open_ends] && [dict get $options open_ends]}]
         if {[dict exists $options limits]} {
             lassign [dict get $options limits $number] lo hi

@@ -183,11 +183,8 @@ proc ::yowl::constraint::slew_of {description related constrained} {
 # Returns name -> {groups report}.
 proc ::yowl::constraint::measure {setup constraints} {
     variable rounds
-    variable bound
-    variable deck_points
     set header [dict get $setup header]
     set facts [dict get $setup facts]
-    set vdd [dict get $header nom_voltage]
     if {![dict exists $facts violation_delay_degrade_pct]} {
         fail "[dict get $facts cell]: the kit gives no violation_delay_degrade_pct"
     }
@@ -196,132 +193,21 @@ proc ::yowl::constraint::measure {setup constraints} {
 
     set work {}
     dict for {name description} $constraints {
-        set index_1 [dict get $kit_index index_1]
         set index_2 [expr {[pulse $description] ? {0} : [dict get $kit_index index_2]}]
-        dict set work $name [dict create description $description index_1 $index_1 index_2 $index_2 \
-            cases [cases $name $description $header $vdd $degrade] store {} done 0 report {} \
-            bisections 0 probes 0]
+        dict set work $name [dict create description $description index_1 [dict get $kit_index index_1] \
+            index_2 $index_2 cases [cases $name $description $header [dict get $header nom_voltage] $degrade] \
+            store {} done 0 report {} bisections 0 probes 0 seconds 0.0]
     }
 
     for {set round 0} {$round <= $rounds} {incr round} {
-        set jobs {}
-        set owners {}
         set seconds_before $::yowl::spice::seconds
-        dict for {name entry} $work {
-            if {[dict get $entry done]} {
-                continue
-            }
-            set description [dict get $entry description]
-            set index_1 [dict get $entry index_1]
-            set index_2 [dict get $entry index_2]
-            set store [dict get $entry store]
-            set grid_points {}
-            for {set i 0} {$i < [llength $index_1]} {incr i} {
-                for {set j 0} {$j < [llength $index_2]} {incr j} {
-                    set related [lindex $index_1 $i]
-                    set constrained [lindex $index_2 $j]
-                    if {![dict exists $store [store_key $description $related $constrained]]} {
-                        lappend grid_points [list $i $j $related $constrained]
-                    }
-                }
-            }
-            set centre_points {}
-            foreach centre [centres $description $index_1 $index_2] {
-                lassign $centre i j related constrained
-                if {![dict exists $store [store_key $description $related $constrained]]} {
-                    lappend centre_points $centre
-                }
-            }
-            set wanted [concat $grid_points $centre_points]
-            dict set work $name wanted $wanted
-            set number 0
-            foreach entry_case [dict get $entry cases] {
-                set case [lindex $entry_case 2]
-                set estimate_table [expr {$round == 0 ? {} : [table $store $number $description \
-                    [dict get $entry simulated_1] [dict get $entry simulated_2]]}]
-                set points [plan $description $grid_points $centre_points [expr {$round == 0}] $estimate_table]
-                set output [dict get $case output]
-                set load [expr {[lindex [dict get $facts indices $output index_2] 0] * 1e-12}]
-
-                # the first round chains neighbours in one deck; later points stand alone
-                set size [expr {$round == 0 ? [llength $points] : $deck_points}]
-                foreach chunk [::yowl::edge::chunks $points $size] {
-                    lappend jobs [::yowl::bisect::job [dict get $setup context] $case $chunk $load \
-                        "[dict get $setup label] round $round" [dict create header $header]]
-                    lappend owners [list $name $number $case]
-                }
-                incr number
-            }
-        }
+        lassign [round_jobs $setup work $round] jobs owners
         if {![llength $jobs]} {
             break
         }
-
         set results [::yowl::bisect::run $jobs [lmap owner $owners {lindex $owner 2}]]
-        set seconds [expr {$::yowl::spice::seconds - $seconds_before}]
-        set total_points 0
-        foreach owner $owners points $results {
-            incr total_points [llength $points]
-        }
-        set consumed {}
-        foreach owner $owners points $results {
-            lassign $owner name number
-            set description [dict get $work $name description]
-            set store [dict get $work $name store]
-            set first [expr {[dict exists $consumed $name,$number] ? [dict get $consumed $name,$number] : 0}]
-            dict set consumed $name,$number [expr {$first + [llength $points]}]
-            set wanted [lrange [dict get $work $name wanted] $first [expr {$first + [llength $points] - 1}]]
-            foreach point $wanted result $points {
-                lassign $point i j related constrained
-                set key [store_key $description $related $constrained]
-                set list [expr {[dict exists $store $key] ? [dict get $store $key] : {}}]
-                while {[llength $list] <= $number} {
-                    lappend list {}
-                }
-                lset list $number $result
-                dict set store $key $list
-                dict set work $name probes [expr {[dict get $work $name probes] + [dict get $result probes]}]
-                dict set work $name bisections [expr {[dict get $work $name bisections] + 1}]
-            }
-            dict set work $name store $store
-            dict set work $name seconds [expr {([dict exists $work $name seconds] ? [dict get $work $name seconds] : 0.0)
-                + $seconds * [llength $points] / max($total_points, 1)}]
-        }
-
-        # refine where a written table misses a centre
-        dict for {name entry} $work {
-            if {[dict get $entry done]} {
-                continue
-            }
-            set description [dict get $entry description]
-            set index_1 [dict get $entry index_1]
-            set index_2 [dict get $entry index_2]
-            set cases [dict get $entry cases]
-            set store [dict get $entry store]
-            set groups [groups $description $cases $store $index_1 $index_2]
-            set verdict [centre_check $description $groups $cases $store $index_1 $index_2 [centres $description $index_1 $index_2]]
-            set rows [dict get $verdict rows]
-            set columns [dict get $verdict columns]
-            set line "round $round: [llength $index_1]x[llength $index_2] grid, [llength [dict get $entry wanted]] points bisected in each of [llength $cases] cases, [dict size $rows] rows and [dict size $columns] columns to add, worst centre error [format %.2f [expr {1e12 * [dict get $verdict worst]}]] ps"
-            dict set work $name report [linsert [dict get $work $name report] end $line]
-            puts stderr "[dict get $setup label] $name: $line"
-            dict set work $name groups $groups
-            if {![dict size $rows] && ![dict size $columns]} {
-                dict set work $name done 1
-                continue
-            }
-            if {$round == $rounds} {
-                set line [format "refinement stopped after %d round: %d centre values miss half the bound, %d the whole %.0f ps bound, worst %.2f ps" \
-                    $rounds [dict get $verdict half] [dict get $verdict misses] [expr {1e12 * $bound}] [expr {1e12 * [dict get $verdict worst]}]]
-                dict set work $name report [linsert [dict get $work $name report] end $line]
-                dict set work $name done 1
-                continue
-            }
-            dict set work $name simulated_1 $index_1
-            dict set work $name simulated_2 $index_2
-            dict set work $name index_1 [lsort -real [concat $index_1 [dict values $rows]]]
-            dict set work $name index_2 [lsort -real [concat $index_2 [dict values $columns]]]
-        }
+        store_results work $owners $results [expr {$::yowl::spice::seconds - $seconds_before}]
+        refine work $round [dict get $setup label]
     }
 
     set measured {}
@@ -329,4 +215,139 @@ proc ::yowl::constraint::measure {setup constraints} {
         dict set measured $name [dict create groups [timing_groups $entry] report [report_lines $entry]]
     }
     return $measured
+}
+
+# every point of a round that is not in the store yet: the grid, then the centres
+proc ::yowl::constraint::wanted {entry} {
+    set description [dict get $entry description]
+    set index_1 [dict get $entry index_1]
+    set index_2 [dict get $entry index_2]
+    set store [dict get $entry store]
+    set grid_points {}
+    for {set i 0} {$i < [llength $index_1]} {incr i} {
+        for {set j 0} {$j < [llength $index_2]} {incr j} {
+            set related [lindex $index_1 $i]
+            set constrained [lindex $index_2 $j]
+            if {![dict exists $store [store_key $description $related $constrained]]} {
+                lappend grid_points [list $i $j $related $constrained]
+            }
+        }
+    }
+    set centre_points {}
+    foreach centre [centres $description $index_1 $index_2] {
+        lassign $centre i j related constrained
+        if {![dict exists $store [store_key $description $related $constrained]]} {
+            lappend centre_points $centre
+        }
+    }
+    return [list $grid_points $centre_points]
+}
+
+# Decks of one round for every constraint still refining; OWNERS gives each deck's
+# constraint, case number and case
+proc ::yowl::constraint::round_jobs {setup work_var round} {
+    upvar 1 $work_var work
+    variable deck_points
+    set facts [dict get $setup facts]
+    set jobs {}
+    set owners {}
+    dict for {name entry} $work {
+        if {[dict get $entry done]} {
+            continue
+        }
+        set description [dict get $entry description]
+        lassign [wanted $entry] grid_points centre_points
+        dict set work $name wanted [concat $grid_points $centre_points]
+        set number 0
+        foreach entry_case [dict get $entry cases] {
+            set case [lindex $entry_case 2]
+            set estimate_table [expr {$round == 0 ? {} : [table [dict get $entry store] $number $description \
+                [dict get $entry simulated_1] [dict get $entry simulated_2]]}]
+            set points [plan $description $grid_points $centre_points [expr {$round == 0}] $estimate_table]
+            set load [expr {[lindex [dict get $facts indices [dict get $case output] index_2] 0] * 1e-12}]
+
+            # the first round chains neighbours in one deck; later points stand alone
+            set size [expr {$round == 0 ? [llength $points] : $deck_points}]
+            foreach chunk [::yowl::edge::chunks $points $size] {
+                lappend jobs [::yowl::bisect::job [dict get $setup context] $case $chunk $load \
+                    "[dict get $setup label] round $round" [dict create header [dict get $setup header]]]
+                lappend owners [list $name $number $case]
+            }
+            incr number
+        }
+    }
+    return [list $jobs $owners]
+}
+
+# audited results into each constraint's store, one list entry per case; a case's decks come
+# in the order of its wanted points. SECONDS is shared out by points.
+proc ::yowl::constraint::store_results {work_var owners results seconds} {
+    upvar 1 $work_var work
+    set total_points 0
+    foreach points $results {
+        incr total_points [llength $points]
+    }
+    set consumed {}
+    foreach owner $owners points $results {
+        lassign $owner name number
+        set description [dict get $work $name description]
+        set store [dict get $work $name store]
+        set first [expr {[dict exists $consumed $name,$number] ? [dict get $consumed $name,$number] : 0}]
+        dict set consumed $name,$number [expr {$first + [llength $points]}]
+        set wanted [lrange [dict get $work $name wanted] $first [expr {$first + [llength $points] - 1}]]
+        foreach point $wanted result $points {
+            lassign $point i j related constrained
+            set key [store_key $description $related $constrained]
+            set list [expr {[dict exists $store $key] ? [dict get $store $key] : {}}]
+            while {[llength $list] <= $number} {
+                lappend list {}
+            }
+            lset list $number $result
+            dict set store $key $list
+            dict set work $name probes [expr {[dict get $work $name probes] + [dict get $result probes]}]
+            dict set work $name bisections [expr {[dict get $work $name bisections] + 1}]
+        }
+        dict set work $name store $store
+        dict set work $name seconds [expr {[dict get $work $name seconds] + $seconds * [llength $points] / max($total_points, 1)}]
+    }
+}
+
+# groups of every constraint still refining, and the rows and columns its centres ask for
+proc ::yowl::constraint::refine {work_var round label} {
+    upvar 1 $work_var work
+    variable rounds
+    variable bound
+    dict for {name entry} $work {
+        if {[dict get $entry done]} {
+            continue
+        }
+        set description [dict get $entry description]
+        set index_1 [dict get $entry index_1]
+        set index_2 [dict get $entry index_2]
+        set cases [dict get $entry cases]
+        set store [dict get $entry store]
+        set groups [groups $description $cases $store $index_1 $index_2]
+        set verdict [centre_check $description $groups $cases $store $index_1 $index_2 [centres $description $index_1 $index_2]]
+        set rows [dict get $verdict rows]
+        set columns [dict get $verdict columns]
+        set line "round $round: [llength $index_1]x[llength $index_2] grid, [llength [dict get $entry wanted]] points bisected in each of [llength $cases] cases, [dict size $rows] rows and [dict size $columns] columns to add, worst centre error [format %.2f [expr {1e12 * [dict get $verdict worst]}]] ps"
+        dict set work $name report [linsert [dict get $work $name report] end $line]
+        puts stderr "$label $name: $line"
+        dict set work $name groups $groups
+        if {![dict size $rows] && ![dict size $columns]} {
+            dict set work $name done 1
+            continue
+        }
+        if {$round == $rounds} {
+            set line [format "refinement stopped after %d round: %d centre values miss half the bound, %d the whole %.0f ps bound, worst %.2f ps" \
+                $rounds [dict get $verdict half] [dict get $verdict misses] [expr {1e12 * $bound}] [expr {1e12 * [dict get $verdict worst]}]]
+            dict set work $name report [linsert [dict get $work $name report] end $line]
+            dict set work $name done 1
+            continue
+        }
+        dict set work $name simulated_1 $index_1
+        dict set work $name simulated_2 $index_2
+        dict set work $name index_1 [lsort -real [concat $index_1 [dict values $rows]]]
+        dict set work $name index_2 [lsort -real [concat $index_2 [dict values $columns]]]
+    }
 }

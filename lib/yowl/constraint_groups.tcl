@@ -111,7 +111,7 @@ proc ::yowl::constraint::report_lines {entry} {
     set lines [dict get $entry report]
     set bisections [dict get $entry bisections]
     set probes [dict get $entry probes]
-    set seconds [expr {[dict exists $entry seconds] ? [dict get $entry seconds] : 0.0}]
+    set seconds [dict get $entry seconds]
     lappend lines [format "cost: %d bisections, %d probes (%.1f a bisection), %.1f s of ngspice time (%.2f s a bisection, cache hits not counted)" \
         $bisections $probes [expr {double($probes) / max($bisections, 1)}] $seconds [expr {$seconds / max($bisections, 1)}]]
     set floors 0
