@@ -128,7 +128,8 @@ Constraints
 The constraint figures come from the cold CI run of commit a8e341e (``bash .ci/run``, CI=true, empty HOME, a fresh
 clone with shared/ beside it, 8 cores). That run ended SIGNOFF PASS and then stopped in ``bin/yowl verify histogram``,
 which could not yet read signoff's constraint rows. The remaining steps (histogram, unseen points, finer bisection,
-pending list and gate tests) were run by hand in the same clone with the histogram fix of 0350760, and all passed.
+pending list and gate tests) were then run in the same clone, one command each, with the histogram fix of
+0350760, and all passed.
 A warm build of 0350760 from that run's cache wrote a library identical to it byte for byte, so the tables below are
 those of the later commits too.
 

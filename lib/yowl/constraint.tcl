@@ -5,9 +5,9 @@ namespace eval ::yowl::constraint {
     # constraint bound of the finer bisection; centres are held to half of it
     variable bound 5e-12
 
-    # One refinement round: 3 by 3 grows to at most 5 by 5. Three rounds, as for delays, took
-    # a recovery table to 13 by 10 at about 2 CPU s a bisection, far past the CI budget, so the
-    # centres that still miss are reported and stand on the pending list.
+    # One refinement round: 3 by 3 grows to at most 5 by 5. With more rounds a recovery table
+    # reached 9 by 8 with a centre still 7.1 ps off, at about 2 CPU s a bisection, far past the
+    # CI budget, so the centres that still miss are reported and stand on the pending list.
     variable rounds 1
 
     # points of a later round per deck, so that the rounds spread over the workers
