@@ -61,60 +61,59 @@ proc ::yowl::bisect::changes {outcome} {
     fail "unknown outcome $outcome"
 }
 
-# The pass rule. A new value (rise, fall) passes when the output ends within 10 % of its new
-# rail and the delay that carries it is at most DEGRADE above RELAXED; no change (low, high)
-# passes when the output stayed within 10 % of its rail over the window (PEAK is the max or min).
-proc ::yowl::bisect::passes {outcome record relaxed vdd degrade} {
+# The pass rule as its conditions, each {holds value limit scale}: a condition within print
+# rounding (six digits, 2e-5 of SCALE) of its limit is undecided at print precision. A new value
+# (rise, fall) must end within 10 % of its new rail and its delay, from the edge that carries it,
+# must be at most DEGRADE above RELAXED; no change (low, high) must keep the output within 10 %
+# of its rail over the window (PEAK is the max or min).
+proc ::yowl::bisect::conditions {outcome record relaxed vdd degrade} {
     variable rail
     set high [expr {(1.0 - $rail) * $vdd}]
     set low [expr {$rail * $vdd}]
     switch -- $outcome {
-        rise {
-            return [expr {[dict get $record end] >= $high && [dict get $record delay] > 0
-                && [dict get $record delay] <= (1.0 + $degrade) * $relaxed}]
-        }
-        fall {
-            return [expr {[dict get $record end] <= $low && [dict get $record delay] > 0
-                && [dict get $record delay] <= (1.0 + $degrade) * $relaxed}]
+        rise - fall {
+            set end [dict get $record end]
+            set delay [dict get $record delay]
+            set limit [expr {(1.0 + $degrade) * $relaxed}]
+            set level [expr {$outcome eq "rise" ? $high : $low}]
+            set reached [expr {$outcome eq "rise" ? $end >= $high : $end <= $low}]
+            return [list [list $reached $end $level $vdd] \
+                [list [expr {$delay > 0 && $delay <= $limit}] [expr {$delay > 0 ? $delay : -inf}] $limit $limit]]
         }
         low {
-            return [expr {[dict get $record peak] < $low}]
+            set peak [dict get $record peak]
+            return [list [list [expr {$peak < $low}] $peak $low $vdd]]
         }
         high {
-            return [expr {[dict get $record peak] > $high}]
+            set peak [dict get $record peak]
+            return [list [list [expr {$peak > $high}] $peak $high $vdd]]
         }
     }
     fail "unknown outcome $outcome"
 }
 
-# Verdicts a probe can have at print precision. A condition within rounding (six digits) of
-# its limit may go either way, since the deck decided it at full precision; every other
-# condition is applied as it stands.
-proc ::yowl::bisect::possible {outcome record relaxed vdd degrade} {
-    variable rail
-    set margin 2e-5
-    if {[changes $outcome]} {
-        set limit [expr {(1.0 + $degrade) * $relaxed}]
-        set delay [dict get $record delay]
-        set level [expr {$outcome eq "rise" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
-        set end [dict get $record end]
-        set reached [expr {$outcome eq "rise" ? $end >= $level : $end <= $level}]
-        set timely [expr {$delay > 0 && $delay <= $limit}]
-        set reached_options [expr {abs($end - $level) <= $margin * $vdd ? {0 1} : $reached}]
-        set timely_options [expr {$delay > 0 && abs($delay - $limit) <= $margin * abs($limit) ? {0 1} : $timely}]
-        set verdicts {}
-        foreach one $reached_options {
-            foreach other $timely_options {
-                lappend verdicts [expr {$one && $other}]
-            }
+proc ::yowl::bisect::passes {outcome record relaxed vdd degrade} {
+    foreach condition [conditions $outcome $record $relaxed $vdd $degrade] {
+        if {![lindex $condition 0]} {
+            return 0
         }
-        return [lsort -unique $verdicts]
     }
-    set level [expr {$outcome eq "high" ? (1.0 - $rail) * $vdd : $rail * $vdd}]
-    if {abs([dict get $record peak] - $level) <= $margin * $vdd} {
-        return {0 1}
+    return 1
+}
+
+# Verdicts a probe can have at print precision: an undecided condition may go either way, since
+# the deck decided it at full precision, and every other condition is applied as it stands
+proc ::yowl::bisect::possible {outcome record relaxed vdd degrade} {
+    set verdicts {1}
+    foreach condition [conditions $outcome $record $relaxed $vdd $degrade] {
+        lassign $condition holds value limit scale
+        if {abs($value - $limit) <= 2e-5 * abs($scale)} {
+            set verdicts [lsort -unique [concat $verdicts 0]]
+        } elseif {!$holds} {
+            set verdicts {0}
+        }
     }
-    return [passes $outcome $record $relaxed $vdd $degrade]
+    return $verdicts
 }
 
 # equal within the deck's six printed digits
@@ -285,7 +284,8 @@ proc ::yowl::bisect::prepare {case timing_type header vdd degrade} {
 }
 
 # One deck: the points of one case in order, each starting from its own START ({wide},
-# {around rN} for the result of point N of this deck, or {around VALUE})
+# {around rN} for the result of point N of this deck, {around VALUE}, or {near VALUE} with the
+# narrower window of a refinement point)
 proc ::yowl::bisect::job {context case points load label options} {
     set header [dict get $options header]
     set settings {}

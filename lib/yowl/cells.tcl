@@ -22,6 +22,20 @@ proc ::yowl::cells::load {cell} {
     return $description
 }
 
+# every key of REQUIRED present, and none outside REQUIRED and OPTIONAL
+proc ::yowl::cells::check_keys {where value required optional} {
+    foreach key $required {
+        if {![dict exists $value $key]} {
+            ::yowl::util::fail "$where has no '$key'"
+        }
+    }
+    foreach key [dict keys $value] {
+        if {$key ni [concat $required $optional]} {
+            ::yowl::util::fail "$where has an unknown key '$key'"
+        }
+    }
+}
+
 proc ::yowl::cells::check {description path} {
     variable required
     variable arc_keys
@@ -68,16 +82,7 @@ proc ::yowl::cells::check_constraint {description path name constraint} {
     variable case_keys
     set inputs [dict get $description inputs]
     set where "$path: constraint $name"
-    foreach key $constraint_keys {
-        if {![dict exists $constraint $key]} {
-            ::yowl::util::fail "$where has no '$key'"
-        }
-    }
-    foreach key [dict keys $constraint] {
-        if {$key ni [concat $constraint_keys rise_constraint fall_constraint]} {
-            ::yowl::util::fail "$where has an unknown key '$key'"
-        }
-    }
+    check_keys $where $constraint $constraint_keys {rise_constraint fall_constraint}
     if {[dict get $constraint timing_type] ni [dict get $::yowl::tables::timing_types constraint]} {
         ::yowl::util::fail "$where: timing_type [dict get $constraint timing_type] is not a constraint"
     }
@@ -95,16 +100,7 @@ proc ::yowl::cells::check_constraint {description path name constraint} {
         set number 0
         foreach case [dict get $constraint $kind] {
             set at "$where $kind case $number"
-            foreach key $case_keys {
-                if {![dict exists $case $key]} {
-                    ::yowl::util::fail "$at has no '$key'"
-                }
-            }
-            foreach key [dict keys $case] {
-                if {$key ni [concat $case_keys state carrier]} {
-                    ::yowl::util::fail "$at has an unknown key '$key'"
-                }
-            }
+            check_keys $at $case $case_keys {state carrier}
             if {[lsort [dict keys [dict get $case init]]] ne [lsort $inputs]} {
                 ::yowl::util::fail "$at does not start every input"
             }

@@ -48,10 +48,7 @@ proc ::yowl::constraint::pulse {description} {
 # A pulse moves one pin, so its table has one axis; it is kept with a second axis of the single
 # entry 0, and its points are stored under the related slew twice.
 proc ::yowl::constraint::store_key {description related constrained} {
-    if {[pulse $description]} {
-        return [key $related $related]
-    }
-    return [key $related $constrained]
+    return [key $related [slew_of $description $related $constrained]]
 }
 
 # table of one case over the grid, for estimates and lookups
@@ -108,7 +105,7 @@ proc ::yowl::constraint::centre_check {description groups cases store index_1 in
     set half 0
     set pulse [pulse $description]
     foreach group $groups {
-        set labels [expr {[dict get $group label] eq "" ? [lsort -unique [lmap entry $cases {dict get [lindex $entry 2] state}]] : [list [dict get $group label]]}]
+        set labels [dict get $group labels]
         dict for {kind values} [dict get $group tables] {
             set table [flat_table $index_1 $index_2 $values]
             foreach centre $centres {
@@ -125,12 +122,10 @@ proc ::yowl::constraint::centre_check {description groups cases store index_1 in
                     continue
                 }
                 incr half
-                if {$pulse} {
-                    dict set rows $i $related
-                    continue
-                }
                 dict set rows $i $related
-                dict set columns $j $constrained
+                if {!$pulse} {
+                    dict set columns $j $constrained
+                }
             }
         }
     }

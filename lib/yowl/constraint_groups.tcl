@@ -16,19 +16,17 @@ proc ::yowl::constraint::groups {description cases store index_1 index_2} {
         dict set per_label $label [kind_tables $description $cases $store $index_1 $index_2 [list $label]]
     }
     set split 0
-    if {[llength $labels] > 1} {
-        foreach kind {rise_constraint fall_constraint} {
-            foreach first $labels {
-                foreach second $labels {
-                    if {$first eq $second || ![dict exists $per_label $first $kind] || ![dict exists $per_label $second $kind]} {
-                        continue
-                    }
-                    foreach row_a [dict get $per_label $first $kind] row_b [dict get $per_label $second $kind] {
-                        foreach a $row_a b $row_b {
-                            if {abs($a - $b) > $bound} {
-                                set split 1
-                            }
-                        }
+    foreach kind {rise_constraint fall_constraint} {
+        for {set a 0} {$a < [llength $labels]} {incr a} {
+            for {set b [expr {$a + 1}]} {$b < [llength $labels]} {incr b} {
+                set first [lindex $labels $a]
+                set second [lindex $labels $b]
+                if {![dict exists $per_label $first $kind] || ![dict exists $per_label $second $kind]} {
+                    continue
+                }
+                foreach one [concat {*}[dict get $per_label $first $kind]] other [concat {*}[dict get $per_label $second $kind]] {
+                    if {abs($one - $other) > $bound} {
+                        set split 1
                     }
                 }
             }
@@ -37,11 +35,11 @@ proc ::yowl::constraint::groups {description cases store index_1 index_2} {
     if {$split} {
         set result {}
         foreach label $labels {
-            lappend result [dict create label $label tables [dict get $per_label $label]]
+            lappend result [dict create label $label labels [list $label] tables [dict get $per_label $label]]
         }
         return $result
     }
-    return [list [dict create label "" tables [kind_tables $description $cases $store $index_1 $index_2 $labels]]]
+    return [list [dict create label "" labels $labels tables [kind_tables $description $cases $store $index_1 $index_2 $labels]]]
 }
 
 # rise and fall tables over the grid, each entry the largest over the cases whose label is in LABELS

@@ -290,7 +290,7 @@ proc ::yowl::deck::bisect_point {point case} {
     set vdd [dict get $case vdd]
     set output [dict get $case output]
     set outcome [dict get $case outcome]
-    set change [expr {$outcome in {rise fall}}]
+    set change [::yowl::bisect::changes $outcome]
     set tref [dict get $point tref]
     set end_at [spice_value [expr {[dict get $point stop] - [dict get $point step]}]]
     set pair_start [spice_value [dict get $point pair_start]]

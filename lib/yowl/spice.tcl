@@ -87,12 +87,17 @@ proc ::yowl::spice::parse_log {log expected sentinels {probes {}}} {
             return -code error -errorcode {YOWL} "end time of $point missing"
         }
         set end [dict get $values $name]
-        if {abs($end - $stop) > 1e-3 * $stop} {
+        if {![ended $end $stop]} {
             return -code error -errorcode {YOWL} "$point stopped at $end, not $stop"
         }
     }
     probe_sentinels $values $probes [list $done]
     return $values
+}
+
+# a transient that ran to within 0.1 % of its stop time
+proc ::yowl::spice::ended {end stop} {
+    return [expr {abs($end - $stop) <= 1e-3 * $stop}]
 }
 
 # A bisection decides its own number of probes. PROBES maps a point to its stop time; the
@@ -120,7 +125,7 @@ proc ::yowl::spice::probe_sentinels {values probes {done {}}} {
                 return -code error -errorcode {YOWL} "end time of $label missing"
             }
             set end [dict get $values $name]
-            if {abs($end - $stop) > 1e-3 * $stop} {
+            if {![ended $end $stop]} {
                 return -code error -errorcode {YOWL} "$label stopped at $end, not $stop"
             }
         }
@@ -165,7 +170,7 @@ proc ::yowl::spice::cached {key expected sentinels {probes {}}} {
     dict for {point stop} $sentinels {
         set name [string tolower ${point}_tend]
         if {$complete && (![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]
-            || abs([dict get $values $name] - $stop) > 1e-3 * $stop)} {
+            || ![ended [dict get $values $name] $stop])} {
             set complete 0
         }
     }

@@ -76,9 +76,7 @@ proc ::yowl::verify::reference_rows {text tables kit} {
         if {![dict exists $tables $cell] || ![dict exists $kit $cell]} {
             ::yowl::util::fail "reference CSV line $number: no tables or kit facts of $cell"
         }
-        if {![regexp {^([^-]+)-([^@]+)@(.*)$} $arc -> related pin when]} {
-            ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
-        }
+        lassign [arc_parts $number $arc] related pin when
         set group ""
         foreach candidate [::yowl::tables::groups [dict get $tables $cell]] {
             if {[dict get $candidate related_pin] eq $related && [dict get $candidate pin] eq $pin
@@ -112,6 +110,14 @@ proc ::yowl::verify::reference_rows {text tables kit} {
     return $rows
 }
 
+# related pin, pin and when of an arc name; signoff leaves out the @ part where when is "1"
+proc ::yowl::verify::arc_parts {number arc} {
+    if {![regexp {^([^-@]+)-([^@]+)(?:@(.+))?$} $arc -> related pin when]} {
+        ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
+    }
+    return [list $related $pin [expr {$when eq "" ? "1" : $when}]]
+}
+
 # A constraint row: its error is |own - kit| in ps, since a constraint can be zero or negative
 proc ::yowl::verify::constraint_row {number line tables fields} {
     lassign $fields cell arc timing_type table index own kit_value
@@ -123,13 +129,7 @@ proc ::yowl::verify::constraint_row {number line tables fields} {
     if {![dict exists $tables $cell]} {
         ::yowl::util::fail "reference CSV line $number: no tables of $cell"
     }
-    # signoff names an arc with when "1" without the @ part
-    if {![regexp {^([^-@]+)-([^@]+)(?:@(.+))?$} $arc -> related pin when]} {
-        ::yowl::util::fail "reference CSV line $number: cannot parse arc '$arc'"
-    }
-    if {$when eq ""} {
-        set when 1
-    }
+    lassign [arc_parts $number $arc] related pin when
     set found 0
     foreach group [::yowl::tables::groups [dict get $tables $cell]] {
         if {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
