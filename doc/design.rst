@@ -158,23 +158,29 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
      - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
        with a MAX or MIN measure
 
-The relaxed delay is the first probe of a point, at the top of the offset range (1.5 ns, or the shortest pulse
-plus 1.5 ns). It is also the top end of a first bracket, which therefore passes by definition. A case holds one table, and one
-deck holds all the points of that table in order, so each point can start from its neighbour's result. The first
-point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first round start 64 ps either side
-of a neighbour's value, and refinement points start 16 ps either side of their bilinear estimate. Both ends of every
-starting bracket are probed and a failing end is moved out by a doubling step until the bracket holds one passing and
-one failing end. A first bracket that does not bracket is an error, and so is a bracket that reaches the range limit.
-Halving stops under 1 ps, and a point may take at most 24 probes. The result is the least passing offset.
+The relaxed delay is the first probe of a point, 1 ns past the top of the offset range (2.5 ns, or the shortest
+pulse plus 2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). A case holds
+one table, and one deck holds the points of that table in order, so each point can start from its neighbour's result.
+The first point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first round start 64 ps
+either side of a neighbour's value, and refinement points start 16 ps either side of their bilinear estimate. Both ends
+of every starting bracket are probed and a failing end is moved out by a doubling step until the bracket holds one
+passing and one failing end. A first bracket that does not bracket is an error, and so is a bracket that reaches the
+range limit. Halving stops under 1 ps, and a point may take at most 24 probes. The result is the least passing offset.
 
-The loop runs in the deck's control block. Every probe echoes its offset, its verdict, the output at the start and
-end of the window, the delay or the extreme, its end time and a sentinel (``yowl_done p3_k7``). A point prints its
-probe count, and the runner requires every probe up to that count to have its sentinel and full end time. Then
-lib/yowl/bisect.tcl audits each point: it applies the pass rule again to every probe's printed values, checks that
-the first probe is the relaxed one, that the precondition left the output at the old rail, that every passing offset
-lies above every failing one, and that the reported result is the least passing offset with a failing one less than
-1 ps below it. A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the
-10 % limit keeps the deck's own verdict.
+The loop runs in the deck's control block. The two pins of the pair are piecewise-linear sources whose breakpoints are
+also held in control vectors (``pwl_clk``, ``pwl_d``); before each probe the loop sets the four edge times and
+``alter``\ s the sources from the vectors, so no probe needs a ``reset``, which re-expands the whole netlist and took
+longer than a 10 ps-step transient. Each probe has its own window: the earlier edge of the pair starts where the
+precondition ends, and the transient stops 1 ns after the later edge ends (``::yowl::bisect::window``, worked out
+again in the deck by ``::yowl::deck::probe_window``). Every probe echoes its offset, its verdict, the output at the
+start and end of the window, the delay or the extreme, its stop time, its end time and a sentinel (``yowl_done
+p3_k7``). A point prints its probe count, and the runner requires every probe up to that count to have its sentinel
+and to have ended at its own printed stop time. Then lib/yowl/bisect.tcl audits each point: it applies the pass rule
+again to every probe's printed values, checks that each probe's stop time is the one its offset gives, that the first
+probe is the relaxed one, that the precondition left the output at the old rail, that every passing offset lies above
+every failing one, and that the reported result is the least passing offset with a failing one less than 1 ps below
+it. A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the 10 % limit
+keeps the deck's own verdict, and the final bracket may print wider than 1 ps by the rounding of its two ends.
 
 Cases cover the states that change the result. Flop hold is bisected from both earlier Q levels, one keeping its
 value and one that must change, and the larger hold is written. DE of edfxtp_1 matters only while D differs from Q,
@@ -190,14 +196,14 @@ report counts these points.
 The grid starts from the kit's 3 by 3 constraint index (related pin slew by constrained pin slew; pulse widths use
 the first axis only). The log-space centres of the grid cells are bisected as well and compared with bilinear lookup
 of the tables that will be written. A centre more than 2.5 ps off inserts a row and a column through it, as for the
-delay grid. Only one round is run, so a table grows to 5 by 5 at most. With three rounds, and a row and a column
-for every missing centre as for delays, the recovery table of dfrtp_4 reached 9 by 8 after two rounds with a centre
-still 7.1 ps off, and the third round planned 13 by 10, at about 2 CPU s a bisection (8 CPU minutes for that one
-table). So the centres that still miss are reported with their worst error and stand on the pending list as
-``yowl-constraints:refinement``.
+delay grid, and the round repeats. The delay grid starts from 7 by 7 and stops after three rounds; a constraint table
+starts from 3 by 3, one round behind, and stops after four. A pulse table has one axis, and its floor (the shortest
+full-swing pulse, linear in slew) meets the cell's own minimum at a kink that each round narrows by about half, so it
+stops after eight; a round there adds one or two points a case. After the last round, as for the delay grid, a
+centre more than 5 ps off stops the cell, and centres between 2.5 and 5 ps are reported.
 
 Probes use a 10 ps maximum step, a 0.5 fF load (the first load index of the output) and a window that ends 1 ns after
-the last edge of the widest offset. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
+the later edge of the pair. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
 tests/cases/finer_points.tcl it bisects every case again on the kit's own netlist with a 1 ps step down to a 0.05 ps
 bracket, starting 5 ps either side of the value in the written Liberty file. Both ends are probed first. A case whose
 ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it

@@ -7,13 +7,10 @@
 * cell
 @NETLIST@
 
-* probe edges: reference edge at tref, the other edge off away; set again for every point and probe
-@PARAMS@
-
 * supplies
 @SUPPLIES@
 
-* inputs
+* inputs; the pins of the probed pair are altered from control vectors before every probe
 @SOURCES@
 
 * device under test and load

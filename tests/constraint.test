@@ -46,7 +46,9 @@ proc probe_values {rows {relaxed 200e-12}} {
             dict set values p0_k${number}_$field $value
         }
         dict set values p0_k${number}_start 0.0
-        dict set values p0_k${number}_tend 5e-9
+        set stop [dict get [::yowl::bisect::window [audit_point] $offset] stop]
+        dict set values p0_k${number}_stop $stop
+        dict set values p0_k${number}_tend $stop
     }
     set passing [lmap row $rows {expr {[lindex $row 1] ? [lindex $row 0] : [continue]}}]
     dict set values p0_probes $number
@@ -57,7 +59,8 @@ proc probe_values {rows {relaxed 200e-12}} {
 }
 
 proc audit_point {} {
-    return {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 1.5e-9 open_ends 0 tolerance 1e-12 max_probes 24 floor 0}
+    return {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 2.5e-9 open_ends 0 tolerance 1e-12 max_probes 24 floor 0
+        sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9}
 }
 
 proc audit_case {} {
@@ -65,7 +68,7 @@ proc audit_case {} {
 }
 
 proc good_rows {low high} {
-    return [list {1.5e-9 1 1.8 200e-12} {-1.5e-9 0 0.0 -1} {5e-12 1 1.8 210e-12} \
+    return [list {2.5e-9 1 1.8 200e-12} {1.5e-9 1 1.8 201e-12} {-1.5e-9 0 0.0 -1} {5e-12 1 1.8 210e-12} \
         [list $low 0 1.8 230e-12] [list $high 1 1.8 215e-12]]
 }
 
@@ -78,27 +81,32 @@ test bisect-audit-2 {a final bracket just under and just past 1 ps} -body {
         [catch {::yowl::bisect::audit [probe_values [good_rows -0.71e-12 0.3e-12]] [audit_point] [audit_case]} message] $message
 } -result {0 1 {p0: the final bracket -0.71e-12 to 0.3e-12 is not under 1e-12}}
 
+test bisect-audit-14 {a bracket under 1 ps at full precision may print up to the rounding of its ends wider} -body {
+    list [dict get [::yowl::bisect::audit [probe_values [good_rows -1.00151e-10 -9.91508e-11]] [audit_point] [audit_case]] value] \
+        [catch {::yowl::bisect::audit [probe_values [good_rows -1.00152e-10 -9.91508e-11]] [audit_point] [audit_case]} message] $message
+} -result {-9.91508e-11 1 {p0: the final bracket -1.00152e-10 to -9.91508e-11 is not under 1e-12}}
+
 test bisect-audit-3 {a point where no probe fails has no bracket (R11)} -body {
-    ::yowl::bisect::audit [probe_values {{1.5e-9 1 1.8 200e-12} {-1.5e-9 1 1.8 201e-12}}] [audit_point] [audit_case]
+    ::yowl::bisect::audit [probe_values {{2.5e-9 1 1.8 200e-12} {1.5e-9 1 1.8 201e-12} {-1.5e-9 1 1.8 201e-12}}] [audit_point] [audit_case]
 } -returnCodes error -result {p0: no probe fails, so nothing brackets the result}
 
 test bisect-audit-4 {a probe printed as passing against the pass rule fails} -body {
     set rows [good_rows -0.6e-12 0.3e-12]
-    lset rows 3 {-0.6e-12 1 1.8 230e-12}
+    lset rows 4 {-0.6e-12 1 1.8 230e-12}
     ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
-} -returnCodes error -result {p0: probe 4 at offset -0.6e-12 is printed as passing against the pass rule}
+} -returnCodes error -result {p0: probe 5 at offset -0.6e-12 is printed as passing against the pass rule}
 
 test bisect-audit-11 {a probe near one limit is still judged on the other (end at 0.9 VDD, delay 50 % over)} -body {
     set rows [good_rows -0.6e-12 0.3e-12]
-    lset rows 4 {0.3e-12 1 1.62002 300e-12}
+    lset rows 5 {0.3e-12 1 1.62002 300e-12}
     ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
-} -returnCodes error -result {p0: probe 5 at offset 0.3e-12 is printed as passing against the pass rule}
+} -returnCodes error -result {p0: probe 6 at offset 0.3e-12 is printed as passing against the pass rule}
 
 test bisect-audit-12 {a delay within print rounding of the 10 % limit keeps the deck's verdict either way} -body {
     set rows [good_rows -0.6e-12 0.3e-12]
-    lset rows 4 {0.3e-12 1 1.8 220.001e-12}
+    lset rows 5 {0.3e-12 1 1.8 220.001e-12}
     set passing [dict get [::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]] value]
-    lset rows 3 {-0.6e-12 0 1.8 219.999e-12}
+    lset rows 4 {-0.6e-12 0 1.8 219.999e-12}
     list $passing [dict get [::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]] value]
 } -result {0.3e-12 0.3e-12}
 
@@ -130,7 +138,7 @@ test bisect-audit-8 {a first probe that is not the relaxed one fails} -body {
 
 test bisect-audit-9 {more probes than the limit of 24 fail} -body {
     set rows [good_rows -0.6e-12 0.3e-12]
-    for {set extra 0} {$extra < 20} {incr extra} {
+    for {set extra 0} {$extra < 19} {incr extra} {
         lappend rows [list [expr {1e-11 + $extra * 1e-12}] 1 1.8 210e-12]
     }
     ::yowl::bisect::audit [probe_values $rows] [audit_point] [audit_case]
@@ -139,22 +147,23 @@ test bisect-audit-9 {more probes than the limit of 24 fail} -body {
 # Probe sentinels in a log
 
 proc probe_log {} {
-    return "p0_k1_tend = 5.00000E-09\nyowl_done p0_k1\np0_k2_tend = 5.00000E-09\nyowl_done p0_k2\np0_probes = 2\n"
+    return "p0_k1_stop = 5.00000E-09\np0_k1_tend = 5.00000E-09\nyowl_done p0_k1\np0_k2_stop = 4.00000E-09\np0_k2_tend = 4.00000E-09\nyowl_done p0_k2\np0_probes = 2\n"
 }
 
 test bisect-log-1 {every probe of a point ended at its stop time and echoed its sentinel} -body {
-    dict get [::yowl::spice::parse_log [probe_log] {p0_probes} {} {p0 5e-9}] p0_probes
+    dict get [::yowl::spice::parse_log [probe_log] {p0_probes} {} {p0}] p0_probes
 } -result 2
 
 test bisect-log-2 {a probe whose sentinel is missing fails} -body {
-    ::yowl::spice::parse_log [string map {"yowl_done p0_k2\n" ""} [probe_log]] {p0_probes} {} {p0 5e-9}
+    ::yowl::spice::parse_log [string map {"yowl_done p0_k2\n" ""} [probe_log]] {p0_probes} {} {p0}
 } -returnCodes error -result {sentinel of p0_k2 missing}
 
-test bisect-log-3 {a probe that stopped early, a missing count and a probe past the count fail} -body {
-    list [catch {::yowl::spice::parse_log [probe_log] {} {} {p0 6e-9}} one] $one \
-        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" ""} [probe_log]] {} {} {p0 5e-9}} two] $two \
-        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" "p0_probes = 1"} [probe_log]] {} {} {p0 5e-9}} three] $three
-} -result {1 {p0_k1 stopped at 5.00000E-09, not 6e-9} 1 {probe count of p0 missing} 1 {p0 printed a probe past its count of 1}}
+test bisect-log-3 {a probe that stopped short of its own stop, a missing count and a probe past the count fail} -body {
+    list [catch {::yowl::spice::parse_log [string map {"p0_k2_tend = 4.00000E-09" "p0_k2_tend = 3.99000E-09"} [probe_log]] {} {} {p0}} one] $one \
+        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" ""} [probe_log]] {} {} {p0}} two] $two \
+        [catch {::yowl::spice::parse_log [string map {"p0_probes = 2" "p0_probes = 1"} [probe_log]] {} {} {p0}} three] $three \
+        [catch {::yowl::spice::parse_log [string map {"p0_k1_stop = 5.00000E-09\n" ""} [probe_log]] {} {} {p0}} four] $four
+} -result {1 {p0_k2 stopped at 3.99000E-09, not 4.00000E-09} 1 {probe count of p0 missing} 1 {p0 printed a probe past its count of 1} 1 {stop time of p0_k1 missing}}
 
 # Grid refinement and written groups
 
@@ -289,6 +298,13 @@ test finer-worst-2 {a garbled difference or none at all fails} -body {
         [catch {::yowl::verify::finer_worst {}} two] $two
 } -result {1 {b: difference '1.2.3' is not a number} 1 {no finer-bisection difference to judge}}
 
+test finer-written-1 {the written value between grid points, in the last interval of both axes, and outside the index} -body {
+    set written {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} tables {rise_constraint {{0.01 0.02 0.04} {0.03 0.05 0.08} {0.06 0.09 0.15}}}}
+    list [format %.6f [::yowl::verify::written_value $written rise_constraint 1.25 0.75 x]] \
+        [format %.6f [::yowl::verify::written_value $written rise_constraint 0.255 1.0 x]] \
+        [catch {::yowl::verify::written_value $written rise_constraint 1.6 1.0 x} message] $message
+} -result {0.093125 0.047500 1 {x: outside the written index}}
+
 test finer-bound-1 {a difference just inside and just past 5 ps} -body {
     list [expr {abs(4.99e-12) <= $::yowl::verify::finer_bound}] [expr {abs(-5.01e-12) <= $::yowl::verify::finer_bound}]
 } -result {1 0}
@@ -296,13 +312,38 @@ test finer-bound-1 {a difference just inside and just past 5 ps} -body {
 test bisect-audit-10 {an open end is believed only where its end probes show it} -body {
     set point [dict replace [audit_point] open_ends 1 limit_lo 35e-12 limit_hi 45e-12]
     set values {p0_probes 2 p0_below 1
-        p0_k1_offset 1.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_delay 200e-12 p0_k1_tend 5e-9
-        p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_delay 230e-12 p0_k2_tend 5e-9}
+        p0_k1_offset 2.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_delay 200e-12
+        p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_delay 230e-12}
+    foreach probe {1 2} {
+        set stop [dict get [::yowl::bisect::window $point [dict get $values p0_k${probe}_offset]] stop]
+        dict set values p0_k${probe}_stop $stop
+        dict set values p0_k${probe}_tend $stop
+    }
     set wrong [catch {::yowl::bisect::audit $values $point [audit_case]} message]
     dict unset values p0_below
     dict set values p0_above 1
     list $wrong $message [dict get [::yowl::bisect::audit $values $point [audit_case]] side]
 } -result {1 {p0: reported below the bracket, which its end probes do not show} above}
+
+# Probe windows
+
+test bisect-window-1 {the earlier edge of a setup, hold or pulse probe starts at pair_start; the stop follows the later} -body {
+    set layout {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1}
+    set setup_early [::yowl::bisect::window $layout 100e-12]
+    set setup_late [::yowl::bisect::window $layout -100e-12]
+    set hold_late [::yowl::bisect::window [dict replace $layout sign 1] 100e-12]
+    set pulse [::yowl::bisect::window [dict replace $layout sign pulse] 300e-12]
+    lmap {window key} [list $setup_early tref $setup_early tprobe $setup_early stop $setup_late tref $setup_late stop \
+            $hold_late tref $hold_late tprobe $hold_late stop $pulse tprobe $pulse stop] {
+        format %.1f [expr {1e12 * [dict get $window $key]}]
+    }
+} -result {2130.0 2030.0 3140.0 2010.0 3140.0 2010.0 2110.0 3140.0 2310.0 3340.0}
+
+test bisect-audit-13 {a probe whose printed stop is not the one its offset gives fails} -body {
+    set values [probe_values [good_rows -0.6e-12 0.3e-12]]
+    dict set values p0_k4_stop [expr {[dict get $values p0_k4_stop] + 2e-12}]
+    ::yowl::bisect::audit $values [audit_point] [audit_case]
+} -returnCodes error -match glob -result {p0: probe 4 stops at *, not at * as its offset gives}
 
 file delete -force $::yowl::build
 cleanupTests

@@ -18,6 +18,10 @@ namespace eval ::yowl::bisect {
     # the output must have settled this long after the last edge of a probe
     variable settle 1e-9
 
+    # The relaxed probe sits this far past the top of the range, so that the upper end of a
+    # first bracket is a probe of its own (C7)
+    variable relaxed_margin 1e-9
+
     # precondition phases move their inputs with the side slew and wait this long
     variable side_settle 0.6e-9
 
@@ -30,8 +34,8 @@ namespace eval ::yowl::bisect {
 
     # probe fields echoed by the deck, by kind of outcome
     variable fields {
-        change {offset pass start end delay tend}
-        keep   {offset pass start end peak tend}
+        change {offset pass start end delay stop tend}
+        keep   {offset pass start end peak stop tend}
     }
 }
 
@@ -183,6 +187,10 @@ proc ::yowl::bisect::audit {values point case} {
         if {($old_high && $start < (1.0 - $rail) * $vdd) || (!$old_high && $start > $rail * $vdd)} {
             fail "$name: probe $probe starts with the output at $start V, so the precondition did not set it"
         }
+        set stop [dict get [window $point [dict get $record offset]] stop]
+        if {![same [dict get $record stop] $stop]} {
+            fail "$name: probe $probe stops at [dict get $record stop], not at $stop as its offset gives"
+        }
         set printed [dict get $record pass]
         if {$printed ni {0 1}} {
             fail "$name: probe $probe prints a verdict of $printed"
@@ -241,32 +249,55 @@ proc ::yowl::bisect::audit {values point case} {
     if {$low >= $value} {
         fail "$name: a probe fails at $low, above the passing offset $value"
     }
-    # the loop compares full-precision offsets, the audit six-digit ones
-    if {$value - $low >= [dict get $point tolerance] * (1.0 + 1e-4)} {
+    # the loop compares full-precision offsets, the audit six-digit ones, each within half a unit
+    # of its sixth digit
+    if {$value - $low >= [dict get $point tolerance] + 5e-6 * (abs($value) + abs($low))} {
         fail "$name: the final bracket $low to $value is not under [dict get $point tolerance]"
     }
     return [dict create value $value low $low floor 0 probes $count relaxed $relaxed side within]
 }
 
-# Time layout of one point: parameters, window and offset limits
+# Time layout of one point: ramps, where the pair of edges may start, and the offset limits.
+# The window of each probe follows from its own offset (see window).
 proc ::yowl::bisect::layout {case related_slew constrained_slew header} {
     variable limit
-    variable settle
     variable flat_top
+    variable relaxed_margin
     set rr [::yowl::edge::ramp [expr {$related_slew * 1e-9}] $header]
     set rc [::yowl::edge::ramp [expr {$constrained_slew * 1e-9}] $header]
-    set pair_start [dict get $case timeline stop]
+    set layout [dict create rr $rr rc $rc pair_start [dict get $case timeline stop] sign [dict get $case sign]]
     if {[dict get $case sign] eq "pulse"} {
         set floor [expr {max($rr, $rc) + $flat_top}]
-        set tref [expr {$pair_start + $rr / 2}]
-        set stop [expr {$tref + $floor + $limit + $rc / 2 + $settle}]
-        return [dict create rr $rr rc $rc tref $tref stop $stop pair_start $pair_start \
-            limit_lo $floor limit_hi [expr {$floor + $limit}] floor 1]
+        dict set layout limit_lo $floor
+        dict set layout limit_hi [expr {$floor + $limit}]
+        dict set layout floor 1
+    } else {
+        dict set layout limit_lo [expr {-$limit}]
+        dict set layout limit_hi $limit
+        dict set layout floor 0
     }
-    set reach [expr {max($rr / 2, $limit + $rc / 2)}]
-    set tref [expr {$pair_start + $reach}]
-    return [dict create rr $rr rc $rc tref $tref stop [expr {$tref + $reach + $settle}] \
-        pair_start $pair_start limit_lo [expr {-$limit}] limit_hi $limit floor 0]
+    dict set layout relaxed_offset [expr {[dict get $layout limit_hi] + $relaxed_margin}]
+    return $layout
+}
+
+# Edge times of one probe at OFFSET: the earlier edge of the pair starts at pair_start, the
+# reference edge is centred on tref and the probed one on tprobe, and the transient stops
+# settle after the later edge ends. The deck works out the same in ngspice (deck::probe_window).
+proc ::yowl::bisect::window {layout offset} {
+    variable settle
+    set rr [dict get $layout rr]
+    set rc [dict get $layout rc]
+    set pair_start [dict get $layout pair_start]
+    if {[dict get $layout sign] eq "pulse"} {
+        set tref [expr {$pair_start + $rr / 2}]
+        set tprobe [expr {$tref + $offset}]
+    } else {
+        set sign [dict get $layout sign]
+        set tref [expr {$pair_start + max($rr / 2, -$sign * $offset + $rc / 2)}]
+        set tprobe [expr {$tref + $sign * $offset}]
+    }
+    set stop [expr {max($tref + $rr / 2, $tprobe + $rc / 2) + $settle}]
+    return [dict create tref $tref tprobe $tprobe stop $stop]
 }
 
 # One case of a constraint table, ready for decks: its precondition timeline and edges
@@ -293,15 +324,11 @@ proc ::yowl::bisect::job {context case points load label options} {
         dict set settings $key [expr {[dict exists $options $key] ? [dict get $options $key] : [set ::yowl::bisect::$key]}]
     }
 
-    set control {}
-    set expected {}
-    set probes {}
     set specs {}
     set number 0
     foreach point $points {
         lassign $point related_slew constrained_slew start
         set spec [layout $case $related_slew $constrained_slew $header]
-        dict set spec relaxed_offset [dict get $spec limit_hi]
         dict set spec open_ends [expr {[dict exists $options open_ends] && [dict get $options open_ends]}]
         if {[dict exists $options limits]} {
             lassign [dict get $options limits $number] lo hi
@@ -313,21 +340,23 @@ proc ::yowl::bisect::job {context case points load label options} {
         dict set spec related_slew $related_slew
         dict set spec constrained_slew $constrained_slew
         dict set spec start $start
-        set spec [dict merge $spec $settings]
-        lassign [::yowl::deck::bisect_point $spec $case] lines names
-        lappend control {*}$lines
-        lappend expected {*}$names
-        dict set probes p$number [dict get $spec stop]
-        lappend specs $spec
+        lappend specs [dict merge $spec $settings]
         incr number
     }
 
-    set sources [::yowl::deck::probe_sources [dict get $case timeline] [dict get $case pair] [dict get $case vdd]]
     set first [lindex $specs 0]
-    set params [dict create tref [dict get $first tref] rr [dict get $first rr] rc [dict get $first rc] \
-        off [dict get $first limit_hi]]
+    lassign [::yowl::deck::probe_sources [dict get $case timeline] [dict get $case pair] [dict get $case vdd] \
+        [window $first [dict get $first relaxed_offset]] $first] sources control edges
+    set expected {}
+    set probes {}
+    foreach spec $specs {
+        lassign [::yowl::deck::bisect_point $spec $case $edges] lines names
+        lappend control {*}$lines
+        lappend expected {*}$names
+        lappend probes [dict get $spec name]
+    }
     set deck [::yowl::deck::bisect_deck $context [dict get $case group] [dict get $case label] \
-        [dict get $case output] $load $params $sources $control]
+        [dict get $case output] $load $sources $control]
     return [dict create deck $deck expected $expected sentinels {} probes $probes specs $specs \
         label "$label [dict get $case group] [dict get $case label]"]
 }

@@ -5,13 +5,14 @@ namespace eval ::yowl::constraint {
     # constraint bound of the finer bisection; centres are held to half of it
     variable bound 5e-12
 
-    # One refinement round: 3 by 3 grows to at most 5 by 5. With more rounds a recovery table
-    # reached 9 by 8 with a centre still 7.1 ps off, at about 2 CPU s a bisection, far past the
-    # CI budget, so the centres that still miss are reported and stand on the pending list.
-    variable rounds 1
+    # Refinement rounds at most, as for the delay grid, which allows three from the kit's 7 by 7:
+    # a constraint table starts from 3 by 3, one round behind, so it gets four. A pulse table has
+    # one axis, and the floor of its values (the shortest full-swing pulse) puts a kink in it
+    # that each round narrows by about half; its rounds add a point or two each, so it gets eight.
+    variable rounds {table 4 pulse 8}
 
     # points of a later round per deck, so that the rounds spread over the workers
-    variable deck_points 24
+    variable deck_points 40
 }
 
 proc ::yowl::constraint::key {related constrained} {
@@ -194,7 +195,8 @@ proc ::yowl::constraint::measure {setup constraints} {
             store {} done 0 report {} bisections 0 probes 0 seconds 0.0]
     }
 
-    for {set round 0} {$round <= $rounds} {incr round} {
+    set last [tcl::mathfunc::max {*}[dict values $rounds]]
+    for {set round 0} {$round <= $last} {incr round} {
         set seconds_before $::yowl::spice::seconds
         lassign [round_jobs $setup work $round] jobs owners
         if {![llength $jobs]} {
@@ -333,9 +335,16 @@ proc ::yowl::constraint::refine {work_var round label} {
             dict set work $name done 1
             continue
         }
-        if {$round == $rounds} {
-            set line [format "refinement stopped after %d round: %d centre values miss half the bound, %d the whole %.0f ps bound, worst %.2f ps" \
-                $rounds [dict get $verdict half] [dict get $verdict misses] [expr {1e12 * $bound}] [expr {1e12 * [dict get $verdict worst]}]]
+        set cap [dict get $rounds [expr {[pulse $description] ? "pulse" : "table"}]]
+        if {$round == $cap} {
+            # past the last round, as for the delay grid: a centre outside the whole bound leaves
+            # the cell unwritten, and one outside half of it is reported
+            if {[dict get $verdict misses]} {
+                fail [format "%s %s: %d centre values miss the %.0f ps bound after %d rounds (worst %.2f ps)" $label $name \
+                    [dict get $verdict misses] [expr {1e12 * $bound}] $cap [expr {1e12 * [dict get $verdict worst]}]]
+            }
+            set line [format "refinement stopped after %d rounds: %d centre values miss half the %.0f ps bound, none the whole bound, worst %.2f ps" \
+                $cap [dict get $verdict half] [expr {1e12 * $bound}] [expr {1e12 * [dict get $verdict worst]}]]
             dict set work $name report [linsert [dict get $work $name report] end $line]
             dict set work $name done 1
             continue

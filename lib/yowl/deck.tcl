@@ -245,9 +245,14 @@ proc ::yowl::deck::pincap_deck {context params sources points} {
 
 # Bisection decks
 
-# Sources of a probe: the precondition's breakpoints as numbers, then the reference edge at tref
-# and the probed edge off away from it (before it for SIGN -1), as expressions of the parameters
-proc ::yowl::deck::probe_sources {timeline pair vdd} {
+# Sources of a probe. Every pin's precondition breakpoints are numbers; a pin that moves in the
+# pair gets after them the reference edge centred on tref (ramp rr) or the probed edge centred on
+# tprobe (ramp rc). Such a pin's PWL is also held in a control vector, pwl_PIN, whose edge entries
+# each probe sets before it alters the source with it, so that no probe needs a reset and each
+# probe has its own window. The netlist's numbers are those of WINDOW (bisect::window) on
+# LAYOUT. Returns the source lines, the control lines that create the vectors, and the control
+# lines that set the edges and alter the sources before each probe.
+proc ::yowl::deck::probe_sources {timeline pair vdd window layout} {
     set breaks [dict get $timeline breaks]
     set levels {}
     dict for {pin points} $breaks {
@@ -255,44 +260,78 @@ proc ::yowl::deck::probe_sources {timeline pair vdd} {
     }
     lassign [dict get $pair reference] reference_pin reference_level
     lassign [dict get $pair probed] probed_pin probed_level
-    set sign [expr {[dict get $pair sign] < 0 ? "-" : "+"}]
-    set edges [list $reference_pin $reference_level {tref-rr/2} {tref+rr/2} \
-        $probed_pin $probed_level "tref${sign}off-rc/2" "tref${sign}off+rc/2"]
+    set edges [list $reference_pin $reference_level tref rr $probed_pin $probed_level tprobe rc]
+    set values [dict create tref [dict get $window tref] tprobe [dict get $window tprobe] \
+        rr [dict get $layout rr] rc [dict get $layout rc]]
 
     set lines {}
+    set create {}
+    set update {}
     dict for {pin points} $breaks {
         set pwl {}
         foreach {time level} $points {
             lappend pwl [spice_value $time] [expr {$level ? $vdd : 0}]
         }
         set level [dict get $levels $pin]
-        foreach {edge_pin edge_level from to} $edges {
+        set entries {}
+        foreach {edge_pin edge_level centre ramp} $edges {
             if {$edge_pin ne $pin} {
                 continue
             }
             if {$edge_level == $level} {
                 ::yowl::util::fail "the probe moves $pin to $edge_level, where it already is"
             }
-            lappend pwl "\{$from\}" [expr {$level ? $vdd : 0}] "\{$to\}" [expr {$edge_level ? $vdd : 0}]
+            foreach side {- +} new_level [list $level $edge_level] {
+                lappend entries [llength $pwl] "$centre $side $ramp / 2"
+                lappend pwl [spice_value [expr "[dict get $values $centre] $side [dict get $values $ramp] / 2"]] \
+                    [expr {$new_level ? $vdd : 0}]
+            }
             set level $edge_level
         }
         lappend lines "V$pin $pin 0 PWL([join $pwl { }])"
+        if {[llength $entries]} {
+            set vector pwl_[string tolower $pin]
+            lappend create "compose $vector values [join $pwl { }]"
+            foreach {index expression} $entries {
+                lappend update "let $vector\[$index\] = $expression"
+            }
+            lappend update "alter @v[string tolower $pin]\[pwl\] = $vector"
+        }
     }
-    return [join $lines \n]
+    return [list [join $lines \n] $create $update]
+}
+
+# Control lines that work out one probe's window from off, as bisect::window does: tref, tprobe,
+# and tstop
+proc ::yowl::deck::probe_window {point} {
+    set settle [spice_value $::yowl::bisect::settle]
+    set pair_start [spice_value [dict get $point pair_start]]
+    if {[dict get $point sign] eq "pulse"} {
+        set lines [list "let tref = $pair_start + rr / 2" "let tprobe = tref + off"]
+    } else {
+        # the probed edge before tref (setup, recovery) or after it (hold, removal)
+        set before [expr {[dict get $point sign] < 0}]
+        set sign [expr {$before ? "-" : "+"}]
+        # max(a, b) as (a + b + abs(a - b)) / 2
+        set lines [list "let reach = [expr {$before ? "off + rc / 2" : "rc / 2 - off"}]" \
+            "let tref = $pair_start + (reach + rr / 2 + abs(reach - rr / 2)) / 2" \
+            "let tprobe = tref ${sign} off"]
+    }
+    lappend lines "let tstop = (tref + rr / 2 + tprobe + rc / 2 + abs(tref + rr / 2 - tprobe - rc / 2)) / 2 + $settle" \
+        "let tlast = tstop - [spice_value [dict get $point step]]"
+    return $lines
 }
 
 # Control lines of one bisected point. The loop runs inside ngspice: a relaxed probe first where
 # the outcome is a new value, then both ends of the starting bracket, widened until one end
 # passes and the other fails, then halving to under the tolerance. Every probe echoes its
 # record and sentinel; the records are audited in Tcl (lib/yowl/bisect.tcl).
-proc ::yowl::deck::bisect_point {point case} {
+proc ::yowl::deck::bisect_point {point case edges} {
     set name [dict get $point name]
     set vdd [dict get $case vdd]
     set output [dict get $case output]
     set outcome [dict get $case outcome]
     set change [::yowl::bisect::changes $outcome]
-    set tref [dict get $point tref]
-    set end_at [spice_value [expr {[dict get $point stop] - [dict get $point step]}]]
     set pair_start [spice_value [dict get $point pair_start]]
     set limit_lo [spice_value [dict get $point limit_lo]]
     set limit_hi [spice_value [dict get $point limit_hi]]
@@ -315,18 +354,12 @@ proc ::yowl::deck::bisect_point {point case} {
         ::yowl::util::fail "point $name: unknown start '[dict get $point start]'"
     }
     # the edge whose delay to the output is held to the relaxed value
-    if {[dict get $case carrier] eq "related"} {
-        set carrier [spice_value $tref]
-        set carrier_half [spice_value [expr {[dict get $point rr] / 2}]]
-    } else {
-        set carrier "[spice_value $tref] [expr {[dict get $case sign] < 0 ? "-" : "+"}] off"
-        set carrier_half [spice_value [expr {[dict get $point rc] / 2}]]
-    }
+    set carrier [expr {[dict get $case carrier] eq "related" ? "tref" : "tprobe"}]
+    set carrier_half [expr {[dict get $case carrier] eq "related" ? "rr / 2" : "rc / 2"}]
 
     set lines [list "* point $name: related slew [dict get $point related_slew] ns, constrained slew [dict get $point constrained_slew] ns" \
-        "alterparam rr = [spice_value [dict get $point rr]]" \
-        "alterparam rc = [spice_value [dict get $point rc]]" \
-        "alterparam tref = [spice_value $tref]" \
+        "let rr = [spice_value [dict get $point rr]]" \
+        "let rc = [spice_value [dict get $point rc]]" \
         "let lo = $lo" "let hi = $hi" "let width = [spice_value $window]" \
         "let lo_known = 0" "let floor_hit = 0" "let rel = 0" "let k = 0" "let passed = 0" \
         "let off = 0" "let vstart = 0" "let vend = 0" "let vpeak = 0" "let tend = 0" "let delay = -1" \
@@ -339,35 +372,36 @@ proc ::yowl::deck::bisect_point {point case} {
         "if phase eq 1" "let off = hi" "end" \
         "if phase eq 2" "let off = lo" "end" \
         "if phase eq 3" "let off = (lo + hi) / 2" "end" \
+        {*}[probe_window $point] \
         "let tcarrier = $carrier" "let tfrom = tcarrier - $carrier_half" \
-        "alterparam off = \$&off" "reset" \
-        "tran [spice_value [dict get $point step]] [spice_value [dict get $point stop]] 0 [spice_value [dict get $point step]]"
+        {*}$edges \
+        "tran [spice_value [dict get $point step]] \$&tstop 0 [spice_value [dict get $point step]]"
 
     # read the output
     lappend lines "meas tran yowl_start FIND v($output) AT=$pair_start" \
-        "meas tran yowl_end FIND v($output) AT=$end_at" \
+        "meas tran yowl_end FIND v($output) AT=\$&tlast" \
         "let const.vstart = yowl_start" "let const.vend = yowl_end" "let const.tend = time\[length(time)-1\]"
     set high [spice_value [expr {0.9 * $vdd}]]
     set low [spice_value [expr {0.1 * $vdd}]]
     switch -- $outcome {
         rise {
             lappend lines "let const.delay = -1" "if yowl_end ge $high" \
-                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] RISE=LAST FROM=\$&tfrom TO=$end_at" \
+                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] RISE=LAST FROM=\$&tfrom TO=\$&tlast" \
                 "let const.delay = yowl_cross - const.tcarrier" "end" "destroy all" \
                 "let reached = vend ge $high"
         }
         fall {
             lappend lines "let const.delay = -1" "if yowl_end le $low" \
-                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] FALL=LAST FROM=\$&tfrom TO=$end_at" \
+                "meas tran yowl_cross WHEN v($output)=[spice_value [expr {0.5 * $vdd}]] FALL=LAST FROM=\$&tfrom TO=\$&tlast" \
                 "let const.delay = yowl_cross - const.tcarrier" "end" "destroy all" \
                 "let reached = vend le $low"
         }
         low {
-            lappend lines "meas tran yowl_peak MAX v($output) FROM=$pair_start TO=$end_at" \
+            lappend lines "meas tran yowl_peak MAX v($output) FROM=$pair_start TO=\$&tlast" \
                 "let const.vpeak = yowl_peak" "destroy all" "let passed = vpeak lt $low"
         }
         high {
-            lappend lines "meas tran yowl_peak MIN v($output) FROM=$pair_start TO=$end_at" \
+            lappend lines "meas tran yowl_peak MIN v($output) FROM=$pair_start TO=\$&tlast" \
                 "let const.vpeak = yowl_peak" "destroy all" "let passed = vpeak gt $high"
         }
         default {
@@ -382,7 +416,7 @@ proc ::yowl::deck::bisect_point {point case} {
     }
 
     # the probe's record and sentinel
-    foreach {field vector} [list offset off pass passed start vstart end vend] {
+    foreach {field vector} [list offset off pass passed start vstart end vend stop tstop] {
         lappend lines "echo ${name}_k{\$&k}_$field = \$&$vector"
     }
     lappend lines [expr {$change ? "echo ${name}_k{\$&k}_delay = \$&delay" : "echo ${name}_k{\$&k}_peak = \$&vpeak"}] \
@@ -440,11 +474,10 @@ proc ::yowl::deck::bisect_point {point case} {
     return [list $lines $expected]
 }
 
-proc ::yowl::deck::bisect_deck {context group state output load params sources points} {
+proc ::yowl::deck::bisect_deck {context group state output load sources points} {
     set mapping [dict merge [fields $context] [dict create \
         GROUP $group \
         STATE $state \
-        PARAMS [param_lines $params] \
         SOURCES $sources \
         LOADS "C$output $output 0 [spice_value $load]" \
         POINTS [join $points \n]]]

@@ -100,12 +100,12 @@ proc ::yowl::spice::ended {end stop} {
     return [expr {abs($end - $stop) <= 1e-3 * $stop}]
 }
 
-# A bisection decides its own number of probes. PROBES maps a point to its stop time; the
-# point prints its count, and every probe up to it must have ended at the stop time and, when
-# a log is read, echoed its sentinel (DONE holds the list of sentinels seen). A probe past the
-# count is an error too.
+# A bisection decides its own number of probes, and each probe its own window. PROBES lists the
+# points; each prints its count, and every probe up to it must have printed its stop time, ended
+# there and, when a log is read, echoed its sentinel (DONE holds the list of sentinels seen). A
+# probe past the count is an error too.
 proc ::yowl::spice::probe_sentinels {values probes {done {}}} {
-    dict for {point stop} $probes {
+    foreach point $probes {
         set name [string tolower ${point}_probes]
         if {![dict exists $values $name]} {
             return -code error -errorcode {YOWL} "probe count of $point missing"
@@ -120,11 +120,14 @@ proc ::yowl::spice::probe_sentinels {values probes {done {}}} {
             if {[llength $done] && $label ni [lindex $done 0]} {
                 return -code error -errorcode {YOWL} "sentinel of $label missing"
             }
-            set name [string tolower ${label}_tend]
-            if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
-                return -code error -errorcode {YOWL} "end time of $label missing"
+            foreach field {stop tend} {
+                set name [string tolower ${label}_$field]
+                if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
+                    return -code error -errorcode {YOWL} "$field time of $label missing"
+                }
             }
-            set end [dict get $values $name]
+            set end [dict get $values [string tolower ${label}_tend]]
+            set stop [dict get $values [string tolower ${label}_stop]]
             if {![ended $end $stop]} {
                 return -code error -errorcode {YOWL} "$label stopped at $end, not $stop"
             }

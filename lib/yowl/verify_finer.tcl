@@ -32,6 +32,18 @@ proc ::yowl::verify::finer_value {results label} {
     return $largest
 }
 
+# The written value at a point, by bilinear lookup of the written table as a timing tool reads
+# it, so that a point between grid points checks the grid as well; a point outside the index fails
+proc ::yowl::verify::written_value {written kind related constrained label} {
+    set table [::yowl::constraint::flat_table [dict get $written index_1] [dict get $written index_2] \
+        [dict get $written tables $kind]]
+    set lookup [::yowl::table::lookup $table $related $constrained]
+    if {[llength [dict get $lookup flags]]} {
+        ::yowl::util::fail "$label: outside the written index"
+    }
+    return [dict get $lookup value]
+}
+
 # the largest difference and where it is, from {label difference} pairs
 proc ::yowl::verify::finer_worst {differences} {
     set worst {}
@@ -93,12 +105,7 @@ proc ::yowl::verify::finer {args} {
             if {![dict exists $written tables $kind]} {
                 ::yowl::util::fail "$label: the written group has no $kind"
             }
-            set i [lsearch -real -exact [dict get $written index_1] $related]
-            set j [lsearch -real -exact [dict get $written index_2] $constrained]
-            if {$i < 0 || $j < 0} {
-                ::yowl::util::fail "$label: not a point of the written index"
-            }
-            set value [expr {[lindex [dict get $written tables $kind] $i $j] * 1e-9}]
+            set value [expr {[written_value $written $kind $related $constrained $label] * 1e-9}]
 
             set limits [list [expr {$value - $finer_bound}] [expr {$value + $finer_bound}]]
             set options [dict create header $header step $finer_step tolerance $finer_tolerance \
