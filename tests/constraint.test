@@ -238,6 +238,37 @@ test bisect-deck-1 {a first bracket whose ends both pass stops the run (R11)} -s
     ::yowl::bisect::run [list $job] [list $case]
 } -returnCodes error -match glob -result {*ngspice: p0 error: the lower end 5E-10 of the bracket passes*}
 
+test bisect-deck-2 {a first bracket whose upper end fails stops the run (C7)} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__dfrtp_4]
+    set case [setup_case $setup]
+    set job [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+        [dict create header [dict get $setup header] limits {0 {-1.5e-9 -0.5e-9}}]]
+    ::yowl::bisect::run [list $job] [list $case]
+} -returnCodes error -match glob -result {*ngspice: p0 error: the upper end -5E-10 of the bracket fails*}
+
+# edfxtp_1 hold with D falling where Q must rise, whose D rose in the last precondition phase.
+# Listed miss (review D2): the result keeps drifting by about 0.5 ps for every doubling of the
+# quiet time before the pair, -107.35 ps at 0.6 ns, -108.35 at 2 ns, -108.90 at 4 ns and
+# -109.86 at 16 ns, so no quiet time we can afford reaches a settled value.
+test bisect-quiet-1 {the quiet time before the pair is long enough: 2 ns and 4 ns agree within 0.2 ps} -constraints listedMiss -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__edfxtp_1
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__edfxtp_1]
+    set header [dict get $setup header]
+    set description [dict get $setup description constraints D-hold]
+    set case [lindex [lsearch -inline -index 0 -all [::yowl::constraint::cases D-hold $description $header \
+        [dict get $header nom_voltage] 0.1] fall_constraint] 1 2]
+    set values {}
+    foreach quiet {2e-9 4e-9} {
+        set job [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+            [dict create header $header tolerance 0.05e-12 quiet $quiet]]
+        lappend values [dict get [lindex [::yowl::bisect::run [list $job] [list $case]] 0 0] value]
+    }
+    list [dict get $case outcome] [expr {abs([lindex $values 0] - [lindex $values 1]) <= 0.2e-12}] [lindex $values 0] [lindex $values 1]
+} -match glob -result {rise 1 * *}
+
 # The bisected setup against a second deck of our own that sweeps D in 1 ps steps around it.
 # A swapped edge or sign moves the bisection far from where the sweep turns.
 test bisect-sweep-1 {one setup value against a 1 ps sweep} -setup {

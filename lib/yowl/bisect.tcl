@@ -25,6 +25,11 @@ namespace eval ::yowl::bisect {
     # precondition phases move their inputs with the side slew and wait this long
     variable side_settle 0.6e-9
 
+    # The pair starts this long after the last precondition edge ends, the same for every probe.
+    # An internal node of edfxtp_1 settles slowly after a D edge in the last phase, and its hold
+    # where Q must change moves by about 0.5 ps for each doubling of this time (review D2).
+    variable quiet 2e-9
+
     # A pulse reaches its rail with a 1 ps flat top at the least, so the shortest pulse probed is
     # the full ramp plus 1 ps. Two breakpoints at one time would stop the deck.
     variable flat_top 1e-12
@@ -259,13 +264,15 @@ proc ::yowl::bisect::audit {values point case} {
 
 # Time layout of one point: ramps, where the pair of edges may start, and the offset limits.
 # The window of each probe follows from its own offset (see window).
-proc ::yowl::bisect::layout {case related_slew constrained_slew header} {
+proc ::yowl::bisect::layout {case related_slew constrained_slew header quiet} {
     variable limit
     variable flat_top
     variable relaxed_margin
+    variable side_settle
     set rr [::yowl::edge::ramp [expr {$related_slew * 1e-9}] $header]
     set rc [::yowl::edge::ramp [expr {$constrained_slew * 1e-9}] $header]
-    set layout [dict create rr $rr rc $rc pair_start [dict get $case timeline stop] sign [dict get $case sign]]
+    set pair_start [expr {[dict get $case timeline stop] - $side_settle + $quiet}]
+    set layout [dict create rr $rr rc $rc pair_start $pair_start sign [dict get $case sign]]
     if {[dict get $case sign] eq "pulse"} {
         set floor [expr {max($rr, $rc) + $flat_top}]
         dict set layout limit_lo $floor
@@ -320,7 +327,7 @@ proc ::yowl::bisect::prepare {case timing_type header vdd degrade} {
 proc ::yowl::bisect::job {context case points load label options} {
     set header [dict get $options header]
     set settings {}
-    foreach key {step tolerance window near_window max_probes} {
+    foreach key {step tolerance window near_window max_probes quiet} {
         dict set settings $key [expr {[dict exists $options $key] ? [dict get $options $key] : [set ::yowl::bisect::$key]}]
     }
 
@@ -328,7 +335,7 @@ proc ::yowl::bisect::job {context case points load label options} {
     set number 0
     foreach point $points {
         lassign $point related_slew constrained_slew start
-        set spec [layout $case $related_slew $constrained_slew $header]
+        set spec [layout $case $related_slew $constrained_slew $header [dict get $settings quiet]]
         dict set spec open_ends [expr {[dict exists $options open_ends] && [dict get $options open_ends]}]
         if {[dict exists $options limits]} {
             lassign [dict get $options limits $number] lo hi
