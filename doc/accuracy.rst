@@ -125,18 +125,15 @@ CPU figure and was not run.
 Constraints
 -----------
 
-The constraint figures come from the cold CI run of commit a8e341e (``bash .ci/run``, CI=true, empty HOME, a fresh
-clone with shared/ beside it, 8 cores). That run ended SIGNOFF PASS and then stopped in ``bin/yowl verify histogram``,
-which could not yet read signoff's constraint rows. The remaining steps (histogram, unseen points, finer bisection,
-pending list and gate tests) were then run in the same clone, one command each, with the histogram fix of
-0350760, and all passed.
-A warm build of 0350760 from that run's cache wrote a library identical to it byte for byte, so the tables below are
-those of the later commits too.
+The constraint figures come from the cold CI run of commit 3ca6a2e (``bash .ci/run``, CI=true, empty HOME, a fresh
+clone with shared/ beside it, 8 cores), which was green: 369 unit tests, SIGNOFF PASS, the kit, unseen-point and
+finer gates and the 3 gate tests.
 
 ``signoff run`` judged 24 constraint items, at one grid point each, and passed all of them. For example, dfrtp_4 D
-setup with D falling gives 397.9 ps at 10 ps on CLK and 866 ps on D, and signoff found the cell working at 417.8 ps and
-disturbed at 278.6 ps. The pulse items at 10 ps slew (CLK high 120.2 ps, CLK low 126.1 ps, RESET_B low 249.1 and
-201.5 ps on dfrtp_4) passed the same way, so our pulse definition needs no ``differs`` entry.
+setup with D falling gives 331.7 ps at 26.6 ps on CLK and 658 ps on D, and signoff found the cell working at 348.3 ps
+and disturbed at 232.2 ps. The pulse items at 10 ps slew (CLK high 120.9 ps, CLK low 126.1 ps, RESET_B low 249.8 and
+202.2 ps on dfrtp_4, CLK 200 and 159.8 ps on edfxtp_1) passed the same way, so our pulse definition needs no
+``differs`` entry.
 
 .. list-table::
    :header-rows: 1
@@ -144,64 +141,80 @@ disturbed at 278.6 ps. The pulse items at 10 ps slew (CLK high 120.2 ps, CLK low
    * - Cell
      - Constraint
      - Written range (rise table; fall table)
-     - Worst centre error after refinement
+     - Grid
+     - Worst centre error
    * - dfrtp_4
      - D setup
-     - 10.1 to 152.1 ps; 3.0 to 551.3 ps
-     - 8.89 ps
+     - 10.1 to 152.1 ps; 1.2 to 551.3 ps
+     - 17 by 15
+     - 1.90 ps
    * - dfrtp_4
      - D hold
-     - -112.5 to -4.7 ps; -450.6 to 38.3 ps
-     - 9.65 ps
+     - -112.9 to -3.4 ps; -451.6 to 39.9 ps
+     - 17 by 12
+     - 2.10 ps
    * - dfrtp_4
      - RESET_B recovery
      - -230.3 to 554.7 ps
-     - 24.09 ps
+     - 15 by 17
+     - 2.30 ps
    * - dfrtp_4
      - RESET_B removal
-     - 171.4 to 673.9 ps
-     - 11.87 ps
+     - 171.4 to 674.1 ps
+     - 19 by 13
+     - 2.53 ps
    * - dfrtp_4
      - CLK pulse width (high; low)
      - 118.9 to 2501 ps; 126.1 to 2501 ps
-     - 15.55 ps
+     - 7
+     - 2.27 ps
    * - dfrtp_4
      - RESET_B pulse width (when !CLK; when CLK)
-     - 249.1 to 2501 ps; 201.5 to 2501 ps
-     - 44.95 ps
+     - 249.8 to 2501 ps; 202.2 to 2501 ps
+     - 12
+     - 2.08 ps
    * - edfxtp_1
      - D setup
-     - 51.5 to 251.5 ps; 89.6 to 620.9 ps
-     - 10.37 ps
+     - 50.0 to 251.5 ps; 88.8 to 620.9 ps
+     - 17 by 13
+     - 2.15 ps
    * - edfxtp_1
      - D hold
-     - -215.9 to -36.9 ps; -521.7 to -46.5 ps
-     - 9.68 ps
+     - -215.9 to -35.5 ps; -522.7 to -45.7 ps
+     - 17 by 13
+     - 1.92 ps
    * - edfxtp_1
      - DE setup (when D; when !D)
-     - 53.0 to 243.0 and 65.7 to 553.2 ps; 113.0 to 244.6 and 81.3 to 434.3 ps
-     - 10.11 ps
+     - 51.4 to 243.0 and 64.8 to 553.2 ps; 113.0 to 244.9 and 81.1 to 434.3 ps
+     - 17 by 16
+     - 1.40 ps
    * - edfxtp_1
      - DE hold (when D; when !D)
-     - -239.7 to -50.7 and -535.9 to -58.6 ps; -210.3 to -84.5 and -432.1 to -78.1 ps
-     - 10.19 ps
+     - -239.7 to -47.9 and -535.9 to -57.7 ps; -211.3 to -82.8 and -432.1 to -76.9 ps
+     - 17 by 15
+     - 1.60 ps
    * - edfxtp_1
      - CLK pulse width (high; low)
-     - 194.5 to 2501 ps; 159.8 to 2501 ps
-     - 54.95 ps
+     - 191.6 to 2501 ps; 159.8 to 2501 ps
+     - 8
+     - 1.42 ps
 
 The pulse tables reach 2501 ps because a full-swing pulse at 1.5 ns slew lasts 2.5 ns plus its 1 ps flat top. The
 last column is the largest difference between bilinear lookup of a written table and a bisected grid-cell centre
-after the one refinement round. Every constraint misses the 2.5 ps aim there, and each stands on the pending list.
+after the last refinement round. Every table but one ends within the 2.5 ps aim. dfrtp_4 removal stops after its
+fourth round with one centre 2.53 ps off, inside the 5 ps bound, which is reported as the delay grid reports such
+centres.
 
-``bin/yowl verify finer`` re-bisected the six sample points on the kit's own netlist with a 1 ps step and a 0.05 ps
+``bin/yowl verify finer`` re-bisected the eight sample points on the kit's own netlist with a 1 ps step and a 0.05 ps
 bracket. The differences from the written values were -0.078 ps (dfrtp_4 D setup rise), +0.156 ps (D hold fall),
-+0.156 ps (recovery), -0.898 ps (removal), +0.000 ps (edfxtp_1 D setup fall) and -0.352 ps (D hold rise), all at
-grid points and all within 5 ps. The histogram now prints the constraint rows of signoff's reference CSV beside the
-arc classes, ungated: 469 entries, with a median |own - kit| of 59.2 ps and a largest of 324.7 ps.
++0.156 ps (recovery), -0.898 ps (removal), +0.039 ps (edfxtp_1 D setup fall) and -0.352 ps (D hold rise) at grid
+points, and -0.703 ps (dfrtp_4 D setup fall at 0.136 and 0.721 ns) and +0.039 ps (edfxtp_1 D setup rise at 0.721
+and 0.037 ns) between them, all within 5 ps. The histogram prints the constraint rows of signoff's reference CSV
+beside the arc classes, ungated: 4466 entries, with a median |own - kit| of 53.3 ps and a largest of 324.7 ps.
 
-The constraints took 965 bisections and 8216 probes (8.5 a bisection), and 2121.7 s of ngspice process time
-(2.2 s a bisection) of the 3113.3 s that both cells took in all. The CI job, up to the histogram step where it stopped
-just after ``signoff run``, took 53.7 CPU minutes (3224.9 s user, 66.4 s system) and 684.7 s of wall time, against 25.6 CPU minutes and 517 s for
-the whole job before the constraints. The architecture's budget of about 45 CPU minutes for the constraints of all six
-cells is therefore too small by a wide margin, since two cells take 35 ngspice minutes.
+The constraints took 10541 bisections and 83218 probes (7.9 a bisection), 3815 of the bisections for dfrtp_4 and
+6726 for edfxtp_1. The ngspice process time of that run is not a clean figure, because a second characterisation of
+both cells ran on the same machine for about 17 of its minutes. It printed 1.01 s a bisection for dfrtp_4 and 1.46 s
+for edfxtp_1, and the whole job took 41.7 minutes of wall time and 213 CPU minutes. The architecture's budget of 519
+bisections and 45 CPU minutes for the constraints of all six cells is far too small for tables refined to 2.5 ps
+(review D1).

@@ -170,8 +170,8 @@ range limit. Halving stops under 1 ps, and a point may take at most 24 probes. T
 The loop runs in the deck's control block. The two pins of the pair are piecewise-linear sources whose breakpoints are
 also held in control vectors (``pwl_clk``, ``pwl_d``); before each probe the loop sets the four edge times and
 ``alter``\ s the sources from the vectors, so no probe needs a ``reset``, which re-expands the whole netlist and took
-longer than a 10 ps-step transient. Each probe has its own window: the earlier edge of the pair starts where the
-precondition ends, and the transient stops 1 ns after the later edge ends (``::yowl::bisect::window``, worked out
+longer than a 10 ps-step transient. Each probe has its own window: the earlier edge of the pair starts 2 ns after the
+last precondition edge ends, and the transient stops 1 ns after the later edge ends (``::yowl::bisect::window``, worked out
 again in the deck by ``::yowl::deck::probe_window``). Every probe echoes its offset, its verdict, the output at the
 start and end of the window, the delay or the extreme, its stop time, its end time and a sentinel (``yowl_done
 p3_k7``). A point prints its probe count, and the runner requires every probe up to that count to have its sentinel
@@ -181,6 +181,12 @@ probe is the relaxed one, that the precondition left the output at the old rail,
 every failing one, and that the reported result is the least passing offset with a failing one less than 1 ps below
 it. A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the 10 % limit
 keeps the deck's own verdict, and the final bracket may print wider than 1 ps by the rounding of its two ends.
+
+The quiet time before the pair is the same for every probe, because the result depends on it. After a D edge in the
+last precondition phase an internal node of edfxtp_1 settles slowly, and its hold where Q must change moves by about
+0.5 ps for each doubling of the quiet time (-107.35 ps at 0.6 ns, -108.35 ps at 2 ns, -109.86 ps at 16 ns, at 10 ps
+slews). No affordable quiet time reaches a settled value, so we take 2 ns and keep the test that asks for more as a
+listed miss (``bisect-quiet-1``).
 
 Cases cover the states that change the result. Flop hold is bisected from both earlier Q levels, one keeping its
 value and one that must change, and the larger hold is written. DE of edfxtp_1 matters only while D differs from Q,

@@ -346,21 +346,20 @@ at 1.5 ns clock slew agreed with a 1 ps step within 3.4 ps), the pulse floor, th
      - Fix
      - Covered by
    * - C1
-     - After the one refinement round every constraint table still misses a bisected centre by more than 5 ps, up to
+     - After the one refinement round every constraint table still missed a bisected centre by more than 5 ps, up to
        10.4 ps on the optimistic side (edfxtp_1 D setup rise at 0.658 and 0.188 ns) and 55 ps on the pessimistic side
-       (edfxtp_1 CLK pulse width), and the pending row named neither the groups nor the figures.
+       (edfxtp_1 CLK pulse width).
      - high
-     - Not met. Full refinement is past the CI budget (see C4), so the tables stay written, every value on the grid
-       bisected to 1 ps, and each constraint stands on the pending list by name with its worst centre error.
-     - The ``yowl-constraints:refinement:CELL/NAME`` rows of signoff/pending, from the "refinement stopped" lines
-       of build/reports/CELL.characterise.txt.
+     - Fixed. Probes got about twice as cheap (no ``reset``, a window per probe), which pays for four refinement
+       rounds, and eight for pulse tables. See D1 for the cost.
+     - The round lines of build/reports/CELL.characterise.txt; doc/accuracy.rst, Constraints.
    * - C2
-     - ``verify finer`` samples grid points only, so it cannot see the error between points. A finer bisection at
+     - ``verify finer`` sampled grid points only, so it could not see the error between points. A finer bisection at
        edfxtp_1 D setup rise, 0.658 and 0.188 ns, gave 108.57 ps against 99.24 ps from lookup, 9.3 ps apart.
      - high
-     - Not fixed. The error between points is the figure of C1, measured by the centre bisections of every
-       constraint, and stands on the pending list with it. The finer check stays on the grid, as the plan samples it.
-     - The pending rows of C1.
+     - Fixed. The sample gains one setup per cell between grid points, at one third and two thirds of the kit's
+       log-space intervals, compared with bilinear lookup of the written table.
+     - tests/cases/finer_points.tcl; ``finer-written-1`` in tests/constraint.test; ``gate-finer``.
    * - C3
      - The parabola blamed the related axis of RESET_B removal at (0.0707, 0.0707 ns), 21.4 against 1.12 ps, and no
        column was inserted, yet the next round's centre (0.027, 0.0707) still missed by 6.73 ps. The three-point
@@ -392,8 +391,56 @@ at 1.5 ns clock slew agreed with a 1 ps step within 3.4 ps), the pulse floor, th
      - The relaxed probe sat at the top of the range, so the upper end of a first bracket passed by definition and
        was never judged. A constraint past 1.5 ns would have come back as a value.
      - low
-     - Not fixed. Moving the relaxed probe 1 ns past the range lengthens every probe's window, and in the cold CI
-       run of 6e6926e (stopped after dfrtp_4) a bisection took 4.14 s of ngspice time against 2.17 s in the run of
-       a8e341e. The largest value written is 0.67 ns, under half the 1.5 ns range, and the finer check brackets its
-       points from both ends.
-     - No test. Named in the closing note of the issue.
+     - Fixed. The relaxed probe sits 1 ns past the range. With a window per probe this costs one longer probe, where
+       it had doubled the cost of every probe (4.14 against 2.17 s a bisection, cold CI run of 6e6926e).
+     - ``bisect-deck-2`` in tests/constraint.test.
+
+Review of the probe windows and refinement rounds (D1 to D4)
+-------------------------------------------------------------
+
+The second constraint change dropped ``reset`` from the probes (the pair's sources are altered from control vectors),
+gave each probe its own window, moved the relaxed probe past the range, raised the refinement to four rounds (eight
+for pulse tables) and let ``verify finer`` take points between grid points. One reviewer with no part in it read the
+diff against the plan and ran decks on a copy under /tmp. Altering a PWL without ``reset`` gave the same crossings as
+fresh decks within 0.001 ps over 8 probes, and 62 bisections over all 14 dfrtp_4 cases agreed with the old decks
+except the hold cases where Q must change (D2). No fault was found in the windows of setup, hold, recovery, removal
+and pulse probes at either sign of offset, in six-digit printing, in the round caps or in the off-grid lookup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Four rounds take the constraints from about 370 to 3815 bisections on dfrtp_4, and 6726 on edfxtp_1, against
+       the plan's 519 for six cells. On a 2-core machine CI would miss 60 minutes.
+     - high
+     - Not fixed in the method. The cost is measured and reported (doc/accuracy.rst, Constraints). CI runs on this
+       machine's 8 cores, where the cold run of 3ca6a2e took 41.7 minutes while sharing the machine with a second
+       characterisation. The budget of dlxtn_1 and dlclkp_2 must be measured before they join CI.
+     - The cost lines of build/reports/CELL.characterise.txt; the wall time of the CI run.
+   * - D2
+     - The pair started 0.6 ns after the last precondition edge. edfxtp_1 D hold fall where Q must rise, whose D rose in
+       the last phase, moved by 0.7 to 1.5 ps against a later start, and ``verify finer`` uses the same layout so cannot
+       see it.
+     - medium
+     - The pair starts 2 ns after the last precondition edge, the same for every probe. The result keeps drifting by
+       about 0.5 ps for every doubling of that time (-107.35 ps at 0.6 ns, -108.35 at 2 ns, -109.86 at 16 ns), which no
+       affordable quiet time settles.
+     - ``bisect-quiet-1`` in tests/constraint.test, a listed miss.
+   * - D3
+     - The pending rows of the refinement were removed before a cold run of edfxtp_1 had shown its tables within the
+       bound, and the accuracy report and rows C1, C2 and C7 still described one round.
+     - low
+     - The cold CI run of 3ca6a2e refined every table of both cells within 2.5 ps but dfrtp_4 removal (2.53 ps, inside
+       5 ps). The report and the rows were updated from it.
+     - doc/accuracy.rst, Constraints.
+   * - D4
+     - No test covered the fix of C7: a first bracket whose upper end fails.
+     - low
+     - Test added.
+     - ``bisect-deck-2`` in tests/constraint.test.
