@@ -91,6 +91,7 @@ verify-ci: ci-lib
 	$(YOWL) verify histogram
 	$(YOWL) verify unseen $(CI_CELLS)
 	$(YOWL) verify finer $(CI_CELLS)
+	$(YOWL) verify leakage $(CI_CELLS)
 
 signoff: lib
 	$(SIGNOFF) run signoff/yowl-full.toml

@@ -30,6 +30,22 @@ arcs {
     }
 }
 
+# Leakage states: Q is written by a clock edge with D at its value, CLK moves to its level next
+# and the other inputs after it. Each storage node's level is given as a function of the state.
+leakage {
+    state Q
+    write {init {CLK 0 D @Q RESET_B 1} phases {{CLK 1}}}
+    order {CLK}
+    unreachable {!RESET_B&Q}
+    nodes {
+        Q          Q
+        a_1108_47# Q
+        a_1283_21# !Q
+        a_761_289# (CLK&Q)|(!CLK&D)
+        a_543_47#  !((CLK&Q)|(!CLK&D))
+    }
+}
+
 # Each case is one bisected table: a precondition, then the related edge and the constrained
 # edge, and the outcome the output must show. Hold starts from both earlier Q levels.
 constraints {

@@ -19,6 +19,22 @@ arcs {
     }
 }
 
+# Leakage states: Q is written by a clock edge with D at its value, CLK moves to its level next
+# and the other inputs after it. The master follows the enable mux while CLK is low.
+leakage {
+    state Q
+    write {init {CLK 0 D @Q DE 1} phases {{CLK 1}}}
+    order {CLK}
+    unreachable 0
+    nodes {
+        Q          Q
+        a_791_264# Q
+        a_1591_413# !Q
+        a_1150_159# (CLK&Q)|(!CLK&((D&DE)|(Q&!DE)))
+        a_986_413# !((CLK&Q)|(!CLK&((D&DE)|(Q&!DE))))
+    }
+}
+
 # Each case is one bisected table: a precondition, then the related edge and the constrained
 # edge, and the outcome the output must show. D hold starts from both earlier Q levels; DE
 # matters only while D differs from Q, so its cases hold D at either level against the other Q.

@@ -215,6 +215,41 @@ bracket, starting 5 ps either side of the value in the written Liberty file. Bot
 ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it
 and misses, and the largest case inside the bracket must lie within 5 ps of the written value.
 
+Leakage
+-------
+
+Leakage is written for every reachable combination of the inputs and the stored value, with a ``when`` such as
+``CLK&!D&RESET_B&Q`` (the inputs in the description's order, then the output that carries the stored value).
+The cell description's ``leakage`` section names the stored value, a write sequence with ``@Q`` for its level, the
+pins that move to their level first, an ``unreachable`` expression and every storage node with its level as a
+function of the state. For dfrtp_4 it reads:
+
+.. code-block:: tcl
+
+   leakage {
+       state Q
+       write {init {CLK 0 D @Q RESET_B 1} phases {{CLK 1}}}
+       order {CLK}
+       unreachable {!RESET_B&Q}
+       nodes {Q Q a_1108_47# Q a_1283_21# !Q a_761_289# (CLK&Q)|(!CLK&D) a_543_47# !((CLK&Q)|(!CLK&D))}
+   }
+
+Each state takes two ngspice runs. The first writes the state: the clock edge stores Q with D at its level, the
+clock moves to the state's level, the other inputs follow, and after 2 ns every node of the cell is read. The second
+holds the state's levels as DC sources and runs ``.op`` with ``.nodeset`` on every node from the first run's values
+and gmin 1e-15. signoff's own ``.op`` at its configured gmin read 75 to 83 pW for dfrtp_4 states that are 17 to
+29 pW at 1e-15, so the gmin conductances would outweigh the leakage. The leakage is the power of
+every DC source, -V I summed over the supplies and the inputs. The storage nodes are read back after the write and
+after ``.op``, and a node more than 10 % of VDD from the level its expression gives stops the cell, so a state that
+the sequence did not reach is never written (review R7). States the ``unreachable`` expression selects (dfrtp_4 with
+RESET_B low and Q high) are not simulated and the build report lists them. cell_leakage_power is the mean of the
+states. A transient average is never used, because stack nodes take hundreds of microseconds to settle (R2).
+
+``bin/yowl verify leakage`` checks every state of the written Liberty file against a fresh ``.op`` on the kit's own
+netlist, with ``.nodeset`` on the storage nodes only, at the levels the state gives, so it does not start from the
+characterisation's node voltages. Each state must agree within 5 % or 1 pW, whichever is larger. The check also
+requires the written states to be exactly the reachable ones and cell_leakage_power to be their mean.
+
 Tables file
 -----------
 
@@ -252,9 +287,12 @@ match its indices is refused, whoever reads it.
      - per arc and for the pins, the SHA-256 of the measurement code, the deck templates and the cell description
        that made it. A file whose digests differ was partly rewritten by ``--arc`` after a code change, and it is
        refused, because the cell must be characterised whole again
-   * - leakage_power, cell_leakage_power, internal_power
-     - power, not built yet
-     - the writer refuses these sections while they hold anything, because it cannot write them yet
+   * - leakage_power, cell_leakage_power
+     - leakage
+     - one ``{when W value V}`` per reachable state and their mean, in the header's leakage_power_unit (nW)
+   * - internal_power
+     - not built yet
+     - the writer refuses the section while it holds anything, because it cannot write it yet
 
 A timing group's ``tables`` holds cell_rise, rise_transition, cell_fall and fall_transition for a delay arc, or
 rise_constraint and fall_constraint for a constraint (setup, hold, recovery, removal and min_pulse_width groups

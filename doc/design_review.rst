@@ -31,8 +31,10 @@ First review (R1 to R16)
      - Leakage read as a transient average was 10 to 86 times too high, because stack nodes settle over hundreds of
        microseconds.
      - high
-     - Write each state with a short transient, then ``.op`` with ``.nodeset`` and gmin 1e-15.
-     - Not built. Pending ``yowl-power:leakage`` and ``yowl-power:dc_leakage``.
+     - Write each state with a short transient, then ``.op`` with ``.nodeset`` from its final node voltages and gmin
+       1e-15 (lib/yowl/leakage.tcl, templates/leakage.sp).
+     - ``bin/yowl verify leakage`` against a fresh ``.op`` on the kit netlist (``gate-leakage``); ``leakage-op-2``
+       in tests/leakage.test, a resistor cell against a hand calculation.
    * - R3
      - Yosys mapped the counter without the clock gate or the enable flop.
      - medium
@@ -59,9 +61,10 @@ First review (R1 to R16)
    * - R7
      - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low) would be simulated as if they existed.
      - medium
-     - Only reachable states are simulated, the storage nodes are read back, and the health rule lists the
-       excluded ones.
-     - Not built. Pending ``yowl-power:leakage``.
+     - Only reachable states are simulated, the storage nodes are read back after the write and after ``.op``, and
+       the build report lists the excluded ones. The health rule that lists them is not built yet.
+     - ``leakage-states-1``, ``leakage-states-2``, ``leakage-readback-1`` and ``leakage-readback-2`` in
+       tests/leakage.test; the health rule stands pending as ``yowl-health:written``.
    * - R8
      - A reversed voltage list passes as a falling waveform when a check reads the voltages from the group itself.
      - high

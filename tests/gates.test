@@ -25,4 +25,8 @@ test gate-finer {setup, hold, recovery and removal within 5 ps of a finer bisect
     verdict finer.txt {^verdict (PASS|FAIL.*)$}
 } -result PASS
 
+test gate-leakage {every leakage state within 5 % or 1 pW of a fresh DC run} -body {
+    verdict leakage.txt {^verdict (PASS|FAIL.*)$}
+} -result PASS
+
 cleanupTests

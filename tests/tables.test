@@ -92,8 +92,21 @@ test tables-groups-1 {groups come arc by arc in file order} -body {
 } -result {rising_edge clear setup_rising hold_rising min_pulse_width}
 
 test tables-write-1 {a power section that no writer takes yet stops the writer} -body {
-    ::yowl::liberty::cell_text [dict replace $flop leakage_power {{when !CLK value 1.2}}] templates
-} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: no writer takes the leakage_power section yet}
+    ::yowl::liberty::cell_text [dict replace $flop internal_power {{related_pin CLK}}] templates
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: no writer takes the internal_power section yet}
+
+test tables-leakage-1 {leakage states are written with their mean, each value then when} -body {
+    set text [::yowl::liberty::cell_text [dict replace $flop leakage_power {{when !CLK&!Q value 0.0248} {when CLK&!Q value 0.0206}} \
+        cell_leakage_power 0.0227] templates]
+    list [lsearch -inline [split $text \n] {*cell_leakage_power*}] [regexp -all {leakage_power \(\) \{\n +value : 0.0248;\n +when : "!CLK&!Q";} $text]
+} -result {{        cell_leakage_power : 0.0227;} 1}
+
+test tables-leakage-2 {leakage without its mean, a state written twice or a value that is not positive fails} -body {
+    set one [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 1}}]} unpaired]
+    set two [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 1} {when !CLK value 2}} cell_leakage_power 1.5]} twice]
+    set three [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 0}} cell_leakage_power 1]} zero]
+    list $one $unpaired $two $twice $three $zero
+} -result {1 {sky130_fd_sc_hd__dfrtp_4: leakage_power and cell_leakage_power must come together} 1 {sky130_fd_sc_hd__dfrtp_4: leakage_power when !CLK is written twice} 1 {sky130_fd_sc_hd__dfrtp_4: leakage_power when !CLK is '0', not a positive number}}
 
 test tables-write-2 {an empty power section is allowed} -body {
     expr {[::yowl::liberty::cell_text [dict replace $flop internal_power {}] first] eq [::yowl::liberty::cell_text $flop second]}

@@ -70,6 +70,16 @@ proc ::yowl::characterise::characterise {cell arc} {
             dict set tables report $name [dict get $measured report]
         }
     }
+    if {$arc eq "" && [dict exists $description leakage]} {
+        set leakage [::yowl::leakage::measure $setup]
+        set scale [::yowl::leakage::unit_scale [dict get $setup header leakage_power_unit]]
+        dict set tables leakage_power [lmap state [dict get $leakage states] {
+            dict create when [dict get $state when] value [expr {[dict get $state value] / $scale}]
+        }]
+        dict set tables cell_leakage_power [expr {[dict get $leakage cell_leakage_power] / $scale}]
+        dict set tables code_digest leakage [dict get $setup digest]
+        dict set tables report leakage [dict get $leakage report]
+    }
     dict set tables pins [output_pins $description $tables]
 
     ::yowl::tables::write $path $tables "bin/yowl characterise"

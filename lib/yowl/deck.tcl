@@ -34,10 +34,12 @@ proc ::yowl::deck::context {cell header models netlist ports} {
     }
 
     set supplies {}
+    set voltages {}
     set voltage_map [dict get $header voltage_map]
     foreach port $ports {
         if {[dict exists $voltage_map $port]} {
             lappend supplies "V$port $port 0 [dict get $voltage_map $port]"
+            dict set voltages $port [dict get $voltage_map $port]
         }
     }
     if {[llength $supplies] != 4} {
@@ -55,7 +57,8 @@ proc ::yowl::deck::context {cell header models netlist ports} {
         SUPPLIES [join $supplies \n] \
         PORTS $ports \
         vdd $vdd \
-        supply_ports [dict keys $voltage_map]]
+        supply_ports [dict keys $voltage_map] \
+        supply_voltages $voltages]
 }
 
 # phase start times and PWL breakpoints of one stimulus sequence
@@ -175,7 +178,7 @@ proc ::yowl::deck::sentinel {name} {
 }
 
 proc ::yowl::deck::fields {context} {
-    return [dict remove $context vdd supply_ports]
+    return [dict remove $context vdd supply_ports supply_voltages]
 }
 
 proc ::yowl::deck::load_param {pin} {
@@ -482,4 +485,17 @@ proc ::yowl::deck::bisect_deck {context group state output load sources points} 
         LOADS "C$output $output 0 [spice_value $load]" \
         POINTS [join $points \n]]]
     return [render [template bisect] $mapping]
+}
+
+# Leakage decks: PASS is write (a transient) or op
+
+proc ::yowl::deck::leakage_deck {context state pass options sources nodesets analysis} {
+    set mapping [dict merge [fields $context] [dict create \
+        STATE $state \
+        PASS $pass \
+        OPTIONS $options \
+        SOURCES $sources \
+        NODESETS $nodesets \
+        ANALYSIS [join $analysis \n]]]
+    return [render [template leakage] $mapping]
 }

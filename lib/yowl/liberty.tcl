@@ -259,6 +259,17 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         }
     }
 
+    # leakage
+    if {[dict exists $tables leakage_power]} {
+        append text "        cell_leakage_power : [format_value [dict get $tables cell_leakage_power]];\n"
+        foreach state [dict get $tables leakage_power] {
+            append text "        leakage_power () \{\n"
+            append text "            value : [format_value [dict get $state value]];\n"
+            append text "            when : \"[dict get $state when]\";\n"
+            append text "        \}\n"
+        }
+    }
+
     # supplies
     dict for {name attributes} $pg_pins {
         append text "        pg_pin (\"$name\") \{\n"

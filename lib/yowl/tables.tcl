@@ -19,7 +19,7 @@ namespace eval ::yowl::tables {
     }
 
     # power sections are named here so that their measurements have a place, but no writer takes them yet
-    variable unwritten {leakage_power cell_leakage_power internal_power}
+    variable unwritten {internal_power}
 
     # table kinds in the order they are written, with their template prefix and variables
     variable table_kinds {
@@ -136,7 +136,43 @@ proc ::yowl::tables::check {tables} {
     check_pins $cell $tables
     check_storage $cell $tables
     check_timing $cell $tables [llength $levels]
+    check_leakage $cell $tables
     check_digest $cell $tables
+}
+
+# leakage_power: one {when W value V} a state, in the library's leakage_power_unit, with their
+# mean as cell_leakage_power
+proc ::yowl::tables::check_leakage {cell tables} {
+    set present [lmap key {leakage_power cell_leakage_power} {dict exists $tables $key}]
+    if {$present eq {0 0}} {
+        return
+    }
+    if {$present ne {1 1}} {
+        fail "$cell: leakage_power and cell_leakage_power must come together"
+    }
+    set states [dict get $tables leakage_power]
+    if {[catch {llength $states}] || [llength $states] == 0} {
+        fail "$cell: leakage_power holds no state"
+    }
+    set seen {}
+    foreach state $states {
+        if {![is_dict $state] || [lsort [dict keys $state]] ne {value when}} {
+            fail "$cell: a leakage_power state is not {when W value V}"
+        }
+        set when [dict get $state when]
+        check_text "$cell leakage_power" when $when
+        if {$when in $seen} {
+            fail "$cell: leakage_power when $when is written twice"
+        }
+        lappend seen $when
+        if {![finite [dict get $state value]] || [dict get $state value] <= 0} {
+            fail "$cell: leakage_power when $when is '[dict get $state value]', not a positive number"
+        }
+    }
+    set mean [dict get $tables cell_leakage_power]
+    if {![finite $mean] || $mean <= 0} {
+        fail "$cell: cell_leakage_power '$mean' is not a positive number"
+    }
 }
 
 # one code for every arc, so a file that --arc rewrote in part after a code change is refused

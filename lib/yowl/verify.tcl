@@ -7,7 +7,7 @@ namespace eval ::yowl::verify {
 
 proc ::yowl::verify::main {args} {
     if {[llength $args] == 0} {
-        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|pending FILE"
+        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|pending FILE"
     }
     set what [lindex $args 0]
     set rest [lrange $args 1 end]
@@ -21,7 +21,8 @@ proc ::yowl::verify::main {args} {
         }
         histogram -
         unseen -
-        finer {
+        finer -
+        leakage {
             if {[info commands ::yowl::verify::$what] eq ""} {
                 ::yowl::util::fail "verify $what is not available:" \
                     "::yowl::verify::$what is not defined (lib/yowl/verify_$what.tcl not loaded)"
@@ -30,7 +31,7 @@ proc ::yowl::verify::main {args} {
         }
         default {
             ::yowl::util::fail "unknown verify subcommand '$what'," \
-                "expected histogram, unseen, finer or pending"
+                "expected histogram, unseen, finer, leakage or pending"
         }
     }
 }

@@ -8,8 +8,8 @@ SHA-256 of its deck text, and writes one tables file per cell. A separate stage 
 file as a one-cell Liberty file, and make merges those into the library.
 
 The library is being built up in steps. The current build characterises sky130_fd_sc_hd__dfrtp_4 and
-sky130_fd_sc_hd__edfxtp_1 with their delay arcs, pin capacitance and constraints (setup, hold,
-recovery, removal and pulse width, found by bisection inside ngspice). Everything of the specification
+sky130_fd_sc_hd__edfxtp_1 with their delay arcs, pin capacitance, constraints (setup, hold,
+recovery, removal and pulse width, found by bisection inside ngspice) and state-dependent leakage. Everything of the specification
 that is not built yet stands in the pending list, signoff/pending, one row each with its reason.
 
 ## Running it
