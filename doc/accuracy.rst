@@ -218,3 +218,138 @@ both cells ran on the same machine for about 17 of its minutes. It printed 1.01 
 for edfxtp_1, and the whole job took 41.7 minutes of wall time and 213 CPU minutes. The architecture's budget of 519
 bisections and 45 CPU minutes for the constraints of all six cells is far too small for tables refined to 2.5 ps
 (review D1).
+
+Leakage
+-------
+
+The leakage figures come from the cold CI run of commit 10c640a (``bash .ci/run``, CI=true, empty HOME, a fresh clone
+with shared/ beside it, 8 cores), which was green and took 37.7 minutes of wall time and 224 CPU minutes with
+nothing else running on the machine. dfrtp_4 has 12 reachable states and 4 excluded ones (RESET_B low with Q high),
+with cell_leakage_power 23.47 pW. edfxtp_1 has all 16 states, with cell_leakage_power 15.73 pW. ``bin/yowl verify
+leakage`` solved every state again on the kit's netlist with ``.nodeset`` on the storage nodes only, and every state
+agreed within 0.001 pW, far inside 5 % or 1 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - State (when)
+     - Written (pW)
+     - Fresh DC run (pW)
+   * - dfrtp_4
+     - ``!CLK&!D&!RESET_B&!Q``
+     - 24.805
+     - 24.805
+   * - dfrtp_4
+     - ``!CLK&!D&RESET_B&!Q``
+     - 24.838
+     - 24.838
+   * - dfrtp_4
+     - ``!CLK&!D&RESET_B&Q``
+     - 18.829
+     - 18.829
+   * - dfrtp_4
+     - ``!CLK&D&!RESET_B&!Q``
+     - 26.408
+     - 26.408
+   * - dfrtp_4
+     - ``!CLK&D&RESET_B&!Q``
+     - 26.440
+     - 26.440
+   * - dfrtp_4
+     - ``!CLK&D&RESET_B&Q``
+     - 20.278
+     - 20.277
+   * - dfrtp_4
+     - ``CLK&!D&!RESET_B&!Q``
+     - 20.618
+     - 20.618
+   * - dfrtp_4
+     - ``CLK&!D&RESET_B&!Q``
+     - 20.672
+     - 20.672
+   * - dfrtp_4
+     - ``CLK&!D&RESET_B&Q``
+     - 16.600
+     - 16.600
+   * - dfrtp_4
+     - ``CLK&D&!RESET_B&!Q``
+     - 28.740
+     - 28.740
+   * - dfrtp_4
+     - ``CLK&D&RESET_B&!Q``
+     - 28.794
+     - 28.794
+   * - dfrtp_4
+     - ``CLK&D&RESET_B&Q``
+     - 24.567
+     - 24.567
+   * - edfxtp_1
+     - ``!CLK&!D&!DE&!Q``
+     - 11.079
+     - 11.079
+   * - edfxtp_1
+     - ``!CLK&!D&!DE&Q``
+     - 14.455
+     - 14.455
+   * - edfxtp_1
+     - ``!CLK&!D&DE&!Q``
+     - 13.606
+     - 13.606
+   * - edfxtp_1
+     - ``!CLK&!D&DE&Q``
+     - 12.762
+     - 12.762
+   * - edfxtp_1
+     - ``!CLK&D&!DE&!Q``
+     - 11.139
+     - 11.139
+   * - edfxtp_1
+     - ``!CLK&D&!DE&Q``
+     - 16.864
+     - 16.864
+   * - edfxtp_1
+     - ``!CLK&D&DE&!Q``
+     - 17.936
+     - 17.936
+   * - edfxtp_1
+     - ``!CLK&D&DE&Q``
+     - 19.392
+     - 19.392
+   * - edfxtp_1
+     - ``CLK&!D&!DE&!Q``
+     - 11.138
+     - 11.138
+   * - edfxtp_1
+     - ``CLK&!D&!DE&Q``
+     - 18.680
+     - 18.680
+   * - edfxtp_1
+     - ``CLK&!D&DE&!Q``
+     - 13.665
+     - 13.665
+   * - edfxtp_1
+     - ``CLK&!D&DE&Q``
+     - 14.622
+     - 14.622
+   * - edfxtp_1
+     - ``CLK&D&!DE&!Q``
+     - 11.197
+     - 11.197
+   * - edfxtp_1
+     - ``CLK&D&!DE&Q``
+     - 21.089
+     - 21.090
+   * - edfxtp_1
+     - ``CLK&D&DE&!Q``
+     - 20.464
+     - 20.464
+   * - edfxtp_1
+     - ``CLK&D&DE&Q``
+     - 23.616
+     - 23.616
+
+``signoff run`` judged three states of each cell within its factor of 1.35 and passed them. At gmin 1e-15 its own runs
+gave the written values to 0.01 pW, and at its configured gmin 58 to 83 pW, three to five times the written values.
+The kit's tables hold 7.0 to 13.5 pW for the same dfrtp_4 states, 0.30 to 0.56 times ours. signoff does not hold
+leakage to the kit, and we have not found which currents the kit's figures leave out.

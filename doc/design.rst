@@ -250,6 +250,25 @@ netlist, with ``.nodeset`` on the storage nodes only, at the levels the state gi
 characterisation's node voltages. Each state must agree within 5 % or 1 pW, whichever is larger. The check also
 requires the written states to be exactly the reachable ones and cell_leakage_power to be their mean.
 
+Internal power
+--------------
+
+Internal power comes from the same transients as the delays. Each measured edge also integrates the current of
+every supply above 0 V (VPWR and VPB) over its phase, from the related edge's start to one step before the next phase,
+and the energy is -V times that charge, summed. On a rising output the load's C V2 comes off, because the supply
+charges the load with it. The cell's leakage over the window comes off every edge; at about 20 pW over a few ns it
+is below 1e-7 pJ, far under the energies of 1e-3 to 1e-1 pJ. An internal_power group on the output sits beside each
+timing group, with the same related_pin, when and index, and with the energy of the same side state that the timing
+group keeps, so rise_power and fall_power of CLK to Q are the slowest state's. Values are in pJ, the header's
+capacitive_load_unit times voltage_unit squared, under a ``power_lut_template``.
+
+An input's internal power is the energy of an edge that changes no output. Every reachable leakage state is written
+as for leakage, and the input then moves to its other level and back, each edge with 1 ns to settle, at every slew of
+the output's delay index. A state counts for that input when every output stays within 10 % of one rail over both
+edges. The input's rise_power and fall_power are the mean over the states that count, with no ``when``. The supplies'
+energy is taken as for outputs, so the charge the input source puts into the pin is not included, as it is the
+driver's.
+
 Tables file
 -----------
 
@@ -291,8 +310,9 @@ match its indices is refused, whoever reads it.
      - leakage
      - one ``{when W value V}`` per reachable state and their mean, in the header's leakage_power_unit (nW)
    * - internal_power
-     - not built yet
-     - the writer refuses the section while it holds anything, because it cannot write it yet
+     - edge points and input toggles
+     - per arc, one group for each timing group (pin, related_pin, when, index_1, index_2 and rise_power and
+       fall_power in pJ), and under ``inputs`` one group per input pin on its slews alone
 
 A timing group's ``tables`` holds cell_rise, rise_transition, cell_fall and fall_transition for a delay arc, or
 rise_constraint and fall_constraint for a constraint (setup, hold, recovery, removal and min_pulse_width groups

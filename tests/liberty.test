@@ -435,9 +435,10 @@ test liberty-check-29 {a related pin that the cell lacks fails} -body {
     ::yowl::tables::check [arc_set $flop 0 related_pin CK]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CK to Q (rising_edge): related_pin CK is not a pin of the cell}
 
-test liberty-check-30 {an unknown table kind fails} -body {
-    ::yowl::tables::check [arc_set $flop 0 tables rise_power {{1 2 3} {1 2 3} {1 2 3}}]
-} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_power: unknown table kind}
+test liberty-check-30 {an unknown table kind, or a power table in a timing group, fails} -body {
+    list [catch {::yowl::tables::check [arc_set $flop 0 tables rise_energy {{1 2 3} {1 2 3} {1 2 3}}]} unknown] $unknown \
+        [catch {::yowl::tables::check [arc_set $flop 0 tables rise_power {{1 2 3} {1 2 3} {1 2 3}}]} power] $power
+} -result {1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_energy: unknown table kind} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (rising_edge) table rise_power: timing_type rising_edge does not take a power table}}
 
 test liberty-check-31 {a delay table on an input fails} -body {
     ::yowl::tables::check [arc_set $flop 0 pin D]

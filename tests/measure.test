@@ -12,19 +12,19 @@ set header {
 }
 
 proc edge {delay {transition 0.05}} {
-    return [dict create delay $delay transition $transition waveform {}]
+    return [dict create delay $delay transition $transition waveform {} energy 0.01 window 1.0]
 }
 
 # slowest side state
 test measure-slowest-1 {the slower state wins, first order} -body {
     set picked [::yowl::side::slowest [list [dict create fall [edge 0.30 0.05]] [dict create fall [edge 0.31 0.04]]]]
     dict get $picked fall
-} -result {delay 0.31 transition 0.04 waveform {}}
+} -result {delay 0.31 transition 0.04 waveform {} energy 0.01 window 1.0}
 
 test measure-slowest-2 {the slower state wins, other order} -body {
     set picked [::yowl::side::slowest [list [dict create fall [edge 0.31 0.04]] [dict create fall [edge 0.30 0.05]]]]
     dict get $picked fall
-} -result {delay 0.31 transition 0.04 waveform {}}
+} -result {delay 0.31 transition 0.04 waveform {} energy 0.01 window 1.0}
 
 test measure-slowest-3 {each edge takes its own slowest state} -body {
     set picked [::yowl::side::slowest [list \

@@ -5,6 +5,7 @@ package require yowl
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set flop [::yowl::util::read_dict [file join $cases liberty dfrtp_4.tcl]]
+set header [::yowl::util::read_dict [file join $cases liberty header.tcl]]
 set scratch [file join [::tcltest::temporaryDirectory] tables-[pid]]
 
 # CLK to Q of the case flop with two crossing times an entry (at 0.2 and 0.8 of VDD)
@@ -91,22 +92,22 @@ test tables-groups-1 {groups come arc by arc in file order} -body {
     lmap group [::yowl::tables::groups $flop] {dict get $group timing_type}
 } -result {rising_edge clear setup_rising hold_rising min_pulse_width}
 
-test tables-write-1 {a power section that no writer takes yet stops the writer} -body {
-    ::yowl::liberty::cell_text [dict replace $flop internal_power {{related_pin CLK}}] templates
-} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: no writer takes the internal_power section yet}
+test tables-power-1 {internal power is written on its output with related_pin, when and a power_lut_template} -body {
+    set power {CLK-Q {{pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01}
+        tables {rise_power {{0.011 0.012} {0.013 0.014}} fall_power {{0.021 0.022} {0.023 0.024}}}}}}
+    set templates {}
+    set text [::yowl::liberty::cell_text [dict replace $flop internal_power $power] templates]
+    list [regexp {internal_power \(\) \{\n +related_pin : "CLK";\n +when : "RESET_B";\n +rise_power \("pwr_dfrtp_4_2x2"\)} $text] \
+        [regexp {values \("0.021, 0.022", \\\n +"0.023, 0.024"\)} $text] \
+        [regexp {power_lut_template \("pwr_dfrtp_4_2x2"\)} [::yowl::liberty::header_text $header yowl $templates]]
+} -result {1 1 1}
 
-test tables-leakage-1 {leakage states are written with their mean, each value then when} -body {
-    set text [::yowl::liberty::cell_text [dict replace $flop leakage_power {{when !CLK&!Q value 0.0248} {when CLK&!Q value 0.0206}} \
-        cell_leakage_power 0.0227] templates]
-    list [lsearch -inline [split $text \n] {*cell_leakage_power*}] [regexp -all {leakage_power \(\) \{\n +value : 0.0248;\n +when : "!CLK&!Q";} $text]
-} -result {{        cell_leakage_power : 0.0227;} 1}
-
-test tables-leakage-2 {leakage without its mean, a state written twice or a value that is not positive fails} -body {
-    set one [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 1}}]} unpaired]
-    set two [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 1} {when !CLK value 2}} cell_leakage_power 1.5]} twice]
-    set three [catch {::yowl::tables::check [dict replace $flop leakage_power {{when !CLK value 0}} cell_leakage_power 1]} zero]
-    list $one $unpaired $two $twice $three $zero
-} -result {1 {sky130_fd_sc_hd__dfrtp_4: leakage_power and cell_leakage_power must come together} 1 {sky130_fd_sc_hd__dfrtp_4: leakage_power when !CLK is written twice} 1 {sky130_fd_sc_hd__dfrtp_4: leakage_power when !CLK is '0', not a positive number}}
+test tables-power-2 {internal power on an input, of an arc with no timing, or with a short row fails} -body {
+    set group {pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01} tables {rise_power {{1 2} {3 4}}}}
+    list [catch {::yowl::tables::check [dict replace $flop internal_power [list CLK-Q [list [dict replace $group pin D]]]]} input] $input \
+        [catch {::yowl::tables::check [dict replace $flop internal_power [list X [list $group]]]} arc] $arc \
+        [catch {::yowl::tables::check [dict replace $flop internal_power [list CLK-Q [list [dict replace $group tables {rise_power {{1 2} {3}}}]]]]} short] $short
+} -result {1 {sky130_fd_sc_hd__dfrtp_4 pin D internal_power of CLK-Q: D is not an output} 1 {sky130_fd_sc_hd__dfrtp_4: internal_power of X, which has no timing groups} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q internal_power of CLK-Q table rise_power: row 2 has 1 entries for 2 index entries}}
 
 test tables-write-2 {an empty power section is allowed} -body {
     expr {[::yowl::liberty::cell_text [dict replace $flop internal_power {}] first] eq [::yowl::liberty::cell_text $flop second]}

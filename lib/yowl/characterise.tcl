@@ -53,12 +53,35 @@ proc ::yowl::characterise::characterise {cell arc} {
         dict set tables code_digest pins [dict get $setup digest]
     }
 
+    # leakage first, since internal power takes it off each edge's energy
+    if {$arc eq "" && [dict exists $description leakage]} {
+        set leakage [::yowl::leakage::measure $setup]
+        set scale [::yowl::leakage::unit_scale [dict get $setup header leakage_power_unit]]
+        dict set tables leakage_power [lmap state [dict get $leakage states] {
+            dict create when [dict get $state when] value [expr {[dict get $state value] / $scale}]
+        }]
+        dict set tables cell_leakage_power [expr {[dict get $leakage cell_leakage_power] / $scale}]
+        dict set tables code_digest leakage [dict get $setup digest]
+        dict set tables report leakage [dict get $leakage report]
+    }
+    if {![dict exists $tables cell_leakage_power]} {
+        fail "$cell: no cell_leakage_power to take off the edge energies"
+    }
+    set leakage_watts [expr {[dict get $tables cell_leakage_power] \
+        * [::yowl::leakage::unit_scale [dict get $setup header leakage_power_unit]]}]
+    if {$arc eq ""} {
+        lassign [::yowl::power::inputs $setup $leakage_watts] groups lines
+        dict set tables internal_power inputs $groups
+        dict set tables report inputs $lines
+    }
+
     dict for {name arc_description} $arcs {
         set indices [dict get $setup facts indices [dict get $arc_description pin]]
         set result [::yowl::refine::arc [dict get $setup context] [dict get $setup header] $arc_description \
             [dict get $indices index_1] [dict get $indices index_2] [dict get $setup label]]
         set groups [::yowl::side::timing_groups $arc_description $result]
-        dict set tables timing $name $groups
+        dict set tables internal_power $name [lmap group $groups {::yowl::power::group $group $leakage_watts}]
+        dict set tables timing $name [lmap group $groups {dict remove $group power}]
         dict set tables code_digest $name [dict get $setup digest]
         dict set tables report $name [concat [dict get $result report] [list [expr {[llength $groups] > 1 \
             ? "side states differ by more than the arc bound: one group per state" : "slowest side state kept"}]]]
@@ -69,16 +92,6 @@ proc ::yowl::characterise::characterise {cell arc} {
             dict set tables code_digest $name [dict get $setup digest]
             dict set tables report $name [dict get $measured report]
         }
-    }
-    if {$arc eq "" && [dict exists $description leakage]} {
-        set leakage [::yowl::leakage::measure $setup]
-        set scale [::yowl::leakage::unit_scale [dict get $setup header leakage_power_unit]]
-        dict set tables leakage_power [lmap state [dict get $leakage states] {
-            dict create when [dict get $state when] value [expr {[dict get $state value] / $scale}]
-        }]
-        dict set tables cell_leakage_power [expr {[dict get $leakage cell_leakage_power] / $scale}]
-        dict set tables code_digest leakage [dict get $setup digest]
-        dict set tables report leakage [dict get $leakage report]
     }
     dict set tables pins [output_pins $description $tables]
 

@@ -141,7 +141,7 @@ proc ::yowl::deck::alter_lines {params} {
 
 # one transient of an edge deck, with its crossings and sentinel
 # returns {control-lines expected-names}
-proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd} {
+proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd supplies} {
     set lines [alter_lines $params]
     lappend lines reset
     set stop [dict get $timeline stop]
@@ -166,6 +166,12 @@ proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd}
         # one step short of the phase end, because the last phase ends at tstop, just past the last time point
         lappend lines "meas tran $measure_name FIND v($pin) AT=[spice_value [expr {$to - $step}]]"
         lappend names $measure_name
+        # charge from each supply over the phase, for the edge's energy
+        foreach supply $supplies {
+            set measure_name ${name}_e${edge}_q_[string tolower $supply]
+            lappend lines "meas tran $measure_name INTEG i(v[string tolower $supply]) FROM=[spice_value $from] TO=[spice_value [expr {$to - $step}]]"
+            lappend names $measure_name
+        }
         incr edge
     }
     lappend lines {*}[sentinel $name]

@@ -84,6 +84,37 @@ proc ::yowl::edge::record {crossings start_in direction levels derate} {
     return [dict create delay $delay transition [expr {$span / $derate}] waveform $waveform]
 }
 
+# supplies that deliver energy: name -> volts, those above 0 V
+proc ::yowl::edge::supplies {context} {
+    set supplies {}
+    dict for {port volts} [dict get $context supply_voltages] {
+        if {$volts > 0} {
+            dict set supplies $port $volts
+        }
+    }
+    return $supplies
+}
+
+# Energy of one edge in pJ: what the supplies delivered over its phase (WINDOW ns), less the
+# load's C V2 where the output rises, since the load takes that from the supply. Leakage over
+# the window comes off later, once the cell's leakage is known.
+proc ::yowl::edge::energy {values prefix supplies direction load vdd window} {
+    set energy 0.0
+    dict for {supply volts} $supplies {
+        set key ${prefix}_q_[string tolower $supply]
+        if {![dict exists $values $key] || ![finite [dict get $values $key]]} {
+            fail "$prefix: no charge from V$supply"
+        }
+        # the source current is into its + node, so a delivering supply integrates negative
+        set energy [expr {$energy - $volts * [dict get $values $key] * 1e12}]
+    }
+    set supplied $energy
+    if {$direction eq "rise"} {
+        set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    return [dict create supplied $supplied energy $energy window $window]
+}
+
 # a measured output must end past its 95 % crossing before the next phase starts
 proc ::yowl::edge::settled {direction final vdd} {
     if {$direction eq "rise"} {
@@ -161,7 +192,8 @@ proc ::yowl::edge::jobs {context header arc state points size label} {
             lassign [::yowl::deck::sources $timeline $vdd] sources params
             dict set params [::yowl::deck::load_param $pin] [expr {[dict get $point load] * 1e-12}]
             set name p$number
-            lassign [::yowl::deck::edge_point $name $timeline $params [dict get $point step] $normalized_voltage $vdd] lines names
+            lassign [::yowl::deck::edge_point $name $timeline $params [dict get $point step] $normalized_voltage $vdd \
+                [dict keys [supplies $context]]] lines names
             lappend control {*}$lines
             lappend expected {*}$names
             dict set sentinels $name [dict get $timeline stop]
@@ -171,7 +203,8 @@ proc ::yowl::edge::jobs {context header arc state points size label} {
         # the deck's own .param lines take the last point's values, since each point sets its own
         set deck [::yowl::deck::edge_deck $context $related-$pin [dict get $state label] $pin $params $sources $control]
         lappend jobs [dict create deck $deck expected $expected sentinels $sentinels \
-            label "$label $related-$pin [dict get $state label]" points $chunk timelines $timelines]
+            label "$label $related-$pin [dict get $state label]" points $chunk timelines $timelines \
+            supplies [supplies $context]]
     }
     return $jobs
 }
@@ -202,7 +235,10 @@ proc ::yowl::edge::results {jobs results header} {
                 if {[dict exists $record $direction]} {
                     fail "[dict get $job label] measures two $direction edges"
                 }
-                dict set record $direction [record $crossings [expr {$start + $ramp / 2.0}] $direction $levels $derate]
+                set edge_record [record $crossings [expr {$start + $ramp / 2.0}] $direction $levels $derate]
+                set stop [lindex [dict get $timeline starts] [expr {$phase + 1}]]
+                dict set record $direction [dict merge $edge_record [energy $values ${name}_e$edge [dict get $job supplies] \
+                    $direction [dict get $point load] $vdd [expr {($stop - [dict get $point step] - $start) * 1e9}]]]
                 incr edge
             }
             lappend records $record

@@ -151,7 +151,8 @@ proc ::yowl::liberty::header_text {header libname templates} {
     # templates
     foreach name [lsort [dict keys $templates]] {
         set template [dict get $templates $name]
-        append text "    lu_table_template (\"$name\") \{\n"
+        set kind [expr {[dict exists $template power] ? "power_lut_template" : "lu_table_template"}]
+        append text "    $kind (\"$name\") \{\n"
         foreach axis {1 2} {
             if {[dict exists $template variable_$axis]} {
                 append text "        variable_$axis : \"[dict get $template variable_$axis]\";\n"
@@ -185,6 +186,10 @@ proc ::yowl::liberty::template_for {templates_var cell kind index_1 index_2} {
     lassign [dict get $table_kinds $kind variables] variable_1 variable_2
 
     set template [dict create variable_1 $variable_1]
+    # a power table's template is a power_lut_template
+    if {[dict get $table_kinds $kind class] eq "power"} {
+        set template [dict create power 1 variable_1 $variable_1]
+    }
     if {[llength $index_2] > 0} {
         dict set template variable_2 $variable_2
     }
@@ -243,11 +248,6 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         set templates {}
     }
     ::yowl::tables::check $tables
-    foreach section $::yowl::tables::unwritten {
-        if {[dict exists $tables $section] && [llength [dict get $tables $section]] > 0} {
-            fail "[dict get $tables cell]: no writer takes the $section section yet"
-        }
-    }
     set cell [dict get $tables cell]
     set pins [dict get $tables pins]
 
@@ -350,6 +350,37 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
                 append text [table_text $kind $template $index_1 $index_2 [dict get $group_tables $kind]]
             }
             append text "            \}\n"
+        }
+
+        # internal power
+        if {[dict exists $tables internal_power]} {
+            dict for {arc power_groups} [dict get $tables internal_power] {
+                foreach group $power_groups {
+                    if {[dict get $group pin] ne $pin} {
+                        continue
+                    }
+                    set where "$cell pin $pin internal_power of $arc"
+                    set index_1 [index_text $where index_1 [dict get $group index_1]]
+                    set index_2 {}
+                    if {[llength [dict get $group index_2]]} {
+                        set index_2 [index_text $where index_2 [dict get $group index_2]]
+                    }
+                    append text "            internal_power () \{\n"
+                    if {[dict get $group related_pin] ne ""} {
+                        append text "                related_pin : \"[dict get $group related_pin]\";\n"
+                    }
+                    if {[dict get $group when] ne "1"} {
+                        append text "                when : \"[dict get $group when]\";\n"
+                    }
+                    foreach kind {rise_power fall_power} {
+                        if {[dict exists $group tables $kind]} {
+                            set template [template_for templates $cell $kind $index_1 $index_2]
+                            append text [table_text $kind $template $index_1 $index_2 [dict get $group tables $kind]]
+                        }
+                    }
+                    append text "            \}\n"
+                }
+            }
         }
         append text "        \}\n"
     }

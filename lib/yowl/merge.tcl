@@ -52,7 +52,8 @@ proc ::yowl::merge::parse_library {path} {
         set body [join $body \n]
 
         switch -- $group {
-            lu_table_template {
+            lu_table_template -
+            power_lut_template {
                 if {$section eq "cells"} {
                     fail "$at: template after the cells"
                 }

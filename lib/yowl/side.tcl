@@ -219,7 +219,9 @@ proc ::yowl::side::sdf_condition {when} {
     return [string map {& " && " | " || "} $when]
 }
 
-# timing groups of one measured arc, in the tables file's form
+# timing groups of one measured arc, in the tables file's form; each carries under power the
+# energy (pJ, load C V2 taken off) and window (ns) of its edges, which characterise moves to
+# the internal_power section
 proc ::yowl::side::timing_groups {arc result} {
     set slews [dict get $result slews]
     set loads [dict get $result loads]
@@ -230,6 +232,7 @@ proc ::yowl::side::timing_groups {arc result} {
         set when [conjoin [dict get $arc when] [dict get $group label]]
         set tables {}
         set waveforms {}
+        set power {}
         foreach slew $slews {
             set rows {}
             foreach load $loads {
@@ -241,11 +244,15 @@ proc ::yowl::side::timing_groups {arc result} {
                     dict lappend rows cell_$direction [dict get $edge delay]
                     dict lappend rows ${direction}_transition [dict get $edge transition]
                     dict lappend rows ${direction}_waveform [dict get $edge waveform]
+                    dict lappend rows ${direction}_power [dict get $edge energy]
+                    dict lappend rows ${direction}_window [dict get $edge window]
                 }
             }
             dict for {name row} $rows {
                 if {[regexp {^(rise|fall)_waveform$} $name -> direction]} {
                     dict lappend waveforms ${direction}_transition $row
+                } elseif {[regexp {_(power|window)$} $name]} {
+                    dict lappend power $name $row
                 } else {
                     dict lappend tables $name $row
                 }
@@ -255,7 +262,7 @@ proc ::yowl::side::timing_groups {arc result} {
             pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
             timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
             when $when sdf_cond [sdf_condition $when] \
-            index_1 $slews index_2 $loads tables $tables ecsm_waveform $waveforms]
+            index_1 $slews index_2 $loads tables $tables ecsm_waveform $waveforms power $power]
     }
     return $timing
 }

@@ -18,9 +18,6 @@ namespace eval ::yowl::tables {
             removal_rising removal_falling min_pulse_width}
     }
 
-    # power sections are named here so that their measurements have a place, but no writer takes them yet
-    variable unwritten {internal_power}
-
     # table kinds in the order they are written, with their template prefix and variables
     variable table_kinds {
         cell_rise       {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
@@ -29,6 +26,8 @@ namespace eval ::yowl::tables {
         fall_transition {class delay prefix del variables {input_net_transition total_output_net_capacitance}}
         rise_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
         fall_constraint {class constraint prefix vio variables {related_pin_transition constrained_pin_transition}}
+        rise_power      {class power prefix pwr variables {input_transition_time total_output_net_capacitance}}
+        fall_power      {class power prefix pwr variables {input_transition_time total_output_net_capacitance}}
     }
 
     variable storage_keys {
@@ -137,7 +136,61 @@ proc ::yowl::tables::check {tables} {
     check_storage $cell $tables
     check_timing $cell $tables [llength $levels]
     check_leakage $cell $tables
+    check_power $cell $tables
     check_digest $cell $tables
+}
+
+# internal_power: per arc, one group a timing group, with rise_power and fall_power in pJ on
+# the timing group's index; under inputs, one group an input pin on its slews alone
+proc ::yowl::tables::check_power {cell tables} {
+    if {![dict exists $tables internal_power]} {
+        return
+    }
+    set power [dict get $tables internal_power]
+    if {![is_dict $power]} {
+        fail "$cell: internal_power is not a dict of arcs"
+    }
+    set pins [dict get $tables pins]
+    dict for {arc groups} $power {
+        set input [expr {$arc eq "inputs"}]
+        if {!$input && ![dict exists $tables timing $arc]} {
+            fail "$cell: internal_power of $arc, which has no timing groups"
+        }
+        foreach group $groups {
+            if {![is_dict $group] || [lsort [dict keys $group]] ne {index_1 index_2 pin related_pin tables when}} {
+                fail "$cell: an internal_power group of $arc is not {pin related_pin when index_1 index_2 tables}"
+            }
+            set pin [dict get $group pin]
+            set where "$cell pin $pin internal_power of $arc"
+            set direction [expr {$input ? "input" : "output"}]
+            if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne $direction} {
+                fail "$where: $pin is not an $direction"
+            }
+            set related [dict get $group related_pin]
+            if {$input} {
+                if {$related ne "" || [dict get $group index_2] ne ""} {
+                    fail "$where: an input's internal power has neither related_pin nor index_2"
+                }
+            } elseif {![dict exists $pins $related] || [dict get $pins $related direction] ne "input"} {
+                fail "$where: related_pin $related is not an input"
+            }
+            check_text $where when [dict get $group when]
+            set group_tables [dict get $group tables]
+            if {![is_dict $group_tables] || ![dict size $group_tables]} {
+                fail "$where: tables are empty or not a dict"
+            }
+            check_index $where index_1 [dict get $group index_1] 1
+            if {!$input} {
+                check_index $where index_2 [dict get $group index_2] 0
+            }
+            dict for {kind values} $group_tables {
+                if {$kind ni {rise_power fall_power}} {
+                    fail "$where: $kind is not a power table"
+                }
+                check_values "$where table $kind" $kind $values [dict get $group index_1] [dict get $group index_2] 0
+            }
+        }
+    }
 }
 
 # leakage_power: one {when W value V} a state, in the library's leakage_power_unit, with their
@@ -374,7 +427,7 @@ proc ::yowl::tables::check_group {cell pins group levels} {
             fail "$at: unknown table kind"
         }
         set class [dict get $table_kinds $kind class]
-        if {[dict get $group timing_type] ni [dict get $timing_types $class]} {
+        if {![dict exists $timing_types $class] || [dict get $group timing_type] ni [dict get $timing_types $class]} {
             fail "$at: timing_type [dict get $group timing_type] does not take a $class table"
         }
         set direction [dict get $pins $pin direction]
