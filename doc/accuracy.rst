@@ -215,7 +215,10 @@ beside the arc classes, ungated: 4466 entries, with a median |own - kit| of 53.3
 The constraints took 10541 bisections and 83218 probes (7.9 a bisection), 3815 of the bisections for dfrtp_4 and
 6726 for edfxtp_1. The ngspice process time of that run is not a clean figure, because a second characterisation of
 both cells ran on the same machine for about 17 of its minutes. It printed 1.01 s a bisection for dfrtp_4 and 1.46 s
-for edfxtp_1, and the whole job took 41.7 minutes of wall time and 213 CPU minutes. The architecture's budget of 519
+for edfxtp_1, and the whole job took 41.7 minutes of wall time and 213 CPU minutes. The cold CI run of 10c640a, alone
+on the machine and with the same constraint decks, printed 0.88 to 1.01 s a bisection for the tables of dfrtp_4 and
+1.11 s for those of edfxtp_1. Before the 2 ns quiet time (review D2), a build of 5468991 in the working copy printed
+0.46 to 0.54 s a bisection for the dfrtp_4 tables. The architecture's budget of 519
 bisections and 45 CPU minutes for the constraints of all six cells is far too small for tables refined to 2.5 ps
 (review D1).
 

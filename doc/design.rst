@@ -264,10 +264,17 @@ capacitive_load_unit times voltage_unit squared, under a ``power_lut_template``.
 
 An input's internal power is the energy of an edge that changes no output. Every reachable leakage state is written
 as for leakage, and the input then moves to its other level and back, each edge with 1 ns to settle, at every slew of
-the output's delay index. A state counts for that input when every output stays within 10 % of one rail over both
-edges. The input's rise_power and fall_power are the mean over the states that count, with no ``when``. The supplies'
-energy is taken as for outputs, so the charge the input source puts into the pin is not included, as it is the
-driver's.
+the output's delay index. Not every state counts. A clock or an asynchronous control (the pins of the storage
+group's clear and preset) counts in every state, and the other pins skip states where clear or preset is asserted,
+since there the master fights the reset on every edge (17.3 to 17.6 fJ a CLK edge of dfrtp_4 against 6.5 to 11.3 fJ,
+review P2). A data pin counts only where its edge moves a storage node by the description's expressions: while the
+master is closed a D edge costs little, and its cost comes at the next clock edge, which no table holds (review P1).
+Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
+input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
+the charge the input source puts into the pin is not included, as it is the driver's.
+
+An output group holds the whole event, clock buffers included, as the kit's own tables do. A tool that adds the clock
+pin's internal power on every clock edge, as OpenSTA does, counts the buffers twice when Q switches (review P3).
 
 Tables file
 -----------

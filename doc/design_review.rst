@@ -424,7 +424,9 @@ and pulse probes at either sign of offset, in six-digit printing, in the round c
      - high
      - Not fixed in the method. The cost is measured and reported (doc/accuracy.rst, Constraints). CI runs on this
        machine's 8 cores, where the cold run of 3ca6a2e took 41.7 minutes while sharing the machine with a second
-       characterisation. The budget of dlxtn_1 and dlclkp_2 must be measured before they join CI.
+       characterisation, and that of 10c640a 37.7 minutes and 224 CPU minutes alone. The 2 ns quiet time of D2
+       roughly doubled the cost of a probe. dlxtn_1 and dlclkp_2 cannot join CI within 60 minutes until the
+       constraint cost comes down, for example with one grid per table kind or cheaper probes.
      - The cost lines of build/reports/CELL.characterise.txt; the wall time of the CI run.
    * - D2
      - The pair started 0.6 ns after the last precondition edge. edfxtp_1 D hold fall where Q must rise, whose D rose in
@@ -447,3 +449,43 @@ and pulse probes at either sign of offset, in six-digit printing, in the round c
      - low
      - Test added.
      - ``bisect-deck-2`` in tests/constraint.test.
+
+Review of leakage and internal power (P1 to P3)
+-----------------------------------------------
+
+Leakage (commit 10c640a) and internal power (commit fbf52c0) were reviewed by one reviewer with no part in them, who
+traced every storage-node expression of dfrtp_4 and edfxtp_1 through the netlists for every state, checked the signs
+and units of every energy and power, the energy windows of 1929 table edges, the Liberty syntax with OpenSTA, and
+ran one deck of its own. No fault was found in the leakage states, the write sequences, the DC check or the windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - dfrtp_4 D power was the mean over states with CLK high as well as low. With CLK high a D edge costs little and
+       the master switches at the next CLK fall, 18.44 against 10.58 fJ, which no table held. D was written at 10.19 fJ
+       a rise and fall against 18.37 fJ a pair in a deck with D changing while CLK is high and low.
+     - high
+     - A data pin counts only the states where its edge moves a storage node (``::yowl::power::counts``). D is
+       now 18.34 fJ a pair, and signoff's own run gives 18.09 fJ.
+     - ``power-counts-1`` in tests/power.test; signoff's energy item of D.
+   * - P2
+     - dfrtp_4 CLK power averaged in the states with RESET_B low, where each clock edge costs 17.3 to 17.6 fJ, and was
+       written 25 % above a clock-only run with RESET_B high (21.78 against 17.34 fJ).
+     - medium
+     - Pins other than clear and preset skip states where either is asserted. CLK is now 17.44 fJ, signoff's run
+       17.83 fJ.
+     - ``power-counts-1``; signoff's energy item of CLK.
+   * - P3
+     - The CLK to Q groups hold the whole event, clock buffers included, and OpenSTA adds CLK's own power on every
+       clock edge, so a CLK rise that switches Q is charged 40.1 fJ against 30.7 fJ simulated.
+     - low
+     - Not changed. The kit's own tables follow the same convention, and signoff's energy item of Q (63.46 against
+       63.33 fJ) judges it this way. doc/design.rst, Internal power, states it.
+     - No test.

@@ -44,6 +44,13 @@ test power-inputs-2 {an output counts as still within 10 % of one rail, just ins
         [catch {::yowl::power::quiet {p0_q_max 1.8} p0 Q 1.8} message] $message
 } -result {1 0 1 0 1 {p0: no min of Q}}
 
+test power-counts-1 {D counts only while the master follows it, CLK and RESET_B in every state, none while cleared} -body {
+    set flop [::yowl::cells::load sky130_fd_sc_hd__dfrtp_4]
+    list [::yowl::power::counts $flop D {CLK 0 D 1 RESET_B 1 Q 0}] [::yowl::power::counts $flop D {CLK 1 D 1 RESET_B 1 Q 0}] \
+        [::yowl::power::counts $flop CLK {CLK 1 D 1 RESET_B 1 Q 1}] [::yowl::power::counts $flop CLK {CLK 1 D 1 RESET_B 0 Q 0}] \
+        [::yowl::power::counts $flop RESET_B {CLK 1 D 1 RESET_B 0 Q 0}]
+} -result {1 0 1 0 1}
+
 # Two conductances in place of the cell, never on together, charge and discharge a plain 0.5 pF
 # load: on the rise the supply delivers C V2 = 0.5 pF * 1.8 V * 1.8 V = 1.62 pJ, on the fall
 # nothing. An ideal switch steps its current within one time step, which the integral

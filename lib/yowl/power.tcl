@@ -33,9 +33,9 @@ proc ::yowl::power::group {timing leakage} {
         index_1 [dict get $timing index_1] index_2 [dict get $timing index_2] tables $tables]
 }
 
-# Input pins: each pin toggles (to the other level and back) in every reachable state of the
-# cell, at every slew of the pin's index. A state counts for the pin when no output leaves its
-# rail over either edge; the pin's rise_power and fall_power are the mean over those states.
+# Input pins: each pin toggles (to the other level and back) in the reachable states of the cell
+# that count for it, at every slew of the output's index. A state is kept when no output leaves
+# its rail over either edge; the pin's rise_power and fall_power are the mean over those states.
 proc ::yowl::power::input_points {setup pin} {
     set description [dict get $setup description]
     set leakage [dict get $description leakage]
@@ -145,6 +145,40 @@ proc ::yowl::power::state_mean {states direction} {
     return [lmap sum $sums {expr {$sum / [llength $states]}}]
 }
 
+# Whether a state gives PIN its power. A clock or an asynchronous control counts in every state,
+# and other pins skip the states where clear or preset is asserted, which fight the storage on
+# every edge and are no normal operation. A data pin counts only where its edge moves a storage
+# node: while the storage is closed the edge costs little, and its real cost comes at the next
+# clock edge, where no table would hold it.
+proc ::yowl::power::counts {description pin levels} {
+    set storage [dict get $description storage]
+    set controls {}
+    foreach key {clear preset} {
+        if {[dict exists $storage $key]} {
+            lappend controls [dict get $storage $key]
+        }
+    }
+    set control_pins [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [join $controls " "]]
+    if {$pin in $control_pins} {
+        return 1
+    }
+    foreach expression $controls {
+        if {[::yowl::leakage::evaluate $expression $levels]} {
+            return 0
+        }
+    }
+    if {$pin in [dict get $description clocks]} {
+        return 1
+    }
+    set flipped [dict replace $levels $pin [expr {![dict get $levels $pin]}]]
+    dict for {node expression} [dict get $description leakage nodes] {
+        if {[::yowl::leakage::evaluate $expression $levels] != [::yowl::leakage::evaluate $expression $flipped]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # internal_power groups of every input: {pin related_pin {} when 1 index_1 slews index_2 {} tables}
 proc ::yowl::power::inputs {setup leakage} {
     set description [dict get $setup description]
@@ -155,6 +189,9 @@ proc ::yowl::power::inputs {setup leakage} {
         set slews [dict get $setup facts indices [lindex [dict get $description outputs] 0] index_1]
         foreach entry [input_points $setup $pin] {
             lassign $entry state sequence first
+            if {![counts $description $pin [dict get $state levels]]} {
+                continue
+            }
             lappend jobs [input_job $setup $pin $state $sequence $slews [dict get $setup label]]
             lappend owners [list $pin $first $slews]
         }
