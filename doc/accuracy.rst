@@ -356,3 +356,63 @@ agreed within 0.001 pW, far inside 5 % or 1 pW.
 gave the written values to 0.01 pW, and at its configured gmin 58 to 83 pW, three to five times the written values.
 The kit's tables hold 7.0 to 13.5 pW for the same dfrtp_4 states, 0.30 to 0.56 times ours. signoff does not hold
 leakage to the kit, and we have not found which currents the kit's figures leave out.
+
+The cold CI run of 05511d2, which added internal power, wrote the same leakage values and its DC check gave the same
+figures.
+
+Internal power
+--------------
+
+The internal power figures come from the cold CI run of commit 05511d2 (``bash .ci/run``, CI=true, empty HOME, a
+fresh clone with shared/ beside it, 8 cores, nothing else running), which was green: 396 unit tests, SIGNOFF PASS
+with 70 arcs items, the kit, unseen-point, finer and leakage gates and the 4 gate tests. It took 43.2 minutes of wall
+time and 257 CPU minutes, 6.5 minutes more than the run of 10c640a, for the energy measures in every edge deck and
+the input toggles. ``signoff run`` compares each pin's rise plus fall energy at 10 ps slew and 0.5 fF with its own
+run and passed every item:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin (related pin)
+     - Written rise plus fall (fJ)
+     - signoff's ngspice run (fJ)
+   * - dfrtp_4
+     - Q (CLK, when RESET_B)
+     - 63.46
+     - 63.33
+   * - dfrtp_4
+     - CLK
+     - 17.44
+     - 17.83
+   * - dfrtp_4
+     - D
+     - 18.34
+     - 18.09
+   * - dfrtp_4
+     - RESET_B
+     - 0.2039
+     - 0.02417
+   * - edfxtp_1
+     - Q (CLK, when DE)
+     - 40.88
+     - 40.82
+   * - edfxtp_1
+     - CLK
+     - 17.44
+     - 17.52
+   * - edfxtp_1
+     - D
+     - 23.95
+     - -0.35 to 24.55
+   * - edfxtp_1
+     - DE
+     - 31.46
+     - 6.08 to 32.03
+
+RESET_B of dfrtp_4 toggles with Q low, where its rise returns charge to VPWR and its fall takes about as much, so its
+sum is a small difference of two edges of about 2.7 fJ each, and the factor of 8 between the two figures is
+0.18 fJ. signoff gives a range where its states differ; our D and DE of edfxtp_1 count only the states where the
+master follows the pin (design.rst, Internal power), which sit at the top of that range. The energy of a delay run
+was compared with a hand calculation (``power-hand-1`` in tests/power.test): a 0.5 pF load charged from the supply
+takes C V2 = 1.62 pJ, and the edge energy came within 1 % of it.
