@@ -453,10 +453,13 @@ and pulse probes at either sign of offset, in six-digit printing, in the round c
 Review of leakage and internal power (P1 to P3)
 -----------------------------------------------
 
-Leakage (commit 10c640a) and internal power (commit fbf52c0) were reviewed by one reviewer with no part in them, who
-traced every storage-node expression of dfrtp_4 and edfxtp_1 through the netlists for every state, checked the signs
-and units of every energy and power, the energy windows of 1929 table edges, the Liberty syntax with OpenSTA, and
-ran one deck of its own. No fault was found in the leakage states, the write sequences, the DC check or the windows.
+Leakage (commit 10c640a) and internal power (commit fbf52c0) were reviewed by one reviewer with no part in them. The
+reviewer traced the storage-node expressions of dfrtp_4 and edfxtp_1 through the netlists for their 12 and 16 states.
+It checked the signs and units of the energies and powers, the energy windows of 1929 table edges from the run logs,
+and the Liberty syntax with OpenSTA, and ran one deck of its own. It found no fault in the leakage states, the write
+sequences or the windows. It noted that the DC check reuses the characterisation's ``op_job`` and ``power``, so a
+fault in those would pass it. It did not check other cells or corners, the ``--arc`` path after a netlist edit,
+``merge.tcl`` with a template name two libraries share, or input energies above 10 ps slew.
 
 .. list-table::
    :header-rows: 1
