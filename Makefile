@@ -19,13 +19,13 @@ TEMPLATES  := $(wildcard templates/*.sp)
 # no other list names counts as measurement code, so a new measurement kind is never left out.
 CODE        := $(wildcard lib/yowl/*.tcl) $(YOWL)
 PACKAGE     := lib/yowl/yowl.tcl lib/yowl/pkgIndex.tcl lib/yowl/util.tcl $(YOWL)
-KIT_ONLY    := lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/models.tcl
+KIT_ONLY    := lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/liberty_header.tcl lib/yowl/models.tcl
 WRITER_ONLY := lib/yowl/liberty.tcl
 MERGE_ONLY  := lib/yowl/merge.tcl
 CHECK_ONLY  := $(wildcard lib/yowl/verify*.tcl)
 KIT_CODE     := $(PACKAGE) $(KIT_ONLY)
 MEASURE_CODE := $(filter-out $(KIT_ONLY) $(WRITER_ONLY) $(MERGE_ONLY) $(CHECK_ONLY),$(CODE))
-WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl $(WRITER_ONLY)
+WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl lib/yowl/tables_check.tcl $(WRITER_ONLY)
 MERGE_CODE   := $(PACKAGE) $(MERGE_ONLY)
 
 cell_tables = $(patsubst %,build/tables/%.tcl,$(1))

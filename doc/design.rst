@@ -40,9 +40,10 @@ writer reads nothing else of the characterisation.
 The measurement code is split by kind. lib/yowl/edge.tcl plans, batches and reads the edge points,
 lib/yowl/refine.tcl refines the grid, lib/yowl/side.tcl knows the side states and how a ``when`` maps to
 them, lib/yowl/pincap.tcl measures pin capacitance, and lib/yowl/characterise.tcl calls them in that
-order. Deck text is built in lib/yowl/deck.tcl only. The kit reader (lib/yowl/kit.tcl) uses the Liberty
-reader (lib/yowl/liberty_reader.tcl, which also reads a whole library into a tree of groups) and the model
-digest (lib/yowl/models.tcl).
+order. Deck text is built in lib/yowl/deck.tcl, except the control block of the bisection decks, which sits beside
+its audit in lib/yowl/bisect_deck.tcl. The kit reader (lib/yowl/kit.tcl) uses the kit-header scan
+(lib/yowl/liberty_header.tcl), the Liberty reader (lib/yowl/liberty_reader.tcl, which reads a whole library into a
+tree of groups) and the model digest (lib/yowl/models.tcl).
 
 Cell descriptions
 -----------------
@@ -101,9 +102,15 @@ Grid refinement
 
 The grid starts from the kit's own index of the cell (7 slews by 7 loads). Every grid cell's log-space centre is
 simulated, and its delay, transition and eleven waveform crossings are compared with bilinear lookup of the tables
-that will be written, which is linear in the raw index as OpenSTA does it. Where a centre misses by more than half the
-arc bound (2.5 % or 1 ps, whichever is larger), a row and a column are inserted through that centre. This repeats at
-most three times. If a centre still misses the full bound after the last round, the cell stops and nothing is
+that will be written, which is linear in the raw index as OpenSTA does it. A centre within half the arc bound (2.5 %
+or 1 ps, whichever is larger) passes. For a centre that misses, the four edge midpoints of its grid cell are
+simulated in a second batch of the same round and compared with the lookup along each edge, against half the centre
+aim (1.25 % or 0.5 ps). A miss on the slew edges inserts a row through the centre, and one on the load edges a
+column. A cell whose centre misses while all four edges pass gains both, because its error is a cross term or a
+kink along the diagonal (review K3). An edge midpoint is a grid point of the row or column it would add, so it is
+kept and never simulated again, and the centre of a grid cell that no new row or column splits is not simulated
+again either. lib/yowl/refine.tcl holds this rule once, and the constraint grids use the same code. This repeats at
+most three times, and the last round simulates no edge midpoints, because nothing is added after it. If a centre still misses the full bound after the last round, the cell stops and nothing is
 written for it. On the CI sample, CLK to Q of both flops passes in the first round, and RESET_B to Q of dfrtp_4 needs
 more rows and columns because its fall transition bends at light loads and slow slews.
 
@@ -158,28 +165,62 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
      - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
        with a MAX or MIN measure
 
-The relaxed delay is the first probe of a point, 1 ns past the top of the offset range (2.5 ns, or the shortest
-pulse plus 2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). A case holds
-one table, and one deck holds the points of that table in order, so each point can start from its neighbour's result.
-The first point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first round start 64 ps
-either side of a neighbour's value, and refinement points start 16 ps either side of their bilinear estimate. Both ends
-of every starting bracket are probed and a failing end is moved out by a doubling step until the bracket holds one
-passing and one failing end. A first bracket that does not bracket is an error, and so is a bracket that reaches the
-range limit. Halving stops under 1 ps, and a point may take at most 24 probes. The result is the least passing offset.
+The relaxed delay comes from a probe 1 ns past the top of the offset range (2.5 ns, or the shortest pulse plus
+2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). One relaxed probe serves
+every point of a deck whose carrying edge has the same slew: the clock for a flop, or the pulse's second edge. The
+first such point runs it and the others reuse its delay. Each point prints the point whose relaxed probe it used
+(``p5_relaxed_from = 2``), and the audit checks that the two carrying slews match and that the delays agree. A latch
+whose delay runs from D will key the probe on the D slew, because the kit's D to Q fall of dlxtn_1 moves from 198 to
+534 ps over the D slews (review K2).
 
-The loop runs in the deck's control block. The two pins of the pair are piecewise-linear sources whose breakpoints are
-also held in control vectors (``pwl_clk``, ``pwl_d``); before each probe the loop sets the four edge times and
-``alter``\ s the sources from the vectors, so no probe needs a ``reset``, which re-expands the whole netlist and took
-longer than a 10 ps-step transient. Each probe has its own window: the earlier edge of the pair starts 2 ns after the
-last precondition edge ends, and the transient stops 1 ns after the later edge ends (``::yowl::bisect::window``, worked out
-again in the deck by ``::yowl::deck::probe_window``). Every probe echoes its offset, its verdict, the output at the
-start and end of the window, the delay or the extreme, its stop time, its end time and a sentinel (``yowl_done
-p3_k7``). A point prints its probe count, and the runner requires every probe up to that count to have its sentinel
-and to have ended at its own printed stop time. Then lib/yowl/bisect.tcl audits each point: it applies the pass rule
-again to every probe's printed values, checks that each probe's stop time is the one its offset gives, that the first
-probe is the relaxed one, that the precondition left the output at the old rail, that every passing offset lies above
-every failing one, and that the reported result is the least passing offset with a failing one less than 1 ps below
-it. A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the 10 % limit
+A case holds one table, and one deck holds the points of that table in order, so each point can start from its
+neighbour's result. The first point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first
+round start 64 ps either side of a neighbour's value, and refinement points start 16 ps either side of their
+bilinear estimate. Both ends of every starting bracket are probed and a failing end is moved out by a doubling step
+until the bracket holds one passing and one failing end. A first bracket that does not bracket is an error, and so
+is a bracket that reaches the range limit. A point may take at most 24 probes. The result is the least passing
+offset of a final bracket under 1 ps whose two ends were both probed.
+
+Inside the bracket a point whose output must change steps by secant on a continuous score,
+
+.. math::
+
+   s = \ln \frac{d - d_\mathrm{relaxed}}{0.1\,d_\mathrm{relaxed}}
+
+which is zero at the 10 % limit and negative where the probe passes. The plain push-out is too convex for a secant
+step, and its log is nearly straight. Each step is Illinois regula falsi on the scores of the two ends, aimed
+0.4 ps past the root on the side of the farther end, so that two probes close the bracket from both sides under
+1 ps. The search halves instead where an end has no score (the output never switched, or the delay was not above
+the relaxed one), where the aim falls outside the bracket, and after two steps that did not halve the bracket.
+A point whose output must stay always halves, because its score is nearly flat on both sides of the boundary (a
+failing peak at about 1.62 V, a passing one at about -0.18 V), and a secant step there takes more probes than
+halving (review K1).
+
+Every probe starts from a snapshot. A deck first solves the DC state as a plain transient would, runs the
+precondition once and stops 0.1 ns short of the old pair start, then sets the voltage of every internal node and
+output at that time as the ``.ic`` of every probe (``alterparam`` of one parameter per node, then a ``reset``).
+The probes then run from zero, with every input held at its last precondition level and the pair starting at
+0.1 ns, so the quiet time before the pair is unchanged. The ``.ic`` of a node also clamps the operating point of
+the precondition transient, so the clamps are first set from an ``.op``, which ignores them. A DC start alone
+would be a different state: after the precondition the master feedback node of dfrtp_4 (``a_651_413#``) floats at
+1.075 V, and at DC it sits at 1.8 V, which moved setup by 3 to 4 ps. The two ``reset`` calls cost about 0.1 s
+each.
+
+The loop runs in the deck's control block, written by lib/yowl/bisect_deck.tcl with its phases named
+(``ph_relaxed``, ``ph_upper``, ``ph_lower``, ``ph_search``, ``ph_done``). The two pins of the pair are
+piecewise-linear sources whose breakpoints are also held in control vectors (``pwl_clk``, ``pwl_d``); before each
+probe the loop sets the four edge times and ``alter``\ s the sources from the vectors, so no probe needs a
+``reset``, which re-expands the whole netlist. Each probe has its own window, which stops 1 ns after the later edge
+ends (``::yowl::bisect::window``, worked out again in the deck by ``window_lines``). Every probe echoes its offset,
+its verdict, the output at the start and end of the window, the delay or the extreme, its stop time, its end time
+and a sentinel (``yowl_done p3_k7``). A point prints its probe count, and the runner requires every probe up to
+that count, and the snapshot, to have its sentinel and to have ended at its own printed stop time. Then
+lib/yowl/bisect.tcl audits each point: it applies the pass rule again to every probe's printed values, checks that
+each probe's stop time is the one its offset gives, the relaxed probe as above, that the snapshot left the output
+at the old rail at the start of every probe, that every passing offset lies above every failing one, and that the
+reported result is the least passing offset with a failing one less than 1 ps below it. The rail share (10 %) and
+the delay threshold (the kit's 50 %) come from ``::yowl::bisect::levels``, which the deck and the audit both call.
+A disagreement stops the cell. The deck prints six digits, so a probe within print rounding of the 10 % limit
 keeps the deck's own verdict, and the final bracket may print wider than 1 ps by the rounding of its two ends.
 
 The quiet time before the pair is the same for every probe, because the result depends on it. After a D edge in the
@@ -201,16 +242,18 @@ report counts these points.
 
 The grid starts from the kit's 3 by 3 constraint index (related pin slew by constrained pin slew; pulse widths use
 the first axis only). The log-space centres of the grid cells are bisected as well and compared with bilinear lookup
-of the tables that will be written. A centre more than 2.5 ps off inserts a row and a column through it, as for the
-delay grid, and the round repeats. The delay grid starts from 7 by 7 and stops after three rounds; a constraint table
+of the tables that will be written, and a grid cell whose centre is more than 2.5 ps off has its edge midpoints
+bisected and judged against 1.25 ps, by the same rule and code as the delay grid. Edge midpoints start 16 ps
+either side of their bilinear estimate. A pulse table has one axis, so a centre that misses adds its row. The delay grid starts from 7 by 7 and stops after three rounds; a constraint table
 starts from 3 by 3, one round behind, and stops after four. A pulse table has one axis, and its floor (the shortest
 full-swing pulse, linear in slew) meets the cell's own minimum at a kink that each round narrows by about half, so it
 stops after eight; a round there adds one or two points a case. After the last round, as for the delay grid, a
 centre more than 5 ps off stops the cell, and centres between 2.5 and 5 ps are reported.
 
 Probes use a 10 ps maximum step, a 0.5 fF load (the first load index of the output) and a window that ends 1 ns after
-the later edge of the pair. ``bin/yowl verify finer`` checks the step and the method: at the fixed points of
-tests/cases/finer_points.tcl it bisects every case again on the kit's own netlist with a 1 ps step down to a 0.05 ps
+the later edge of the pair. ``bin/yowl verify finer`` checks the step, the snapshot and the search, so it shares
+none of them: at the fixed points of tests/cases/finer_points.tcl it bisects every case again on the kit's own
+netlist, replaying the whole precondition in every probe, with plain halving and a 1 ps step down to a 0.05 ps
 bracket, starting 5 ps either side of the value in the written Liberty file. Both ends are probed first. A case whose
 ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it
 and misses, and the largest case inside the bracket must lie within 5 ps of the written value.
@@ -280,7 +323,8 @@ Tables file
 -----------
 
 build/tables/CELL.tcl is one Tcl dict, a section a line, whose keys are Liberty's names. lib/yowl/tables.tcl owns
-it: it reads, writes and checks the file, and the writer and the checks read it only through that module. A
+it: it reads and writes the file, lib/yowl/tables_check.tcl holds its schema checks, and the writer and the checks
+read it only through that module. A
 file with a section missing, an unknown section, a value that is not a finite number or a table whose rows do not
 match its indices is refused, whoever reads it.
 

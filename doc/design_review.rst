@@ -457,8 +457,9 @@ Leakage (commit 10c640a) and internal power (commit fbf52c0) were reviewed by on
 reviewer traced the storage-node expressions of dfrtp_4 and edfxtp_1 through the netlists for their 12 and 16 states.
 It checked the signs and units of the energies and powers, the energy windows of 1929 table edges from the run logs,
 and the Liberty syntax with OpenSTA, and ran one deck of its own. It found no fault in the leakage states, the write
-sequences or the windows. It noted that the DC check reuses the characterisation's ``op_job`` and ``power``, so a
-fault in those would pass it. It did not check other cells or corners, the ``--arc`` path after a netlist edit,
+sequences or the windows. It noted that the DC check reused the characterisation's ``op_job`` and ``power``, so a
+fault in those would have passed it; the check now writes its own ``.op`` deck and converts its own supply
+currents (``dc_job`` and ``dc_power`` in lib/yowl/verify_leakage.tcl). It did not check other cells or corners, the ``--arc`` path after a netlist edit,
 ``merge.tcl`` with a template name two libraries share, or input energies above 10 ps slew.
 
 .. list-table::

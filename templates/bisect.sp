@@ -10,12 +10,15 @@
 * supplies
 @SUPPLIES@
 
-* inputs; the pins of the probed pair are altered from control vectors before every probe
+* inputs: the precondition; the control block alters them for the probes
 @SOURCES@
 
 * device under test and load
 XDUT @PORTS@ @CELL@
 @LOADS@
+
+* initial conditions of the probes, set from the snapshot
+@INITIAL@
 
 .control
 set num_threads=1

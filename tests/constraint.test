@@ -55,16 +55,17 @@ proc probe_values {rows {relaxed 200e-12}} {
     dict set values p0_result [tcl::mathfunc::min {*}$passing]
     dict set values p0_floor 0
     dict set values p0_relaxed $relaxed
+    dict set values p0_relaxed_from 0
     return $values
 }
 
 proc audit_point {} {
     return {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 2.5e-9 open_ends 0 tolerance 1e-12 max_probes 24 floor 0
-        sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9}
+        sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9 relaxed_from p0 related_slew 0.01 constrained_slew 0.01}
 }
 
 proc audit_case {} {
-    return {outcome rise vdd 1.8 degrade 0.1}
+    return {outcome rise vdd 1.8 degrade 0.1 carrier related}
 }
 
 proc good_rows {low high} {
@@ -319,16 +320,6 @@ test finer-value-2 {a case above the bracket, or none inside it, misses} -body {
         [catch {::yowl::verify::finer_value {{side below} {side below}} x} two] $two
 } -result {1 {x: a case needs more than the written value plus the bound} 1 {x: every case passes the written value minus the bound}}
 
-test finer-worst-1 {the largest difference by size, in both orders} -body {
-    list [::yowl::verify::finer_worst {{a 1.5e-12} {b -4.9e-12} {c 3e-12}}] \
-        [::yowl::verify::finer_worst {{c 3e-12} {b -4.9e-12} {a 1.5e-12}}]
-} -result {{b -4.9e-12} {b -4.9e-12}}
-
-test finer-worst-2 {a garbled difference or none at all fails} -body {
-    list [catch {::yowl::verify::finer_worst {{a 1e-12} {b 1.2.3}}} one] $one \
-        [catch {::yowl::verify::finer_worst {}} two] $two
-} -result {1 {b: difference '1.2.3' is not a number} 1 {no finer-bisection difference to judge}}
-
 test finer-written-1 {the written value between grid points, in the last interval of both axes, and outside the index} -body {
     set written {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} tables {rise_constraint {{0.01 0.02 0.04} {0.03 0.05 0.08} {0.06 0.09 0.15}}}}
     list [format %.6f [::yowl::verify::written_value $written rise_constraint 1.25 0.75 x]] \
@@ -336,13 +327,15 @@ test finer-written-1 {the written value between grid points, in the last interva
         [catch {::yowl::verify::written_value $written rise_constraint 1.6 1.0 x} message] $message
 } -result {0.093125 0.047500 1 {x: outside the written index}}
 
-test finer-bound-1 {a difference just inside and just past 5 ps} -body {
-    list [expr {abs(4.99e-12) <= $::yowl::verify::finer_bound}] [expr {abs(-5.01e-12) <= $::yowl::verify::finer_bound}]
-} -result {1 0}
+test finer-bound-1 {a difference just inside and just past 5 ps, on either side, and a garbled one} -body {
+    list [::yowl::verify::finer_within 4.99e-12] [::yowl::verify::finer_within -4.99e-12] \
+        [::yowl::verify::finer_within 5.01e-12] [::yowl::verify::finer_within -5.01e-12] \
+        [catch {::yowl::verify::finer_within 5ps} message] $message
+} -result {1 1 0 0 1 {finer-bisection difference '5ps' is not a number}}
 
 test bisect-audit-10 {an open end is believed only where its end probes show it} -body {
     set point [dict replace [audit_point] open_ends 1 limit_lo 35e-12 limit_hi 45e-12]
-    set values {p0_probes 2 p0_below 1
+    set values {p0_probes 2 p0_below 1 p0_relaxed_from 0
         p0_k1_offset 2.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_delay 200e-12
         p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_delay 230e-12}
     foreach probe {1 2} {

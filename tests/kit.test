@@ -215,5 +215,34 @@ test kit-main-6 {a garbled model digest file fails} -setup {
     removeDirectory kit_garbled
 } -match glob -result {{*models.tcl is not a Tcl dict} {*models.tcl: a key is given twice} {*models.tcl: top.lib has no sha256 digest: a0cc*} {*models.tcl: no model files}}
 
+# Cell descriptions
+
+test kit-cells-1 {both cells of the build load and check} -body {
+    lmap cell {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1} {
+        dict get [::yowl::cells::load $cell] cell
+    }
+} -result {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1}
+
+test kit-cells-2 {a mistyped top-level key fails with the path and the key} -body {
+    set description [::yowl::cells::load sky130_fd_sc_hd__dfrtp_4]
+    dict set description constraint [dict get $description constraints]
+    dict unset description constraints
+    failure {::yowl::cells::check $description cells/dfrtp_4.tcl}
+} -result {cells/dfrtp_4.tcl has an unknown key 'constraint'}
+
+test kit-cells-3 {a mistyped arc key fails with the path, the arc and the key} -body {
+    set description [::yowl::cells::load sky130_fd_sc_hd__dfrtp_4]
+    set arc [dict get $description arcs RESET_B-Q]
+    dict set arc frees [dict get $arc free]
+    dict unset arc free
+    dict set description arcs RESET_B-Q $arc
+    failure {::yowl::cells::check $description cells/dfrtp_4.tcl}
+} -result {cells/dfrtp_4.tcl: arc RESET_B-Q has an unknown key 'frees'}
+
+test kit-cells-4 {a missing top-level key still fails} -body {
+    set description [dict remove [::yowl::cells::load sky130_fd_sc_hd__edfxtp_1] storage]
+    failure {::yowl::cells::check $description cells/edfxtp_1.tcl}
+} -result {cells/edfxtp_1.tcl has no 'storage'}
+
 cleanupTests
 file delete -force $scratch

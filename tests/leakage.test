@@ -8,11 +8,16 @@ set flop [::yowl::cells::load sky130_fd_sc_hd__dfrtp_4]
 
 # Expressions and states
 
+# The Liberty Reference Manual (function attribute) applies inversion first, then XOR, then AND,
+# then OR. Each case gives the other value under the other grouping, so (A|B)&C would give 0.
 test leakage-expression-1 {! binds tighter than ^, ^ than &, & than |} -body {
-    set levels {A 1 B 0 C 1}
-    list [::yowl::leakage::evaluate {!A|B&C} $levels] [::yowl::leakage::evaluate {A^B&C} $levels] \
-        [::yowl::leakage::evaluate {!(A&B)} $levels] [::yowl::leakage::evaluate 0 $levels]
-} -result {0 1 1 0}
+    list [::yowl::leakage::evaluate {A|B&C} {A 1 B 0 C 0}] \
+        [::yowl::leakage::evaluate {A^B&C} {A 1 B 1 C 0}] \
+        [::yowl::leakage::evaluate {A^B|C} {A 1 B 1 C 1}] \
+        [::yowl::leakage::evaluate {!A|B} {A 0 B 1}] \
+        [::yowl::leakage::evaluate {!A&B} {A 0 B 0}] \
+        [::yowl::leakage::evaluate {!(A&B)} {A 1 B 0}] [::yowl::leakage::evaluate 0 {}]
+} -result {1 0 1 1 0 1 0}
 
 test leakage-expression-2 {an unknown name or a garbled expression fails} -body {
     list [catch {::yowl::leakage::evaluate {A&X} {A 1}} one] $one \
@@ -97,16 +102,6 @@ test leakage-dc-1 {a state just inside and just past 5 %, and just inside and ju
         [::yowl::verify::leakage_agrees 8.99e-12 10e-12]
 } -result {1 0 0 1 0 0}
 
-test leakage-dc-2 {the worst difference by size, in both orders} -body {
-    list [::yowl::verify::leakage_worst {{a 0.01} {b -0.04} {c 0.02}}] \
-        [::yowl::verify::leakage_worst {{c 0.02} {b -0.04} {a 0.01}}]
-} -result {{b -0.04} {b -0.04}}
-
-test leakage-dc-3 {a garbled difference or none at all fails} -body {
-    list [catch {::yowl::verify::leakage_worst {{a 0.01} {b 1.2.3}}} one] $one \
-        [catch {::yowl::verify::leakage_worst {}} two] $two
-} -result {1 {b: difference '1.2.3' is not a number} 1 {no leakage state to judge}}
-
 test leakage-when-1 {a written when gives the levels of every pin; one that misses a pin or repeats one fails} -body {
     list [::yowl::verify::when_levels CLK&!D&RESET_B&!Q {CLK D RESET_B Q} x] \
         [catch {::yowl::verify::when_levels CLK&!D&RESET_B {CLK D RESET_B Q} x} one] $one \
@@ -115,12 +110,12 @@ test leakage-when-1 {a written when gives the levels of every pin; one that miss
 
 # A resistor cell, whose leakage is V squared over R: 1.8 V across 1 GOhm from VPWR, 2 GOhm
 # from VPB and 1 GOhm from D when D is high, so 3.24 + 1.62 + 3.24 = 8.1 nW, and 4.86 nW with D low
-test leakage-op-2 {the .op deck against a hand calculation on a resistor cell} -setup {
-    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
-} -body {
-    set header [::yowl::kit::load_header]
+proc kit_models {} {
     set paths [::yowl::kit::paths]
-    set models [dict create file [dict get $paths models] section [dict get $paths section] digest [::yowl::kit::load_models]]
+    return [dict create file [dict get $paths models] section [dict get $paths section] digest [::yowl::kit::load_models]]
+}
+
+proc resistor_context {} {
     set netlist [join {
         {.subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q}
         {R1 VPWR VGND 1e9}
@@ -130,7 +125,14 @@ test leakage-op-2 {the .op deck against a hand calculation on a resistor cell} -
         {R5 CLK VGND 1e15}
         {R6 RESET_B VGND 1e15}
         {.ends}} \n]
-    set context [::yowl::deck::context sky130_fd_sc_hd__dfrtp_4 $header $models $netlist {CLK D RESET_B VGND VNB VPB VPWR Q}]
+    return [::yowl::deck::context sky130_fd_sc_hd__dfrtp_4 [::yowl::kit::load_header] [kit_models] $netlist \
+        {CLK D RESET_B VGND VNB VPB VPWR Q}]
+}
+
+test leakage-op-2 {the .op deck against a hand calculation on a resistor cell} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set context [resistor_context]
     set description {inputs {CLK D RESET_B} outputs {Q} leakage {nodes {Q 0}}}
     set results {}
     foreach d {1 0} {
@@ -141,6 +143,74 @@ test leakage-op-2 {the .op deck against a hand calculation on a resistor cell} -
     }
     set results
 } -result {8.1 4.86}
+
+# DC check: its own deck and power sum
+
+# VPWR and VPB at 1.8 V give 1.8 * 3 pA, CLK high 1.8 * 0.25 pA and D low nothing, so 5.85 pW.
+# Twice the sum, the other sign or the supplies alone would give 11.7, -5.85 or 5.4 pW.
+test leakage-dcpower-1 {the check's own -V I over supplies and inputs, against a hand calculation} -body {
+    set values {d0_i_vgnd 2.5e-12 d0_i_vnb 0.5e-12 d0_i_vpb -2e-12 d0_i_vpwr -1e-12 d0_i_clk -0.25e-12 d0_i_d 4e-12 d0_i_reset_b 0}
+    format %.4g [::yowl::verify::dc_power $values d0 [context] $flop {CLK 1 D 0 RESET_B 1 Q 1}]
+} -result 5.85e-12
+
+test leakage-dcpower-2 {a missing or garbled current fails the check} -body {
+    set values {d0_i_vgnd 2.5e-12 d0_i_vnb 0.5e-12 d0_i_vpb -2e-12 d0_i_vpwr -1e-12 d0_i_clk -0.25e-12 d0_i_d 4e-12 d0_i_reset_b 0}
+    set levels {CLK 1 D 0 RESET_B 1 Q 1}
+    set missing [catch {::yowl::verify::dc_power [dict remove $values d0_i_clk] d0 [context] $flop $levels} one]
+    set garbled [catch {::yowl::verify::dc_power [dict replace $values d0_i_vpb 1.2.3] d0 [context] $flop $levels} two]
+    list $missing $one $garbled $two
+} -result {1 {d0: the .op gives no current of VCLK} 1 {d0: the .op gives no current of VVPB}}
+
+proc dc_voltages {internal} {
+    return [dict create d0_v_q 1.8 d0_v_a_1108_47 $internal d0_v_a_1283_21 0.0 d0_v_a_761_289 1.8 d0_v_a_543_47 0.0]
+}
+
+test leakage-dcnodes-1 {a storage node just inside and just past 10 % of its rail, and one not printed} -body {
+    set levels {CLK 1 D 1 RESET_B 1 Q 1}
+    list [catch {::yowl::verify::dc_nodes [dc_voltages 1.621] d0 $flop $levels 1.8}] \
+        [catch {::yowl::verify::dc_nodes [dc_voltages 1.619] d0 $flop $levels 1.8} one] $one \
+        [catch {::yowl::verify::dc_nodes [dict remove [dc_voltages 1.8] d0_v_a_543_47] d0 $flop $levels 1.8} two] $two
+} -result {0 1 {a_1108_47# reads 1.619 V after a fresh .op, where the state needs it high} 1 {d0: the .op gives no voltage of a_543_47#}}
+
+test leakage-dcdeck-1 {the check's deck holds the state's levels, storage nodesets only and gmin 1e-15} -body {
+    set header {nom_voltage 1.8 nom_temperature 25 voltage_map {VPWR 1.8 VGND 0 VPB 1.8 VNB 0}}
+    set context [::yowl::deck::context sky130_fd_sc_hd__dfrtp_4 $header {file models.lib section tt digest {}} \
+        {.include "kit.spice"} {CLK D RESET_B VGND VNB VPB VPWR Q}]
+    set state {levels {CLK 1 D 0 RESET_B 1 Q 1} when CLK&!D&RESET_B&Q}
+    set deck [dict get [::yowl::verify::dc_job $context $flop $state d0 x] deck]
+    list [regexp -all -line {^\.nodeset} $deck] [regexp -all -inline -line {^\.nodeset .*$} $deck] \
+        [regexp -inline -line {^VCLK .*$} $deck] [regexp -inline -line {^VD .*$} $deck] \
+        [regexp -inline -line {^\.option .*$} $deck] [regexp -inline -line {^let d0_i_vpwr .*$} $deck]
+} -result {5 {{.nodeset v(Q)=1.800000e+00} {.nodeset v(xdut.a_1108_47#)=1.800000e+00} {.nodeset v(xdut.a_1283_21#)=0.000000e+00} {.nodeset v(xdut.a_761_289#)=1.800000e+00} {.nodeset v(xdut.a_543_47#)=0.000000e+00}} {{VCLK CLK 0 1.8}} {{VD D 0 0}} {{.option scale=1e-6 gmin=1.000000e-15}} {{let d0_i_vpwr = i(vvpwr)}}}
+
+# The resistor cell of leakage-op-2 with D high: 8.1 nW
+test leakage-dcrun-1 {the check's deck and sum against a hand calculation on a resistor cell} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set context [resistor_context]
+    set description {inputs {CLK D RESET_B} outputs {Q} leakage {nodes {Q 0}}}
+    set levels {CLK 1 D 1 RESET_B 1 Q 0}
+    set job [::yowl::verify::dc_job $context $description [dict create levels $levels when x] d0 "resistor cell"]
+    set values [lindex [::yowl::spice::run_all [list $job]] 0]
+    ::yowl::verify::dc_nodes $values d0 $description $levels 1.8
+    format %.4g [expr {1e9 * [::yowl::verify::dc_power $values d0 $context $description $levels]}]
+} -result 8.1
+
+# One state of dfrtp_4 on the kit's netlist. The supplies feed the cell, so their currents read
+# negative, and the leakage lies in the 17 to 29 pW that the characterisation gives its states.
+test leakage-dcrun-2 {a fresh .op of dfrtp_4 CLK&D&RESET_B&Q on the kit netlist} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set paths [::yowl::kit::paths]
+    set context [::yowl::deck::context sky130_fd_sc_hd__dfrtp_4 [::yowl::kit::load_header] [kit_models] \
+        ".include \"[dict get $paths spice]\"" [dict get [::yowl::kit::load_cell sky130_fd_sc_hd__dfrtp_4] pins]]
+    set levels {CLK 1 D 1 RESET_B 1 Q 1}
+    set job [::yowl::verify::dc_job $context $flop [dict create levels $levels when CLK&D&RESET_B&Q] d0 "kit cell"]
+    set values [lindex [::yowl::spice::run_all [list $job]] 0]
+    ::yowl::verify::dc_nodes $values d0 $flop $levels 1.8
+    set power [::yowl::verify::dc_power $values d0 $context $flop $levels]
+    list [expr {[dict get $values d0_i_vpwr] < 0}] [expr {$power > 10e-12 && $power < 40e-12}]
+} -result {1 1}
 
 file delete -force $::yowl::build
 cleanupTests

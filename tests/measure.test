@@ -69,19 +69,22 @@ proc refine_case {centre_delay} {
         lappend centres [list $i $j $slew $load]
         lappend records [list [dict create fall [edge $value]]]
     }
-    return [::yowl::refine::centre_check $tables $centres $records {{label all members 0}} $slews $loads]
+    return [::yowl::refine::check $tables [lmap centre $centres {lrange $centre 2 3}] $records {{label all members 0}} 0.5]
 }
 
-test measure-refine-1 {a centre 2.4 % off the lookup inserts nothing} -body {
-    set verdict [refine_case [expr {1 / 1.024}]]
-    list [dict size [dict get $verdict rows]] [dict size [dict get $verdict columns]]
-} -result {0 0}
+test measure-refine-1 {a centre 2.4 % off the lookup passes} -body {
+    dict get [refine_case [expr {1 / 1.024}]] missed
+} -result {0 0 0 0}
 
-test measure-refine-2 {a centre just past half the bound inserts its row and column} -body {
-    set verdict [refine_case [expr {1 / 1.026}]]
-    list [dict keys [dict get $verdict rows]] [format %.4f [dict get $verdict rows 1]] \
-        [dict keys [dict get $verdict columns]] [format %.5f [dict get $verdict columns 1]]
-} -result {1 0.0800 1 0.00800}
+test measure-refine-2 {a centre just past half the bound whose edges pass inserts its row and column} -body {
+    set slews {0.01 0.04 0.16}
+    set loads {0.001 0.004 0.016}
+    set missed [dict get [refine_case [expr {1 / 1.026}]] missed]
+    set edges [::yowl::refine::edge_points $slews $loads {{1 1}}]
+    set added [::yowl::refine::additions $slews $loads {{1 1}} $edges {0 0 0 0}]
+    list $missed [dict keys [dict get $added rows]] [format %.4f [dict get $added rows 1]] \
+        [dict keys [dict get $added columns]] [format %.5f [dict get $added columns 1]]
+} -result {{0 0 0 1} 1 0.0800 1 0.00800}
 
 # crossings to delay and slew; a falling output crosses 80 % before 20 %
 test measure-edge-1 {rise: delay from the 50 % crossing, slew 20 to 80 %} -body {
@@ -201,7 +204,7 @@ test measure-cells-1 {an arc that measures no edge is refused} -body {
     }} cells/x.tcl
 } -returnCodes error -result {cells/x.tcl: arc CLK-Q measures no output edge}
 
-test measure-refine-3 {a waveform crossing just past half the bound inserts its row and column} -body {
+test measure-refine-3 {a waveform crossing just past half the bound misses} -body {
     set slews {0.01 0.04}
     set loads {0.001 0.004}
     set crossings {{{0.30 0.50} {0.32 0.52}} {{0.31 0.51} {0.33 0.53}}}
@@ -215,18 +218,18 @@ test measure-refine-3 {a waveform crossing just past half the bound inserts its 
     set estimate [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.crossing0] $slew $load] value]
     set delay [dict get [::yowl::table::lookup [dict get [lindex $tables 0] rise.delay] $slew $load] value]
     set record [dict create rise [dict create delay $delay transition 0.05 waveform [list [expr {$estimate / 1.026}] $delay]]]
-    set verdict [::yowl::refine::centre_check $tables [list [list 0 0 $slew $load]] [list [list $record]] {{label all members 0}} $slews $loads]
-    list [dict keys [dict get $verdict rows]] [dict get $verdict where] [dict get $verdict misses]
-} -result {0 {rise.crossing0 1} 0}
+    set verdict [::yowl::refine::check $tables [list [list $slew $load]] [list [list $record]] {{label all members 0}} 0.5]
+    list [dict get $verdict missed] [dict get $verdict where] [dict get $verdict outside]
+} -result {1 {rise.crossing0 1} 0}
 
 test measure-refine-4 {a centre past the full bound is counted as a miss} -body {
     set verdict [refine_case [expr {1 / 1.06}]]
-    dict get $verdict misses
+    dict get $verdict outside
 } -result 1
 
 test measure-refine-5 {no table to compare fails} -body {
-    ::yowl::refine::centre_check {{}} {{0 0 0.02 0.002}} {{{}}} {{label all members 0}} {0.01 0.04} {0.001 0.004}
-} -returnCodes error -result {no table value to compare at the grid centres}
+    ::yowl::refine::check {{}} {{0.02 0.002}} {{{}}} {{label all members 0}} 0.5
+} -returnCodes error -result {no table value to compare at the 1 points checked}
 
 # the half-step test holds delay and slew to a quarter of the arc bound
 test measure-bound-5 {quarter bound: just inside 1.25 % of 1 ns} -body {
@@ -242,7 +245,7 @@ test measure-bound-7 {quarter bound: just past its 0.5 ps floor} -body {
 } -result {1 0}
 
 test measure-refine-6 {a centre just inside the full bound is no miss, just past it is} -body {
-    list [dict get [refine_case [expr {1 / 1.049}]] misses] [dict get [refine_case [expr {1 / 1.051}]] misses]
+    list [dict get [refine_case [expr {1 / 1.049}]] outside] [dict get [refine_case [expr {1 / 1.051}]] outside]
 } -result {0 1}
 
 # an output counts as settled only past 95 % of its swing

@@ -133,6 +133,24 @@ test verify-worst-2 {the worse point is kept, other order} -body {
     lrange [dict get $worst cell_rise] 1 2
 } -result {0.2 0.02}
 
+# worst difference of the finer-bisection and leakage checks
+
+test verify-largest-1 {the larger difference by size wins, in both orders} -body {
+    list [::yowl::verify::worst {{a 0.03} {b -0.04}} x] [::yowl::verify::worst {{b -0.04} {a 0.03}} x] \
+        [::yowl::verify::worst {{a 1.5e-12} {b 4.9e-12} {c -3e-12}} x] [::yowl::verify::worst {{c -3e-12} {b 4.9e-12} {a 1.5e-12}} x]
+} -result {{b -0.04} {b -0.04} {b 4.9e-12} {b 4.9e-12}}
+
+test verify-largest-2 {a garbled or missing difference fails with its label} -body {
+    list [catch {::yowl::verify::worst {{a 1e-12} {b 1.2.3}} x} one] $one \
+        [catch {::yowl::verify::worst {{a 1e-12} {b}} x} two] $two \
+        [catch {::yowl::verify::worst {{a NaN} {b 1e-12}} x} three] $three
+} -result {1 {b: difference '1.2.3' is not a number} 1 {b: difference '' is not a number} 1 {a: difference 'NaN' is not a number}}
+
+test verify-largest-3 {no difference at all fails, named by the caller} -body {
+    list [catch {::yowl::verify::worst {} "finer-bisection difference"} one] $one \
+        [catch {::yowl::verify::worst {} "leakage state"} two] $two
+} -result {1 {no finer-bisection difference to judge} 1 {no leakage state to judge}}
+
 test verify-points-1 {one third and two thirds of log-space intervals, last interval included} -body {
     set cases_dict {points {{0 1/3 1 2/3} {1 2/3 1 1/3}}}
     lmap point [::yowl::verify::unseen_points $cases_dict {1 8 27} {0.001 0.008 0.064}] {lmap value $point {format %.4g $value}}

@@ -37,6 +37,17 @@ namespace eval ::yowl::bisect {
     # outcome levels: an output within this share of VDD of a rail is at that rail
     variable rail 0.1
 
+    # In a snapshot deck every probe starts from the node voltages at the end of the
+    # precondition, and its pair starts this long after time zero. The finer check replays the
+    # whole precondition in every probe instead (precondition replay).
+    variable precondition snapshot
+    variable lead 0.1e-9
+
+    # A secant step aims this share of the tolerance past its root estimate, on the side of the
+    # farther end, so that the next probes close the bracket from both sides under the tolerance.
+    variable search secant
+    variable close 0.4
+
     # probe fields echoed by the deck, by kind of outcome
     variable fields {
         change {offset pass start end delay stop tend}
@@ -60,6 +71,19 @@ proc ::yowl::bisect::sense {timing_type} {
     fail "timing_type $timing_type is not a constraint"
 }
 
+# Output levels of the pass rule and of the deck: the rails less the rail share, and the delay
+# threshold (THRESHOLD, a share of VDD)
+proc ::yowl::bisect::levels {outcome vdd threshold} {
+    variable rail
+    changes $outcome
+    return [list [expr {(1.0 - $rail) * $vdd}] [expr {$rail * $vdd}] [expr {$threshold * $vdd}]]
+}
+
+# the slew of the edge whose delay the pass rule holds to the relaxed value
+proc ::yowl::bisect::carrier_slew {spec case} {
+    return [dict get $spec [expr {[dict get $case carrier] eq "related" ? "related_slew" : "constrained_slew"}]]
+}
+
 proc ::yowl::bisect::changes {outcome} {
     if {$outcome in {rise fall}} {
         return 1
@@ -76,9 +100,7 @@ proc ::yowl::bisect::changes {outcome} {
 # must be at most DEGRADE above RELAXED; no change (low, high) must keep the output within 10 %
 # of its rail over the window (PEAK is the max or min).
 proc ::yowl::bisect::conditions {outcome record relaxed vdd degrade} {
-    variable rail
-    set high [expr {(1.0 - $rail) * $vdd}]
-    set low [expr {$rail * $vdd}]
+    lassign [levels $outcome $vdd 0.5] high low
     switch -- $outcome {
         rise - fall {
             set end [dict get $record end]
@@ -149,10 +171,56 @@ proc ::yowl::bisect::records {values name outcome} {
     return $records
 }
 
+# The relaxed delay a point was judged against. The point names the point of its deck whose
+# relaxed probe it used: itself, in which case that is its first probe, or an earlier point
+# whose carrying edge has the same slew and whose relaxed delay it repeats. SPECS holds the
+# deck's points by name.
+proc ::yowl::bisect::relaxed_delay {values point case specs records open} {
+    set name [dict get $point name]
+    set key ${name}_relaxed_from
+    if {![dict exists $values $key] || ![string is integer -strict [dict get $values $key]]} {
+        fail "$name: names no relaxed probe"
+    }
+    set from p[dict get $values $key]
+    if {$from ne [dict get $point relaxed_from]} {
+        fail "$name: uses the relaxed probe of $from, not that of [dict get $point relaxed_from]"
+    }
+    set key [expr {$open ? "${name}_k1_delay" : "${name}_relaxed"}]
+    if {![dict exists $values $key]} {
+        fail "$name: no relaxed delay"
+    }
+    set relaxed [dict get $values $key]
+    if {$relaxed <= 0} {
+        fail "$name: relaxed delay $relaxed"
+    }
+    if {$from eq $name} {
+        set first [lindex $records 0]
+        if {![same [dict get $first offset] [dict get $point relaxed_offset]]
+            || abs([dict get $first delay] - $relaxed) > 1e-5 * abs($relaxed)} {
+            fail "$name: the first probe is not the relaxed probe"
+        }
+        return $relaxed
+    }
+    if {![dict exists $specs $from]} {
+        fail "$name: uses the relaxed probe of $from, which is not a point of its deck"
+    }
+    set owner [dict get $specs $from]
+    if {[dict get $owner relaxed_from] ne $from} {
+        fail "$name: uses the relaxed probe of $from, which has none of its own"
+    }
+    if {![same [carrier_slew $owner $case] [carrier_slew $point $case]]} {
+        fail "$name: uses the relaxed probe of $from, whose carrying edge has a slew of [carrier_slew $owner $case] ns, not [carrier_slew $point $case] ns"
+    }
+    set owner_delay [dict get [lindex [records $values $from [dict get $case outcome]] 0] delay]
+    if {abs($owner_delay - $relaxed) > 1e-5 * abs($relaxed)} {
+        fail "$name: relaxed delay $relaxed is not that of the relaxed probe of $from ($owner_delay)"
+    }
+    return $relaxed
+}
+
 # Checks a point's probes against the pass rule and its result against its probes. Returns
 # value, low (the largest failing offset), floor, probes and relaxed.
-proc ::yowl::bisect::audit {values point case} {
-    variable rail
+proc ::yowl::bisect::audit {values point case {specs {}}} {
     set name [dict get $point name]
     set outcome [dict get $case outcome]
     set vdd [dict get $case vdd]
@@ -166,19 +234,7 @@ proc ::yowl::bisect::audit {values point case} {
     set relaxed 0
     set open [expr {[dict exists $values ${name}_above] || [dict exists $values ${name}_below]}]
     if {[changes $outcome]} {
-        set key [expr {$open ? "${name}_k1_delay" : "${name}_relaxed"}]
-        if {![dict exists $values $key]} {
-            fail "$name: no relaxed delay"
-        }
-        set relaxed [dict get $values $key]
-        set first [lindex $records 0]
-        if {![same [dict get $first offset] [dict get $point relaxed_offset]]
-            || abs([dict get $first delay] - $relaxed) > 1e-5 * abs($relaxed)} {
-            fail "$name: the first probe is not the relaxed probe"
-        }
-        if {$relaxed <= 0} {
-            fail "$name: relaxed delay $relaxed"
-        }
+        set relaxed [relaxed_delay $values $point $case $specs $records $open]
     }
 
     # every verdict again, from the printed values
@@ -189,7 +245,8 @@ proc ::yowl::bisect::audit {values point case} {
         incr probe
         set start [dict get $record start]
         set old_high [expr {$outcome in {fall high}}]
-        if {($old_high && $start < (1.0 - $rail) * $vdd) || (!$old_high && $start > $rail * $vdd)} {
+        lassign [levels $outcome $vdd 0.5] high low
+        if {($old_high && $start < $high) || (!$old_high && $start > $low)} {
             fail "$name: probe $probe starts with the output at $start V, so the precondition did not set it"
         }
         set stop [dict get [window $point [dict get $record offset]] stop]
@@ -262,17 +319,34 @@ proc ::yowl::bisect::audit {values point case} {
     return [dict create value $value low $low floor 0 probes $count relaxed $relaxed side within]
 }
 
-# Time layout of one point: ramps, where the pair of edges may start, and the offset limits.
-# The window of each probe follows from its own offset (see window).
-proc ::yowl::bisect::layout {case related_slew constrained_slew header quiet} {
+# Time layout of one point: ramps, where the pair of edges starts, and the offset limits. The
+# window of each probe follows from its own offset (see window). In a snapshot deck the
+# precondition ends in a snapshot at SNAPSHOT and the pair starts at lead; the quiet time
+# before the pair is the same either way.
+proc ::yowl::bisect::layout {case related_slew constrained_slew header quiet mode} {
     variable limit
     variable flat_top
     variable relaxed_margin
     variable side_settle
+    variable lead
     set rr [::yowl::edge::ramp [expr {$related_slew * 1e-9}] $header]
     set rc [::yowl::edge::ramp [expr {$constrained_slew * 1e-9}] $header]
-    set pair_start [expr {[dict get $case timeline stop] - $side_settle + $quiet}]
-    set layout [dict create rr $rr rc $rc pair_start $pair_start sign [dict get $case sign]]
+    set quiet_end [expr {[dict get $case timeline stop] - $side_settle + $quiet}]
+    switch -- $mode {
+        snapshot {
+            set pair_start $lead
+            set snapshot [expr {$quiet_end - $lead}]
+        }
+        replay {
+            set pair_start $quiet_end
+            set snapshot {}
+        }
+        default {
+            fail "unknown precondition '$mode'"
+        }
+    }
+    set layout [dict create rr $rr rc $rc pair_start $pair_start snapshot $snapshot precondition $mode \
+        sign [dict get $case sign]]
     if {[dict get $case sign] eq "pulse"} {
         set floor [expr {max($rr, $rc) + $flat_top}]
         dict set layout limit_lo $floor
@@ -289,7 +363,7 @@ proc ::yowl::bisect::layout {case related_slew constrained_slew header quiet} {
 
 # Edge times of one probe at OFFSET: the earlier edge of the pair starts at pair_start, the
 # reference edge is centred on tref and the probed one on tprobe, and the transient stops
-# settle after the later edge ends. The deck works out the same in ngspice (deck::probe_window).
+# settle after the later edge ends. The deck works out the same in ngspice (window_lines).
 proc ::yowl::bisect::window {layout offset} {
     variable settle
     set rr [dict get $layout rr]
@@ -316,26 +390,32 @@ proc ::yowl::bisect::prepare {case timing_type header vdd degrade} {
     set sign [sense $timing_type]
     lassign [dict get $case outcome] output outcome
     changes $outcome
+    set threshold [dict get $header output_threshold_pct_[expr {$outcome eq "fall" ? "fall" : "rise"}]]
     return [dict merge $case [dict create timeline $timeline sign $sign output $output outcome $outcome \
-        vdd $vdd degrade $degrade pair [dict create reference [dict get $case related] \
+        vdd $vdd degrade $degrade threshold [expr {$threshold / 100.0}] pair [dict create reference [dict get $case related] \
         probed [dict get $case constrained] sign [expr {$sign eq "pulse" ? 1 : $sign}]]]]
 }
 
 # One deck: the points of one case in order, each starting from its own START ({wide},
 # {around rN} for the result of point N of this deck, {around VALUE}, or {near VALUE} with the
-# narrower window of a refinement point)
+# narrower window of a refinement point). Points whose carrying edge has one slew share the
+# relaxed probe of the first of them.
 proc ::yowl::bisect::job {context case points load label options} {
     set header [dict get $options header]
     set settings {}
-    foreach key {step tolerance window near_window max_probes quiet} {
+    foreach key {step tolerance window near_window max_probes quiet precondition search close} {
         dict set settings $key [expr {[dict exists $options $key] ? [dict get $options $key] : [set ::yowl::bisect::$key]}]
+    }
+    if {[dict get $settings search] ni {secant halving}} {
+        fail "unknown search '[dict get $settings search]'"
     }
 
     set specs {}
+    set owners {}
     set number 0
     foreach point $points {
         lassign $point related_slew constrained_slew start
-        set spec [layout $case $related_slew $constrained_slew $header [dict get $settings quiet]]
+        set spec [layout $case $related_slew $constrained_slew $header [dict get $settings quiet] [dict get $settings precondition]]
         dict set spec open_ends [expr {[dict exists $options open_ends] && [dict get $options open_ends]}]
         if {[dict exists $options limits]} {
             lassign [dict get $options limits $number] lo hi
@@ -347,24 +427,42 @@ proc ::yowl::bisect::job {context case points load label options} {
         dict set spec related_slew $related_slew
         dict set spec constrained_slew $constrained_slew
         dict set spec start $start
+        set slew [::yowl::deck::spice_value [carrier_slew $spec $case]]
+        if {![dict exists $owners $slew]} {
+            dict set owners $slew p$number
+        }
+        dict set spec relaxed_from [dict get $owners $slew]
         lappend specs [dict merge $spec $settings]
         incr number
     }
 
     set first [lindex $specs 0]
-    lassign [::yowl::deck::probe_sources [dict get $case timeline] [dict get $case pair] [dict get $case vdd] \
-        [window $first [dict get $first relaxed_offset]] $first] sources control edges
+    set mode [dict get $settings precondition]
+    set vdd [dict get $case vdd]
+    lassign [sources [dict get $case timeline] [dict get $case pair] $vdd \
+        [window $first [dict get $first relaxed_offset]] $first $mode] sources create edges
+    set control [phase_lines]
+    set sentinels {}
+    set initial "* none: every probe replays the precondition"
+    if {$mode eq "snapshot"} {
+        set inputs [dict keys [dict get $case timeline breaks]]
+        lassign [snapshot [snapshot_nodes $context $inputs] [dict get $first snapshot] [dict get $settings step]] \
+            initial lines
+        lappend control {*}$lines
+        dict set sentinels snapshot [dict get $first snapshot]
+    }
+    lappend control {*}$create
     set expected {}
     set probes {}
     foreach spec $specs {
-        lassign [::yowl::deck::bisect_point $spec $case $edges] lines names
+        lassign [point_lines $spec $case $edges [dict get $spec relaxed_from]] lines names
         lappend control {*}$lines
         lappend expected {*}$names
         lappend probes [dict get $spec name]
     }
-    set deck [::yowl::deck::bisect_deck $context [dict get $case group] [dict get $case label] \
-        [dict get $case output] $load $sources $control]
-    return [dict create deck $deck expected $expected sentinels {} probes $probes specs $specs \
+    set deck [deck_text $context [dict get $case group] [dict get $case label] \
+        [dict get $case output] $load $sources $initial $control]
+    return [dict create deck $deck expected $expected sentinels $sentinels probes $probes specs $specs \
         label "$label [dict get $case group] [dict get $case label]"]
 }
 
@@ -374,8 +472,12 @@ proc ::yowl::bisect::run {jobs cases} {
     set audited {}
     foreach job $jobs case $cases values $results {
         set points {}
+        set by_name {}
         foreach spec [dict get $job specs] {
-            if {[catch {audit $values $spec $case} result options]} {
+            dict set by_name [dict get $spec name] $spec
+        }
+        foreach spec [dict get $job specs] {
+            if {[catch {audit $values $spec $case $by_name} result options]} {
                 if {[dict get $options -errorcode] eq "YOWL"} {
                     fail "[dict get $job label] (deck [::yowl::spice::hash [dict get $job deck]]): $result"
                 }

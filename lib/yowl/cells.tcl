@@ -1,7 +1,9 @@
 namespace eval ::yowl::cells {
     variable prefix sky130_fd_sc_hd__
     variable required {cell inputs outputs functions storage arcs}
+    variable optional {clocks leakage constraints cell_attributes pin_attributes}
     variable arc_keys {pin related_pin timing_type timing_sense when sdf_cond init phases}
+    variable arc_optional {free}
     variable constraint_keys {pin related_pin timing_type when sdf_cond}
     variable case_keys {init phases related constrained outcome}
 }
@@ -36,21 +38,16 @@ proc ::yowl::cells::check_keys {where value required optional} {
     }
 }
 
+# A mistyped key is refused, because a key nothing reads would drop its section unnoticed
 proc ::yowl::cells::check {description path} {
     variable required
+    variable optional
     variable arc_keys
-    foreach key $required {
-        if {![dict exists $description $key]} {
-            ::yowl::util::fail "$path: missing '$key'"
-        }
-    }
+    variable arc_optional
+    check_keys $path $description $required $optional
     set inputs [dict get $description inputs]
     dict for {name arc} [dict get $description arcs] {
-        foreach key $arc_keys {
-            if {![dict exists $arc $key]} {
-                ::yowl::util::fail "$path: arc $name has no '$key'"
-            }
-        }
+        check_keys "$path: arc $name" $arc $arc_keys $arc_optional
         set free [expr {[dict exists $arc free] ? [dict get $arc free] : {}}]
         foreach pin [concat [dict get $arc related_pin] $free [dict keys [dict get $arc init]]] {
             if {$pin ni $inputs} {

@@ -107,11 +107,7 @@ proc ::yowl::constraint::timing_groups {entry} {
 
 proc ::yowl::constraint::report_lines {entry} {
     set lines [dict get $entry report]
-    set bisections [dict get $entry bisections]
-    set probes [dict get $entry probes]
-    set seconds [dict get $entry seconds]
-    lappend lines [format "cost: %d bisections, %d probes (%.1f a bisection), %.1f s of ngspice time (%.2f s a bisection, cache hits not counted)" \
-        $bisections $probes [expr {double($probes) / max($bisections, 1)}] $seconds [expr {$seconds / max($bisections, 1)}]]
+    lappend lines "cost: [cost_text $entry]"
     set floors 0
     dict for {key results} [dict get $entry store] {
         foreach result $results {
@@ -131,4 +127,25 @@ proc ::yowl::constraint::report_lines {entry} {
         }
     }
     return $lines
+}
+
+# Bisections, probes, transient time points and ngspice process time of COST. A deck served from
+# the cache counts with the rows and seconds of the run that filled the entry.
+proc ::yowl::constraint::cost_text {cost} {
+    foreach field {bisections probes rows seconds decks cached} {
+        set $field [dict get $cost $field]
+    }
+    return [format "%d bisections, %d probes (%.1f a bisection), %d time points (%.0f a probe), %.1f s of ngspice process time in %d decks (%.2f s a bisection), %d decks from the cache" \
+        $bisections $probes [expr {double($probes) / max($bisections, 1)}] $rows [expr {double($rows) / max($probes, 1)}] \
+        $seconds $decks [expr {$seconds / max($bisections, 1)}] $cached]
+}
+
+proc ::yowl::constraint::total_line {work} {
+    set total [dict create bisections 0 probes 0 rows 0 seconds 0.0 decks 0 cached 0]
+    dict for {name entry} $work {
+        dict for {field value} $total {
+            dict set total $field [expr {$value + [dict get $entry $field]}]
+        }
+    }
+    return "cost of all [dict size $work] constraints of the cell: [cost_text $total]"
 }

@@ -8,9 +8,129 @@ proc ::yowl::refine::log_centre {low high} {
     return [expr {sqrt($low * $high)}]
 }
 
+# Rule by axis
+
+# Grid cells of INDEX_1 by INDEX_2 with their log-space centres, as {i j x y}. A second axis of
+# one entry (a pulse width) gives one cell per interval of the first axis.
+proc ::yowl::refine::cells {index_1 index_2} {
+    set cells {}
+    for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
+        set x [log_centre [lindex $index_1 $i] [lindex $index_1 $i+1]]
+        if {[llength $index_2] == 1} {
+            lappend cells [list $i 0 $x [lindex $index_2 0]]
+            continue
+        }
+        for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
+            lappend cells [list $i $j $x [log_centre [lindex $index_2 $j] [lindex $index_2 $j+1]]]
+        }
+    }
+    return $cells
+}
+
+# Edge midpoints of the MISSED cells ({i j} each), four a cell, as {i j axis x y}. Axis x marks
+# the two on the edges along the first axis, which lie on the row the cell would gain, and axis y
+# the two on the column. A one-axis grid has none.
+proc ::yowl::refine::edge_points {index_1 index_2 missed} {
+    if {[llength $index_2] == 1} {
+        return {}
+    }
+    set edges {}
+    foreach cell $missed {
+        lassign $cell i j
+        if {$i < 0 || $j < 0 || $i >= [llength $index_1] - 1 || $j >= [llength $index_2] - 1} {
+            fail "cell $i,$j lies outside the [llength $index_1] by [llength $index_2] grid"
+        }
+        set x_low [lindex $index_1 $i]
+        set x_high [lindex $index_1 $i+1]
+        set y_low [lindex $index_2 $j]
+        set y_high [lindex $index_2 $j+1]
+        set x [log_centre $x_low $x_high]
+        set y [log_centre $y_low $y_high]
+        lappend edges [list $i $j x $x $y_low] [list $i $j x $x $y_high] \
+            [list $i $j y $x_low $y] [list $i $j y $x_high $y]
+    }
+    return $edges
+}
+
+# Rows and columns for the MISSED cells from the verdicts at their edge midpoints, VERDICTS
+# holding 1 (missed half the centre aim) or 0 for each of EDGES. A miss on the x edges adds the
+# cell's row and one on the y edges its column. A centre that misses while neither axis does
+# comes from a cross term or a kink along the diagonal, so that cell gains both.
+# Returns rows (i -> x), columns (j -> y) and the cells by cause.
+proc ::yowl::refine::additions {index_1 index_2 missed edges verdicts} {
+    if {[llength $verdicts] != [llength $edges]} {
+        fail "[llength $verdicts] verdicts for [llength $edges] edge midpoints"
+    }
+    set axes {}
+    foreach edge $edges verdict $verdicts {
+        if {$verdict ni {0 1}} {
+            fail "edge verdict '$verdict' is neither 0 nor 1"
+        }
+        lassign $edge i j axis
+        dict lappend axes $i,$j,$axis $verdict
+    }
+
+    set rows {}
+    set columns {}
+    set causes [dict create row 0 column 0 both 0 neither 0 one_axis 0]
+    foreach cell $missed {
+        lassign $cell i j
+        set x [log_centre [lindex $index_1 $i] [lindex $index_1 $i+1]]
+        if {[llength $index_2] == 1} {
+            dict set rows $i $x
+            dict incr causes one_axis
+            continue
+        }
+        set y [log_centre [lindex $index_2 $j] [lindex $index_2 $j+1]]
+        set miss {}
+        foreach axis {x y} {
+            if {![dict exists $axes $i,$j,$axis] || [llength [dict get $axes $i,$j,$axis]] != 2} {
+                fail "cell $i,$j has no verdict at both of its $axis edge midpoints"
+            }
+            dict set miss $axis [expr {1 in [dict get $axes $i,$j,$axis]}]
+        }
+        set cause [dict get {00 neither 10 row 01 column 11 both} [dict get $miss x][dict get $miss y]]
+        dict incr causes $cause
+        if {$cause ne "column"} {
+            dict set rows $i $x
+        }
+        if {$cause ne "row"} {
+            dict set columns $j $y
+        }
+    }
+    return [dict create rows $rows columns $columns causes $causes]
+}
+
+# POINTS whose key (KEYS holds one a point) is neither in STORE nor earlier in the list
+proc ::yowl::refine::fresh {points keys store} {
+    set seen {}
+    set result {}
+    foreach point $points key $keys {
+        if {![dict exists $store $key] && ![dict exists $seen $key]} {
+            dict set seen $key 1
+            lappend result $point
+        }
+    }
+    return $result
+}
+
+# report text of one round's additions
+proc ::yowl::refine::additions_line {added} {
+    set causes [dict get $added causes]
+    set cells [tcl::mathop::+ {*}[dict values $causes]]
+    set text "[dict size [dict get $added rows]] rows and [dict size [dict get $added columns]] columns added for $cells cells"
+    if {[dict get $causes one_axis]} {
+        return "$text of a one-axis table"
+    }
+    return "$text, [dict get $causes row] by their x edges, [dict get $causes column] by their y edges, [dict get $causes both] by both and [dict get $causes neither] by neither edge"
+}
+
+# Delay grid
+
 # one arc: every side state over a refined grid
 proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
     variable rounds
+    set name "$label [dict get $arc related_pin]-[dict get $arc pin]"
     set states [::yowl::side::states $arc]
     set pilots [pilots $context $header $arc $states $index_2 [lindex $index_1 0] $label]
     set active [lsearch -all $states *]
@@ -26,25 +146,16 @@ proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
     set loads $index_2
     set report {}
     for {set round 0} {1} {incr round} {
-        set wanted {}
+        set cells [cells $slews $loads]
+        set centres [lmap cell $cells {lrange $cell 2 3}]
+        set points {}
         foreach slew $slews {
             foreach load $loads {
-                if {![dict exists $store [key $slew $load]]} {
-                    lappend wanted [list $slew $load]
-                }
+                lappend points [list $slew $load]
             }
         }
-        set centres {}
-        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                set slew [log_centre [lindex $slews $i] [lindex $slews [expr {$i + 1}]]]
-                set load [log_centre [lindex $loads $j] [lindex $loads [expr {$j + 1}]]]
-                lappend centres [list $i $j $slew $load]
-                if {![dict exists $store [key $slew $load]]} {
-                    lappend wanted [list $slew $load]
-                }
-            }
-        }
+        lappend points {*}$centres
+        set wanted [fresh $points [lmap point $points {key {*}$point}] $store]
         set extra [expr {$round == 0 ? [list $half_point] : {}}]
         set extra_records [simulate store $context $header $arc $states $active $pilots $wanted $extra "$label round $round"]
         if {$round == 0} {
@@ -57,30 +168,39 @@ proc ::yowl::refine::arc {context header arc index_1 index_2 label} {
         # centres held to half the arc bound, on the tables that will be written
         set groups [::yowl::side::groups $states $store]
         set tables [grid_tables $store $slews $loads $groups]
-        set centre_records {}
-        foreach centre $centres {
-            lassign $centre i j slew load
-            lappend centre_records [dict get $store [key $slew $load]]
+        set verdict [check $tables $centres [records_at $store $centres] $groups 0.5]
+        set missed {}
+        foreach cell $cells miss [dict get $verdict missed] {
+            if {$miss} {
+                lappend missed [lrange $cell 0 1]
+            }
         }
-        set verdict [centre_check $tables $centres $centre_records $groups $slews $loads]
-        set rows [dict get $verdict rows]
-        set columns [dict get $verdict columns]
-        set worst [dict get $verdict worst]
-        lappend report "round $round: [llength $slews]x[llength $loads] grid, [llength $wanted] points simulated, [dict size $rows] rows and [dict size $columns] columns fail ([dict get $verdict where]), worst centre error [format %.2f [expr {100 * $worst}]] %"
-        puts stderr "$label [dict get $arc related_pin]-[dict get $arc pin]: [lindex $report end]"
-        if {[dict size $rows] == 0 && [dict size $columns] == 0} {
+        set worst [format %.2f [expr {100 * [dict get $verdict worst]}]]
+        lappend report "round $round: [llength $slews]x[llength $loads] grid, [llength $wanted] points simulated, [llength $missed] of [llength $cells] centres miss half the bound ([dict get $verdict where]), worst centre error $worst %"
+        puts stderr "$name: [lindex $report end]"
+        if {![llength $missed]} {
             break
         }
         if {$round == $rounds} {
             # past the last round, a centre outside the full bound leaves the arc unwritten
-            if {[dict get $verdict misses]} {
-                fail "$label [dict get $arc related_pin]-[dict get $arc pin]: [dict get $verdict misses] centre values miss the arc bound after $rounds rounds (worst [format %.2f [expr {100 * $worst}]] %)"
+            if {[dict get $verdict outside]} {
+                fail "$name: [dict get $verdict outside] centre values miss the arc bound after $rounds rounds (worst $worst %)"
             }
             lappend report "refinement stopped after $rounds rounds with centres outside half the bound but inside the bound"
             break
         }
-        set slews [lsort -real [concat $slews [dict values $rows]]]
-        set loads [lsort -real [concat $loads [dict values $columns]]]
+
+        # each axis of a missed cell held to a quarter of the bound at its edge midpoints
+        set edges [edge_points $slews $loads $missed]
+        set midpoints [lmap edge $edges {lrange $edge 3 4}]
+        set wanted [fresh $midpoints [lmap point $midpoints {key {*}$point}] $store]
+        simulate store $context $header $arc $states $active $pilots $wanted {} "$label round $round edges"
+        set edge_verdict [check $tables $midpoints [records_at $store $midpoints] $groups 0.25]
+        set added [additions $slews $loads $missed $edges [dict get $edge_verdict missed]]
+        lappend report "round $round: [llength $wanted] edge midpoints simulated, [additions_line $added] (edge misses by quantity: [expr {[dict size [dict get $edge_verdict where]] ? [dict get $edge_verdict where] : "none"}])"
+        puts stderr "$name: [lindex $report end]"
+        set slews [lsort -real [concat $slews [dict values [dict get $added rows]]]]
+        set loads [lsort -real [concat $loads [dict values [dict get $added columns]]]]
     }
 
     lappend report [::yowl::edge::half_step $half_point $half_record \
@@ -176,49 +296,61 @@ proc ::yowl::refine::grid_tables {store slews loads groups} {
     return $sets
 }
 
-# rows and columns to insert where bilinear lookup misses a centre by more than half the arc bound
-# TABLE_SETS holds one set of tables per timing group, as grid_tables gives them
-proc ::yowl::refine::centre_check {table_sets centres centre_records groups slews loads} {
-    set rows {}
-    set columns {}
+# the stored records of every {slew load} of POINTS
+proc ::yowl::refine::records_at {store points} {
+    return [lmap point $points {
+        if {![dict exists $store [key {*}$point]]} {
+            fail "no simulation stored at slew [lindex $point 0] load [lindex $point 1]"
+        }
+        dict get $store [key {*}$point]
+    }]
+}
+
+# Bilinear lookup of the tables to be written against the simulated POINTS ({slew load} each),
+# every quantity held to FRACTION of the arc bound. TABLE_SETS holds one set of tables per
+# timing group, as grid_tables gives them, and RECORDS the records of each point. Returns per
+# point whether any quantity missed (missed), the misses by quantity (where), the worst relative
+# error and the values outside the whole bound (outside).
+proc ::yowl::refine::check {table_sets points records groups fraction} {
+    set missed {}
     set where {}
     set worst 0
-    set misses 0
+    set outside 0
     set compared 0
-    foreach centre $centres records $centre_records {
-        lassign $centre i j slew load
-        set candidates {}
-        foreach group $groups {
-            lappend candidates [::yowl::side::group_record $records [dict get $group members]]
-        }
-        foreach record $candidates table_set $table_sets {
+    foreach point $points point_records $records {
+        lassign $point slew load
+        set miss 0
+        foreach group $groups table_set $table_sets {
+            set record [::yowl::side::group_record $point_records [dict get $group members]]
             dict for {name table} $table_set {
                 lassign [split $name .] direction quantity
                 if {![dict exists $record $direction]} {
-                    continue
+                    fail "no $direction edge of group [dict get $group label] simulated at slew $slew load $load"
                 }
                 if {[regexp {^crossing(\d+)$} $quantity -> level]} {
                     set simulated [lindex [dict get $record $direction waveform] $level]
                 } else {
                     set simulated [dict get $record $direction $quantity]
                 }
+                if {![finite $simulated]} {
+                    fail "$name at slew $slew load $load: '$simulated' is not a number"
+                }
                 set estimate [dict get [::yowl::table::lookup $table $slew $load] value]
                 set worst [expr {max($worst, abs($estimate - $simulated) / max(abs($simulated), 1e-9))}]
                 incr compared
                 if {![within_bound $estimate $simulated 1.0]} {
-                    incr misses
+                    incr outside
                 }
-                if {![within_bound $estimate $simulated 0.5]} {
+                if {![within_bound $estimate $simulated $fraction]} {
                     dict incr where $name
-                    dict set rows $i [log_centre [lindex $slews $i] [lindex $slews [expr {$i + 1}]]]
-                    dict set columns $j [log_centre [lindex $loads $j] [lindex $loads [expr {$j + 1}]]]
+                    set miss 1
                 }
             }
         }
+        lappend missed $miss
     }
     if {!$compared} {
-        fail "no table value to compare at the grid centres"
+        fail "no table value to compare at the [llength $points] points checked"
     }
-    return [dict create rows $rows columns $columns worst $worst where $where misses $misses]
+    return [dict create missed $missed where $where worst $worst outside $outside]
 }
-

@@ -11,6 +11,9 @@ namespace eval ::yowl::spice {
 
     # cache entries that did not hold every value and ran again
     variable reruns {}
+
+    # cost of every job of the last run_all, in job order: {rows N seconds S cached 0|1}
+    variable costs {}
 }
 
 proc ::yowl::spice::version {} {
@@ -138,6 +141,26 @@ proc ::yowl::spice::probe_sentinels {values probes {done {}}} {
     }
 }
 
+# Time points of a log: the sum of every analysis's "No. of Data Rows". Each analysis must
+# print one, so a count that is missing or garbled is an error rather than a zero.
+proc ::yowl::spice::data_rows {log} {
+    set rows 0
+    set counted 0
+    foreach {line count} [regexp -all -inline -line {^No\. of Data Rows\s*:\s*(\d+)\s*$} $log] {
+        incr rows $count
+        incr counted
+    }
+    set analyses [regexp -all -line {^Doing analysis at TEMP} $log]
+    if {$counted != $analyses || $counted != [regexp -all -line {^No\. of Data Rows} $log]} {
+        return -code error -errorcode {YOWL} "$analyses analyses and $counted data row counts in the log"
+    }
+    return $rows
+}
+
+proc ::yowl::spice::cost_path {key} {
+    return [::yowl::util::build_dir cache $key cost.tcl]
+}
+
 # every deck template asks for its netlist loading time, so a log without it is not one of ours
 proc ::yowl::spice::load_time {log} {
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
@@ -198,15 +221,18 @@ proc ::yowl::spice::run_all {jobs} {
     global env
     set env(OMP_NUM_THREADS) 1
 
+    variable costs
     set results {}
+    set job_costs {}
     set pending {}
     set index 0
     foreach job $jobs {
         set key [hash [dict get $job deck]]
         dict set job key $key
         set values [cached $key [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
-        if {$values ne ""} {
+        if {$values ne "" && [file exists [cost_path $key]]} {
             dict set results $index $values
+            dict set job_costs $index [dict merge [::yowl::util::read_file [cost_path $key]] {cached 1}]
         } else {
             lappend pending $index $job
         }
@@ -229,6 +255,7 @@ proc ::yowl::spice::run_all {jobs} {
                 continue
             }
             dict set results $index [::yowl::util::read_file [cache_path [dict get $job key]]]
+            dict set job_costs $index [dict merge [::yowl::util::read_file [cost_path [dict get $job key]]] {cached 0}]
         }
         set finished {}
     }
@@ -237,8 +264,10 @@ proc ::yowl::spice::run_all {jobs} {
     }
 
     set ordered {}
+    set costs {}
     for {set index 0} {$index < [llength $jobs]} {incr index} {
         lappend ordered [dict get $results $index]
+        lappend costs [dict get $job_costs $index]
     }
     return $ordered
 }
@@ -279,7 +308,8 @@ proc ::yowl::spice::reap {channel} {
     unset ::yowl::spice::output($channel)
     ::yowl::util::write_file [file join $folder ngspice.log] $log
     variable seconds
-    set seconds [expr {$seconds + ([clock milliseconds] - $started) / 1000.0}]
+    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+    set seconds [expr {$seconds + $elapsed}]
     variable processes
     incr processes
 
@@ -294,6 +324,7 @@ proc ::yowl::spice::reap {channel} {
         set cache [file dirname [cache_path [dict get $job key]]]
         file mkdir $cache
         ::yowl::util::write_file [file join $cache deck.sp] [dict get $job deck]
+        ::yowl::util::write_file [cost_path [dict get $job key]] [dict create rows [data_rows $log] seconds $elapsed]
         ::yowl::util::write_file [cache_path [dict get $job key]] $values
     } message]} {
         set status $message

@@ -7,7 +7,7 @@ namespace eval ::yowl::verify {
 
 proc ::yowl::verify::main {args} {
     if {[llength $args] == 0} {
-        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|pending FILE"
+        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|compare OLD NEW...|pending FILE"
     }
     set what [lindex $args 0]
     set rest [lrange $args 1 end]
@@ -22,7 +22,8 @@ proc ::yowl::verify::main {args} {
         histogram -
         unseen -
         finer -
-        leakage {
+        leakage -
+        compare {
             if {[info commands ::yowl::verify::$what] eq ""} {
                 ::yowl::util::fail "verify $what is not available:" \
                     "::yowl::verify::$what is not defined (lib/yowl/verify_$what.tcl not loaded)"
@@ -31,9 +32,28 @@ proc ::yowl::verify::main {args} {
         }
         default {
             ::yowl::util::fail "unknown verify subcommand '$what'," \
-                "expected histogram, unseen, finer, leakage or pending"
+                "expected histogram, unseen, finer, leakage, compare or pending"
         }
     }
+}
+
+# The largest difference by size and where it is, from {label difference} pairs. WHAT names
+# the differences in the message when there are none.
+proc ::yowl::verify::worst {differences what} {
+    set worst {}
+    foreach entry $differences {
+        lassign $entry label difference
+        if {![::yowl::util::finite $difference]} {
+            ::yowl::util::fail "$label: difference '$difference' is not a number"
+        }
+        if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
+            set worst $entry
+        }
+    }
+    if {$worst eq ""} {
+        ::yowl::util::fail "no $what to judge"
+    }
+    return $worst
 }
 
 # signoff treats only * as special in NAME and ITEM

@@ -44,22 +44,13 @@ proc ::yowl::verify::written_value {written kind related constrained label} {
     return [dict get $lookup value]
 }
 
-# the largest difference and where it is, from {label difference} pairs
-proc ::yowl::verify::finer_worst {differences} {
-    set worst {}
-    foreach entry $differences {
-        lassign $entry label difference
-        if {![::yowl::util::finite $difference]} {
-            ::yowl::util::fail "$label: difference '$difference' is not a number"
-        }
-        if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
-            set worst $entry
-        }
+# a finer value within the bound of the written one, either side (seconds)
+proc ::yowl::verify::finer_within {difference} {
+    variable finer_bound
+    if {![::yowl::util::finite $difference]} {
+        ::yowl::util::fail "finer-bisection difference '$difference' is not a number"
     }
-    if {$worst eq ""} {
-        ::yowl::util::fail "no finer-bisection difference to judge"
-    }
-    return $worst
+    return [expr {abs($difference) <= $finer_bound}]
 }
 
 proc ::yowl::verify::finer {args} {
@@ -108,8 +99,10 @@ proc ::yowl::verify::finer {args} {
             set value [expr {[written_value $written $kind $related $constrained $label] * 1e-9}]
 
             set limits [list [expr {$value - $finer_bound}] [expr {$value + $finer_bound}]]
+            # every probe replays the precondition and the bracket is halved, so the check shares
+            # neither the snapshot nor the secant search of the characterisation
             set options [dict create header $header step $finer_step tolerance $finer_tolerance \
-                limits [list 0 $limits] open_ends 1]
+                limits [list 0 $limits] open_ends 1 precondition replay search halving]
             set number 0
             foreach entry [::yowl::constraint::cases $name [dict get $description constraints $name] $header $vdd $degrade] {
                 lassign $entry case_kind index case
@@ -151,7 +144,7 @@ proc ::yowl::verify::finer {args} {
         } else {
             set difference [expr {$finer - $written}]
             lappend differences [list $label $difference]
-            set verdict [expr {abs($difference) <= $finer_bound ? "PASS" : "MISS"}]
+            set verdict [expr {[finer_within $difference] ? "PASS" : "MISS"}]
             if {$verdict eq "MISS"} {
                 incr misses
             }
@@ -161,12 +154,12 @@ proc ::yowl::verify::finer {args} {
         incr index
     }
     if {[llength $differences]} {
-        lassign [finer_worst $differences] label difference
+        lassign [worst $differences "finer-bisection difference"] label difference
         lappend lines [format "worst difference %+.3f ps, %s" [expr {1e12 * $difference}] $label]
     }
 
     set verdict [expr {$misses ? "FAIL: $misses point(s) miss the bound" : "PASS"}]
-    set text "constraints against a finer bisection on the kit netlist (1 ps step, 0.05 ps bracket, bound 5 ps)\n[join $lines \n]\nverdict $verdict\n"
+    set text "constraints against a finer bisection on the kit netlist (whole precondition in every probe, halving, 1 ps step, 0.05 ps bracket, bound 5 ps)\n[join $lines \n]\nverdict $verdict\n"
     ::yowl::util::write_file [::yowl::util::build_dir reports finer.txt] $text
     puts -nonewline $text
     if {$misses} {

@@ -1,28 +1,18 @@
 # DC check: every written leakage state against a fresh .op on the kit's own netlist
-namespace eval ::yowl::verify {}
+namespace eval ::yowl::verify {
+    # The check keeps its own deck and power sum, apart from the characterisation's, so that a
+    # fault in either one cannot pass it. It solves at the same gmin, because the default
+    # 1e-12 S on every node carries currents as large as the leakage itself.
+    variable dc_gmin 1e-15
+
+    # a storage node within this share of VDD of its rail holds that level
+    variable dc_rail 0.1
+}
 
 # Written or fresh leakage within 5 % of the fresh value or 1 pW, whichever is larger
 proc ::yowl::verify::leakage_agrees {written fresh} {
     set bound [expr {max($::yowl::leakage::dc_fraction * abs($fresh), $::yowl::leakage::dc_floor)}]
     return [expr {abs($written - $fresh) <= $bound}]
-}
-
-# the largest difference by size and where it is, from {label difference} pairs
-proc ::yowl::verify::leakage_worst {differences} {
-    set worst {}
-    foreach entry $differences {
-        lassign $entry label difference
-        if {![::yowl::util::finite $difference]} {
-            ::yowl::util::fail "$label: difference '$difference' is not a number"
-        }
-        if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
-            set worst $entry
-        }
-    }
-    if {$worst eq ""} {
-        ::yowl::util::fail "no leakage state to judge"
-    }
-    return $worst
 }
 
 # levels of a written when: every input and the stored value, each exactly once
@@ -75,6 +65,94 @@ proc ::yowl::verify::written_leakage {library cell} {
     ::yowl::util::fail "$cell: no cell group in the written Liberty file"
 }
 
+# DC decks
+
+# outputs are top-level nets, every other node sits inside XDUT
+proc ::yowl::verify::dc_node {node outputs} {
+    return [expr {$node in $outputs ? "v($node)" : "v(xdut.$node)"}]
+}
+
+proc ::yowl::verify::dc_current_name {name source} {
+    return ${name}_i_[string tolower $source]
+}
+
+proc ::yowl::verify::dc_voltage_name {name node} {
+    return ${name}_v_[string tolower [string map {# ""} $node]]
+}
+
+# The .op of one state: its input levels held as DC sources and .nodeset on the storage nodes
+# at the levels the state gives. Prints the current of every source and every storage node.
+proc ::yowl::verify::dc_job {context description state name label} {
+    variable dc_gmin
+    set vdd [dict get $context vdd]
+    set outputs [dict get $description outputs]
+    set levels [dict get $state levels]
+
+    set sources {}
+    foreach pin [dict get $description inputs] {
+        lappend sources "V$pin $pin 0 [expr {[dict get $levels $pin] ? $vdd : 0}]"
+    }
+
+    set analysis {op}
+    set expected {}
+    foreach source [concat [dict keys [dict get $context supply_voltages]] [dict get $description inputs]] {
+        set measure [dc_current_name $name $source]
+        lappend analysis "let $measure = i(v[string tolower $source])" "print $measure"
+        lappend expected $measure
+    }
+
+    set nodesets {}
+    dict for {node expression} [dict get $description leakage nodes] {
+        set volts [expr {[::yowl::leakage::evaluate $expression $levels] ? $vdd : 0.0}]
+        lappend nodesets ".nodeset [dc_node $node $outputs]=[::yowl::deck::spice_value $volts]"
+        set measure [dc_voltage_name $name $node]
+        lappend analysis "let $measure = [dc_node $node $outputs]" "print $measure"
+        lappend expected $measure
+    }
+    lappend analysis "echo yowl_done $name"
+
+    set deck [::yowl::deck::leakage_deck $context [dict get $state when] dc_check \
+        "gmin=[::yowl::deck::spice_value $dc_gmin]" [join $sources \n] [join $nodesets \n] $analysis]
+    return [dict create deck $deck expected $expected sentinels {} label $label]
+}
+
+# Leakage of a state from its .op: the sum of -V I over the supplies and the inputs. ngspice
+# gives the current into the + node of a source, so a supply that feeds the cell reads negative.
+proc ::yowl::verify::dc_power {values name context description levels} {
+    set vdd [dict get $context vdd]
+    set voltages [dict get $context supply_voltages]
+    foreach pin [dict get $description inputs] {
+        dict set voltages $pin [expr {[dict get $levels $pin] ? $vdd : 0.0}]
+    }
+    set total 0.0
+    dict for {source volts} $voltages {
+        set key [dc_current_name $name $source]
+        if {![dict exists $values $key] || ![::yowl::util::finite [dict get $values $key]]} {
+            ::yowl::util::fail "$name: the .op gives no current of V$source"
+        }
+        set total [expr {$total - $volts * [dict get $values $key]}]
+    }
+    return $total
+}
+
+# every storage node after the .op at the level its expression gives in the state
+proc ::yowl::verify::dc_nodes {values name description levels vdd} {
+    variable dc_rail
+    dict for {node expression} [dict get $description leakage nodes] {
+        set key [dc_voltage_name $name $node]
+        if {![dict exists $values $key] || ![::yowl::util::finite [dict get $values $key]]} {
+            ::yowl::util::fail "$name: the .op gives no voltage of $node"
+        }
+        set volts [dict get $values $key]
+        set high [::yowl::leakage::evaluate $expression $levels]
+        if {abs($volts - ($high ? $vdd : 0.0)) > $dc_rail * $vdd} {
+            ::yowl::util::fail "$node reads [format %.4g $volts] V after a fresh .op, where the state needs it [expr {$high ? "high" : "low"}]"
+        }
+    }
+}
+
+# The check
+
 proc ::yowl::verify::leakage {args} {
     if {![llength $args]} {
         ::yowl::util::fail "usage: yowl verify leakage CELL..."
@@ -123,30 +201,27 @@ proc ::yowl::verify::leakage {args} {
             set label "$cell [dict get $state when]"
             set levels [when_levels [dict get $state when] $pins $label]
             set fresh_state [dict create levels $levels when [dict get $state when]]
-            set nodesets {}
-            dict for {node expression} [dict get $description leakage nodes] {
-                dict set nodesets $node [expr {[::yowl::leakage::evaluate $expression $levels] ? $vdd : 0.0}]
-            }
             set name d[llength $jobs]
-            lappend jobs [::yowl::leakage::op_job $context $description $fresh_state $name $nodesets \
-                [dict keys [dict get $description leakage nodes]] "DC check $label"]
-            lappend checks [list $label $name $description $fresh_state $context [expr {[dict get $state value] * $scale}]]
+            lappend jobs [dc_job $context $description $fresh_state $name "DC check $label"]
+            lappend checks [list $label $name $description $levels $context [expr {[dict get $state value] * $scale}]]
         }
     }
 
     set results [::yowl::spice::run_all $jobs]
     set differences {}
     foreach check $checks values $results {
-        lassign $check label name description state context written
-        if {[catch {::yowl::leakage::read_back $values $name $description $state $vdd "after a fresh .op"} message options]} {
+        lassign $check label name description levels context written
+        if {[catch {
+            dc_nodes $values $name $description $levels $vdd
+            dc_power $values $name $context $description $levels
+        } fresh options]} {
             if {[dict get $options -errorcode] ne "YOWL"} {
-                return -options $options $message
+                return -options $options $fresh
             }
-            lappend lines "$label: $message: MISS"
+            lappend lines "$label: $fresh: MISS"
             incr misses
             continue
         }
-        set fresh [::yowl::leakage::power $values $name $context $description $state]
         set verdict [expr {[leakage_agrees $written $fresh] ? "PASS" : "MISS"}]
         if {$verdict eq "MISS"} {
             incr misses
@@ -157,7 +232,7 @@ proc ::yowl::verify::leakage {args} {
             [expr {1e12 * $written}] [expr {1e12 * $fresh}] [expr {1e12 * $difference}] $verdict]
     }
     if {[llength $differences]} {
-        lassign [leakage_worst $differences] label difference
+        lassign [worst $differences "leakage state"] label difference
         lappend lines [format "worst difference %+.2f %% of the DC value, %s" [expr {100 * $difference}] $label]
     }
 
