@@ -493,3 +493,60 @@ currents (``dc_job`` and ``dc_power`` in lib/yowl/verify_leakage.tcl). It did no
      - Not changed. The kit's own tables follow the same convention, and signoff's energy item of Q (63.46 against
        63.33 fJ) judges it this way. doc/design.rst, Internal power, states it.
      - No test.
+
+Review of the constraint search (K1 to K5)
+------------------------------------------
+
+The plan's change to a snapshot start, a secant search, a shared relaxed probe and refinement by axis was reviewed
+before it was built, with the bisection deck of dfrtp_4 D setup fall and its 28 refinement points at hand. These
+findings are the plan's ("Review of the constraint search"), and the table gives the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - An output that must stay scores about +1.62 V failing and -0.18 V passing whatever the offset, so a secant
+       step lands near the passing end. Over 2000 random boundaries it took 20.4 probes against 14 for halving.
+     - high
+     - Outcomes low and high always halve (``search_lines`` in lib/yowl/bisect_deck.tcl). Every secant step is
+       guarded: it halves after two steps that did not halve the bracket.
+     - ``search-halving-1`` and ``search-guard-1`` in tests/search.test.
+   * - K2
+     - A relaxed probe shared by clock slew would be wrong for dlxtn_1, whose D to Q fall moves from 198 to 534 ps
+       over the D slews.
+     - high
+     - The relaxed probe is keyed by the slew of the carrying edge (``carrier_slew``), and the audit checks that a
+       point and the owner of its relaxed probe have the same one.
+     - ``audit-shared-1`` to ``audit-shared-7`` in tests/audit.test, for related and constrained carriers in both orders. dlxtn_1
+       itself is not built yet (its pending row).
+   * - K3
+     - For f = g(x) + h(y) the centre error is the sum of the two axes' edge errors, and a kink along the diagonal
+       has no edge error at all, so a rule that adds only what an edge explains could add nothing.
+     - medium
+     - Each axis is judged against half the centre aim, and a cell whose centre misses while no edge does gains a
+       row and a column (``additions`` in lib/yowl/refine.tcl).
+     - tests/refine.test: curved along one axis only, along both, g(x) + h(y) at 1.5 ps an edge and 3 ps at the
+       centre, and a pure cross term, each on tables whose corners all differ.
+   * - K4
+     - The first cost estimate stopped when the root estimate settled, with 22 of 28 final brackets wider than
+       1 ps and written values up to 11 ps off.
+     - high
+     - The written value stays the least passing probe of a final bracket under 1 ps whose two ends were both
+       probed, and the secant step aims 0.4 ps past its root on the side of the farther end, so that two probes
+       close the bracket.
+     - The audit (``bisect-audit-*`` in tests/constraint.test, tests/audit.test); ``search-secant-1`` and
+       ``search-model-1`` in tests/search.test. ``search-secant-2`` (a score four times steeper above the
+       boundary than below) is a listed miss: it ends right but takes 22 probes against 15 for halving.
+   * - K5
+     - The CPU budget of the constraints rested on 0.14 to 0.19 s a bisection, and the combined deck measured
+       0.48 s with model loading.
+     - medium
+     - The budget is stated from measured process time, and the characterisation report gives bisections, probes,
+       time points and ngspice time per constraint and in total.
+     - doc/accuracy.rst, Constraints, from the cold CI run named there.

@@ -249,6 +249,52 @@ test bisect-deck-2 {a first bracket whose upper end fails stops the run (C7)} -s
     ::yowl::bisect::run [list $job] [list $case]
 } -returnCodes error -match glob -result {*ngspice: p0 error: the upper end -5E-10 of the bracket fails*}
 
+test bisect-deck-3 {a snapshot that leaves the output at the wrong rail fails the audit} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__dfrtp_4]
+    set header [dict get $setup header]
+    # Q must stay high, but the precondition stores 0; open ends keep the deck itself from stopping
+    set case [dict create group D-hold label fall init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0} {D 1}} \
+        related {CLK 1} constrained {D 0} outcome {Q high} carrier related state {}]
+    set case [::yowl::bisect::prepare $case hold_rising $header [dict get $header nom_voltage] 0.1]
+    set job [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+        [dict create header $header limits {0 {0 10e-12}} open_ends 1]]
+    ::yowl::bisect::run [list $job] [list $case]
+} -returnCodes error -match glob -result {*p0: probe 1 starts with the output at * V, so the precondition did not set it}
+
+# Review K8: a snapshot that left out one node (the floating master node of dfrtp_4) moved setup
+# by 3.5 to 4.9 ps and still passed the audit, so the snapshot is held to a replay of the whole
+# precondition, probe by probe
+test bisect-snapshot-1 {every probe from the snapshot gives the delay of the same probe after a full precondition} -setup {
+    ::yowl::kit::main sky130_fd_sc_hd__dfrtp_4
+} -body {
+    set setup [::yowl::characterise::setup sky130_fd_sc_hd__dfrtp_4]
+    set header [dict get $setup header]
+    set case [dict create group D-setup label fall init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0}} \
+        related {CLK 1} constrained {D 0} outcome {Q fall} carrier related state {}]
+    set case [::yowl::bisect::prepare $case setup_rising $header [dict get $header nom_voltage] 0.1]
+    set jobs {}
+    foreach precondition {snapshot replay} {
+        lappend jobs [::yowl::bisect::job [dict get $setup context] $case {{0.01 0.01 wide}} 0.5e-15 test \
+            [dict create header $header precondition $precondition search halving limits {0 {0 200e-12}}]]
+    }
+    ::yowl::bisect::run $jobs [list $case $case]
+    lassign [::yowl::spice::run_all $jobs] snapshot replay
+    set worst 0.0
+    set count [dict get $snapshot p0_probes]
+    for {set probe 1} {$probe <= $count} {incr probe} {
+        if {[dict get $snapshot p0_k${probe}_offset] != [dict get $replay p0_k${probe}_offset]} {
+            return "probe $probe at different offsets"
+        }
+        set delay [dict get $snapshot p0_k${probe}_delay]
+        if {$delay > 0} {
+            set worst [expr {max($worst, abs($delay - [dict get $replay p0_k${probe}_delay]))}]
+        }
+    }
+    list [expr {$count == [dict get $replay p0_probes]}] [expr {$worst <= 0.01e-12}]
+} -result {1 1}
+
 # edfxtp_1 hold with D falling where Q must rise, whose D rose in the last precondition phase.
 # Listed miss (review D2): the result keeps drifting by about 0.5 ps for every doubling of the
 # quiet time before the pair, -107.35 ps at 0.6 ns, -108.35 at 2 ns, -108.90 at 4 ns and

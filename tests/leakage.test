@@ -212,5 +212,14 @@ test leakage-dcrun-2 {a fresh .op of dfrtp_4 CLK&D&RESET_B&Q on the kit netlist}
     list [expr {[dict get $values d0_i_vpwr] < 0}] [expr {$power > 10e-12 && $power < 40e-12}]
 } -result {1 1}
 
+test leakage-nodes-1 {the internal nodes of the cell's own subcircuit, from its transistor lines only} -body {
+    set netlist ".subckt cell A Y VGND VNB VPB VPWR\nX0 n1 A VGND VNB nfet w=1\nX1 Y n1 VPWR VPB pfet w=1\nRY Y VGND 1e6\n.ends\n.subckt other a b\nR1 a m 1\n.ends"
+    ::yowl::leakage::internal_nodes $netlist
+} -result {n1}
+
+test leakage-nodes-2 {an element line of the cell that reaches an internal node fails, since no snapshot would restore it} -body {
+    ::yowl::leakage::internal_nodes ".subckt cell A Y VGND VNB VPB VPWR\nX0 n1 A VGND VNB nfet w=1\nC1 n2 VGND 1f\n.ends"
+} -returnCodes error -result {netlist line 'C1 n2 VGND 1f' is not a transistor line and reaches an internal node}
+
 file delete -force $::yowl::build
 cleanupTests

@@ -103,10 +103,26 @@ test refine-axis-5 {a cross term that no edge shows: the cell gains a row and a 
     list [llength $index_1] [llength $index_2] [string match "*0 by both and 4 by neither edge, worst edge error 0.00 ps" [lindex $report 1]]
 } -result {5 5 1}
 
-test refine-axis-6 {centres 2.4 ps off pass and add nothing} -body {
+test refine-axis-6 {centres 2.4 ps off pass and add nothing, in round 0 after their edges are judged and in a later round without} -body {
     lassign [judge [entry_of {surface 1.2 1.2 0}]] index_1 index_2 done report
-    list [llength $index_1] [llength $index_2] $done [llength $report]
-} -result {3 3 1 1}
+    lassign [judge [entry_of {surface 1.2 1.2 0}] 1] - - later_done later_report
+    list [llength $index_1] [llength $index_2] $done [llength $report] $later_done [llength $later_report]
+} -result {3 3 1 2 1 1}
+
+# Review K6: curvature of opposite sign along the two axes cancels at the centre, as in dfrtp_4
+# D hold where Q must fall (edges 8 to 11 ps off, centre 2.8 ps), so round 0 judges the edges of
+# every cell
+test refine-axis-9 {g(x) - h(y): edges 10 ps off either way and the centre on the plane gain a row and a column in round 0 only} -body {
+    lassign [judge [entry_of {surface 10 -10 0}]] index_1 index_2 done report
+    lassign [judge [entry_of {surface 10 -10 0}] 1] later_1 later_2 later_done
+    list [llength $index_1] [llength $index_2] [regexp {worst centre error 0.00 ps} [lindex $report 0]] \
+        [string match "*4 by both and 0 by neither edge, 4 of them with a passing centre*" [lindex $report 1]] \
+        [llength $later_1] [llength $later_2] $later_done
+} -result {5 5 1 1 3 3 1}
+
+test refine-axis-10 {in round 0 a passing centre gains only the axis whose edges miss, and nothing where none does} -body {
+    list [added [entry_of {surface 2 -1 0}]] [added [entry_of {surface 1 -1 0}]]
+} -result {{{0.01 0.07071 0.5 0.866 1.5} {0.01 0.5 1.5}} {{0.01 0.5 1.5} {0.01 0.5 1.5}}}
 
 test refine-axis-7 {a centre just past 2.5 ps with one edge axis just inside and the other just past 1.25 ps, in both orders} -body {
     list [added [entry_of {surface 1.24 1.27 0}]] [added [entry_of {surface 1.27 1.24 0}]]

@@ -159,7 +159,8 @@ proc model_distance {values name score m close} {
         dict with state {
             set off [expr {($lo + $hi) / 2}]
             set stepped 0
-            if {$dlo && $dhi && $slow < 2} {
+            set need [expr {log(($hi - $lo) / 1e-12) / log(2)}]
+            if {$dlo && $dhi && $slow < 2 && $probe + $need + 1 < 24} {
                 set root [expr {$hi - $fhi * ($hi - $lo) / ($fhi - $flo)}]
                 set aim [expr {$hi - $root < $root - $lo ? $root - $close : $root + $close}]
                 if {$aim > $lo && $aim < $hi} {
@@ -225,6 +226,13 @@ test search-secant-1 {steeper below the boundary than above: within 1 ps above i
 test search-secant-2 {steeper above the boundary than below: within 1 ps above it, in fewer probes than halving} -constraints listedMiss -body {
     secant_run [kinked $b 80e-12 20e-12]
 } -result {1 1 1 1}
+
+# Review K10: a score eight times steeper above the boundary than below, and one of 1/80 and
+# 1/10 ps, ran the secant out of its 24 probes; the budget guard halves once only halving can
+# still close the bracket in time
+test search-budget-1 {a secant that would run out of probes still closes within 24} -body {
+    list [lrange [secant_run [kinked $b 160e-12 20e-12]] 0 2] [lrange [secant_run [kinked $b 80e-12 10e-12]] 0 2]
+} -result {{1 1 1} {1 1 1}}
 
 test search-model-1 {every search probe lies where the Illinois secant puts it} -body {
     set case [setup_case]

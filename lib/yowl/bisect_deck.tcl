@@ -132,8 +132,7 @@ proc ::yowl::bisect::snapshot {nodes stop step} {
 
 # Control lines that work out one probe's window from off, as window does: tref, tprobe, tstop
 proc ::yowl::bisect::window_lines {point} {
-    variable settle
-    set settle [::yowl::deck::spice_value $settle]
+    set settle [::yowl::deck::spice_value $::yowl::bisect::settle]
     set pair_start [::yowl::deck::spice_value [dict get $point pair_start]]
     if {[dict get $point sign] eq "pulse"} {
         set lines [list "let tref = $pair_start + rr / 2" "let tprobe = tref + off"]
@@ -154,7 +153,8 @@ proc ::yowl::bisect::window_lines {point} {
 # Offset of the next search probe. A point whose output must change steps by secant on the
 # score of its two ends (Illinois), aimed just either side of the root so that the bracket
 # closes from both ends. It halves where an end has no score, where the aim leaves the bracket,
-# and after two steps that did not halve the bracket. An output that must stay always halves,
+# after two steps that did not halve the bracket, and once the probes left are only enough for
+# halving to close it. An output that must stay always halves,
 # because its peak score is nearly flat on both sides of the boundary.
 proc ::yowl::bisect::search_lines {point change} {
     set lines [list "let off = (lo + hi) / 2" "let stepped = 0"]
@@ -162,7 +162,10 @@ proc ::yowl::bisect::search_lines {point change} {
         return $lines
     }
     set close [::yowl::deck::spice_value [expr {[dict get $point close] * [dict get $point tolerance]}]]
-    lappend lines "if dlo and dhi and (slow lt 2)" \
+    set tolerance [::yowl::deck::spice_value [dict get $point tolerance]]
+    # the halvings still needed to close the bracket, so that a slow secant never runs out of probes
+    lappend lines "let need = ln((hi - lo) / $tolerance) / ln(2)" \
+        "if dlo and dhi and (slow lt 2) and (k + need + 1 lt [dict get $point max_probes])" \
         "let root = hi - fhi * (hi - lo) / (fhi - flo)" \
         "let aim = root + $close" "if (hi - root) lt (root - lo)" "let aim = root - $close" "end" \
         "if (aim gt lo) and (aim lt hi)" "let off = aim" "let stepped = 1" "end" \

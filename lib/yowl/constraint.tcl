@@ -182,7 +182,7 @@ proc ::yowl::constraint::measure {setup constraints} {
         set index_2 [expr {[pulse $description] ? {0} : [dict get $kit_index index_2]}]
         dict set work $name [dict create description $description index_1 [dict get $kit_index index_1] \
             index_2 $index_2 cases [cases $name $description $header [dict get $header nom_voltage] $degrade] \
-            store {} done 0 report {} edges {} missed {} \
+            store {} done 0 report {} edges {} missed {} passed {} \
             bisections 0 probes 0 rows 0 seconds 0.0 decks 0 cached 0]
     }
 
@@ -382,7 +382,18 @@ proc ::yowl::constraint::judge_centres {work_var round label} {
         note work $name $label [format "round %d: %dx%d grid, %d points bisected in each of %d cases, %d of %d centres miss half the bound, worst centre error %.2f ps" \
             $round [llength $index_1] [llength $index_2] [llength [dict get $entry wanted]] [llength $cases] \
             [llength $missed] [llength $cells] $worst]
-        if {![llength $missed]} {
+        # The kit's first constraint interval spans a factor of 50 in slew, and curvature of
+        # opposite sign along the two axes can cancel at a centre, so round 0 judges the edges
+        # of every cell of a two-axis table (review K6, K7).
+        set passed {}
+        if {$round == 0 && ![pulse $description]} {
+            foreach cell $cells {
+                if {[lrange $cell 0 1] ni $missed} {
+                    lappend passed [lrange $cell 0 1]
+                }
+            }
+        }
+        if {![llength $missed] && ![llength $passed]} {
             dict set work $name done 1
             continue
         }
@@ -400,7 +411,8 @@ proc ::yowl::constraint::judge_centres {work_var round label} {
             continue
         }
         dict set work $name missed $missed
-        dict set work $name edges [::yowl::refine::edge_points $index_1 $index_2 $missed]
+        dict set work $name passed $passed
+        dict set work $name edges [::yowl::refine::edge_points $index_1 $index_2 [concat $missed $passed]]
     }
 }
 
@@ -421,7 +433,8 @@ proc ::yowl::constraint::judge_edges {work_var round label} {
         set errors [check $description [dict get $entry groups] [dict get $entry cases] [dict get $entry store] \
             $index_1 $index_2 $midpoints]
         set verdicts [lmap error $errors {expr {$error > $bound / 4}}]
-        set added [::yowl::refine::additions $index_1 $index_2 [dict get $entry missed] $edges $verdicts]
+        set added [::yowl::refine::additions $index_1 $index_2 [dict get $entry missed] $edges $verdicts \
+            [dict get $entry passed]]
         set line [::yowl::refine::additions_line $added]
         if {[llength $edges]} {
             set line [format "%d edge midpoints bisected in each of %d cases, %s, worst edge error %.2f ps" \
@@ -429,6 +442,10 @@ proc ::yowl::constraint::judge_edges {work_var round label} {
                 [expr {1e12 * [tcl::mathfunc::max {*}$errors]}]]
         }
         note work $name $label "round $round: $line"
+        if {![dict size [dict get $added rows]] && ![dict size [dict get $added columns]]} {
+            dict set work $name done 1
+            continue
+        }
         dict set work $name simulated_1 $index_1
         dict set work $name simulated_2 $index_2
         dict set work $name index_1 [lsort -real [concat $index_1 [dict values [dict get $added rows]]]]

@@ -118,12 +118,29 @@ proc ::yowl::leakage::internal_nodes {netlist} {
         fail "the netlist has no .subckt line"
     }
     set nodes {}
+    set inside 0
     foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            incr inside
+            continue
+        }
+        if {$inside != 1} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            break
+        }
         if {[regexp {^[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> drain gate source body]} {
             foreach node [list $drain $gate $source $body] {
                 if {$node ni $ports && $node ni $nodes} {
                     lappend nodes $node
                 }
+            }
+        } elseif {[regexp {^\s*[^.*\s]} $line]} {
+            # an internal node on any other line would be missed, and a snapshot would not
+            # restore it; a two-terminal element between ports is harmless
+            if {![regexp {^\S+\s+(\S+)\s+(\S+)} $line -> one two] || $one ni $ports || $two ni $ports} {
+                fail "netlist line '[string trim $line]' is not a transistor line and reaches an internal node"
             }
         }
     }

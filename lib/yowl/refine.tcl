@@ -52,12 +52,13 @@ proc ::yowl::refine::edge_points {index_1 index_2 missed} {
     return $edges
 }
 
-# Rows and columns for the MISSED cells from the verdicts at their edge midpoints, VERDICTS
+# Rows and columns for the judged CELLS from the verdicts at their edge midpoints, VERDICTS
 # holding 1 (missed half the centre aim) or 0 for each of EDGES. A miss on the x edges adds the
 # cell's row and one on the y edges its column. A centre that misses while neither axis does
-# comes from a cross term or a kink along the diagonal, so that cell gains both.
+# comes from a cross term or a kink along the diagonal, so that cell gains both. PASSED lists
+# the judged cells whose centre passed; such a cell gains only what its edges ask for.
 # Returns rows (i -> x), columns (j -> y) and the cells by cause.
-proc ::yowl::refine::additions {index_1 index_2 missed edges verdicts} {
+proc ::yowl::refine::additions {index_1 index_2 missed edges verdicts {passed {}}} {
     if {[llength $verdicts] != [llength $edges]} {
         fail "[llength $verdicts] verdicts for [llength $edges] edge midpoints"
     }
@@ -72,8 +73,8 @@ proc ::yowl::refine::additions {index_1 index_2 missed edges verdicts} {
 
     set rows {}
     set columns {}
-    set causes [dict create row 0 column 0 both 0 neither 0 one_axis 0]
-    foreach cell $missed {
+    set causes [dict create row 0 column 0 both 0 neither 0 one_axis 0 edges_only 0]
+    foreach cell [concat $missed $passed] {
         lassign $cell i j
         set x [log_centre [lindex $index_1 $i] [lindex $index_1 $i+1]]
         if {[llength $index_2] == 1} {
@@ -90,6 +91,12 @@ proc ::yowl::refine::additions {index_1 index_2 missed edges verdicts} {
             dict set miss $axis [expr {1 in [dict get $axes $i,$j,$axis]}]
         }
         set cause [dict get {00 neither 10 row 01 column 11 both} [dict get $miss x][dict get $miss y]]
+        if {$cell in $passed} {
+            if {$cause eq "neither"} {
+                continue
+            }
+            dict incr causes edges_only
+        }
         dict incr causes $cause
         if {$cause ne "column"} {
             dict set rows $i $x
@@ -122,7 +129,11 @@ proc ::yowl::refine::additions_line {added} {
     if {[dict get $causes one_axis]} {
         return "$text of a one-axis table"
     }
-    return "$text, [dict get $causes row] by their x edges, [dict get $causes column] by their y edges, [dict get $causes both] by both and [dict get $causes neither] by neither edge"
+    set text "$text, [dict get $causes row] by their x edges, [dict get $causes column] by their y edges, [dict get $causes both] by both and [dict get $causes neither] by neither edge"
+    if {[dict get $causes edges_only]} {
+        append text ", [dict get $causes edges_only] of them with a passing centre"
+    }
+    return $text
 }
 
 # Delay grid
