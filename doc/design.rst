@@ -166,12 +166,14 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
        with a MAX or MIN measure
 
 The relaxed delay comes from a probe 1 ns past the top of the offset range (2.5 ns, or the shortest pulse plus
-2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). One relaxed probe serves
-every point of a deck whose carrying edge has the same slew: the clock for a flop, or the pulse's second edge. The
-first such point runs it and the others reuse its delay. Each point prints the point whose relaxed probe it used
-(``p5_relaxed_from = 2``), and the audit checks that the two carrying slews match and that the delays agree. A latch
-whose delay runs from D will key the probe on the D slew, because the kit's D to Q fall of dlxtn_1 moves from 198 to
-534 ps over the D slews (review K2).
+2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). A point reuses the
+relaxed probe of an earlier point of its deck only where both edges of the pair have the same slews, and it prints
+the point whose probe it used (``p5_relaxed_from = 2``). The audit checks that the two points' slews match and that
+the delays agree. The plan keys the shared probe by the slew of the carrying edge alone (the clock for a flop, D for
+the latch's D to Q, review K2), but that is not enough: on dfrtp_4 recovery at 0.01 ns on CLK the relaxed delay fell
+from 222.373 to 222.119 ps as the RESET_B slew went from 0.01 to 1.5 ns, and the shallow push-out of a slow RESET_B
+edge turned that into 3.9 ps of recovery. Every point of a grid has its own pair of slews, so in practice each point
+runs its own relaxed probe, as before.
 
 A case holds one table, and one deck holds the points of that table in order, so each point can start from its
 neighbour's result. The first point is bracketed over the whole range (-1.5 to 1.5 ns), later points in the first

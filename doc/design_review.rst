@@ -521,10 +521,11 @@ findings are the plan's ("Review of the constraint search"), and the table gives
      - A relaxed probe shared by clock slew would be wrong for dlxtn_1, whose D to Q fall moves from 198 to 534 ps
        over the D slews.
      - high
-     - The relaxed probe is keyed by the slew of the carrying edge (``carrier_slew``), and the audit checks that a
-       point and the owner of its relaxed probe have the same one.
-     - ``audit-shared-1`` to ``audit-shared-7`` in tests/audit.test, for related and constrained carriers in both orders. dlxtn_1
-       itself is not built yet (its pending row).
+     - The relaxed probe is keyed by the slews of both edges of the pair (``pair_slews``), which holds the
+       carrying edge's, and the audit checks that a point and the owner of its relaxed probe have the same ones.
+       The carrying slew alone moved dfrtp_4 recovery by 3.9 ps (doc/design.rst, Constraints).
+     - ``audit-shared-1`` to ``audit-shared-7`` in tests/audit.test, a slew that differs on either edge in both
+       orders; ``search-snapshot-1`` in tests/search.test. dlxtn_1 is not built yet (its pending row).
    * - K3
      - For f = g(x) + h(y) the centre error is the sum of the two axes' edge errors, and a kink along the diagonal
        has no edge error at all, so a rule that adds only what an edge explains could add nothing.
@@ -550,3 +551,76 @@ findings are the plan's ("Review of the constraint search"), and the table gives
      - The budget is stated from measured process time, and the characterisation report gives bisections, probes,
        time points and ngspice time per constraint and in total.
      - doc/accuracy.rst, Constraints, from the cold CI run named there.
+
+Review of the constraint search as built (K6 to K11)
+----------------------------------------------------
+
+The built change (commit 4b18269) was reviewed by one reviewer with no part in it, against the specification, the
+plan and its review. The reviewer read the diff, the deck templates, the cell descriptions and the kit's model file,
+and ran decks of its own on a copy under /tmp, at most two ngspice processes at a time: snapshot against replay
+probe by probe on three cases of dfrtp_4 and edfxtp_1 (every delay within 1e-15 s), five dfrtp_4 cases in round 0
+with both searches, decks with ``.ic`` lines removed, 0.05 ps bisections of two hold cases, and synthetic scores
+through the search harness of tests/search.test. No whole table was characterised, and cells other than dfrtp_4
+and edfxtp_1 were not looked at. The reviewer found the snapshot node list, its six printed digits, the quiet time,
+the control text's branches, the exact 24-probe limit and the cost accounting sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K6
+     - Curvature of opposite sign along the two axes cancels at the centre. dfrtp_4 D hold rise where Q must
+       fall, kit cell (0, 0): the centre is 2.76 ps off and passes, the four edge midpoints are 8.5 to 11.5 ps off,
+       and the unseen point (0.136, 0.01 ns) reads 10.7 ps optimistic.
+     - medium
+     - Round 0 judges the edge midpoints of every cell of a two-axis constraint table, and a cell whose centre
+       passed gains the axis whose edges miss (``judge_centres`` in lib/yowl/constraint.tcl, ``additions`` in
+       lib/yowl/refine.tcl). Later rounds judge the edges of missed cells only. The delay grid keeps the
+       centre-first rule, because its unseen-point gate samples every interval.
+     - ``refine-axis-9`` and ``refine-axis-10`` in tests/refine.test; the point (0.136, 0.01 ns) of dfrtp_4 D hold
+       rise in tests/cases/finer_points.tcl, checked by ``verify finer``.
+   * - K7
+     - The kit's first constraint interval spans a factor of 50, where the unseen error can reach 1.6 to 2.1 times
+       the centre error, so a table can pass its centres at 2.48 ps and miss 5 ps at a third of the interval. The
+       last round also accepts centres up to 5 ps with a report line.
+     - medium
+     - Round 0 judges every cell's edges as for K6, and on both cells every round-0 cell of a two-axis table was
+       split in the run of doc/accuracy.rst. The last round is unchanged: a centre between 2.5 and 5 ps is
+       reported, as for the delay grid.
+     - The round-0 lines of build/reports/CELL.characterise.txt; ``verify finer`` on points between grid points.
+   * - K8
+     - A snapshot that leaves out one node passes the audit: without the ``.ic`` of the floating master node
+       (``a_651_413#``) dfrtp_4 D setup fall moved by -3.5 to -4.9 ps, inside the finer check's 5 ps. The node list
+       read only X lines, so a node on any other element line would be dropped without a word.
+     - medium
+     - A test holds every probe of a snapshot deck to the same probe of a replay deck within 0.01 ps (dropping that
+       one ``.ic`` line gave 35 ps). ``internal_nodes`` reads the cell's own subcircuit and fails on an element
+       line that reaches an internal node.
+     - ``bisect-snapshot-1`` in tests/constraint.test; ``leakage-nodes-1`` and ``leakage-nodes-2`` in
+       tests/leakage.test.
+   * - K9
+     - A written value is the least passing offset of a bracket under 1 ps, so neighbouring values carry up to
+       1 ps of spread against the 2.5 ps centre aim and the 1.25 ps edge aim. Two valid searches of the same 13
+       points put one centre at 2.67 and 2.20 ps.
+     - low
+     - Not changed. The written values carry the same spread, and the refinement judges what is written. A 0.1 ps
+       bracket costs 16 % more time points on a 39-point refinement deck; doc/accuracy.rst gives its effect on
+       the rounds.
+     - doc/accuracy.rst, Constraints.
+   * - K10
+     - On scores eight times steeper above the boundary than below (1/160 and 1/20 ps, or 1/80 and 1/10 ps) the
+       secant search ran out of its 24 probes where halving needs 15, and the cell stopped.
+     - low
+     - A secant step is taken only while the probes left cover the halvings still needed
+       (``search_lines``).
+     - ``search-budget-1`` in tests/search.test; ``search-secant-2`` stays a listed miss (22 probes against 15).
+   * - K11
+     - ``window_lines`` overwrote ``::yowl::bisect::settle`` with its six-digit text.
+     - low
+     - A local name.
+     - No test; the value is unchanged at 1 ns.

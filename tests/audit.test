@@ -196,17 +196,17 @@ proc shared {p0_slews p1_slews carrier {changes {}}} {
     return [verdict $values $point [audit_case carrier $carrier] [dict create p0 $owner p1 $point]]
 }
 
-test audit-shared-1 {a point that names an earlier point with the same carrying slew passes} -body {
-    list [shared {0.01 0.01} {0.01 0.5} related] [shared {0.01 0.01} {0.5 0.01} constrained]
+test audit-shared-1 {a point that names an earlier point with the same slews on both edges passes} -body {
+    list [shared {0.01 0.5} {0.01 0.5} related] [shared {0.5 0.01} {0.5 0.01} constrained]
 } -result {passes passes}
 
-test audit-shared-2 {an owner whose carrying slew differs fails, in both orders and for either carrier} -body {
+test audit-shared-2 {an owner whose slew differs on either edge fails, in both orders} -body {
     list [shared {0.01 0.01} {0.5 0.01} related] [shared {0.5 0.01} {0.01 0.01} related] \
-        [shared {0.01 0.01} {0.01 0.5} constrained] [shared {0.01 0.5} {0.01 0.01} constrained]
-} -result {{p1: uses the relaxed probe of p0, whose carrying edge has a slew of 0.01 ns, not 0.5 ns} {p1: uses the relaxed probe of p0, whose carrying edge has a slew of 0.5 ns, not 0.01 ns} {p1: uses the relaxed probe of p0, whose carrying edge has a slew of 0.01 ns, not 0.5 ns} {p1: uses the relaxed probe of p0, whose carrying edge has a slew of 0.5 ns, not 0.01 ns}}
+        [shared {0.01 0.01} {0.01 0.5} related] [shared {0.01 0.5} {0.01 0.01} constrained]
+} -result {{p1: uses the relaxed probe of p0, whose edges have slews of 0.01 and 0.01 ns, not 0.5 and 0.01 ns} {p1: uses the relaxed probe of p0, whose edges have slews of 0.5 and 0.01 ns, not 0.01 and 0.01 ns} {p1: uses the relaxed probe of p0, whose edges have slews of 0.01 and 0.01 ns, not 0.01 and 0.5 ns} {p1: uses the relaxed probe of p0, whose edges have slews of 0.01 and 0.5 ns, not 0.01 and 0.01 ns}}
 
 test audit-shared-3 {a relaxed delay that is not the owner's fails} -body {
-    list [shared {0.01 0.01} {0.01 0.5} related {p1_relaxed 201e-12}] [shared {0.01 0.01} {0.01 0.5} related {p1_relaxed 200.001e-12}]
+    list [shared {0.01 0.5} {0.01 0.5} related {p1_relaxed 201e-12}] [shared {0.01 0.5} {0.01 0.5} related {p1_relaxed 200.001e-12}]
 } -result {{p1: relaxed delay 201e-12 is not that of the relaxed probe of p0 (200e-12)} passes}
 
 test audit-shared-4 {a point naming itself whose first probe is not at the relaxed offset fails} -body {
@@ -240,9 +240,8 @@ test audit-shared-6 {a missing, garbled or other pN_relaxed_from fails} -body {
     lappend results [verdict [dict replace $values p0_relaxed_from 1] [audit_point]]
 } -result {{p0: names no relaxed probe} {p0: names no relaxed probe} {p0: names no relaxed probe} {p0: names no relaxed probe} {p0: names no relaxed probe} {p0: uses the relaxed probe of p1, not that of p0}}
 
-test audit-shared-7 {the carrying slew follows the related pin or the constrained pin} -body {
-    set spec {related_slew 0.01 constrained_slew 0.5}
-    list [::yowl::bisect::carrier_slew $spec {carrier related}] [::yowl::bisect::carrier_slew $spec {carrier constrained}]
+test audit-shared-7 {the relaxed key holds the related slew, then the constrained one} -body {
+    ::yowl::bisect::pair_slews {related_slew 0.01 constrained_slew 0.5}
 } -result {0.01 0.5}
 
 cleanupTests

@@ -294,16 +294,17 @@ test search-guard-1 {on a strongly convex score no more than two steps running f
 
 # Snapshot deck
 
-test search-snapshot-1 {a snapshot deck whose second point shares the relaxed probe of the first} -body {
+test search-snapshot-1 {a snapshot deck: a point with the slews of an earlier one shares its relaxed probe, one with another constrained slew has its own} -body {
     set case [setup_case]
-    set job [::yowl::bisect::job [tiny_context] $case {{0.01 0.01 wide} {0.01 0.05 {around r0}}} 0.5e-15 search \
-        [dict create header $::header]]
+    set job [::yowl::bisect::job [tiny_context] $case {{0.01 0.01 wide} {0.01 0.01 {around r0}} {0.01 0.05 {around r0}}} \
+        0.5e-15 search [dict create header $::header]]
     dict set job deck [rise_outcome [kinked $b 20e-12 80e-12] [expr {$b - 400e-12}] [dict get $job deck]]
     lassign [lindex [run_audited [list $job] [list $case]] 0] values audited
     list [string match "*\n.ic v(xdut.n1)=*" [dict get $job deck]] [dict get $values p1_relaxed_from] \
-        [lmap point $audited {summary $point $b}] [expr {[dict get $values p1_relaxed] == [dict get $values p0_k1_delay]}] \
+        [dict get $values p2_relaxed_from] [lmap point $audited {summary $point $b}] \
+        [expr {[dict get $values p1_relaxed] == [dict get $values p0_k1_delay]}] \
         [expr {abs([dict get $values p1_k1_offset] - [dict get $values p0_result] - 64e-12) < 1e-15}]
-} -result {1 0 {{1 1 1} {1 1 1}} 1 1}
+} -result {1 0 2 {{1 1 1} {1 1 1} {1 1 1}} 1 1}
 
 # Data rows of a log
 

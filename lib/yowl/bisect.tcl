@@ -79,9 +79,12 @@ proc ::yowl::bisect::levels {outcome vdd threshold} {
     return [list [expr {(1.0 - $rail) * $vdd}] [expr {$rail * $vdd}] [expr {$threshold * $vdd}]]
 }
 
-# the slew of the edge whose delay the pass rule holds to the relaxed value
-proc ::yowl::bisect::carrier_slew {spec case} {
-    return [dict get $spec [expr {[dict get $case carrier] eq "related" ? "related_slew" : "constrained_slew"}]]
+# The slews of both edges of the pair, which a relaxed probe must share with every point that
+# uses it. The slew of the carrying edge alone is not enough: on dfrtp_4 recovery at 0.01 ns on
+# CLK the relaxed delay fell from 222.373 to 222.119 ps as the RESET_B slew went from 0.01 to
+# 1.5 ns, and the shallow push-out there turned that into 3.9 ps of recovery.
+proc ::yowl::bisect::pair_slews {spec} {
+    return [list [dict get $spec related_slew] [dict get $spec constrained_slew]]
 }
 
 proc ::yowl::bisect::changes {outcome} {
@@ -173,7 +176,7 @@ proc ::yowl::bisect::records {values name outcome} {
 
 # The relaxed delay a point was judged against. The point names the point of its deck whose
 # relaxed probe it used: itself, in which case that is its first probe, or an earlier point
-# whose carrying edge has the same slew and whose relaxed delay it repeats. SPECS holds the
+# whose pair edges have the same slews and whose relaxed delay it repeats. SPECS holds the
 # deck's points by name.
 proc ::yowl::bisect::relaxed_delay {values point case specs records open} {
     set name [dict get $point name]
@@ -208,8 +211,10 @@ proc ::yowl::bisect::relaxed_delay {values point case specs records open} {
     if {[dict get $owner relaxed_from] ne $from} {
         fail "$name: uses the relaxed probe of $from, which has none of its own"
     }
-    if {![same [carrier_slew $owner $case] [carrier_slew $point $case]]} {
-        fail "$name: uses the relaxed probe of $from, whose carrying edge has a slew of [carrier_slew $owner $case] ns, not [carrier_slew $point $case] ns"
+    foreach own [pair_slews $owner] slew [pair_slews $point] {
+        if {![same $own $slew]} {
+            fail "$name: uses the relaxed probe of $from, whose edges have slews of [join [pair_slews $owner] { and }] ns, not [join [pair_slews $point] { and }] ns"
+        }
     }
     set owner_delay [dict get [lindex [records $values $from [dict get $case outcome]] 0] delay]
     if {abs($owner_delay - $relaxed) > 1e-5 * abs($relaxed)} {
@@ -398,7 +403,7 @@ proc ::yowl::bisect::prepare {case timing_type header vdd degrade} {
 
 # One deck: the points of one case in order, each starting from its own START ({wide},
 # {around rN} for the result of point N of this deck, {around VALUE}, or {near VALUE} with the
-# narrower window of a refinement point). Points whose carrying edge has one slew share the
+# narrower window of a refinement point). Points whose pair edges have the same slews share the
 # relaxed probe of the first of them.
 proc ::yowl::bisect::job {context case points load label options} {
     set header [dict get $options header]
@@ -427,7 +432,7 @@ proc ::yowl::bisect::job {context case points load label options} {
         dict set spec related_slew $related_slew
         dict set spec constrained_slew $constrained_slew
         dict set spec start $start
-        set slew [::yowl::deck::spice_value [carrier_slew $spec $case]]
+        set slew [lmap value [pair_slews $spec] {::yowl::deck::spice_value $value}]
         if {![dict exists $owners $slew]} {
             dict set owners $slew p$number
         }
