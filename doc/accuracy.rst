@@ -1,19 +1,21 @@
 Accuracy and cost of the CI sample
 ==================================
 
-The accuracy figures on this page come from one run: ``bash .ci/run`` with CI=true and an empty HOME on a fresh
-clone of commit 0cc4280, 2026-12-22, on an 8-core machine with an empty build/ (a cold build). The CI sample is
-sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1, with their delay arcs and pin capacitance. The clone had
-no shared/ folder beside it, so signoff's lock check had nothing to compare and reported N/A in that run. The cost
-figures also name two ``make lib`` builds, described under Cost of the cold build.
+Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the
+constraints come from the cold CI run of commit 5534f83: ``bash .ci/run`` with CI=true and an empty HOME on a fresh
+clone with shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/ and nothing else running. The CI
+sample is sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1. That run was green: 479 unit tests, SIGNOFF
+PASS, the kit, unseen-point, finer and leakage gates, 22 pending rows and the 4 gate tests. It took 19.8 minutes of
+wall time and 81.0 CPU minutes (4693.8 s user, 167.5 s system).
 
 Sign-off
 --------
 
-``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with liberty, reference, logic, arcs and faults passed. Its
-reference figure, the median error of every delay and slew entry against the kit's tt tables, was 19.8 % (limit
-25 % for plain netlists) over 1400 entries. The ``x26_length`` fault was caught on the item it names, dfrtp_4 CLK to
-Q fall (478.2 ps written against 343.2 ps from ngspice, +39.4 %), in 53 s.
+``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs (70 items, 24 of
+them constraints) and faults passed. Its reference figure, the median error of the delay and slew entries against
+the kit's tt tables, was 19.9 % (limit 25 % for plain netlists) over 792 entries, with edfxtp_1 furthest at 23.1 %.
+The ``x26_length`` fault was caught on the item it names, dfrtp_4 CLK to Q fall (478.2 ps written against 343.2 ps
+from ngspice, +39.4 %), in 54 s.
 
 Kit error by arc class
 ----------------------
@@ -34,10 +36,10 @@ Kit error by arc class
      - 17.1 %
      - 22.7 %
    * - reset (RESET_B to Q of dfrtp_4, both groups)
-     - 1008
-     - 17.0 %
-     - 21.1 %
-     - 19.2 %
+     - 400
+     - 15.6 %
+     - 22.2 %
+     - 18.5 %
 
 The gate is the median over every clock-to-output entry at the kit's own index points, which was 22.7 % against the
 specification's 25 %. The plain netlists have no wiring or diffusion capacitance, so our delays are shorter than the
@@ -49,8 +51,8 @@ Unseen points
 
 ``bin/yowl verify unseen`` ran ngspice on the kit's own netlist at the 36 points of tests/cases/unseen_points.tcl for
 each arc, in every side state, and compared them with bilinear lookup of the written tables (bound 5 % or 2 ps,
-whichever is larger). In this run the delay and slew tables were read from the tables files. Later commits read
-them from the written Liberty files, and the final CI run of the closing note covers that.
+whichever is larger), read from the written Liberty files. Refinement by axis (doc/design.rst, Grid refinement) took
+RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, and CLK to Q of both flops stayed 7 by 7.
 
 .. list-table::
    :header-rows: 1
@@ -65,15 +67,16 @@ them from the written Liberty files, and the final CI run of the closing note co
      - 5.67 ps (2.32 %), edfxtp_1 rise at 1.136 ns, 6.7 fF
    * - reset
      - 4.11 ps (0.60 %), when !CLK at 0.860 ns, 36 fF
-     - 0.69 ps (1.85 %), when CLK at 0.373 ns, 0.74 fF
-     - 3.76 ps (0.68 %), when CLK at 0.860 ns, 3.5 fF
+     - 0.91 ps (1.92 %), when CLK at 0.162 ns, 3.5 fF
+     - 5.50 ps (1.87 %), when !CLK at 0.030 ns, 374 fF
 
 Every table passed. The worst point of a table is the one closest to its limit.
 
 Cost of the cold build
 ----------------------
 
-Every deck asks ngspice for its netlist loading time (``rusage netloadtime``), which is almost all model loading,
+This section and the next come from older runs, before the constraints were built, and each names its run. Every
+deck asks ngspice for its netlist loading time (``rusage netloadtime``), which is almost all model loading,
 and the characterisation report sums it. To measure the old method the same way, commit 1b72bd8 was built cold with
 ``make lib`` after adding that one line to both templates. Its Liberty files were byte-identical to those of
 de09ca8, so the line changes no result. The new method is commit 0cc4280, which simulates inert side inputs at one
@@ -125,102 +128,205 @@ CPU figure and was not run.
 Constraints
 -----------
 
-The constraint figures come from the cold CI run of commit 3ca6a2e (``bash .ci/run``, CI=true, empty HOME, a fresh
-clone with shared/ beside it, 8 cores), which was green: 369 unit tests, SIGNOFF PASS, the kit, unseen-point and
-finer gates and the 3 gate tests.
-
-``signoff run`` judged 24 constraint items, at one grid point each, and passed all of them. For example, dfrtp_4 D
-setup with D falling gives 331.7 ps at 26.6 ps on CLK and 658 ps on D, and signoff found the cell working at 348.3 ps
-and disturbed at 232.2 ps. The pulse items at 10 ps slew (CLK high 120.9 ps, CLK low 126.1 ps, RESET_B low 249.8 and
-202.2 ps on dfrtp_4, CLK 200 and 159.8 ps on edfxtp_1) passed the same way, so our pulse definition needs no
-``differs`` entry.
+The constraint figures come from the cold CI run of commit 5534f83 named at the top, against a cold build of commit
+5b777b9, the last one before the snapshot start and the secant search. That build ran ``make tables`` and ``bin/yowl
+verify finer`` on a fresh clone with YOWL_JOBS=6, sharing the machine with other work, so only its counts are used
+here, never its times. Time points are the sum of the "No. of Data Rows" of every analysis in a bisection deck's log,
+counted the same way for both builds from build/runs, and they match the cost lines of the new characterisation
+report to the row.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Constraint
-     - Written range (rise table; fall table)
+     - Bisections (5b777b9; 5534f83)
+     - Probes
+     - Time points
      - Grid
-     - Worst centre error
+     - ngspice time (5534f83)
    * - dfrtp_4
      - D setup
-     - 10.1 to 152.1 ps; 1.2 to 551.3 ps
-     - 17 by 15
-     - 1.90 ps
+     - 990; 488
+     - 8245; 3441
+     - 4777959; 983941
+     - 11 by 10
+     - 252.2 s
    * - dfrtp_4
      - D hold
-     - -112.9 to -3.4 ps; -451.6 to 39.9 ps
-     - 17 by 12
-     - 2.10 ps
+     - 1680; 860
+     - 13232; 6226
+     - 8067461; 1704782
+     - 11 by 9
+     - 456.6 s
    * - dfrtp_4
      - RESET_B recovery
-     - -230.3 to 554.7 ps
-     - 15 by 17
-     - 2.30 ps
+     - 495; 189
+     - 4107; 1060
+     - 1808143; 307742
+     - 10 by 8
+     - 87.4 s
    * - dfrtp_4
      - RESET_B removal
-     - 171.4 to 674.1 ps
-     - 19 by 13
-     - 2.53 ps
+     - 552; 182
+     - 3993; 1329
+     - 1734526; 363476
+     - 10 by 8
+     - 96.9 s
    * - dfrtp_4
-     - CLK pulse width (high; low)
-     - 118.9 to 2501 ps; 126.1 to 2501 ps
+     - CLK pulse width
+     - 52; 52
+     - 272; 260
+     - 172363; 77028
      - 7
-     - 2.27 ps
+     - 86.9 s
    * - dfrtp_4
-     - RESET_B pulse width (when !CLK; when CLK)
-     - 249.8 to 2501 ps; 202.2 to 2501 ps
-     - 12
-     - 2.08 ps
+     - RESET_B pulse width
+     - 46; 50
+     - 322; 338
+     - 166299; 88401
+     - 13
+     - 73.6 s
    * - edfxtp_1
      - D setup
-     - 50.0 to 251.5 ps; 88.8 to 620.9 ps
-     - 17 by 13
-     - 2.15 ps
+     - 890; 484
+     - 7386; 3403
+     - 4283865; 983575
+     - 11 by 10
+     - 254.9 s
    * - edfxtp_1
      - D hold
-     - -215.9 to -35.5 ps; -522.7 to -45.7 ps
-     - 17 by 13
-     - 1.92 ps
+     - 1716; 892
+     - 13460; 6521
+     - 8163198; 1785536
+     - 10 by 10
+     - 468.6 s
    * - edfxtp_1
-     - DE setup (when D; when !D)
-     - 51.4 to 243.0 and 64.8 to 553.2 ps; 113.0 to 244.9 and 81.1 to 434.3 ps
-     - 17 by 16
-     - 1.40 ps
+     - DE setup
+     - 2080; 1228
+     - 16284; 8823
+     - 11157284; 2426540
+     - 13 by 11
+     - 630.9 s
    * - edfxtp_1
-     - DE hold (when D; when !D)
-     - -239.7 to -47.9 and -535.9 to -57.7 ps; -211.3 to -82.8 and -432.1 to -76.9 ps
-     - 17 by 15
-     - 1.60 ps
+     - DE hold
+     - 1980; 976
+     - 15561; 7265
+     - 10584977; 1978603
+     - 11 by 10
+     - 508.2 s
    * - edfxtp_1
-     - CLK pulse width (high; low)
-     - 191.6 to 2501 ps; 159.8 to 2501 ps
+     - CLK pulse width
+     - 60; 60
+     - 356; 336
+     - 219821; 93405
      - 8
-     - 1.42 ps
+     - 105.0 s
+   * - both
+     - ``verify finer``
+     - 10; 12
+     - 91; 112
+     - 456767; 555468
+     -
+     -
 
-The pulse tables reach 2501 ps because a full-swing pulse at 1.5 ns slew lasts 2.5 ns plus its 1 ps flat top. The
-last column is the largest difference between bilinear lookup of a written table and a bisected grid-cell centre
-after the last refinement round. Every table but one ends within the 2.5 ps aim. dfrtp_4 removal stops after its
-fourth round with one centre 2.53 ps off, inside the 5 ps bound, which is reported as the delay grid reports such
-centres.
+In all, with the finer check, 10551 bisections, 83309 probes and 51.59 million time points became 5473 bisections,
+39114 probes and 11.35 million time points, 22.0 % of the time points of 5b777b9. The characterisation spent 3021.2 s of
+ngspice process time on constraint decks (0.55 s a bisection, model loading included), where the cold CI run of
+5b777b9 spent 12819 s. A characterisation probe now averages 277 time points against 614, because it starts from the
+snapshot, and a D setup point of dfrtp_4 takes 7.1 probes against 8.3, because of the secant step. The rest comes from
+refinement by axis: about half the bisections for the same tables. The finer check costs a little more, because it
+gained the dfrtp_4 D hold point of review K6 and keeps the whole precondition in every probe.
 
-``bin/yowl verify finer`` re-bisected the eight sample points on the kit's own netlist with a 1 ps step and a 0.05 ps
-bracket. The differences from the written values were -0.078 ps (dfrtp_4 D setup rise), +0.156 ps (D hold fall),
-+0.156 ps (recovery), -0.898 ps (removal), +0.039 ps (edfxtp_1 D setup fall) and -0.352 ps (D hold rise) at grid
-points, and -0.703 ps (dfrtp_4 D setup fall at 0.136 and 0.721 ns) and +0.039 ps (edfxtp_1 D setup rise at 0.721
-and 0.037 ns) between them, all within 5 ps. The histogram prints the constraint rows of signoff's reference CSV
-beside the arc classes, ungated: 4466 entries, with a median |own - kit| of 53.3 ps and a largest of 324.7 ps.
+The whole CI job took 19.8 minutes of wall time and 81.0 CPU minutes, against about 43 minutes and 250 CPU minutes
+for the cold CI run of 5b777b9. The machine was busy for only 4.1 cores on average, because each refinement round of
+a cell waits for its slowest deck, and a third of the ngspice time (34.7 % for dfrtp_4, 32.1 % for edfxtp_1) went to
+loading the models, since later rounds and the edge batches run small decks.
 
-The constraints took 10541 bisections and 83218 probes (7.9 a bisection), 3815 of the bisections for dfrtp_4 and
-6726 for edfxtp_1. The ngspice process time of that run is not a clean figure, because a second characterisation of
-both cells ran on the same machine for about 17 of its minutes. It printed 1.01 s a bisection for dfrtp_4 and 1.46 s
-for edfxtp_1, and the whole job took 41.7 minutes of wall time and 213 CPU minutes. The cold CI run of 10c640a, alone
-on the machine and with the same constraint decks, printed 0.88 to 1.01 s a bisection for the tables of dfrtp_4 and
-1.11 s for those of edfxtp_1. Before the 2 ns quiet time (review D2), a build of 5468991 in the working copy printed
-0.46 to 0.54 s a bisection for the dfrtp_4 tables. The architecture's budget of 519
-bisections and 45 CPU minutes for the constraints of all six cells is far too small for tables refined to 2.5 ps
-(review D1).
+A 0.1 ps final bracket was measured on dfrtp_4 alone, in a working copy of 727058c with ``::yowl::bisect::tolerance``
+at 0.1 ps, against the cold CI run of 727058c, the two sharing the machine. It refined every table in the same rounds
+and to the same grid but RESET_B pulse width (12 points against 13), with 1896 against 1903 bisections, but took
+16076 against 12250 probes and 4.27 against 3.28 million time points. It saves no round, so the bracket stays at
+1 ps.
+
+``bin/yowl verify compare`` looked every constraint table of both builds up bilinearly at every index point of the
+other. The largest differences, new minus old, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - At shared points (1 ps)
+     - Elsewhere (5 ps)
+   * - dfrtp_4
+     - D setup rise; fall
+     - -0.910; -0.717 ps
+     - -1.499; -1.348 ps
+   * - dfrtp_4
+     - D hold rise; fall
+     - -0.878; -0.775 ps
+     - -1.370; -1.348 ps
+   * - dfrtp_4
+     - RESET_B recovery
+     - -0.818 ps
+     - +2.059 ps
+   * - dfrtp_4
+     - RESET_B removal
+     - +0.701 ps
+     - -3.140 ps
+   * - dfrtp_4
+     - CLK pulse width high; low
+     - -0.666; +0.227 ps
+     - none
+   * - dfrtp_4
+     - RESET_B pulse width when !CLK; when CLK
+     - +0.000; -0.731 ps
+     - -0.024; -2.431 ps
+   * - edfxtp_1
+     - D setup rise; fall
+     - -0.815; -0.817 ps
+     - +1.871; +1.831 ps
+   * - edfxtp_1
+     - D hold rise; fall
+     - +0.540; -0.937 ps
+     - -1.992; -1.977 ps
+   * - edfxtp_1
+     - DE setup when D rise; fall
+     - -0.877; +0.000 ps
+     - -1.253; +1.346 ps
+   * - edfxtp_1
+     - DE setup when !D rise; fall
+     - -0.896; +0.000 ps
+     - -1.279; +1.138 ps
+   * - edfxtp_1
+     - DE hold when D rise; fall
+     - +0.000; -0.828 ps
+     - +1.229; +1.334 ps
+   * - edfxtp_1
+     - DE hold when !D rise; fall
+     - +0.000; -0.814 ps
+     - +2.000; -1.450 ps
+   * - edfxtp_1
+     - CLK pulse width high; low
+     - +0.000; -0.536 ps
+     - none
+
+"None" means the two grids hold the same points. Every table is within its limits. An earlier build, which shared
+the relaxed probe by the slew of the carrying edge alone, put dfrtp_4 recovery 3.9 ps under the old value at 0.01
+and 1.5 ns, so the relaxed probe is now shared only by points with the same slews on both edges (doc/design.rst,
+Constraints).
+
+``signoff run`` judged 24 constraint items, at one grid point each, and passed all of them. Its figure for the
+constraints against the kit's tables, which it does not judge, was a median of 29.8 %. ``bin/yowl verify finer``
+re-bisected the nine sample points on the kit's own netlist, replaying the precondition in every probe and halving
+to a 0.05 ps bracket with a 1 ps step. The differences from the written values were -0.391 ps (dfrtp_4 D setup
+rise), +0.234 ps (D hold fall), +0.000 ps (recovery), -0.898 ps (removal), +0.156 ps (edfxtp_1 D setup fall) and
+-0.273 ps (D hold rise) at grid points, and -0.078 ps (dfrtp_4 D setup fall at 0.136 and 0.721 ns), -0.625 ps
+(dfrtp_4 D hold rise at 0.136 and 0.01 ns, review K6) and -0.156 ps (edfxtp_1 D setup rise at 0.721 and 0.037 ns)
+between them, all within 5 ps. Every table ended its refinement within the 2.5 ps centre aim, the worst being dfrtp_4
+CLK pulse width at 2.42 ps. The histogram prints the constraint rows of signoff's reference CSV beside the arc classes,
+ungated: 2066 entries, with a median \|own - kit\| of 57.2 ps and a largest of 324.6 ps.
 
 Leakage
 -------

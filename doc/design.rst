@@ -391,3 +391,8 @@ come from the tables file, because no Liberty file carries them yet. Its windows
 table. The step is half of a twentieth of the table's transition at that point, and the window after the edge is
 1.5 times the table's delay plus six transitions and 0.3 ns, so that a table wrong by far more than the bound still
 gives a complete run and the gate reports the error rather than a window failure.
+
+When the constraint method changes, ``bin/yowl verify compare OLD NEW`` holds the constraint tables of two builds'
+tables files to each other. Each table of one is looked up bilinearly at every index point of the other, within
+1 ps where the two grids share a point and 5 ps elsewhere, and a group or table kind that only one build has is an
+error. It is not part of CI, because CI keeps no earlier build; doc/accuracy.rst gives its last result.

@@ -497,9 +497,10 @@ currents (``dc_job`` and ``dc_power`` in lib/yowl/verify_leakage.tcl). It did no
 Review of the constraint search (K1 to K5)
 ------------------------------------------
 
-The plan's change to a snapshot start, a secant search, a shared relaxed probe and refinement by axis was reviewed
-before it was built, with the bisection deck of dfrtp_4 D setup fall and its 28 refinement points at hand. These
-findings are the plan's ("Review of the constraint search"), and the table gives the test or run that covers each.
+Before the snapshot start, the secant search, the shared relaxed probe and refinement by axis were built, one
+reader worked cases through the plan with the bisection deck of dfrtp_4 D setup fall and its 28 refinement points at
+hand. These findings are the plan's ("Review of the constraint search"), and the table gives
+the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -555,13 +556,13 @@ findings are the plan's ("Review of the constraint search"), and the table gives
 Review of the constraint search as built (K6 to K11)
 ----------------------------------------------------
 
-The built change (commit 4b18269) was reviewed by one reviewer with no part in it, against the specification, the
-plan and its review. The reviewer read the diff, the deck templates, the cell descriptions and the kit's model file,
-and ran decks of its own on a copy under /tmp, at most two ngspice processes at a time: snapshot against replay
+One reader with no part in the built change (commit 4b18269) read its diff against the specification, the plan
+and the plan's findings, with the deck templates, the cell descriptions and the kit's model file, and ran decks of
+its own on a copy under /tmp, at most two ngspice processes at a time: snapshot against replay
 probe by probe on three cases of dfrtp_4 and edfxtp_1 (every delay within 1e-15 s), five dfrtp_4 cases in round 0
 with both searches, decks with ``.ic`` lines removed, 0.05 ps bisections of two hold cases, and synthetic scores
 through the search harness of tests/search.test. No whole table was characterised, and cells other than dfrtp_4
-and edfxtp_1 were not looked at. The reviewer found the snapshot node list, its six printed digits, the quiet time,
+and edfxtp_1 were not looked at. The reader found the snapshot node list, its six printed digits, the quiet time,
 the control text's branches, the exact 24-probe limit and the cost accounting sound.
 
 .. list-table::

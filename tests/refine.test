@@ -116,7 +116,7 @@ test refine-axis-9 {g(x) - h(y): edges 10 ps off either way and the centre on th
     lassign [judge [entry_of {surface 10 -10 0}]] index_1 index_2 done report
     lassign [judge [entry_of {surface 10 -10 0}] 1] later_1 later_2 later_done
     list [llength $index_1] [llength $index_2] [regexp {worst centre error 0.00 ps} [lindex $report 0]] \
-        [string match "*4 by both and 0 by neither edge, 4 of them with a passing centre*" [lindex $report 1]] \
+        [string match "*added for 4 cells, 0 by their x edges, 0 by their y edges, 4 by both and 0 by neither edge, 4 of them with a passing centre*" [lindex $report 1]] \
         [llength $later_1] [llength $later_2] $later_done
 } -result {5 5 1 1 3 3 1}
 

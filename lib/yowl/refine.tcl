@@ -124,7 +124,7 @@ proc ::yowl::refine::fresh {points keys store} {
 # report text of one round's additions
 proc ::yowl::refine::additions_line {added} {
     set causes [dict get $added causes]
-    set cells [tcl::mathop::+ {*}[dict values $causes]]
+    set cells [tcl::mathop::+ {*}[dict values [dict remove $causes edges_only]]]
     set text "[dict size [dict get $added rows]] rows and [dict size [dict get $added columns]] columns added for $cells cells"
     if {[dict get $causes one_axis]} {
         return "$text of a one-axis table"
