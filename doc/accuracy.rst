@@ -6,7 +6,8 @@ constraints come from the cold CI run of commit 5534f83: ``bash .ci/run`` with C
 clone with shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/ and nothing else running. The CI
 sample is sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1. That run was green: 479 unit tests, SIGNOFF
 PASS, the kit, unseen-point, finer and leakage gates, 22 pending rows and the 4 gate tests. It took 19.8 minutes of
-wall time and 81.0 CPU minutes (4693.8 s user, 167.5 s system).
+wall time and 81.0 CPU minutes (4693.8 s user, 167.5 s system). The cold CI run of a7220f4, which changed one
+report line, wrote the same tables files but for their code digests and took 20.2 minutes and 83.1 CPU minutes.
 
 Sign-off
 --------

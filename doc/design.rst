@@ -246,7 +246,11 @@ The grid starts from the kit's 3 by 3 constraint index (related pin slew by cons
 the first axis only). The log-space centres of the grid cells are bisected as well and compared with bilinear lookup
 of the tables that will be written, and a grid cell whose centre is more than 2.5 ps off has its edge midpoints
 bisected and judged against 1.25 ps, by the same rule and code as the delay grid. Edge midpoints start 16 ps
-either side of their bilinear estimate. A pulse table has one axis, so a centre that misses adds its row. The delay grid starts from 7 by 7 and stops after three rounds; a constraint table
+either side of their bilinear estimate. In round 0 the edges of every cell are judged, whether its centre missed
+or not, because the kit's first interval spans a factor of 50 in slew and curvature of opposite sign along the two
+axes can cancel at the centre: dfrtp_4 D hold where Q must fall had its kit cell's centre 2.8 ps off and its edges 8
+to 11 ps off (review K6). A cell whose centre passed gains only the axis whose edges miss. A pulse table has one
+axis, so a centre that misses adds its row. The delay grid starts from 7 by 7 and stops after three rounds; a constraint table
 starts from 3 by 3, one round behind, and stops after four. A pulse table has one axis, and its floor (the shortest
 full-swing pulse, linear in slew) meets the cell's own minimum at a kink that each round narrows by about half, so it
 stops after eight; a round there adds one or two points a case. After the last round, as for the delay grid, a
