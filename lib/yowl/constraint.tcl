@@ -348,7 +348,8 @@ proc ::yowl::constraint::store_results {work_var owners results costs} {
 }
 
 # Groups of every constraint still refining, and its centres held to half the bound. Cells whose
-# centre missed leave their edge midpoints for the round's second batch.
+# centre missed, and in round 0 every cell of a two-axis table, leave their edge midpoints for
+# the round's second batch.
 proc ::yowl::constraint::judge_centres {work_var round label} {
     upvar 1 $work_var work
     variable rounds
@@ -416,7 +417,7 @@ proc ::yowl::constraint::judge_centres {work_var round label} {
     }
 }
 
-# Each axis of a missed cell held to a quarter of the bound at its edge midpoints, and the rows
+# Each axis of a judged cell held to a quarter of the bound at its edge midpoints, and the rows
 # and columns that follow
 proc ::yowl::constraint::judge_edges {work_var round label} {
     upvar 1 $work_var work
