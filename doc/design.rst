@@ -65,6 +65,11 @@ optionally measuring one output edge. For dfrtp_4 CLK to Q it reads:
 The first clock edge only writes the starting state. Side inputs that the arc's ``when`` leaves free are listed under
 ``free`` and written as ``@PIN`` in the phases. Every combination of their levels is simulated.
 
+The latch dlxtn_1 has a ``latch`` storage group (enable ``!GATE_N``, data_in ``D``) and two arcs. GATE_N to Q
+(falling_edge) stores Q through the open latch, closes it, moves D and then opens it again, so the measured edge is
+GATE_N falling with Q moving to the new D. D to Q (combinational, positive_unate, when ``!GATE_N``) holds GATE_N low
+from the start and moves D, which Q follows.
+
 Decks and runs
 --------------
 
@@ -86,6 +91,14 @@ so an edited netlist or kit gives a new hash. One ngspice process runs per core,
 own folder build/runs/HASH/. A run fails on an abort, a "Timestep too small", any error or warning line, a missing
 measurement, a missing sentinel (``yowl_done POINT``), or an end time short of the stop time. A failed run stops the
 cell with the deck hash and the reason, and nothing is written.
+
+An edge point's transient stops a whole number of maximum steps after the last input breakpoint, at or after its
+timeline's end. After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then whole steps, so
+in a quiet tail its time points sit half a step off the breakpoint's grid. A stop that fell on them was reached a
+sliver short, and ngspice aborted with "Timestep too small" at the stop itself: a dlxtn_1 pilot 585.5 steps of 5 ps
+after its last GATE_N edge, and the X26 fault build of dfrtp_4 430.5 steps of 10 ps after its last CLK edge, once the
+stop had been rounded to whole steps from zero. A stop on the breakpoint's own grid lies half a step from every such
+time point.
 
 Steps and windows
 -----------------
@@ -164,6 +177,23 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
      - hold, removal, DE setup with DE falling
      - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
        with a MAX or MIN measure
+
+The latch dlxtn_1 closes on GATE_N rising, so D has setup_rising and hold_rising to GATE_N. A flop's rule holds
+the delay from the clock edge, but Q follows D while the latch is open, and that rule found a setup of 1.82 ns
+(review R10). A latch
+setup case therefore names D as the edge that carries the delay (``carrier constrained``):
+
+.. code-block:: tcl
+
+   {init {D 0 GATE_N 0} phases {} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
+
+A probe passes when Q follows D with a D to Q delay at most 10 % above the relaxed one and Q is still within 10 % of
+its new rail at the end of the window. The window ends 1 ns after the later edge, so at least that long after GATE_N
+closes, and a value that reached Q and was lost when the latch closed fails. Hold keeps the stay rule. While the
+latch is open Q equals D, so each hold table has one case, not one for each earlier Q level as for a flop. The GATE_N
+pulse is its low pulse (fall_constraint): the first edge opens the latch, GATE_N to Q is the delay held to 10 %, and
+Q must keep its new value after the second edge closes it. The kit writes no rise_constraint for it, and neither do
+we.
 
 The relaxed delay comes from a probe 1 ns past the top of the offset range (2.5 ns, or the shortest pulse plus
 2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). A point reuses the
@@ -291,7 +321,7 @@ and gmin 1e-15. signoff's own ``.op`` at its configured gmin read 75 to 83 pW fo
 every DC source, -V I summed over the supplies and the inputs. The storage nodes are read back after the write and
 after ``.op``, and a node more than 10 % of VDD from the level its expression gives stops the cell, so a state that
 the sequence did not reach is never written (review R7). States the ``unreachable`` expression selects (dfrtp_4 with
-RESET_B low and Q high) are not simulated and the build report lists them. cell_leakage_power is the mean of the
+RESET_B low and Q high, dlxtn_1 with GATE_N low and D unlike Q) are not simulated and the build report lists them. cell_leakage_power is the mean of the
 states. A transient average is never used, because stack nodes take hundreds of microseconds to settle (R2).
 
 ``bin/yowl verify leakage`` checks every state of the written Liberty file against a fresh ``.op`` on the kit's own
@@ -318,6 +348,8 @@ group's clear and preset) counts in every state, and the other pins skip states 
 since there the master fights the reset on every edge (17.3 to 17.6 fJ a CLK edge of dfrtp_4 against 6.5 to 11.3 fJ,
 review P2). A data pin counts only where its edge moves a storage node by the description's expressions: while the
 master is closed a D edge costs little, and its cost comes at the next clock edge, which no table holds (review P1).
+The latch lists its D input inverter (``a_299_47#`` at ``!D``) among its nodes, so D counts in every state, and of
+those only the closed ones (GATE_N high) leave Q still.
 Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
 input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
 the charge the input source puts into the pin is not included, as it is the driver's.
@@ -385,8 +417,10 @@ Checks
 
 ``signoff run`` reads the library with OpenSTA and Yosys, compares it with the kit's tables, and simulates delays,
 slews and capacitance again. Our own gates cover what it does not judge. ``bin/yowl verify histogram`` reads
-signoff's models/reference.tt.csv and prints the kit error of each arc class, and its gate is the median over every
-clock-to-output entry at the kit's own index points, which refinement cannot move. ``bin/yowl verify unseen`` runs
+signoff's models/reference.tt.csv and prints the kit error of each arc class, and its gate judges each delay arc class
+(clock to output, reset, latch, gating) on its own, and every clock edge arc of every cell together (the flops'
+CLK to Q and the latch's GATE_N to Q): the median over the entries at the kit's own index points, which refinement
+cannot move, must be within the specification's 25 %. ``bin/yowl verify unseen`` runs
 ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one point in every pair of
 kit intervals, at one third or two thirds of each in log space, never simulated during characterisation) and compares
 delays, slews and every waveform crossing with bilinear lookup of the written tables. Delays and slews are read

@@ -59,12 +59,14 @@ First review (R1 to R16)
      - ``spice-run-1`` (tests/cases/abort.sp, a deck that really aborts) and ``spice-log-1`` to ``spice-log-7`` in
        tests/spice.test.
    * - R7
-     - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low) would be simulated as if they existed.
+     - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low, dlxtn_1 holding Q unlike D while open)
+       would be simulated as if they existed.
      - medium
      - Only reachable states are simulated, the storage nodes are read back after the write and after ``.op``, and
        the build report lists the excluded ones. The health rule that lists them is not built yet.
      - ``leakage-states-1``, ``leakage-states-2``, ``leakage-readback-1`` and ``leakage-readback-2`` in
-       tests/leakage.test; the health rule stands pending as ``yowl-health:written``.
+       tests/leakage.test; ``latch-states-1`` and ``latch-states-2`` in tests/latch.test (dlxtn_1 has 6 states, and
+       GATE_N low with D unlike Q is never simulated); the health rule stands pending as ``yowl-health:written``.
    * - R8
      - A reversed voltage list passes as a falling waveform when a check reads the voltages from the group itself.
      - high
@@ -82,9 +84,12 @@ First review (R1 to R16)
    * - R10
      - The flop pass rule applied to the latch found a 1.82 ns setup.
      - medium
-     - For dlxtn_1 the delay held to 10 % is D to Q, and the stored value must hold after GATE_N closes.
-     - Not built, since dlxtn_1 is not characterised yet. Pending
-       ``yowl-full:liberty:sky130_fd_sc_hd__dlxtn_1/tt/present``.
+     - For dlxtn_1 the delay held to 10 % is D to Q (setup cases carry the delay on the constrained edge), and Q
+       must still be at its new rail at the end of the window, at least 1 ns after GATE_N closes
+       (cells/dlxtn_1.tcl; doc/design.rst, Constraints).
+     - ``latch-pass-1`` (D to Q push-out just inside and just past 10 %), ``latch-pass-2`` (a value lost after
+       closing), ``latch-cases-1`` and ``latch-window-1`` in tests/latch.test; the finer bisection of one dlxtn_1
+       setup and one hold in ``bin/yowl verify finer`` (tests/cases/finer_points.tcl).
    * - R11
      - A first bisection bracket with both ends passing converged on the edge of its range.
      - high
@@ -526,7 +531,7 @@ the test or run that covers each.
        carrying edge's, and the audit checks that a point and the owner of its relaxed probe have the same ones.
        The carrying slew alone moved dfrtp_4 recovery by 3.9 ps (doc/design.rst, Constraints).
      - ``audit-shared-1`` to ``audit-shared-7`` in tests/audit.test, a slew that differs on either edge in both
-       orders; ``search-snapshot-1`` in tests/search.test. dlxtn_1 is not built yet (its pending row).
+       orders; ``search-snapshot-1`` in tests/search.test. The audit of every dlxtn_1 setup point in the CI build.
    * - K3
      - For f = g(x) + h(y) the centre error is the sum of the two axes' edge errors, and a kink along the diagonal
        has no edge error at all, so a rule that adds only what an edge explains could add nothing.
@@ -625,3 +630,45 @@ the control text's branches, the exact 24-probe limit and the cost accounting so
      - low
      - A local name.
      - No test; the value is unchanged at 1 ns.
+
+Review of the latch (L1 to L3)
+------------------------------
+
+dlxtn_1 brought the latch description, the latch pass rule as setup cases carried by D, the stop of an edge
+transient on the grid of its last input breakpoint, and the kit gate judged class by class. One reviewer with no
+part in that change read it against the specification and the plan and swept latch setup probes on the kit netlist
+in a copy under /tmp, with Q read at the window end and again 20 ns later. At every passing offset Q held for the
+20 ns, and the written values matched the sweeps at four corners of the setup tables (137.2, 58.5, 198.6 and
+455.3 ps). The reviewer did not run ``signoff``, a fault build or a cold characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The latch class holds GATE_N to Q with D to Q, so no gated figure is the median over every clock-to-Q
+       table. Flops at 20 and 26 % with GATE_N to Q at 40 % and D to Q at 10 % pass every class (23 % and 25 %)
+       while the clock-to-Q median is 26 %.
+     - medium
+     - The gate also judges a clock-edge group: every rising_edge and falling_edge arc of every cell, the latch's
+       GATE_N to Q among them (``kit_gate`` in lib/yowl/verify_histogram.tcl).
+     - ``verify-gate-10`` (that case in both orders of rows) and ``verify-gate-11`` (just inside) in
+       tests/verify.test.
+   * - L2
+     - Only edge transients pass through ``stop_time``. The others end a whole number of steps after their last
+       edge because their constants do (leakage writes 260, input power 100, pin capacitance 500, bisection
+       probes 100 and 1000), so a settle changed to a half step would bring the abort back.
+     - low
+     - A test holds each of those constants to a whole number of its deck's steps.
+     - ``measure-stop-3`` in tests/measure.test.
+   * - L3
+     - ``stop_time`` skipped breakpoints after the stop, and moving the stop past one would restart ngspice's
+       short steps a sliver before the new stop.
+     - low
+     - A breakpoint after the stop fails.
+     - ``measure-stop-2`` in tests/measure.test.

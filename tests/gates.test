@@ -13,8 +13,8 @@ proc verdict {report pattern} {
     return $verdict
 }
 
-test gate-kit-median {clock-to-output tables within the kit median bound} -body {
-    verdict histogram.txt {^gate: clock-to-output tables .*: (PASS|FAIL)$}
+test gate-kit-median {every delay arc class within the kit median bound on its own} -body {
+    verdict histogram.txt {^gate verdict: (PASS|FAIL.*)$}
 } -result PASS
 
 test gate-unseen {delays, slews and crossings at unseen points within 5 % or 2 ps} -body {

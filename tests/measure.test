@@ -123,6 +123,35 @@ test measure-timeline-2 {a measured phase that does not move the related pin fai
     ::yowl::deck::timeline {init {CLK 0 D 0} phases {{D 1 measure {Q rise}}}} CLK 0.5e-9 1e-9 0.1e-9 1e-9
 } -returnCodes error -match glob -result {phase 0 measures Q rise but does not move CLK}
 
+# The dlxtn_1 pilot point that aborted at its stop: last GATE_N edge at 18.01498 ns, stop 585.5 steps
+# of 5 ps later. The stop moves to 586 steps after the edge; one already on the grid stays, and the
+# last breakpoint of any pin counts.
+test measure-stop-1 {the stop lies a whole number of steps after the last input breakpoint} -body {
+    set timeline {stop 20.94248e-9 breaks {D {0 0 14.98748e-9 1 15.07082e-9 0} GATE_N {0 1 17.99831e-9 1 18.01498e-9 0}}}
+    set on_grid [dict replace $timeline stop 20.94498e-9]
+    set by_d {stop 16e-9 breaks {D {0 0 15.07082e-9 0} GATE_N {0 1 12.0e-9 0}}}
+    lmap entry [list $timeline $on_grid $by_d] {
+        format %.5f [expr {1e9 * [::yowl::deck::stop_time $entry 5e-12]}]
+    }
+} -result {20.94498 20.94498 16.00082}
+
+test measure-stop-2 {a breakpoint after the stop fails} -body {
+    ::yowl::deck::stop_time {stop 16e-9 breaks {D {0 0 16.5e-9 1}}} 5e-12
+} -returnCodes error -result {D has a breakpoint at 16.5e-9, after the stop at 16e-9}
+
+# The other transients end a fixed time after their last input edge, which must stay a whole
+# number of their maximum steps for the same reason: bisection probes (10 ps, and 1 ps in the
+# finer check), leakage writes, input power and pin capacitance
+test measure-stop-3 {every other transient ends a whole number of steps after its last edge} -body {
+    set gaps [list $::yowl::bisect::settle $::yowl::bisect::step $::yowl::bisect::settle 1e-12 \
+        [expr {$::yowl::bisect::side_settle + $::yowl::leakage::settle}] $::yowl::leakage::step \
+        $::yowl::power::settle 10e-12 $::yowl::pincap::tail 1e-12]
+    lmap {gap step} $gaps {
+        set count [expr {$gap / $step}]
+        expr {abs($count - round($count)) < 1e-6}
+    }
+} -result {1 1 1 1 1}
+
 # split or slowest for free side states: CLK moves the delay by the given values, D never does
 proc split_case {clk_low clk_high} {
     set states {}

@@ -56,23 +56,99 @@ test verify-median-3 {no values fails} -body {
     ::yowl::verify::median {}
 } -returnCodes error -result {median of no values}
 
-# the kit gate on the small reference file: errors 20, 25, 10 and 30 % on the kit index give 22.5 %;
-# the refined point (90 %) and the reset arc (50 %) stay out of it
-test verify-gate-1 {hand-computed median of the fixture} -body {
+# the kit gate on the small reference file: errors 20, 25, 10 and 30 % of clock-to-output on the kit index
+# give 22.5 %, the reset arc gives 50 % on its own and the refined point (90 %) stays out
+test verify-gate-1 {computed medians of the fixture, each at its limit} -body {
     set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
-    set gate [::yowl::verify::kit_gate $rows 22.5]
-    list [dict get $gate count] [dict get $gate median] [dict get $gate pass]
-} -result {4 22.5 1}
+    set gate [::yowl::verify::kit_gate $rows 50]
+    list [lmap class [dict get $gate classes] {dict values $class}] [dict get $gate pass]
+} -result {{{clock-to-output 4 22.5 1} {reset 1 50.0 1} {clock-edge 4 22.5 1}} 1}
 
-test verify-gate-2 {the same median just past the limit fails} -body {
+test verify-gate-2 {the fixture just past each limit fails its class} -body {
     set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
-    dict get [::yowl::verify::kit_gate $rows 22.4] pass
-} -result 0
+    list [dict get [::yowl::verify::kit_gate $rows 49.9] missed] [dict get [::yowl::verify::kit_gate $rows 22.4] missed]
+} -result {reset {clock-to-output reset clock-edge}}
 
 test verify-gate-3 {classes and kinds of the rows} -body {
     set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
     lmap row $rows {list [dict get $row class] [dict get $row kind] [dict get $row on_kit] [format %.1f [dict get $row error]]}
 } -result {{clock-to-output delay 1 20.0} {clock-to-output delay 1 25.0} {clock-to-output slew 1 10.0} {clock-to-output slew 1 30.0} {clock-to-output delay 0 90.0} {reset delay 1 50.0}}
+
+# gate rows from CLASS, ERROR in %, ON_KIT (1 when left out) and TIMING_TYPE (by class when left out)
+proc gate_rows {args} {
+    set types {clock-to-output rising_edge reset clear latch combinational gating combinational constraint setup_rising}
+    lmap entry $args {
+        lassign $entry class error on_kit timing_type
+        if {$timing_type eq ""} {
+            set timing_type [expr {[dict exists $types $class] ? [dict get $types $class] : "combinational"}]
+        }
+        dict create class $class timing_type $timing_type kind delay on_kit [expr {$on_kit eq "" ? 1 : $on_kit}] error $error
+    }
+}
+
+test verify-gate-4 {latch just past and clock-to-output just inside, in both orders of rows} -body {
+    set first [gate_rows {clock-to-output 24.9} {latch 25.1} {latch 20} {latch 30}]
+    set second [gate_rows {latch 25.1} {latch 30} {clock-to-output 24.9} {latch 20}]
+    lmap rows [list $first $second] {
+        set gate [::yowl::verify::kit_gate $rows 25]
+        ::yowl::verify::kit_gate_lines $gate 25
+    }
+} -result [lrepeat 2 [list \
+    "gate: clock-to-output tables at the kit's index points, 1 entries, median 24.9 % (limit 25 %): PASS" \
+    "gate: latch tables at the kit's index points, 3 entries, median 25.1 % (limit 25 %): FAIL" \
+    "gate: clock-edge tables at the kit's index points, 1 entries, median 24.9 % (limit 25 %): PASS" \
+    "gate verdict: FAIL (latch)"]]
+
+test verify-gate-5 {clock-to-output just past and gating just inside, in both orders of rows} -body {
+    set first [gate_rows {clock-to-output 25.1} {gating 24.9} {reset 10}]
+    set second [gate_rows {gating 24.9} {reset 10} {clock-to-output 25.1}]
+    lmap rows [list $first $second] {
+        set gate [::yowl::verify::kit_gate $rows 25]
+        list [lmap class [dict get $gate classes] {dict get $class class}] [dict get $gate missed] \
+            [lindex [::yowl::verify::kit_gate_lines $gate 25] end]
+    }
+} -result [lrepeat 2 {{clock-to-output reset gating clock-edge} {clock-to-output clock-edge} {gate verdict: FAIL (clock-to-output, clock-edge)}}]
+
+test verify-gate-6 {every class within the limit passes and constraints stay out} -body {
+    set gate [::yowl::verify::kit_gate [gate_rows {clock-to-output 25} {latch 24.9} {constraint 400}] 25]
+    list [dict get $gate pass] [lindex [::yowl::verify::kit_gate_lines $gate 25] end]
+} -result {1 {gate verdict: PASS}}
+
+test verify-gate-7 {a class with rows but none on the kit index fails} -body {
+    ::yowl::verify::kit_gate [gate_rows {clock-to-output 10} {latch 5 0} {latch 6 0}] 25
+} -returnCodes error -result {no latch entry lies on the kit's index points}
+
+test verify-gate-8 {no clock-to-output row fails, and so does one off the kit index} -body {
+    list [catch {::yowl::verify::kit_gate [gate_rows {reset 10} {latch 10}] 25} one] $one \
+        [catch {::yowl::verify::kit_gate [gate_rows {clock-to-output 10 0} {reset 10}] 25} two] $two
+} -result {1 {no clock-to-output entry lies on the kit's index points} 1 {no clock-to-output entry lies on the kit's index points}}
+
+test verify-gate-9 {a class the gate does not know fails} -body {
+    ::yowl::verify::kit_gate [gate_rows {clock-to-output 10} {tristate 10}] 25
+} -returnCodes error -result {the kit median gate has no arc class tristate}
+
+# The latch's GATE_N to Q is in the latch class and also a clock edge: flops at 20 and 26 % and
+# GATE_N to Q at 40 % give a clock-edge median of 26 % while each class passes (latch 25 % with
+# D to Q at 10 %)
+test verify-gate-10 {clock-to-Q tables of flops and latch together just past the limit, in both orders} -body {
+    set flops {{clock-to-output 20} {clock-to-output 26}}
+    set latch {{latch 40 1 falling_edge} {latch 10}}
+    lmap rows [list [gate_rows {*}$flops {*}$latch] [gate_rows {*}[lreverse $latch] {*}[lreverse $flops]]] {
+        set gate [::yowl::verify::kit_gate $rows 25]
+        list [lmap class [dict get $gate classes] {list [dict get $class class] [format %.1f [dict get $class median]]}] \
+            [dict get $gate missed]
+    }
+} -result [lrepeat 2 {{{clock-to-output 23.0} {latch 25.0} {clock-edge 26.0}} clock-edge}]
+
+test verify-gate-11 {the same clock-to-Q tables just inside the limit pass} -body {
+    set rows [gate_rows {clock-to-output 20} {clock-to-output 26} {latch 24 1 falling_edge} {latch 10}]
+    set gate [::yowl::verify::kit_gate $rows 25]
+    list [dict get $gate pass] [format %.1f [dict get [lindex [dict get $gate classes] end] median]]
+} -result {1 24.0}
+
+test verify-gate-12 {a row without a timing type fails} -body {
+    ::yowl::verify::kit_gate [list {class clock-to-output kind delay on_kit 1 error 10}] 25
+} -returnCodes error -result {key "timing_type" not known in dictionary}
 
 test verify-reference-1 {a garbled row fails} -body {
     ::yowl::verify::reference_rows "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__dfrtp_4,CLK-Q@RESET_B,rising_edge,cell_rise,0 0,eighty,100\n" $tables $kit

@@ -141,10 +141,29 @@ proc ::yowl::deck::alter_lines {params} {
 
 # one transient of an edge deck, with its crossings and sentinel
 # returns {control-lines expected-names}
+# Stop time of an edge point's transient: a whole number of maximum steps after the last input
+# breakpoint. After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then
+# whole steps, so its time points sit half a step off that grid. A stop on them aborted with
+# "Timestep too small" at the stop itself, left a sliver of a step short (dlxtn_1 at 585.5 steps
+# of 5 ps after the last GATE_N edge, dfrtp_4 at 430.5 steps of 10 ps after the last CLK edge).
+proc ::yowl::deck::stop_time {timeline step} {
+    set stop [dict get $timeline stop]
+    set last 0.0
+    dict for {pin points} [dict get $timeline breaks] {
+        foreach {time level} $points {
+            if {$time > $stop} {
+                ::yowl::util::fail "$pin has a breakpoint at $time, after the stop at $stop"
+            }
+            set last [expr {max($last, $time)}]
+        }
+    }
+    return [expr {$last + ceil(($stop - $last) / $step - 1e-6) * $step}]
+}
+
 proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd supplies} {
     set lines [alter_lines $params]
     lappend lines reset
-    set stop [dict get $timeline stop]
+    set stop [stop_time $timeline $step]
     lappend lines "tran [spice_value $step] [spice_value $stop] 0 [spice_value $step]"
 
     set names {}

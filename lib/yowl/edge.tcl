@@ -196,7 +196,7 @@ proc ::yowl::edge::jobs {context header arc state points size label} {
                 [dict keys [supplies $context]]] lines names
             lappend control {*}$lines
             lappend expected {*}$names
-            dict set sentinels $name [dict get $timeline stop]
+            dict set sentinels $name [::yowl::deck::stop_time $timeline [dict get $point step]]
             lappend timelines [list $name $timeline $ramp]
             incr number
         }

@@ -1,5 +1,8 @@
 namespace eval ::yowl::verify {
     variable histogram_bins {5 10 15 20 25 30 40 50}
+    # clock-edge is every rising_edge and falling_edge arc of every cell, the latch's GATE_N to Q
+    # among them, so the median over all clock-to-Q tables is judged as well as each class
+    variable gated_classes {clock-to-output reset latch gating clock-edge}
 }
 
 proc ::yowl::verify::median {values} {
@@ -100,7 +103,7 @@ proc ::yowl::verify::reference_rows {text tables kit} {
         set kit_index [dict get $kit $cell indices $pin]
         set on_kit [expr {[on_index $slew [dict get $kit_index index_1]] && [on_index $load [dict get $kit_index index_2]]}]
         set cell_attributes [expr {[dict exists $tables $cell cell_attributes] ? [dict get $tables $cell cell_attributes] : {}}]
-        lappend rows [dict create cell $cell arc $arc table $table kind $kind on_kit $on_kit \
+        lappend rows [dict create cell $cell arc $arc timing_type $timing_type table $table kind $kind on_kit $on_kit \
             class [arc_class $timing_type [dict get $tables $cell storage] $cell_attributes] \
             error [expr {100.0 * abs($own - $kit_value) / $kit_value}]]
     }
@@ -167,19 +170,66 @@ proc ::yowl::verify::histogram_lines {errors} {
     return $lines
 }
 
-# the gate: every clock-to-output entry at the kit's own index points, delays and slews together
+# the gate: each delay arc class on its own, delays and slews together at the kit's own index points
 proc ::yowl::verify::kit_gate {rows limit} {
+    variable gated_classes
+    set present {clock-to-output 1 clock-edge 1}
     set errors {}
     foreach row $rows {
-        if {[dict get $row class] eq "clock-to-output" && [dict get $row on_kit]} {
-            lappend errors [dict get $row error]
+        set class [dict get $row class]
+        if {$class eq "constraint"} {
+            continue
+        }
+        if {$class ni $gated_classes || $class eq "clock-edge"} {
+            ::yowl::util::fail "the kit median gate has no arc class $class"
+        }
+        set groups [list $class]
+        if {[dict get $row timing_type] in {rising_edge falling_edge}} {
+            lappend groups clock-edge
+        }
+        foreach group $groups {
+            dict set present $group 1
+            if {[dict get $row on_kit]} {
+                dict lappend errors $group [dict get $row error]
+            }
         }
     }
-    if {![llength $errors]} {
-        ::yowl::util::fail "no clock-to-output entry lies on the kit's index points"
+
+    # A class without an entry on the kit's index points fails rather than drops out, because every
+    # written grid starts from the kit's index and such a class means the rows are wrong.
+    set classes {}
+    set missed {}
+    foreach class $gated_classes {
+        if {![dict exists $present $class]} {
+            continue
+        }
+        if {![dict exists $errors $class]} {
+            ::yowl::util::fail "no $class entry lies on the kit's index points"
+        }
+        set values [dict get $errors $class]
+        set value [median $values]
+        set pass [expr {$value <= $limit}]
+        lappend classes [dict create class $class count [llength $values] median $value pass $pass]
+        if {!$pass} {
+            lappend missed $class
+        }
     }
-    set value [median $errors]
-    return [dict create count [llength $errors] median $value pass [expr {$value <= $limit}]]
+    return [dict create classes $classes missed $missed pass [expr {![llength $missed]}]]
+}
+
+proc ::yowl::verify::kit_gate_lines {gate limit} {
+    set lines {}
+    foreach class [dict get $gate classes] {
+        lappend lines [format "gate: %s tables at the kit's index points, %d entries, median %.1f %% (limit %s %%): %s" \
+            [dict get $class class] [dict get $class count] [dict get $class median] $limit \
+            [expr {[dict get $class pass] ? "PASS" : "FAIL"}]]
+    }
+    if {[dict get $gate pass]} {
+        lappend lines "gate verdict: PASS"
+    } else {
+        lappend lines "gate verdict: FAIL ([join [dict get $gate missed] {, }])"
+    }
+    return $lines
 }
 
 proc ::yowl::verify::histogram {args} {
@@ -231,8 +281,7 @@ proc ::yowl::verify::histogram {args} {
             [llength $constraints] [median $constraints] [tcl::mathfunc::max {*}$constraints]]
     }
     set gate [kit_gate $rows $limit]
-    lappend lines [format "gate: clock-to-output tables at the kit's index points, %d entries, median %.1f %% (limit %s %%): %s" \
-        [dict get $gate count] [dict get $gate median] $limit [expr {[dict get $gate pass] ? "PASS" : "FAIL"}]]
+    lappend lines {*}[kit_gate_lines $gate $limit]
     set report [join $lines \n]\n
     ::yowl::util::write_file [::yowl::util::build_dir reports histogram.txt] $report
     puts -nonewline $report

@@ -17,3 +17,8 @@ sky130_fd_sc_hd__edfxtp_1 {
     {D-hold rise_constraint 0.01 0.5}
     {D-setup rise_constraint 0.7211248 0.03684031}
 }
+sky130_fd_sc_hd__dlxtn_1 {
+    {D-setup rise_constraint 0.5 0.5}
+    {D-hold fall_constraint 0.5 0.01}
+    {D-setup fall_constraint 0.1357209 0.7211248}
+}

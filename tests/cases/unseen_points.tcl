@@ -43,4 +43,5 @@ points {
 arcs {
     sky130_fd_sc_hd__dfrtp_4 {CLK-Q RESET_B-Q}
     sky130_fd_sc_hd__edfxtp_1 {CLK-Q}
+    sky130_fd_sc_hd__dlxtn_1 {GATE_N-Q D-Q}
 }

@@ -1,0 +1,123 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require yowl
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set ::yowl::build [file join [::tcltest::temporaryDirectory] build-latch-[pid]]
+set cell sky130_fd_sc_hd__dlxtn_1
+set latch [::yowl::cells::load $cell]
+
+# Pass rule of the latch (R10): D to Q is the delay held to 10 % of its relaxed value, and the
+# new value must still be there at the end of the window, a settle time after GATE_N closes
+
+test latch-pass-1 {D to Q push-out just inside and just past 10 % of a 250 ps relaxed delay} -body {
+    list [::yowl::bisect::passes rise {end 1.8 delay 274.9e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.8 delay 275.1e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 delay 274.9e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 delay 275.1e-12} 250e-12 1.8 0.1]
+} -result {1 0 1 0}
+
+# A value lost after closing ends at the old rail; the deck then has no crossing and prints -1
+test latch-pass-2 {a stored value lost just after closing fails, one kept passes} -body {
+    list [::yowl::bisect::passes rise {end 0.02 delay -1} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.61 delay 260e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.79 delay 260e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 1.78 delay -1} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.19 delay 260e-12} 250e-12 1.8 0.1]
+} -result {0 0 1 0 0}
+
+# every case of the description as prepared for the bisection
+proc latch_case {name kind index} {
+    set constraint [dict get $::latch constraints $name]
+    set case [lindex [dict get $constraint $kind] $index]
+    dict set case group $name
+    dict set case label [string map {_constraint ""} $kind]
+    if {![dict exists $case carrier]} {
+        dict set case carrier related
+    }
+    if {![dict exists $case state]} {
+        dict set case state {}
+    }
+    return $case
+}
+
+test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps Q at its rail} -body {
+    lmap {name kind index} {D-setup rise_constraint 0 D-setup fall_constraint 0 D-hold rise_constraint 0
+            D-hold fall_constraint 0 GATE_N-pulse fall_constraint 0 GATE_N-pulse fall_constraint 1} {
+        set case [latch_case $name $kind $index]
+        list [dict get $case carrier] [dict get $case outcome]
+    }
+} -result {{constrained {Q rise}} {constrained {Q fall}} {related {Q low}} {related {Q high}} {related {Q rise}} {related {Q fall}}}
+
+# The window of a probe ends a settle time after the later of its two edges, so at least that
+# long after GATE_N closes: in a setup probe on its rise, in a pulse probe on its second edge
+test latch-window-1 {the window ends at least a settle time after GATE_N closes, in setup and pulse probes} -body {
+    set setup {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1}
+    set pulse [dict replace $setup sign pulse]
+    set closed {}
+    foreach {layout offset edge half} [list $setup 100e-12 tref rr $setup -30e-12 tref rr $pulse 300e-12 tprobe rc] {
+        set window [::yowl::bisect::window $layout $offset]
+        set close [expr {[dict get $window $edge] + [dict get $layout $half] / 2}]
+        lappend closed [format %.1f [expr {1e12 * ([dict get $window stop] - $close)}]]
+    }
+    set closed
+} -result {1000.0 1050.0 1000.0}
+
+# Reachable states (R7): while GATE_N is low the latch is open and Q equals D
+
+test latch-states-1 {dlxtn_1 has 6 reachable states; GATE_N low with D unlike Q is excluded} -body {
+    lassign [::yowl::leakage::states $latch] states excluded
+    list [llength $states] $excluded
+} -result {6 {!D&!GATE_N&Q D&!GATE_N&!Q}}
+
+test latch-states-2 {a state that cannot exist is never simulated} -body {
+    lassign [::yowl::leakage::states $latch] states excluded
+    list [lsearch -exact [lmap state $states {dict get $state when}] D&!GATE_N&!Q] \
+        [lsearch -exact [lmap state $states {dict get $state when}] !D&!GATE_N&Q]
+} -result {-1 -1}
+
+test latch-sequence-1 {an open state is written with D at Q and GATE_N falls after the write} -body {
+    list [::yowl::leakage::sequence [dict get $latch leakage] {D 1 GATE_N 0 Q 1}] \
+        [::yowl::leakage::sequence [dict get $latch leakage] {D 0 GATE_N 1 Q 1}]
+} -result {{init {D 1 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}}} {init {D 1 GATE_N 0} phases {{GATE_N 1} {D 0}}}}
+
+# One D to Q point against a second simulation
+
+# The characteriser's D to Q arc at one point, and a deck of its own in which a DC source holds
+# GATE_N low, both at a 1 ps step. A swapped edge or sense would compare a rise with a fall,
+# which differ by far more than the 0.5 ps allowed here.
+test latch-dq-1 {D to Q at 0.1 ns and 10 fF against GATE_N held low by a DC source, within 0.5 ps} -setup {
+    ::yowl::kit::main $cell
+    set setup [::yowl::characterise::setup $cell]
+    set header [dict get $setup header]
+} -body {
+    set arc [dict get $latch arcs D-Q]
+    set state [lindex [::yowl::side::states $arc] 0]
+    set point {slew 0.1 load 0.01 step 1e-12 settle 2e-9}
+    set records [lindex [::yowl::edge::run_states [dict get $setup context] $header $arc [list $state] [list [list $point]] latch] 0]
+    set own [lindex $records 0]
+
+    set ramp [::yowl::edge::ramp 0.1e-9 $header]
+    set deck [string map [list @MODELS@ [dict get [::yowl::kit::paths] models] \
+        @NETLIST@ [::yowl::util::read_file [::yowl::util::build_dir netlists $cell.spice]] \
+        @RISE_END@ [expr {1e-9 + $ramp}] @FALL_END@ [expr {4e-9 + $ramp}] @LOAD@ 10f] \
+        [::yowl::util::read_file [file join $cases latch_open.sp]]]
+    set path [::yowl::util::build_dir latch_open.sp]
+    ::yowl::util::write_file $path $deck
+    set log [exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1]
+    foreach edge {rise fall} {
+        if {![regexp -line "^dq_$edge\\s*=\\s*(\\S+)" $log -> seconds]} {
+            error "the second simulation printed no dq_$edge"
+        }
+        dict set second $edge [expr {$seconds * 1e9}]
+    }
+    set result {}
+    foreach edge {rise fall} {
+        lappend result [expr {abs([dict get $own $edge delay] - [dict get $second $edge]) <= 0.5e-3}]
+    }
+    lappend result [expr {abs([dict get $second rise] - [dict get $second fall]) > 5e-3}]
+} -result {1 1 1}
+
+file delete -force $::yowl::build
+cleanupTests

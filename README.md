@@ -7,8 +7,8 @@ renders SPICE decks from templates, runs them in ngspice in batch mode, caches e
 SHA-256 of its deck text, and writes one tables file per cell. A separate stage writes each tables
 file as a one-cell Liberty file, and make merges those into the library.
 
-The library is being built up in steps. The current build characterises sky130_fd_sc_hd__dfrtp_4 and
-sky130_fd_sc_hd__edfxtp_1 with their delay arcs, pin capacitance, constraints (setup, hold,
+The library is being built up in steps. The current build characterises the flops sky130_fd_sc_hd__dfrtp_4 and
+sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1 with their delay arcs, pin capacitance, constraints (setup, hold,
 recovery, removal and pulse width, found by a search inside ngspice whose probes start from one
 snapshot of the precondition), state-dependent leakage and internal power. Everything of the specification
 that is not built yet stands in the pending list, signoff/pending, one row each with its reason.
