@@ -139,8 +139,6 @@ proc ::yowl::deck::alter_lines {params} {
     return $lines
 }
 
-# one transient of an edge deck, with its crossings and sentinel
-# returns {control-lines expected-names}
 # Stop time of an edge point's transient: a whole number of maximum steps after the last input
 # breakpoint. After a breakpoint ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step and then
 # whole steps, so its time points sit half a step off that grid. A stop on them aborted with
@@ -160,6 +158,8 @@ proc ::yowl::deck::stop_time {timeline step} {
     return [expr {$last + ceil(($stop - $last) / $step - 1e-6) * $step}]
 }
 
+# one transient of an edge deck, with its crossings and sentinel
+# returns {control-lines expected-names}
 proc ::yowl::deck::edge_point {name timeline params step normalized_voltage vdd supplies} {
     set lines [alter_lines $params]
     lappend lines reset
