@@ -1,22 +1,24 @@
 Accuracy and cost of the CI sample
 ==================================
 
-Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the
-constraints come from the cold CI run of commit 5534f83: ``bash .ci/run`` with CI=true and an empty HOME on a fresh
-clone with shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/ and nothing else running. The CI
-sample is sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1. That run was green: 479 unit tests, SIGNOFF
-PASS, the kit, unseen-point, finer and leakage gates, 22 pending rows and the 4 gate tests. It took 19.8 minutes of
-wall time and 81.0 CPU minutes (4693.8 s user, 167.5 s system). The cold CI run of a7220f4, which changed one
-report line, wrote the same tables files but for their code digests and took 20.2 minutes and 83.1 CPU minutes.
+Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the latch come
+from the cold CI run of commit 8ad4431: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with
+shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/ and nothing else running. The CI sample is
+the flops sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1. That run
+was green: 499 unit tests, SIGNOFF PASS, the kit, unseen-point, finer and leakage gates, 20 pending rows and the 4
+gate tests. It took 24.4 minutes of wall time and 95.4 CPU minutes (5520.0 s user, 205.5 s system), 3.9 cores on
+average. The constraint comparison below comes from the cold CI run of commit 5534f83, with the two flops alone,
+which took 19.8 minutes and 81.0 CPU minutes.
 
 Sign-off
 --------
 
-``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs (70 items, 24 of
-them constraints) and faults passed. Its reference figure, the median error of the delay and slew entries against
-the kit's tt tables, was 19.9 % (limit 25 % for plain netlists) over 792 entries, with edfxtp_1 furthest at 23.1 %.
-The ``x26_length`` fault was caught on the item it names, dfrtp_4 CLK to Q fall (478.2 ps written against 343.2 ps
-from ngspice, +39.4 %), in 54 s.
+``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs (99 items, 29 of
+them for dlxtn_1) and faults passed. Its reference figure, the median error of the delay and slew entries against
+the kit's tt tables, was 19.6 % (limit 25 % for plain netlists) over 1184 entries, with edfxtp_1 furthest at 23.1 %.
+Both faults were caught on the items they name, in 56 s together. ``x26_length`` failed dfrtp_4 CLK to Q fall
+(478.2 ps written against 343.2 ps from ngspice, +39.4 %). ``dlxtn_1_positive_sense`` failed the logic item of
+dlxtn_1 Q, where 6 of 18 steps differ (Q at 0 V after D rose with GATE_N high, where enable "GATE_N" says 1).
 
 Kit error by arc class
 ----------------------
@@ -41,9 +43,15 @@ Kit error by arc class
      - 15.6 %
      - 22.2 %
      - 18.5 %
+   * - latch (GATE_N to Q and D to Q of dlxtn_1)
+     - 392
+     - 21.0 %
+     - 13.9 %
+     - 17.3 %
 
-The gate is the median over every clock-to-output entry at the kit's own index points, which was 22.7 % against the
-specification's 25 %. The plain netlists have no wiring or diffusion capacitance, so our delays are shorter than the
+The gate takes the median over the entries at the kit's own index points of each class, and of every clock edge
+arc together (the flops' CLK to Q and the latch's GATE_N to Q, review L1), against the specification's 25 %: clock
+to output 22.7 % (392 entries), reset 18.9 % (196), latch 17.3 % (392) and clock edges 21.6 % (588). The plain netlists have no wiring or diffusion capacitance, so our delays are shorter than the
 kit's, which came from extracted layout. The delay-only median of 29.9 % is the figure the extraction release must
 bring under 10 %.
 
@@ -53,7 +61,8 @@ Unseen points
 ``bin/yowl verify unseen`` ran ngspice on the kit's own netlist at the 36 points of tests/cases/unseen_points.tcl for
 each arc, in every side state, and compared them with bilinear lookup of the written tables (bound 5 % or 2 ps,
 whichever is larger), read from the written Liberty files. Refinement by axis (doc/design.rst, Grid refinement) took
-RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, and CLK to Q of both flops stayed 7 by 7.
+RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, and CLK to Q of both flops and both latch arcs
+stayed 7 by 7.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +79,96 @@ RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, and CLK to 
      - 4.11 ps (0.60 %), when !CLK at 0.860 ns, 36 fF
      - 0.91 ps (1.92 %), when CLK at 0.162 ns, 3.5 fF
      - 5.50 ps (1.87 %), when !CLK at 0.030 ns, 374 fF
+   * - latch, GATE_N to Q
+     - 5.77 ps (1.39 %), fall at 0.860 ns, 2.5 fF
+     - 0.43 ps (0.74 %), fall at 0.093 ns, 12.4 fF
+     - 5.87 ps (1.44 %), fall at 0.860 ns, 17.1 fF
+   * - latch, D to Q
+     - 3.45 ps (1.34 %), rise at 1.136 ns, 0.95 fF
+     - 0.37 ps (0.64 %), fall at 0.093 ns, 12.4 fF
+     - 3.64 ps (1.44 %), rise at 1.136 ns, 6.5 fF
 
 Every table passed. The worst point of a table is the one closest to its limit.
+
+The latch dlxtn_1
+----------------
+
+These figures come from the cold CI run of 8ad4431 named at the top. Both delay arcs stayed on the kit's 7 by 7 grid,
+with a worst centre error of 1.62 % (GATE_N to Q) and 1.50 % (D to Q) in the first round. Their kit error and unseen-point
+errors are in the tables above.
+
+The constraints took 956 bisections, 7039 probes (7.4 a bisection) and 1.90 million time points, 395.8 s of ngspice
+process time in 52 decks. D setup was refined to 11 by 9, D hold to 11 by 10 and the GATE_N low pulse to 8 slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Range
+     - At 0.01 ns on both pins (kit)
+     - At 1.5 ns on both pins (kit)
+   * - D setup rise
+     - 53.6 to 184.5 ps
+     - 137.2 ps (159.5 ps)
+     - 93.9 ps (91.1 ps)
+   * - D setup fall
+     - 68.3 to 455.3 ps
+     - 79.0 ps (109.4 ps)
+     - 455.3 ps (409.7 ps)
+   * - D hold rise
+     - -179.6 to -48.3 ps
+     - -130.4 ps (-149.4 ps)
+     - -88.4 ps (-82.2 ps)
+   * - D hold fall
+     - -438.2 to -62.1 ps
+     - -73.2 ps (-96.9 ps)
+     - -438.2 ps (-380.1 ps)
+   * - GATE_N pulse width (low)
+     - 159.9 to 2501.0 ps
+     - 159.9 ps (139.0 ps)
+     - 2501.0 ps (2500.0 ps)
+
+Twenty of the pulse bisections ended at the shortest full-swing pulse (the ramp plus 1 ps), which the cell meets, as
+the kit's own 0.833 and 2.5 ns at 0.5 and 1.5 ns do. ``bin/yowl verify finer`` re-bisected three dlxtn_1 points on
+the kit's netlist with the whole precondition in every probe, a 1 ps step and a 0.05 ps bracket: D setup rise at
+0.5 and 0.5 ns (-1.055 ps from the written 111.612 ps), D hold fall at 0.5 and 0.01 ns (-1.406 ps from -70.242 ps),
+and D setup fall at 0.136 and 0.721 ns between grid points (-0.391 ps from 256.294 ps), all within 5 ps.
+``signoff run`` judged the five dlxtn_1 constraint items at one grid point each and passed them: for example, setup
+rise at 306.6 ps on GATE_N and 10 ps on D is 78.51 ps in the table, the cell works at 85.52 ps and is disturbed at
+52.95 ps.
+
+Six of the eight states are reachable. With GATE_N low the latch is open and Q equals D, so ``!D&!GATE_N&Q`` and
+``D&!GATE_N&!Q`` are excluded and listed in the build report. cell_leakage_power is 9.183 pW. ``bin/yowl verify
+leakage`` solved every state again on the kit's netlist and each agreed within 0.001 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (when)
+     - Written (pW)
+     - Fresh DC run (pW)
+   * - ``!D&!GATE_N&!Q``
+     - 9.942
+     - 9.942
+   * - ``!D&GATE_N&!Q``
+     - 9.981
+     - 9.981
+   * - ``!D&GATE_N&Q``
+     - 5.904
+     - 5.904
+   * - ``D&!GATE_N&Q``
+     - 8.382
+     - 8.382
+   * - ``D&GATE_N&!Q``
+     - 12.508
+     - 12.508
+   * - ``D&GATE_N&Q``
+     - 8.382
+     - 8.382
+
+The cell took 165 s of wall time in the CI run, with 83 ngspice processes and 583.2 s of process time, of which
+50.6 % went to loading the models, because its decks are small. The whole CI job grew from 19.8 to 24.4 minutes and
+from 81.0 to 95.4 CPU minutes with the latch, within the 60 minutes CI may take.
 
 Cost of the cold build
 ----------------------
