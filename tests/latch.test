@@ -27,28 +27,20 @@ test latch-pass-2 {a stored value lost just after closing fails, one kept passes
         [::yowl::bisect::passes fall {end 0.19 delay 260e-12} 250e-12 1.8 0.1]
 } -result {0 0 1 0 0}
 
-# every case of the description as prepared for the bisection
-proc latch_case {name kind index} {
-    set constraint [dict get $::latch constraints $name]
-    set case [lindex [dict get $constraint $kind] $index]
-    dict set case group $name
-    dict set case label [string map {_constraint ""} $kind]
-    if {![dict exists $case carrier]} {
-        dict set case carrier related
+# every case of the description as the bisection prepares it, with its sign and carrier
+test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps Q at its rail} -setup {
+    ::yowl::kit::main $cell
+    set header [::yowl::kit::load_header]
+} -body {
+    set result {}
+    foreach name {D-setup D-hold GATE_N-pulse} {
+        foreach entry [::yowl::constraint::cases $name [dict get $latch constraints $name] $header 1.8 0.1] {
+            set case [lindex $entry 2]
+            lappend result [list $name [dict get $case sign] [dict get $case carrier] [dict get $case output] [dict get $case outcome]]
+        }
     }
-    if {![dict exists $case state]} {
-        dict set case state {}
-    }
-    return $case
-}
-
-test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps Q at its rail} -body {
-    lmap {name kind index} {D-setup rise_constraint 0 D-setup fall_constraint 0 D-hold rise_constraint 0
-            D-hold fall_constraint 0 GATE_N-pulse fall_constraint 0 GATE_N-pulse fall_constraint 1} {
-        set case [latch_case $name $kind $index]
-        list [dict get $case carrier] [dict get $case outcome]
-    }
-} -result {{constrained {Q rise}} {constrained {Q fall}} {related {Q low}} {related {Q high}} {related {Q rise}} {related {Q fall}}}
+    set result
+} -result {{D-setup -1 constrained Q rise} {D-setup -1 constrained Q fall} {D-hold 1 related Q low} {D-hold 1 related Q high} {GATE_N-pulse pulse related Q rise} {GATE_N-pulse pulse related Q fall}}
 
 # The window of a probe ends a settle time after the later of its two edges, so at least that
 # long after GATE_N closes: in a setup probe on its rise, in a pulse probe on its second edge

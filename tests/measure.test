@@ -143,9 +143,9 @@ test measure-stop-2 {a breakpoint after the stop fails} -body {
 # number of their maximum steps for the same reason: bisection probes (10 ps, and 1 ps in the
 # finer check), leakage writes, input power and pin capacitance
 test measure-stop-3 {every other transient ends a whole number of steps after its last edge} -body {
-    set gaps [list $::yowl::bisect::settle $::yowl::bisect::step $::yowl::bisect::settle 1e-12 \
+    set gaps [list $::yowl::bisect::settle $::yowl::bisect::step $::yowl::bisect::settle $::yowl::verify::finer_step \
         [expr {$::yowl::bisect::side_settle + $::yowl::leakage::settle}] $::yowl::leakage::step \
-        $::yowl::power::settle 10e-12 $::yowl::pincap::tail 1e-12]
+        $::yowl::power::settle $::yowl::power::step $::yowl::pincap::tail $::yowl::pincap::step]
     lmap {gap step} $gaps {
         set count [expr {$gap / $step}]
         expr {abs($count - round($count)) < 1e-6}

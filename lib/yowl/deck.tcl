@@ -256,7 +256,7 @@ proc ::yowl::deck::pincap_levels {inputs pin state vdd} {
 proc ::yowl::deck::pincap_probe {probe pin params rise_at fall_at stop} {
     set lines [alter_lines $params]
     lappend lines reset
-    lappend lines "tran 1e-12 [spice_value $stop] 0 1e-12"
+    lappend lines "tran [spice_value $::yowl::pincap::step] [spice_value $stop] 0 [spice_value $::yowl::pincap::step]"
     lappend lines "meas tran ${probe}_rise INTEG i(V$pin) FROM=[spice_value $rise_at] TO=[spice_value $fall_at]"
     lappend lines "meas tran ${probe}_fall INTEG i(V$pin) FROM=[spice_value $fall_at] TO=[spice_value $stop]"
     lappend lines {*}[sentinel $probe]

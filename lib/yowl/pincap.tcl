@@ -3,6 +3,7 @@ namespace eval ::yowl::pincap {
     namespace path ::yowl::util
     variable slew 0.1e-9
     variable tail 0.5e-9
+    variable step 1e-12
 }
 
 # every input swings in every state of the other inputs, one probe each, in one deck

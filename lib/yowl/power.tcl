@@ -4,6 +4,7 @@ namespace eval ::yowl::power {
 
     # an input edge's phase lasts its ramp and this long
     variable settle 1e-9
+    variable step 10e-12
 }
 
 # The internal_power group of one timing group: rise_power and fall_power on its index, in pJ
@@ -54,13 +55,13 @@ proc ::yowl::power::input_points {setup pin} {
 # one deck per state: every slew of INDEX in turn
 proc ::yowl::power::input_job {setup pin state sequence slews label} {
     variable settle
+    variable step
     set context [dict get $setup context]
     set header [dict get $setup header]
     set description [dict get $setup description]
     set vdd [dict get $context vdd]
     set supplies [::yowl::edge::supplies $context]
     set output [lindex [dict get $description outputs] 0]
-    set step 10e-12
 
     set control {}
     set expected {}
