@@ -6,7 +6,7 @@ SIGNOFF := signoff
 LIBNAME := yowl_tt_025C_1v80
 PREFIX  := sky130_fd_sc_hd__
 
-CI_CELLS := $(PREFIX)dfrtp_4 $(PREFIX)edfxtp_1 $(PREFIX)dlxtn_1
+CI_CELLS := $(PREFIX)dfrtp_4 $(PREFIX)edfxtp_1 $(PREFIX)dlxtn_1 $(PREFIX)dlclkp_2
 CELLS    := $(CI_CELLS)
 
 KIT_STAMP  := build/kit/stamp

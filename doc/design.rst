@@ -70,6 +70,16 @@ The latch dlxtn_1 has a ``latch`` storage group (enable ``!GATE_N``, data_in ``D
 GATE_N falling with Q moving to the new D. D to Q (combinational, positive_unate, when ``!GATE_N``) holds GATE_N low
 from the start and moves D, which Q follows.
 
+The clock gate dlclkp_2 is a latch on GATE, open while CLK is low, and GCLK is ``CLK&IQ``. Its description adds two
+optional sections that the writer copies into the Liberty file: ``cell_attributes`` with
+``clock_gating_integrated_cell : "latch_posedge"``, and ``pin_attributes`` with ``clock_gate_clock_pin`` on CLK,
+``clock_gate_enable_pin`` on GATE and ``clock_gate_out_pin`` on GCLK, without which Yosys does not take the cell as a
+clock gate (review R3). GCLK rises with CLK only where GATE was high while CLK was low, but it falls with CLK whatever
+GATE did while CLK was high, so the two edges have different side states (second review S5). They are two arcs:
+CLK to GCLK rise (combinational_rise, when ``GATE``) and CLK to GCLK fall (combinational_fall, GATE free), whose
+phases raise CLK, move GATE to ``@GATE`` and then lower CLK. A Liberty timing group whose type names one edge holds
+the tables of that edge only, and the tables check refuses any other.
+
 Decks and runs
 --------------
 
@@ -145,6 +155,12 @@ free input with the largest difference seen. D on RESET_B to Q of dfrtp_4 is suc
 the flop whatever D holds. An inert input cannot split an arc, because a split needs a difference ten times as large,
 so every timing group still holds states at the kept level. The unseen-point gate runs every side state.
 
+CLK to GCLK fall of dlclkp_2 splits on GATE, so it is written as two combinational_fall groups under when "GATE" and
+when "!GATE". With GATE low the latch opens as CLK falls, and the falling stored value turns on the second pull-up
+of the NAND that drives the output stage, so GATE high is the slower state at slow CLK edges: 752.2 against 725.9 ps
+at 1.5 ns slew and 0.102 pF, and up to 30.21 ps apart in delay, transition or a crossing over the first round, in
+the build whose figures doc/accuracy.rst reports.
+
 Constraints
 -----------
 
@@ -170,9 +186,10 @@ its first. Larger offsets always pass. The pass rule depends on the outcome:
      - A probe passes when
    * - rise, fall
      - setup, recovery, pulse width, hold where Q must change
-     - the output ends within 10 % of its new rail and the delay from the edge that carries it (the related edge,
-       or the pulse's second edge for a low clock pulse) is at most 10 % above the relaxed delay
-       (violation_delay_degrade_pct of the kit's cell)
+     - the output ends within 10 % of its new rail, stays within 10 % of it from its first crossing of that level to
+       the end of the window (read with a MIN or MAX measure from that crossing, second review S2), and the delay
+       from the edge that carries it (the related edge, or the pulse's second edge for a low clock pulse) is at
+       most 10 % above the relaxed delay (violation_delay_degrade_pct of the kit's cell)
    * - low, high
      - hold, removal, DE setup with DE falling
      - the output stays within 10 % of its rail from the end of the precondition to the end of the window, read
@@ -194,6 +211,21 @@ latch is open Q equals D, so each hold table has one case, not one for each earl
 pulse is its low pulse (fall_constraint): the first edge opens the latch, GATE_N to Q is the delay held to 10 %, and
 Q must keep its new value after the second edge closes it. The kit writes no rise_constraint for it, and neither do
 we.
+
+The clock gate dlclkp_2 closes its latch on CLK rising, and GATE has setup_rising and hold_rising to CLK, the clock
+gating checks. Where GATE is high as the latch closes (setup with GATE rising, hold with GATE falling), GCLK must
+rise with CLK, with a CLK to GCLK delay at most 10 % above the relaxed one, and stay within 10 % of VDD to the end of
+the window; CLK stays high to the end, so that covers the whole pulse the probe makes. Where GATE is low as the latch
+closes (setup with GATE falling, hold with GATE rising), GCLK must stay within 10 % of 0 V. A hold probe whose GATE
+falls a little early can let GCLK rise with its normal delay and then sag while CLK is still high; the stay-at-rail
+part of the rise rule refuses such a runt (second review S2), and it applies to every cell, since a flop's Q or a
+latch's Q that sags after its crossing is no more a stored value than GCLK is. Made stricter in this way, the rule
+moved no setup or hold value of dfrtp_4, edfxtp_1 or dlxtn_1 and raised one pulse table of each flop by 0.2 to
+2.2 ps (RESET_B low pulse of dfrtp_4 when !CLK and the CLK pulse of edfxtp_1, compared with the build before it). While
+CLK is low the stored value equals GATE, so each table has one case. The CLK pulse is its low pulse
+(fall_constraint), in which the latch opens and takes GATE: with GATE high GCLK must rise at CLK's second edge (the
+edge that carries the delay), and with GATE low a GCLK that was high falls with CLK's first edge and must stay low.
+The kit writes no rise_constraint for it: while CLK is high the latch is closed and stores nothing.
 
 The relaxed delay comes from a probe 1 ns past the top of the offset range (2.5 ns, or the shortest pulse plus
 2.5 ns), so the top end of a first bracket is a probe of its own and is judged (review C7). A point reuses the
@@ -321,7 +353,7 @@ and gmin 1e-15. signoff's own ``.op`` at its configured gmin read 75 to 83 pW fo
 every DC source, -V I summed over the supplies and the inputs. The storage nodes are read back after the write and
 after ``.op``, and a node more than 10 % of VDD from the level its expression gives stops the cell, so a state that
 the sequence did not reach is never written (review R7). States the ``unreachable`` expression selects (dfrtp_4 with
-RESET_B low and Q high, dlxtn_1 with GATE_N low and D unlike Q) are not simulated and the build report lists them. cell_leakage_power is the mean of the
+RESET_B low and Q high, dlxtn_1 with GATE_N low and D unlike Q, dlclkp_2 with CLK low and GCLK high) are not simulated and the build report lists them. cell_leakage_power is the mean of the
 states. A transient average is never used, because stack nodes take hundreds of microseconds to settle (R2).
 
 ``bin/yowl verify leakage`` checks every state of the written Liberty file against a fresh ``.op`` on the kit's own
@@ -349,7 +381,8 @@ since there the master fights the reset on every edge (17.3 to 17.6 fJ a CLK edg
 review P2). A data pin counts only where its edge moves a storage node by the description's expressions: while the
 master is closed a D edge costs little, and its cost comes at the next clock edge, which no table holds (review P1).
 The latch lists its D input inverter (``a_299_47#`` at ``!D``) among its nodes, so D counts in every state, and of
-those only the closed ones (GATE_N high) leave Q still.
+those only the closed ones (GATE_N high) leave Q still. The clock gate's GATE drives the latch's clocked inverter
+directly, so it counts only where CLK is low, and CLK counts where it leaves GCLK still, which is where the latch holds 0.
 Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
 input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
 the charge the input source puts into the pin is not included, as it is the driver's.

@@ -39,7 +39,9 @@ First review (R1 to R16)
      - Yosys mapped the counter without the clock gate or the enable flop.
      - medium
      - Clock-gate pin attributes on dlclkp_2, and ``clockgate -liberty`` ahead of ``dfflibmap`` and ``abc``.
-     - Not built. Pending ``yowl-map:counter``.
+     - The attributes: ``gating-yosys-1`` in tests/gating.test (one dlclkp_2 on a gated register, none without
+       clock_gate_enable_pin) and ``gate-clockgate`` in tests/gates.test (the same on the CI library). The counter
+       is not built. Pending ``yowl-map:counter``.
    * - R4
      - ``write_path_spice`` failed on the kit netlist, taking ``l=150000u`` as a subcircuit name.
      - medium
@@ -59,14 +61,16 @@ First review (R1 to R16)
      - ``spice-run-1`` (tests/cases/abort.sp, a deck that really aborts) and ``spice-log-1`` to ``spice-log-7`` in
        tests/spice.test.
    * - R7
-     - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low, dlxtn_1 holding Q unlike D while open)
-       would be simulated as if they existed.
+     - Unreachable leakage states (dfrtp_4 holding Q high with RESET_B low, dlxtn_1 holding Q unlike D while open,
+       dlclkp_2 holding a value unlike GATE while CLK is low) would be simulated as if they existed.
      - medium
      - Only reachable states are simulated, the storage nodes are read back after the write and after ``.op``, and
        the build report lists the excluded ones. The health rule that lists them is not built yet.
      - ``leakage-states-1``, ``leakage-states-2``, ``leakage-readback-1`` and ``leakage-readback-2`` in
        tests/leakage.test; ``latch-states-1`` and ``latch-states-2`` in tests/latch.test (dlxtn_1 has 6 states, and
-       GATE_N low with D unlike Q is never simulated); the health rule stands pending as ``yowl-health:written``.
+       GATE_N low with D unlike Q is never simulated); ``gating-states-1`` and ``gating-states-2`` in
+       tests/gating.test (dlclkp_2 has 6 states, and the excluded state with CLK low and GCLK high, written as if
+       it existed, fails its read-back); the health rule stands pending as ``yowl-health:written``.
    * - R8
      - A reversed voltage list passes as a falling waveform when a check reads the voltages from the group itself.
      - high
@@ -108,8 +112,7 @@ First review (R1 to R16)
      - The whole library does not fit CI's 60 minutes on a 2-core machine.
      - high
      - CI characterises a fixed sample of cells cold, and yowl-full.toml signs off all six before a release.
-     - signoff/yowl.toml names the sample (two cells until dlxtn_1 and dlclkp_2 are built). The cold CI figures are
-       in doc/accuracy.rst.
+     - signoff/yowl.toml names the sample of four cells. The cold CI figures are in doc/accuracy.rst.
    * - R14
      - A finer bisection at every constraint point costs hours.
      - medium
@@ -138,7 +141,7 @@ Second review (cases S1 to S5)
 
 These cases were found by reading the plan and the specification, and nothing was simulated for them. Each case
 holds for the plan as written, and its rule below is what the part must do. S1, S3 and S4 are built with the
-constraints, and the last column names what covers them. S2 and S5 wait for dlclkp_2 and stand on the pending list.
+constraints, S2 and S5 with dlclkp_2, and the last column names what covers them.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +165,12 @@ constraints, and the last column names what covers them. S2 and S5 wait for dlcl
        while CLK is still high. The new-value rule accepts the runt pulse.
      - high
      - Where GCLK must rise, it must also stay within 10 % of VDD from the end of its rise until CLK falls.
-     - ``yowl-constraints:gating_hold``
+       As built, every new value of every cell must stay within 10 % of its new rail from its first crossing of
+       that level to the end of the probe window, and CLK stays high to the end of a dlclkp_2 probe.
+     - ``bisect-pass-5`` in tests/constraint.test, ``gating-pass-2`` in tests/gating.test and ``audit-kept-1`` to
+       ``audit-kept-3`` in tests/audit.test (a sag just inside and just past 10 %, in the pass rule and in the
+       audit); the GATE hold fall case of cells/dlclkp_2.tcl, which ``signoff run`` judges and ``bin/yowl verify
+       finer`` bisects again.
    * - S3
      - Later constraint points search 64 ps either side of their neighbour without probing the ends. An input stage
        that switches 5 % of VDD from its midpoint moves the limit by 83 ps between the 0.5 and 1.5 ns slews, outside
@@ -185,8 +193,12 @@ constraints, and the last column names what covers them. S2 and S5 wait for dlcl
        has no timing group under its own condition.
      - medium
      - Write the rise and fall of CLK to GCLK as separate groups: the rise under when GATE, the fall under when "1",
-       simulated with GATE high and low before CLK falls.
-     - ``yowl-full:liberty:sky130_fd_sc_hd__dlclkp_2/tt/present`` and ``yowl-arcs:dlclkp_2_fall``
+       simulated with GATE high and low before CLK falls. As built, they are combinational_rise and
+       combinational_fall groups, and the fall splits into when "GATE" and when "!GATE" because the two states
+       differ by more than the arc bound.
+     - The three CLK to GCLK groups of the CI library, which ``signoff run`` judges (a delay of each at the slowest
+       state its when allows) and ``bin/yowl verify unseen`` checks at unseen points in both states;
+       ``tables-check-14`` in tests/tables.test; ``gating-delay-1`` in tests/gating.test.
 
 Review of the method as built (A1 to A7)
 ----------------------------------------

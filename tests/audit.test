@@ -17,6 +17,7 @@ proc audit_case {args} {
 }
 
 # Printed values of POINT from probe rows, {offset pass end delay} where the output must change
+# (the level kept after its crossing is the end)
 # and {offset pass peak} where it must stay. An owner's first row is its relaxed probe; a
 # point that shares another's relaxed probe is given its relaxed delay.
 proc probe_values {point rows {outcome rise} {relaxed {}}} {
@@ -29,7 +30,7 @@ proc probe_values {point rows {outcome rise} {relaxed {}}} {
         incr number
         if {$change} {
             lassign $row offset pass end delay
-            set fields [list offset $offset pass $pass end $end delay $delay]
+            set fields [list offset $offset pass $pass end $end kept $end delay $delay]
         } else {
             lassign $row offset pass peak
             set fields [list offset $offset pass $pass end $start peak $peak]
@@ -147,6 +148,34 @@ test audit-keep-2 {a peak past print rounding of the rail is judged by the rule}
 test audit-keep-3 {a peak that is not a number fails} -body {
     keep_verdict low 1.0 0.18V
 } -result {p0: probe 4 has no peak}
+
+# A new value kept after its first crossing (second review S2)
+
+# good_rows of a rise with the final passing probe's kept level at KEPT, printed as PASS
+proc kept_values {kept pass} {
+    set values [probe_values [audit_point] [good_rows -0.6e-12 0.3e-12]]
+    dict set values p0_k6_kept $kept
+    dict set values p0_k6_pass $pass
+    return $values
+}
+
+test audit-kept-1 {a kept level at the 10 % rail keeps the deck's verdict; one past print rounding is judged by the rule} -body {
+    list [verdict [kept_values 1.62 1] [audit_point]] [verdict [kept_values 1.62 0] [audit_point]] \
+        [verdict [kept_values 1.6201 1] [audit_point]] [verdict [kept_values 1.61996 1] [audit_point]]
+} -result {passes {p0: result 3e-13 is not the least passing offset 5e-12} passes {p0: probe 6 at offset 0.3e-12 is printed as passing against the pass rule}}
+
+test audit-kept-2 {a kept level past the end of its probe, or not a number, fails} -body {
+    list [verdict [kept_values 1.81 1] [audit_point]] [verdict [kept_values 1.8V 1] [audit_point]]
+} -result {{p0: probe 6 keeps 1.81 V after its crossing, past its end at 1.8 V} {p0: probe 6 has no kept}}
+
+test audit-kept-3 {a fall kept at its new rail passes, and one that leaves it fails} -body {
+    set point [audit_point sign 1]
+    set rows {{2.5e-9 1 0.0 200e-12} {1.5e-9 1 0.0 201e-12} {-1.5e-9 0 1.8 -1} {5e-12 1 0.0 210e-12} {-0.6e-12 0 0.0 230e-12} {0.3e-12 1 0.0 215e-12}}
+    set values [probe_values $point $rows fall]
+    set good [verdict $values $point [audit_case outcome fall]]
+    dict set values p0_k6_kept 0.2
+    list $good [verdict $values $point [audit_case outcome fall]]
+} -result {passes {p0: probe 6 at offset 0.3e-12 is printed as passing against the pass rule}}
 
 # No passing probe
 

@@ -9,17 +9,24 @@ set ::yowl::build [file join [::tcltest::temporaryDirectory] build-constraint-[p
 # Pass rule
 
 test bisect-pass-1 {a new value just inside and just past 10 % push-out} -body {
-    list [::yowl::bisect::passes rise {end 1.8 delay 219.9e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes rise {end 1.8 delay 220.1e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.0 delay 219.9e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.0 delay 220.1e-12} 200e-12 1.8 0.1]
+    list [::yowl::bisect::passes rise {end 1.8 kept 1.8 delay 219.9e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.8 kept 1.8 delay 220.1e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.0 delay 219.9e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.0 delay 220.1e-12} 200e-12 1.8 0.1]
 } -result {1 0 1 0}
 
 test bisect-pass-2 {a new value that ends just short of its rail fails} -body {
-    list [::yowl::bisect::passes rise {end 1.621 delay 100e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes rise {end 1.619 delay 100e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.179 delay 100e-12} 200e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.181 delay 100e-12} 200e-12 1.8 0.1]
+    list [::yowl::bisect::passes rise {end 1.621 kept 1.621 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.619 kept 1.619 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.179 kept 0.179 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.181 kept 0.181 delay 100e-12} 200e-12 1.8 0.1]
+} -result {1 0 1 0}
+
+test bisect-pass-5 {a new value that leaves its rail after its first crossing, just inside and just past 10 %} -body {
+    list [::yowl::bisect::passes rise {end 1.8 kept 1.621 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.8 kept 1.619 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.179 delay 100e-12} 200e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.181 delay 100e-12} 200e-12 1.8 0.1]
 } -result {1 0 1 0}
 
 test bisect-pass-3 {no change: a rail excursion just inside and just past 10 %} -body {
@@ -30,19 +37,20 @@ test bisect-pass-3 {no change: a rail excursion just inside and just past 10 %} 
 } -result {1 0 1 0}
 
 test bisect-pass-4 {an unknown outcome fails} -body {
-    ::yowl::bisect::passes up {end 1.8 delay 1e-10} 1e-10 1.8 0.1
+    ::yowl::bisect::passes up {end 1.8 kept 1.8 delay 1e-10} 1e-10 1.8 0.1
 } -returnCodes error -result {unknown outcome up}
 
 # Audit of a point's probes
 
-# values of point p0 from probe rows {offset pass end delay}; the first row is the relaxed probe
+# values of point p0 from probe rows {offset pass end delay}; the first row is the relaxed probe,
+# and the level kept after the crossing is the end
 proc probe_values {rows {relaxed 200e-12}} {
     set values {}
     set number 0
     foreach row $rows {
         incr number
         lassign $row offset pass end delay
-        foreach field {offset pass end delay} value [list $offset $pass $end $delay] {
+        foreach field {offset pass end kept delay} value [list $offset $pass $end $end $delay] {
             dict set values p0_k${number}_$field $value
         }
         dict set values p0_k${number}_start 0.0
@@ -382,8 +390,8 @@ test finer-bound-1 {a difference just inside and just past 5 ps, on either side,
 test bisect-audit-10 {an open end is believed only where its end probes show it} -body {
     set point [dict replace [audit_point] open_ends 1 limit_lo 35e-12 limit_hi 45e-12]
     set values {p0_probes 2 p0_below 1 p0_relaxed_from 0
-        p0_k1_offset 2.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_delay 200e-12
-        p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_delay 230e-12}
+        p0_k1_offset 2.5e-9 p0_k1_pass 1 p0_k1_start 0 p0_k1_end 1.8 p0_k1_kept 1.8 p0_k1_delay 200e-12
+        p0_k2_offset 45e-12 p0_k2_pass 0 p0_k2_start 0 p0_k2_end 1.8 p0_k2_kept 1.8 p0_k2_delay 230e-12}
     foreach probe {1 2} {
         set stop [dict get [::yowl::bisect::window $point [dict get $values p0_k${probe}_offset]] stop]
         dict set values p0_k${probe}_stop $stop

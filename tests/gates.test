@@ -29,4 +29,17 @@ test gate-leakage {every leakage state within 5 % or 1 pW of a fresh DC run} -bo
     verdict leakage.txt {^verdict (PASS|FAIL.*)$}
 } -result PASS
 
+# The CI library as Yosys takes it: clockgate -liberty must put exactly one dlclkp_2 on the
+# gated register of tests/cases (R3); select -assert-count makes Yosys exit non-zero otherwise
+test gate-clockgate {Yosys takes dlclkp_2 of the CI library as the clock gate of a gated register} -body {
+    set library [::yowl::util::build_dir lib ci yowl_tt_025C_1v80.lib]
+    if {![file exists $library]} {
+        error "$library is missing"
+    }
+    set register [file join [file dirname [file normalize [info script]]] cases gated_register.v]
+    set log [exec yosys -p "read_liberty -lib $library; read_verilog $register; proc; opt;\
+        clockgate -liberty $library; select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_2" 2>@1]
+    list [regexp {Selected rising edge ICG \\sky130_fd_sc_hd__dlclkp_2 from Liberty file} $log] [regexp -nocase {warning} $log]
+} -result {1 0}
+
 cleanupTests

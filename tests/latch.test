@@ -12,19 +12,19 @@ set latch [::yowl::cells::load $cell]
 # new value must still be there at the end of the window, a settle time after GATE_N closes
 
 test latch-pass-1 {D to Q push-out just inside and just past 10 % of a 250 ps relaxed delay} -body {
-    list [::yowl::bisect::passes rise {end 1.8 delay 274.9e-12} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes rise {end 1.8 delay 275.1e-12} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.0 delay 274.9e-12} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.0 delay 275.1e-12} 250e-12 1.8 0.1]
+    list [::yowl::bisect::passes rise {end 1.8 kept 1.8 delay 274.9e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.8 kept 1.8 delay 275.1e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.0 delay 274.9e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.0 kept 0.0 delay 275.1e-12} 250e-12 1.8 0.1]
 } -result {1 0 1 0}
 
 # A value lost after closing ends at the old rail; the deck then has no crossing and prints -1
 test latch-pass-2 {a stored value lost just after closing fails, one kept passes} -body {
-    list [::yowl::bisect::passes rise {end 0.02 delay -1} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes rise {end 1.61 delay 260e-12} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes rise {end 1.79 delay 260e-12} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 1.78 delay -1} 250e-12 1.8 0.1] \
-        [::yowl::bisect::passes fall {end 0.19 delay 260e-12} 250e-12 1.8 0.1]
+    list [::yowl::bisect::passes rise {end 0.02 kept 0.02 delay -1} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.61 kept 1.61 delay 260e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes rise {end 1.79 kept 1.79 delay 260e-12} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 1.78 kept 1.78 delay -1} 250e-12 1.8 0.1] \
+        [::yowl::bisect::passes fall {end 0.19 kept 0.19 delay 260e-12} 250e-12 1.8 0.1]
 } -result {0 0 1 0 0}
 
 # every case of the description as the bisection prepares it, with its sign and carrier

@@ -46,9 +46,10 @@ proc hold_case {} {
 # delay is the relaxed one pushed out by 10 % times exp(SCORE), so SCORE (an expression in off,
 # valid in ngspice and in Tcl) is the deck's own score and its root is the boundary
 proc rise_outcome {score m deck} {
-    set line "let reached = vend ge [::yowl::deck::spice_value 1.62]"
+    set level [::yowl::deck::spice_value 1.62]
+    set line "let reached = (vend ge $level) and (vkept ge $level)"
     set lines [list $line "let reached = 1" "let delay = 2e-10" "if off lt $m" "let reached = 0" "let delay = -1" "else" \
-        "if phase ne ph_relaxed" "let delay = rel * (1 + 0.1 * exp($score))" "end" "end" "let vend = 1.8 * reached"]
+        "if phase ne ph_relaxed" "let delay = rel * (1 + 0.1 * exp($score))" "end" "end" "let vend = 1.8 * reached" "let vkept = vend"]
     return [replace_line $deck $line [join $lines \n]]
 }
 

@@ -124,6 +124,18 @@ test tables-check-9 {a delay table under a constraint timing type fails} -body {
     ::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $group]]]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (setup_rising) table cell_rise: timing_type setup_rising does not take a delay table}
 
+test tables-check-14 {combinational_rise takes rise tables only and combinational_fall fall tables only} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set rise [dict replace $group timing_type combinational_rise tables [dict filter [dict get $group tables] key *rise*]]
+    set fall [dict replace $group timing_type combinational_fall tables [dict filter [dict get $group tables] key *fall*]]
+    set results [list [::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $rise $fall]]]]]
+    foreach {type kept} {combinational_rise *fall* combinational_fall *rise*} {
+        set wrong [dict replace $group timing_type $type tables [dict filter [dict get $group tables] key $kept]]
+        lappend results [catch {::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $wrong]]]} message] $message
+    }
+    set results
+} -result {{} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_rise) table cell_fall: timing_type combinational_rise takes no cell_fall table} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_fall) table cell_rise: timing_type combinational_fall takes no cell_rise table}}
+
 test tables-check-10 {a related pin that is an output fails} -body {
     set group [lindex [dict get $flop timing CLK-Q] 0]
     dict set group related_pin Q

@@ -10,8 +10,8 @@ set grid {index_1 {0.01 0.02 0.05} index_2 {0.001 0.002 0.004}}
 set tables [dict create sky130_fd_sc_hd__dfrtp_4 [dict create \
     storage {kind ff} \
     timing [dict create \
-        CLK-Q [list [dict merge $grid {pin Q related_pin CLK when RESET_B}]] \
-        RESET_B-Q [list [dict merge $grid {pin Q related_pin RESET_B when !CLK}]]]]]
+        CLK-Q [list [dict merge $grid {pin Q related_pin CLK when RESET_B timing_type rising_edge}]] \
+        RESET_B-Q [list [dict merge $grid {pin Q related_pin RESET_B when !CLK timing_type clear}]]]]]
 set kit [dict create sky130_fd_sc_hd__dfrtp_4 {indices {Q {index_1 {0.01 0.05} index_2 {0.001 0.004}}}}]
 
 # constraint rows of the reference file: errors in ps, since a constraint may be zero or negative
@@ -68,6 +68,23 @@ test verify-gate-2 {the fixture just past each limit fails its class} -body {
     set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]
     list [dict get [::yowl::verify::kit_gate $rows 49.9] missed] [dict get [::yowl::verify::kit_gate $rows 22.4] missed]
 } -result {reset {clock-to-output reset clock-edge}}
+
+# a clock gate whose rise and fall groups share one when but differ in index, in both orders
+test verify-gate-13 {a row takes the group of its own timing type where two share related pin, pin and when} -body {
+    set rise [dict create pin GCLK related_pin CLK when GATE timing_type combinational_rise index_1 {0.01 0.05} index_2 {0.001 0.004}]
+    set fall [dict create pin GCLK related_pin CLK when GATE timing_type combinational_fall index_1 {0.01 0.02} index_2 {0.001 0.003}]
+    set gate_kit [dict create sky130_fd_sc_hd__dlclkp_2 {indices {GCLK {index_1 {0.01 0.05} index_2 {0.001 0.004}}}}]
+    set csv "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__dlclkp_2,CLK-GCLK@GATE,combinational_rise,cell_rise,1 1,90,100\nsky130_fd_sc_hd__dlclkp_2,CLK-GCLK@GATE,combinational_fall,cell_fall,1 1,80,100\n"
+    set result {}
+    foreach order [list [list $rise $fall] [list $fall $rise]] {
+        set gate_tables [dict create sky130_fd_sc_hd__dlclkp_2 [dict create storage {kind latch} \
+            cell_attributes {clock_gating_integrated_cell latch_posedge} timing [dict create CLK-GCLK $order]]]
+        lappend result [lmap row [::yowl::verify::reference_rows $csv $gate_tables $gate_kit] {
+            list [dict get $row class] [dict get $row on_kit] [format %.1f [dict get $row error]]
+        }]
+    }
+    set result
+} -result {{{gating 1 10.0} {gating 0 20.0}} {{gating 1 10.0} {gating 0 20.0}}}
 
 test verify-gate-3 {classes and kinds of the rows} -body {
     set rows [::yowl::verify::reference_rows [::yowl::util::read_file [file join $cases reference_small.csv]] $tables $kit]

@@ -50,7 +50,7 @@ namespace eval ::yowl::bisect {
 
     # probe fields echoed by the deck, by kind of outcome
     variable fields {
-        change {offset pass start end delay stop tend}
+        change {offset pass start end kept delay stop tend}
         keep   {offset pass start end peak stop tend}
     }
 }
@@ -99,19 +99,23 @@ proc ::yowl::bisect::changes {outcome} {
 
 # The pass rule as its conditions, each {holds value limit scale}: a condition within print
 # rounding (six digits, 2e-5 of SCALE) of its limit is undecided at print precision. A new value
-# (rise, fall) must end within 10 % of its new rail and its delay, from the edge that carries it,
-# must be at most DEGRADE above RELAXED; no change (low, high) must keep the output within 10 %
-# of its rail over the window (PEAK is the max or min).
+# (rise, fall) must end within 10 % of its new rail, stay within 10 % of it from its first
+# crossing of that level to the end of the window (KEPT is the min or max there, second review
+# S2), and its delay, from the edge that carries it, must be at most DEGRADE above RELAXED; no
+# change (low, high) must keep the output within 10 % of its rail over the window (PEAK is the
+# max or min).
 proc ::yowl::bisect::conditions {outcome record relaxed vdd degrade} {
     lassign [levels $outcome $vdd 0.5] high low
     switch -- $outcome {
         rise - fall {
             set end [dict get $record end]
+            set kept [dict get $record kept]
             set delay [dict get $record delay]
             set limit [expr {(1.0 + $degrade) * $relaxed}]
             set level [expr {$outcome eq "rise" ? $high : $low}]
             set reached [expr {$outcome eq "rise" ? $end >= $high : $end <= $low}]
-            return [list [list $reached $end $level $vdd] \
+            set held [expr {$outcome eq "rise" ? $kept >= $high : $kept <= $low}]
+            return [list [list $reached $end $level $vdd] [list $held $kept $level $vdd] \
                 [list [expr {$delay > 0 && $delay <= $limit}] [expr {$delay > 0 ? $delay : -inf}] $limit $limit]]
         }
         low {
@@ -253,6 +257,11 @@ proc ::yowl::bisect::audit {values point case {specs {}}} {
         lassign [levels $outcome $vdd 0.5] high low
         if {($old_high && $start < $high) || (!$old_high && $start > $low)} {
             fail "$name: probe $probe starts with the output at $start V, so the precondition did not set it"
+        }
+        # the level kept after the first crossing includes the end, so it lies on the old side of it
+        if {[changes $outcome] && ($old_high ? [dict get $record kept] < [dict get $record end] - 1e-5 * $vdd
+                                              : [dict get $record kept] > [dict get $record end] + 1e-5 * $vdd)} {
+            fail "$name: probe $probe keeps [dict get $record kept] V after its crossing, past its end at [dict get $record end] V"
         }
         set stop [dict get [window $point [dict get $record offset]] stop]
         if {![same [dict get $record stop] $stop]} {

@@ -225,7 +225,7 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
         "let rc = [{*}$value [dict get $point rc]]" \
         "let lo = $lo" "let hi = $hi" "let width = [{*}$value $window]" \
         "let lo_known = 0" "let floor_hit = 0" "let k = 0" "let passed = 0" \
-        "let off = 0" "let vstart = 0" "let vend = 0" "let vpeak = 0" "let tend = 0" "let delay = -1" \
+        "let off = 0" "let vstart = 0" "let vend = 0" "let vkept = 0" "let vpeak = 0" "let tend = 0" "let delay = -1" \
         "let tcarrier = 0" "let tfrom = 0" "let score = 0" "let scored = 0" \
         "let flo = 0" "let fhi = 0" "let dlo = 0" "let dhi = 0" "let moved = 0" "let stepped = 0" \
         "let wref = 0" "let slow = 0"]
@@ -256,12 +256,18 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
     set low [{*}$value $low]
     switch -- $outcome {
         rise - fall {
+            # a new value is kept from its first crossing of the rail level to the end (S2)
+            set level [expr {$outcome eq "rise" ? $high : $low}]
             set reached [expr {$outcome eq "rise" ? "ge $high" : "le $low"}]
             set edge [string toupper $outcome]
-            lappend lines "let const.delay = -1" "if yowl_end $reached" \
+            set extreme [expr {$outcome eq "rise" ? "MIN" : "MAX"}]
+            lappend lines "let const.delay = -1" "let const.vkept = yowl_end" "if yowl_end $reached" \
                 "meas tran yowl_cross WHEN v($output)=[{*}$value $cross] $edge=LAST FROM=\$&tfrom TO=\$&tlast" \
-                "let const.delay = yowl_cross - const.tcarrier" "end" "destroy all" \
-                "let reached = vend $reached"
+                "let const.delay = yowl_cross - const.tcarrier" \
+                "meas tran yowl_first WHEN v($output)=$level $edge=1 FROM=\$&tfrom TO=\$&tlast" \
+                "meas tran yowl_kept $extreme v($output) FROM=\$&yowl_first TO=\$&tlast" \
+                "let const.vkept = yowl_kept" "end" "destroy all" \
+                "let reached = (vend $reached) and (vkept $reached)"
         }
         low {
             lappend lines "meas tran yowl_peak MAX v($output) FROM=$pair_start TO=\$&tlast" \
@@ -285,6 +291,9 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
     # the probe's record and sentinel
     foreach {field vector} [list offset off pass passed start vstart end vend stop tstop] {
         lappend lines "echo ${name}_k{\$&k}_$field = \$&$vector"
+    }
+    if {$change} {
+        lappend lines "echo ${name}_k{\$&k}_kept = \$&vkept"
     }
     lappend lines [expr {$change ? "echo ${name}_k{\$&k}_delay = \$&delay" : "echo ${name}_k{\$&k}_peak = \$&vpeak"}] \
         "echo ${name}_k{\$&k}_tend = \$&tend" "echo yowl_done ${name}_k{\$&k}"

@@ -352,6 +352,10 @@ proc ::yowl::tables::check_group {cell pins group levels} {
         if {![dict exists $timing_types $class] || [dict get $group timing_type] ni [dict get $timing_types $class]} {
             fail "$at: timing_type [dict get $group timing_type] does not take a $class table"
         }
+        # combinational_rise and combinational_fall time one output edge each
+        if {[regexp {_(rise|fall)$} [dict get $group timing_type] -> edge] && ![string match *$edge* $kind]} {
+            fail "$at: timing_type [dict get $group timing_type] takes no $kind table"
+        }
         set direction [dict get $pins $pin direction]
         if {$class eq "delay" && $direction ne "output"} {
             fail "$at: a delay table belongs on an output, $pin is an $direction"

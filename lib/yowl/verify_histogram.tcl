@@ -80,10 +80,11 @@ proc ::yowl::verify::reference_rows {text tables kit} {
             ::yowl::util::fail "reference CSV line $number: no tables or kit facts of $cell"
         }
         lassign [arc_parts $number $arc] related pin when
+        # dlclkp_2 has a combinational_rise and a combinational_fall group under one when
         set group ""
         foreach candidate [::yowl::tables::groups [dict get $tables $cell]] {
             if {[dict get $candidate related_pin] eq $related && [dict get $candidate pin] eq $pin
-                && [dict get $candidate when] eq $when} {
+                && [dict get $candidate when] eq $when && [dict get $candidate timing_type] eq $timing_type} {
                 set group $candidate
             }
         }

@@ -22,3 +22,8 @@ sky130_fd_sc_hd__dlxtn_1 {
     {D-hold fall_constraint 0.5 0.01}
     {D-setup fall_constraint 0.1357209 0.7211248}
 }
+sky130_fd_sc_hd__dlclkp_2 {
+    {GATE-setup rise_constraint 0.5 0.5}
+    {GATE-hold fall_constraint 0.5 0.01}
+    {GATE-setup fall_constraint 0.1357209 0.7211248}
+}

@@ -44,4 +44,5 @@ arcs {
     sky130_fd_sc_hd__dfrtp_4 {CLK-Q RESET_B-Q}
     sky130_fd_sc_hd__edfxtp_1 {CLK-Q}
     sky130_fd_sc_hd__dlxtn_1 {GATE_N-Q D-Q}
+    sky130_fd_sc_hd__dlclkp_2 {CLK-GCLK-rise CLK-GCLK-fall}
 }

@@ -8,9 +8,11 @@ SHA-256 of its deck text, and writes one tables file per cell. A separate stage 
 file as a one-cell Liberty file, and make merges those into the library.
 
 The library is being built up in steps. The current build characterises the flops sky130_fd_sc_hd__dfrtp_4 and
-sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1 with their delay arcs, pin capacitance, constraints (setup, hold,
-recovery, removal and pulse width, found by a search inside ngspice whose probes start from one
-snapshot of the precondition), state-dependent leakage and internal power. Everything of the specification
+sky130_fd_sc_hd__edfxtp_1, the latch sky130_fd_sc_hd__dlxtn_1 and the integrated clock gate
+sky130_fd_sc_hd__dlclkp_2 with their delay arcs, pin capacitance, constraints (setup, hold, recovery, removal,
+pulse width and the clock gating checks, found by a search inside ngspice whose probes start from one snapshot of
+the precondition), state-dependent leakage and internal power. The clock gate carries the clock_gate pin
+attributes that Yosys needs to take it as a clock gate. Everything of the specification
 that is not built yet stands in the pending list, signoff/pending, one row each with its reason.
 
 ## Running it
