@@ -1,22 +1,25 @@
 Accuracy and cost of the CI sample
 ==================================
 
-Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the latch come
-from the cold CI run of commit 8ad4431: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with
-shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/ and nothing else running. The CI sample is
-the flops sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1. That run
-was green: 499 unit tests, SIGNOFF PASS, the kit, unseen-point, finer and leakage gates, 20 pending rows and the 4
-gate tests. It took 24.4 minutes of wall time and 95.4 CPU minutes (5520.0 s user, 205.5 s system), 3.9 cores on
-average. The constraint comparison below comes from the cold CI run of commit 5534f83, with the two flops alone,
-which took 19.8 minutes and 81.0 CPU minutes.
+Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the clock gate
+come from the cold CI run of commit 6a085a4: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with
+shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/. A review of the change ran ngspice with two
+workers in a copy of its own during that run, so the machine was not idle. The CI sample is the flops
+sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1, the latch sky130_fd_sc_hd__dlxtn_1 and the clock gate
+sky130_fd_sc_hd__dlclkp_2. That run was green: 514 unit tests, SIGNOFF PASS, the kit, unseen-point, finer and
+leakage gates, 17 pending rows and the 5 gate tests. It took 30.7 minutes of wall time and 114.7 CPU minutes
+(6628.0 s user, 254.2 s system), 3.7 cores on average. The latch section comes from the cold CI run of commit
+8ad4431, which took 24.4 minutes and 95.4 CPU minutes with three cells; the run of 6a085a4 wrote the same dlxtn_1
+Liberty file to the byte. The constraint comparison below comes from the cold CI run of commit 5534f83, with the
+two flops alone, which took 19.8 minutes and 81.0 CPU minutes.
 
 Sign-off
 --------
 
-``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs (99 items, 29 of
-them for dlxtn_1) and faults passed. Its reference figure, the median error of the delay and slew entries against
-the kit's tt tables, was 19.6 % (limit 25 % for plain netlists) over 1184 entries, with edfxtp_1 furthest at 23.1 %.
-Both faults were caught on the items they name, in 56 s together. ``x26_length`` failed dfrtp_4 CLK to Q fall
+``signoff run signoff/yowl.toml`` ended SIGNOFF PASS, with lock, liberty, reference, logic, arcs (124 items, 29 of
+them for dlxtn_1 and 25 for dlclkp_2) and faults passed. Its reference figure, the median error of the delay and
+slew entries against the kit's tt tables, was 16.2 % (limit 25 % for plain netlists) over 1812 entries, with
+edfxtp_1 furthest at 23.1 %. Both faults were caught on the items they name, in 53 s together. ``x26_length`` failed dfrtp_4 CLK to Q fall
 (478.2 ps written against 343.2 ps from ngspice, +39.4 %). ``dlxtn_1_positive_sense`` failed the logic item of
 dlxtn_1 Q, where 6 of 18 steps differ (Q at 0 V after D rose with GATE_N high, where enable "GATE_N" says 1).
 
@@ -48,10 +51,16 @@ Kit error by arc class
      - 21.0 %
      - 13.9 %
      - 17.3 %
+   * - gating (CLK to GCLK of dlclkp_2, its three groups)
+     - 628
+     - 12.4 %
+     - 11.5 %
+     - 12.1 %
 
 The gate takes the median over the entries at the kit's own index points of each class, and of every clock edge
 arc together (the flops' CLK to Q and the latch's GATE_N to Q, review L1), against the specification's 25 %: clock
-to output 22.7 % (392 entries), reset 18.9 % (196), latch 17.3 % (392) and clock edges 21.6 % (588). The plain netlists have no wiring or diffusion capacitance, so our delays are shorter than the
+to output 22.7 % (392 entries), reset 18.9 % (196), latch 17.3 % (392), gating 13.4 % (294) and clock edges 21.6 %
+(588). signoff compares each of our three CLK to GCLK groups with the kit's one combinational group. The plain netlists have no wiring or diffusion capacitance, so our delays are shorter than the
 kit's, which came from extracted layout. The delay-only median of 29.9 % is the figure the extraction release must
 bring under 10 %.
 
@@ -61,8 +70,8 @@ Unseen points
 ``bin/yowl verify unseen`` ran ngspice on the kit's own netlist at the 36 points of tests/cases/unseen_points.tcl for
 each arc, in every side state, and compared them with bilinear lookup of the written tables (bound 5 % or 2 ps,
 whichever is larger), read from the written Liberty files. Refinement by axis (doc/design.rst, Grid refinement) took
-RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, and CLK to Q of both flops and both latch arcs
-stayed 7 by 7.
+RESET_B to Q to 10 by 10 where the centre rule had made it 14 by 18, CLK to Q of both flops and both latch arcs
+stayed 7 by 7, and CLK to GCLK went to 9 by 8 (rise) and 11 by 11 (fall).
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +96,13 @@ stayed 7 by 7.
      - 3.45 ps (1.34 %), rise at 1.136 ns, 0.95 fF
      - 0.37 ps (0.64 %), fall at 0.093 ns, 12.4 fF
      - 3.64 ps (1.44 %), rise at 1.136 ns, 6.5 fF
+   * - gating, CLK to GCLK
+     - 2.46 ps (1.42 %), rise at 0.214 ns, 8.5 fF
+     - 0.86 ps (4.63 %), fall when !GATE at 0.214 ns, 1.0 fF
+     - 2.22 ps (1.74 %), rise at 0.214 ns, 8.5 fF
 
-Every table passed. The worst point of a table is the one closest to its limit.
+Every table passed. The worst point of a table is the one closest to its limit. The GCLK fall transition there is
+18.6 ps, so its limit is 2 ps, not 5 %.
 
 The latch dlxtn_1
 ----------------
@@ -169,6 +183,99 @@ leakage`` solved every state again on the kit's netlist and each agreed within 0
 The cell took 165 s of wall time in the CI run, with 83 ngspice processes and 583.2 s of process time, of which
 50.6 % went to loading the models, because its decks are small. The whole CI job grew from 19.8 to 24.4 minutes and
 from 81.0 to 95.4 CPU minutes with the latch, within the 60 minutes CI may take.
+
+The clock gate dlclkp_2
+-----------------------
+
+These figures come from the cold CI run of 6a085a4 named at the top. CLK to GCLK rise was refined to 9 by 8 and
+CLK to GCLK fall to 11 by 11, from worst round-0 centre errors of 3.86 % and 12.16 %. GATE is not inert on the
+fall (30.21 ps apart at the most), and the two states differ by more than the arc bound, so the fall is written under
+when "GATE" and when "!GATE" beside the rise under when "GATE". The kit error of the three groups and their worst
+unseen-point errors are in the tables above. ``signoff run`` judged each group at one grid point and one point
+between grid points, every delay and slew within 1.3 ps of its own ngspice run (for example the fall when !GATE at
+988 ps slew and 20.7 fF is 489.1 ps in the table and 489.0 ps in ngspice).
+
+The constraints took 916 bisections, 6167 probes (6.7 a bisection) and 1.69 million time points, 386.3 s of ngspice
+process time in 48 decks. GATE setup and hold were refined to 10 by 10 and the CLK low pulse to 9 slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Range
+     - At 0.01 ns on both pins (kit)
+     - At 1.5 ns on both pins (kit)
+   * - GATE setup rise
+     - 56.2 to 279.4 ps
+     - 91.3 ps (118.0 ps)
+     - 279.4 ps (292.5 ps)
+   * - GATE setup fall
+     - 24.6 to 476.9 ps
+     - 109.9 ps (126.5 ps)
+     - 406.9 ps (307.2 ps)
+   * - GATE hold rise
+     - -168.5 to -27.5 ps
+     - -38.1 ps (-54.2 ps)
+     - -168.1 ps (-193.3 ps)
+   * - GATE hold fall
+     - -440.0 to -19.2 ps
+     - -92.5 ps (-112.7 ps)
+     - -398.1 ps (-298.3 ps)
+   * - CLK pulse width (low)
+     - 152.4 to 2501.0 ps
+     - 152.4 ps (132.8 ps)
+     - 2501.0 ps (2500.0 ps)
+
+Twenty-two of the pulse bisections ended at the shortest full-swing pulse. ``bin/yowl verify finer`` re-bisected
+three dlclkp_2 points on the kit's netlist: GATE setup rise at 0.5 and 0.5 ns (-0.898 ps from the written
+145.388 ps), GATE hold fall at 0.5 and 0.01 ns (-0.977 ps from -29.328 ps), where GCLK must rise and stay high, and
+GATE setup fall at 0.136 and 0.721 ns between grid points (-0.898 ps from 284.747 ps), all within 5 ps. ``signoff
+run`` passed its five constraint items of the cell. For example, GATE hold fall at 500 ps on CLK and 306.6 ps on GATE
+is -132.1 ps in the table, the cell works at -125.5 ps and is disturbed at -173.8 ps, and the CLK low pulse at 10 ps
+is 152.4 ps, with the cell working at 160.1 ps and disturbed at 106.7 ps.
+
+The stricter rule for a new value (doc/design.rst, Constraints) changed no setup or hold of the other three cells.
+Against the last local build before the change, it raised the dfrtp_4 RESET_B low pulse width when !CLK by 0.7 to
+2.2 ps at its written slews from 0.01 to 0.29 ns (both RESET_B pulse groups lost one refinement point), and the edfxtp_1 CLK
+high pulse width by 0.2 to 1.2 ps at the slews from 0.01 to 0.115 ns. Every other table of the three cells, and the
+whole of dlxtn_1, was written the same.
+
+Six of the eight states are reachable. With CLK low the latch is open, its value equals GATE and GCLK is low, so
+``!CLK&!GATE&GCLK`` and ``!CLK&GATE&GCLK`` are excluded and listed in the build report. cell_leakage_power is
+11.936 pW. ``bin/yowl verify leakage`` solved every state again on the kit's netlist and each agreed within 0.001 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (when)
+     - Written (pW)
+     - Fresh DC run (pW)
+   * - ``!CLK&!GATE&!GCLK``
+     - 11.055
+     - 11.055
+   * - ``!CLK&GATE&!GCLK``
+     - 12.696
+     - 12.696
+   * - ``CLK&!GATE&!GCLK``
+     - 11.084
+     - 11.084
+   * - ``CLK&!GATE&GCLK``
+     - 12.834
+     - 12.834
+   * - ``CLK&GATE&!GCLK``
+     - 11.116
+     - 11.117
+   * - ``CLK&GATE&GCLK``
+     - 12.833
+     - 12.833
+
+The fixes of the review that followed (G1 to G7 of doc/design_review.rst) changed no value. A local build after them
+wrote the same Liberty files for the other three cells, and for dlclkp_2 the same tables with the GCLK internal
+power of when "GATE" in one group.
+
+The cell took 257 s of wall time in the CI run, with 94 ngspice processes and 779.7 s of process time, of which
+42.0 % went to loading the models. The whole CI job grew from 24.4 to 30.7 minutes and from 95.4 to 114.7 CPU
+minutes with the clock gate and the stricter rule, within the 60 minutes CI may take.
 
 Cost of the cold build
 ----------------------

@@ -217,12 +217,17 @@ gating checks. Where GATE is high as the latch closes (setup with GATE rising, h
 rise with CLK, with a CLK to GCLK delay at most 10 % above the relaxed one, and stay within 10 % of VDD to the end of
 the window; CLK stays high to the end, so that covers the whole pulse the probe makes. Where GATE is low as the latch
 closes (setup with GATE falling, hold with GATE rising), GCLK must stay within 10 % of 0 V. A hold probe whose GATE
-falls a little early can let GCLK rise with its normal delay and then sag while CLK is still high; the stay-at-rail
-part of the rise rule refuses such a runt (second review S2), and it applies to every cell, since a flop's Q or a
-latch's Q that sags after its crossing is no more a stored value than GCLK is. Made stricter in this way, the rule
-moved no setup or hold value of dfrtp_4, edfxtp_1 or dlxtn_1 and raised one pulse table of each flop by 0.2 to
-2.2 ps (RESET_B low pulse of dfrtp_4 when !CLK and the CLK pulse of edfxtp_1, compared with the build before it). While
-CLK is low the stored value equals GATE, so each table has one case. The CLK pulse is its low pulse
+falls a little early could let GCLK rise with its normal delay and then sag while CLK is still high (second review
+S2). The stay-at-rail part of the rise rule refuses such a runt, and it applies to every cell, since a flop's Q or a
+latch's Q that sags after its crossing is no more a stored value than GCLK is. Of the 29,589 probes of the build of
+6a085a4 that printed a kept level, no GATE setup or hold was decided by it, because there GCLK either stays low or rises late enough to fail the 10 %
+push-out first. It decides the CLK low pulse with GATE low, where the CLK to GCLK fall delay does not depend on the
+width and a GCLK that falls and then rebounds to 0.21 V must fail, and it raised one pulse table of each flop by 0.2
+to 2.2 ps at its written points (the RESET_B low pulse of dfrtp_4 when !CLK and the CLK high pulse of edfxtp_1,
+doc/accuracy.rst). It moved no setup, hold, recovery or removal value. ngspice's MIN and MAX read time points only,
+so the deck folds the end value into the kept level, and a first crossing inside the last step keeps the end alone.
+The rule accepts an output that never reaches 90 % of its swing before it dips and recovers, if it crosses 50 % only
+once (review G3). While CLK is low the stored value equals GATE, so each table has one case. The CLK pulse is its low pulse
 (fall_constraint), in which the latch opens and takes GATE: with GATE high GCLK must rise at CLK's second edge (the
 edge that carries the delay), and with GATE low a GCLK that was high falls with CLK's first edge and must stay low.
 The kit writes no rise_constraint for it: while CLK is high the latch is closed and stores nothing.
@@ -386,6 +391,10 @@ directly, so it counts only where CLK is low, and CLK counts where it leaves GCL
 Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
 input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
 the charge the input source puts into the pin is not included, as it is the driver's.
+
+An output carries one internal_power group for each related pin and ``when``. The rise and fall arcs of dlclkp_2
+each give one table of the group under when "GATE", each table on its own arc's index, since two groups under one
+condition would leave a reader to guess how to combine them (review G6).
 
 An output group holds the whole event, clock buffers included, as the kit's own tables do. A tool that adds the clock
 pin's internal power on every clock edge, as OpenSTA does, counts the buffers twice when Q switches (review P3).

@@ -167,10 +167,11 @@ constraints, S2 and S5 with dlclkp_2, and the last column names what covers them
      - Where GCLK must rise, it must also stay within 10 % of VDD from the end of its rise until CLK falls.
        As built, every new value of every cell must stay within 10 % of its new rail from its first crossing of
        that level to the end of the probe window, and CLK stays high to the end of a dlclkp_2 probe.
-     - ``bisect-pass-5`` in tests/constraint.test, ``gating-pass-2`` in tests/gating.test and ``audit-kept-1`` to
-       ``audit-kept-3`` in tests/audit.test (a sag just inside and just past 10 %, in the pass rule and in the
-       audit); the GATE hold fall case of cells/dlclkp_2.tcl, which ``signoff run`` judges and ``bin/yowl verify
-       finer`` bisects again.
+     - ``bisect-pass-5`` and ``bisect-kept-1`` in tests/constraint.test, ``gating-pass-2`` in tests/gating.test and
+       ``audit-kept-1`` to ``audit-kept-3`` in tests/audit.test (a sag just inside and just past 10 %, in the pass
+       rule, in the deck's own measure and in the audit); the GATE hold fall case of cells/dlclkp_2.tcl, which
+       ``signoff run`` judges and ``bin/yowl verify finer`` bisects again, and the CLK low pulse with GATE low,
+       the one dlclkp_2 case the rule decides (review G4).
    * - S3
      - Later constraint points search 64 ps either side of their neighbour without probing the ends. An input stage
        that switches 5 % of VDD from its midpoint moves the limit by 83 ps between the 0.5 and 1.5 ns slews, outside
@@ -684,3 +685,81 @@ in a copy under /tmp, with Q read at the window end and again 20 ns later. At ev
      - low
      - A breakpoint after the stop fails.
      - ``measure-stop-2`` in tests/measure.test.
+
+Review of the clock gate (G1 to G7)
+-----------------------------------
+
+dlclkp_2 brought three changes to the plan: CLK to GCLK as a combinational_rise and a combinational_fall arc where
+the plan had one combinational arc, the kept level in the pass rule of every new value, and the kit histogram
+matching a reference row by timing_type as well. One reviewer with no part in the change read it against the
+specification and the plan, traced the dlclkp_2 subcircuit device by device (the storage description, the leakage
+node expressions, the excluded states and every constraint case match it), and worked in a copy under /tmp. That
+work parsed the 29,589 probes of the cached bisection decks that print a kept level, swept GATE hold and setup and
+the CLK low pulse at a 1 ps step on the kit netlist, ran a deck on ngspice's MIN and MAX windows, applied two
+mutations to the kept lines, and timed a small gated design in OpenSTA 3.1.0, which read the CI library with no
+warning, built the three arcs and reported GATE as a clock gating check end point. The reviewer did not run
+``signoff``, a fault build or a cold characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The kept lines of the deck had no test of their own: the first crossing taken as the last one (``RISE=LAST``)
+       passed every test, yet the rule does work, since a CLK low pulse probe of dlclkp_2 at 170.7 ps fails only on
+       a 0.214 V rebound.
+     - medium
+     - A test that runs the deck's own kept lines (``::yowl::bisect::kept_lines``) on outputs given by PWL sources.
+     - ``bisect-kept-1`` in tests/constraint.test (sags just inside and past 10 % on both edges, a sag after a
+       second crossing, a droop through the end, a crossing in the last step).
+   * - G2
+     - ngspice's MIN and MAX read time points only and print 0 over a window that holds none, so an output still
+       leaving its rail at the end kept a level past its end, which the audit refuses, and a first crossing in the
+       last step kept 0 V. Neither happened in the build (the nearest probe was 7.7 mV from the first).
+     - low
+     - The end is folded into the kept level, and a first crossing less than one step before the end keeps the
+       end alone.
+     - ``bisect-kept-1`` (the droop, whose last time point before the end lies 5 mV above it, and the crossing
+       in the last step).
+   * - G3
+     - The kept window starts at the 90 % crossing, so an output that reaches 85 %, falls to 55 % and recovers
+       crosses 50 % once and passes with a normal delay. None of the sweeps showed such a shape.
+     - low
+     - Accepted and written in doc/design.rst (Constraints). A rule on a single crossing of the delay threshold
+       would close it.
+     - Not built; the accepted shape is named in doc/design.rst.
+   * - G4
+     - doc/design.rst and case S2 named the GATE hold runt as the probe the kept level refuses, but in the sweeps
+       the hold boundary was set by the 10 % push-out (at 0.5 ns CLK and 0.307 ns GATE, -138 ps rose with 250 ps
+       of delay and -132 ps with 192.6 ps, against a limit of about 192.5 ps). The kept level decides the CLK low
+       pulse with GATE low, whose fall delay does not depend on the width.
+     - low
+     - Both documents say where the rule decides, and S2 names the pulse case.
+     - doc/design.rst (Constraints) and case S2 above.
+   * - G5
+     - The tables check keyed a timing group by pin, related pin, timing type and when, so a combinational and a
+       combinational_rise group under one when both passed and gave STA two rise arcs.
+     - low
+     - Each output edge of a related pin and when comes from one group, whatever its timing type.
+     - ``tables-check-15`` in tests/tables.test (that pair in both orders) and ``tables-check-14`` (a rise and a
+       fall group pass).
+   * - G6
+     - GCLK carried two internal_power groups under related_pin CLK and when "GATE", one with rise_power and one
+       with fall_power. OpenSTA combined them as expected (about 36 fJ a cycle), and other readers were not tried.
+     - low
+     - The writer puts one internal_power group on a pin for each related pin and when, each table on its own
+       index.
+     - ``tables-power-3`` (a rise and a fall arc in both orders) and ``tables-power-4`` (two rise tables fail)
+       in tests/tables.test.
+   * - G7
+     - Every CLK to GCLK group has a when, where the kit has one arc with none, so a flow that keeps default arcs
+       only would not propagate the clock through the cell. OpenSTA uses every conditional arc.
+     - low
+     - An unconditional group with the slower state of each edge would serve such flows.
+     - Not built. It is named in the closing note of the change and not on the pending list, because the
+       specification asks for a when on every arc.

@@ -29,6 +29,36 @@ test bisect-pass-5 {a new value that leaves its rail after its first crossing, j
         [::yowl::bisect::passes fall {end 0.0 kept 0.181 delay 100e-12} 200e-12 1.8 0.1]
 } -result {1 0 1 0}
 
+# The deck's own kept lines on an output given by a PWL source, from tfrom at 1 ns to tlast at
+# 5 ns with a 10 ps step: the level kept after the first crossing of 1.62 V (0.18 V for a fall).
+# A droop through tlast, 1.7 V there, has its last time point before tlast at 1.705 V, and must
+# keep the end.
+proc kept_level {outcome points} {
+    set level [expr {$outcome eq "rise" ? 1.62 : 0.18}]
+    set lines [list "* kept level of a made-up output" "VQ Q 0 PWL($points)" "RQ Q 0 1e3" .control \
+        "let tfrom = 1e-9" "let tlast = 5e-9" "let vkept = 0" "tran 1e-11 5.01e-9 0 1e-11" \
+        "meas tran yowl_end FIND v(Q) AT=\$&tlast" {*}[::yowl::bisect::kept_lines $outcome Q $level 1e-11] \
+        "echo kept = \$&const.vkept" .endc .end]
+    set path [file join [::tcltest::temporaryDirectory] kept-[pid].sp]
+    ::yowl::util::write_file $path [join $lines \n]\n
+    set log [exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1]
+    file delete $path
+    if {![regexp -line {^kept = (\S+)} $log -> kept]} {
+        error "no kept level in:\n$log"
+    }
+    return [format %.3f $kept]
+}
+
+test bisect-kept-1 {the deck keeps the lowest level after the first crossing: sags, a second crossing, a droop at the end, a crossing in the last step} -body {
+    list [kept_level rise "0 0 1n 0 1.2n 1.8 2n 1.8 2.5n 1.619 3n 1.8 6n 1.8"] \
+        [kept_level rise "0 0 1n 0 1.2n 1.8 2n 1.8 2.5n 1.621 3n 1.8 6n 1.8"] \
+        [kept_level fall "0 1.8 1n 1.8 1.2n 0 2n 0 2.5n 0.179 3n 0 6n 0"] \
+        [kept_level fall "0 1.8 1n 1.8 1.2n 0 2n 0 2.5n 0.181 3n 0 6n 0"] \
+        [kept_level rise "0 0 1n 0 1.2n 1.8 2n 1.8 2.2n 1.0 2.4n 1.8 6n 1.8"] \
+        [kept_level rise "0 0 1n 0 1.001n 1.8 4.9n 1.8 5.2n 1.5 6n 1.5"] \
+        [kept_level rise "0 0 4.99n 0 5n 1.8 6n 1.8"]
+} -result {1.619 1.621 0.179 0.181 1.000 1.700 1.800}
+
 test bisect-pass-3 {no change: a rail excursion just inside and just past 10 %} -body {
     list [::yowl::bisect::passes low {peak 0.179} 0 1.8 0.1] \
         [::yowl::bisect::passes low {peak 0.181} 0 1.8 0.1] \

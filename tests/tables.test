@@ -102,6 +102,25 @@ test tables-power-1 {internal power is written on its output with related_pin, w
         [regexp {power_lut_template \("pwr_dfrtp_4_2x2"\)} [::yowl::liberty::header_text $header yowl $templates]]
 } -result {1 1 1}
 
+# the rise and fall arcs of a clock gate, on indices of their own, in both orders of the arcs
+test tables-power-3 {power of a rise arc and a fall arc under one related pin and when is one group, each table on its own index} -body {
+    set rise {pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01} tables {rise_power {{0.011 0.012} {0.013 0.014}}}}
+    set fall {pin Q related_pin CLK when RESET_B index_1 {0.01 0.2 0.5} index_2 {0.001 0.01} tables {fall_power {{0.021 0.022} {0.023 0.024} {0.025 0.026}}}}
+    set results {}
+    foreach power [list [list CLK-Q [list $rise] RESET_B-Q [list $fall]] [list CLK-Q [list $fall] RESET_B-Q [list $rise]]] {
+        set templates {}
+        set text [::yowl::liberty::cell_text [dict replace $flop internal_power $power] templates]
+        lappend results [regexp -all {internal_power \(\)} $text] \
+            [regexp {internal_power \(\) \{\n +related_pin : "CLK";\n +when : "RESET_B";\n +rise_power \("pwr_dfrtp_4_2x2"\) \{\n +index_1 \("0.01, 0.5"\);[^\}]*\}\n +fall_power \("pwr_dfrtp_4_3x2"\) \{\n +index_1 \("0.01, 0.2, 0.5"\);} $text]
+    }
+    set results
+} -result {1 1 1 1}
+
+test tables-power-4 {two rise_power tables under one related pin and when fail} -body {
+    set rise {pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01} tables {rise_power {{0.011 0.012} {0.013 0.014}}}}
+    ::yowl::liberty::cell_text [dict replace $flop internal_power [list CLK-Q [list $rise] RESET_B-Q [list $rise]]] templates
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q: rise_power related to 'CLK' when RESET_B comes from both CLK-Q and RESET_B-Q}
+
 test tables-power-2 {internal power on an input, of an arc with no timing, or with a short row fails} -body {
     set group {pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01} tables {rise_power {{1 2} {3 4}}}}
     list [catch {::yowl::tables::check [dict replace $flop internal_power [list CLK-Q [list [dict replace $group pin D]]]]} input] $input \
@@ -135,6 +154,21 @@ test tables-check-14 {combinational_rise takes rise tables only and combinationa
     }
     set results
 } -result {{} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_rise) table cell_fall: timing_type combinational_rise takes no cell_fall table} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_fall) table cell_rise: timing_type combinational_fall takes no cell_rise table}}
+
+test tables-check-15 {two groups that time one output edge under one when fail, in both orders} -body {
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set rise [dict replace $group timing_type combinational_rise tables [dict filter [dict get $group tables] key *rise*]]
+    set both [dict replace $group timing_type combinational]
+    set results {}
+    foreach order [list [list A $both B $rise] [list A $rise B $both]] {
+        set timing [dict remove [dict get $flop timing] CLK-Q]
+        foreach {arc entry} $order {
+            dict set timing $arc [list $entry]
+        }
+        lappend results [catch {::yowl::tables::check [dict replace $flop timing $timing]} message] $message
+    }
+    set results
+} -result {1 {sky130_fd_sc_hd__dfrtp_4: CLK to Q rise when RESET_B is timed by both A (combinational) and B (combinational_rise)} 1 {sky130_fd_sc_hd__dfrtp_4: CLK to Q rise when RESET_B is timed by both A (combinational_rise) and B (combinational)}}
 
 test tables-check-10 {a related pin that is an output fails} -body {
     set group [lindex [dict get $flop timing CLK-Q] 0]

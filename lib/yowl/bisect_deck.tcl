@@ -256,17 +256,13 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
     set low [{*}$value $low]
     switch -- $outcome {
         rise - fall {
-            # a new value is kept from its first crossing of the rail level to the end (S2)
             set level [expr {$outcome eq "rise" ? $high : $low}]
             set reached [expr {$outcome eq "rise" ? "ge $high" : "le $low"}]
             set edge [string toupper $outcome]
-            set extreme [expr {$outcome eq "rise" ? "MIN" : "MAX"}]
             lappend lines "let const.delay = -1" "let const.vkept = yowl_end" "if yowl_end $reached" \
                 "meas tran yowl_cross WHEN v($output)=[{*}$value $cross] $edge=LAST FROM=\$&tfrom TO=\$&tlast" \
                 "let const.delay = yowl_cross - const.tcarrier" \
-                "meas tran yowl_first WHEN v($output)=$level $edge=1 FROM=\$&tfrom TO=\$&tlast" \
-                "meas tran yowl_kept $extreme v($output) FROM=\$&yowl_first TO=\$&tlast" \
-                "let const.vkept = yowl_kept" "end" "destroy all" \
+                {*}[kept_lines $outcome $output $level [{*}$value [dict get $point step]]] "end" "destroy all" \
                 "let reached = (vend $reached) and (vkept $reached)"
         }
         low {
@@ -321,6 +317,20 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
         }
     }
     return [list $lines $expected]
+}
+
+# Control lines that leave in const.vkept the level a new value keeps from its first crossing of
+# LEVEL to tlast (second review S2), the end included. ngspice's MIN and MAX read time points only
+# and print 0 over a window that holds none, so a crossing inside the last STEP keeps the end alone.
+proc ::yowl::bisect::kept_lines {outcome output level step} {
+    set edge [string toupper $outcome]
+    set extreme [expr {$outcome eq "rise" ? "MIN" : "MAX"}]
+    set beyond [expr {$outcome eq "rise" ? "lt" : "gt"}]
+    return [list "let const.vkept = yowl_end" \
+        "meas tran yowl_first WHEN v($output)=$level $edge=1 FROM=\$&tfrom TO=\$&tlast" \
+        "if (const.tlast - yowl_first) ge $step" \
+        "meas tran yowl_kept $extreme v($output) FROM=\$&yowl_first TO=\$&tlast" \
+        "if yowl_kept $beyond const.vkept" "let const.vkept = yowl_kept" "end" "end"]
 }
 
 # Control lines that move the bracket after a probe and choose the next phase. The score of

@@ -352,34 +352,52 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
             append text "            \}\n"
         }
 
-        # internal power
+        # Internal power, one group for each related pin and when. The rise and fall arcs of
+        # dlclkp_2 each give one table of a group, each table on its own arc's index.
         if {[dict exists $tables internal_power]} {
+            set merged {}
             dict for {arc power_groups} [dict get $tables internal_power] {
                 foreach group $power_groups {
                     if {[dict get $group pin] ne $pin} {
                         continue
                     }
-                    set where "$cell pin $pin internal_power of $arc"
-                    set index_1 [index_text $where index_1 [dict get $group index_1]]
-                    set index_2 {}
-                    if {[llength [dict get $group index_2]]} {
-                        set index_2 [index_text $where index_2 [dict get $group index_2]]
-                    }
-                    append text "            internal_power () \{\n"
-                    if {[dict get $group related_pin] ne ""} {
-                        append text "                related_pin : \"[dict get $group related_pin]\";\n"
-                    }
-                    if {[dict get $group when] ne "1"} {
-                        append text "                when : \"[dict get $group when]\";\n"
-                    }
+                    set key [list [dict get $group related_pin] [dict get $group when]]
                     foreach kind {rise_power fall_power} {
-                        if {[dict exists $group tables $kind]} {
-                            set template [template_for templates $cell $kind $index_1 $index_2]
-                            append text [table_text $kind $template $index_1 $index_2 [dict get $group tables $kind]]
+                        if {![dict exists $group tables $kind]} {
+                            continue
                         }
+                        if {[dict exists $merged $key $kind]} {
+                            fail "$cell pin $pin: $kind related to '[lindex $key 0]' when [lindex $key 1] comes from both [dict get $merged $key $kind arc] and $arc"
+                        }
+                        dict set merged $key $kind [dict create arc $arc index_1 [dict get $group index_1] \
+                            index_2 [dict get $group index_2] values [dict get $group tables $kind]]
                     }
-                    append text "            \}\n"
                 }
+            }
+            dict for {key kinds} $merged {
+                lassign $key related when
+                append text "            internal_power () \{\n"
+                if {$related ne ""} {
+                    append text "                related_pin : \"$related\";\n"
+                }
+                if {$when ne "1"} {
+                    append text "                when : \"$when\";\n"
+                }
+                foreach kind {rise_power fall_power} {
+                    if {![dict exists $kinds $kind]} {
+                        continue
+                    }
+                    set table [dict get $kinds $kind]
+                    set where "$cell pin $pin internal_power of [dict get $table arc]"
+                    set index_1 [index_text $where index_1 [dict get $table index_1]]
+                    set index_2 {}
+                    if {[llength [dict get $table index_2]]} {
+                        set index_2 [index_text $where index_2 [dict get $table index_2]]
+                    }
+                    set template [template_for templates $cell $kind $index_1 $index_2]
+                    append text [table_text $kind $template $index_1 $index_2 [dict get $table values]]
+                }
+                append text "            \}\n"
             }
         }
         append text "        \}\n"

@@ -275,6 +275,7 @@ proc ::yowl::tables::check_timing {cell tables levels} {
         fail "$cell: timing is not a dict of arcs"
     }
     set seen {}
+    set edges {}
     dict for {arc groups} $timing {
         if {[catch {llength $groups}] || [llength $groups] == 0} {
             fail "$cell: arc $arc has no timing group"
@@ -289,6 +290,18 @@ proc ::yowl::tables::check_timing {cell tables levels} {
                 fail "$cell: [arc_label $group] when [dict get $group when] is written under both [dict get $seen $identity] and $arc"
             }
             dict set seen $identity $arc
+
+            # one group for each output edge of a related pin and when, whatever its timing_type
+            foreach edge {rise fall} {
+                if {![dict exists $group tables cell_$edge] && ![dict exists $group tables ${edge}_transition]} {
+                    continue
+                }
+                set key [list [dict get $group pin] [dict get $group related_pin] [dict get $group when] $edge]
+                if {[dict exists $edges $key]} {
+                    fail "$cell: [dict get $group related_pin] to [dict get $group pin] $edge when [dict get $group when] is timed by both [dict get $edges $key] and $arc ([dict get $group timing_type])"
+                }
+                dict set edges $key "$arc ([dict get $group timing_type])"
+            }
         }
     }
 }
