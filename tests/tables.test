@@ -118,7 +118,7 @@ test tables-power-3 {power of a rise arc and a fall arc under one related pin an
 
 test tables-power-4 {two rise_power tables under one related pin and when fail} -body {
     set rise {pin Q related_pin CLK when RESET_B index_1 {0.01 0.5} index_2 {0.001 0.01} tables {rise_power {{0.011 0.012} {0.013 0.014}}}}
-    ::yowl::liberty::cell_text [dict replace $flop internal_power [list CLK-Q [list $rise] RESET_B-Q [list $rise]]] templates
+    ::yowl::tables::check [dict replace $flop internal_power [list CLK-Q [list $rise] RESET_B-Q [list $rise]]]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q: rise_power related to 'CLK' when RESET_B comes from both CLK-Q and RESET_B-Q}
 
 test tables-power-2 {internal power on an input, of an arc with no timing, or with a short row fails} -body {

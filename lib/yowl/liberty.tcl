@@ -366,9 +366,6 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
                         if {![dict exists $group tables $kind]} {
                             continue
                         }
-                        if {[dict exists $merged $key $kind]} {
-                            fail "$cell pin $pin: $kind related to '[lindex $key 0]' when [lindex $key 1] comes from both [dict get $merged $key $kind arc] and $arc"
-                        }
                         dict set merged $key $kind [dict create arc $arc index_1 [dict get $group index_1] \
                             index_2 [dict get $group index_2] values [dict get $group tables $kind]]
                     }

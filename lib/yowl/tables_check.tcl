@@ -73,6 +73,7 @@ proc ::yowl::tables::check_power {cell tables} {
         fail "$cell: internal_power is not a dict of arcs"
     }
     set pins [dict get $tables pins]
+    set seen {}
     dict for {arc groups} $power {
         set input [expr {$arc eq "inputs"}]
         if {!$input && ![dict exists $tables timing $arc]} {
@@ -110,6 +111,13 @@ proc ::yowl::tables::check_power {cell tables} {
                     fail "$where: $kind is not a power table"
                 }
                 check_values "$where table $kind" $kind $values [dict get $group index_1] [dict get $group index_2] 0
+
+                # the writer merges the tables of one pin, related pin and when into one group
+                set key [list $pin $related [dict get $group when] $kind]
+                if {[dict exists $seen $key]} {
+                    fail "$cell pin $pin: $kind related to '$related' when [dict get $group when] comes from both [dict get $seen $key] and $arc"
+                }
+                dict set seen $key $arc
             }
         }
     }
