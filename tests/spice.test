@@ -62,6 +62,13 @@ test spice-run-1 {a deck that aborts fails and is not cached} -body {
     list $code [string match "*Timestep too small*" $message] [file exists [::yowl::spice::cache_path [::yowl::spice::hash $deck]]]
 } -result {1 1 0}
 
+test spice-run-2 {a nonzero exit is reported ahead of the log and quotes its first error line} -body {
+    set deck [::yowl::util::read_file [file join $cases abort.sp]]
+    set job [dict create deck $deck expected {late} sentinels {p0 3e-9} label abort]
+    catch {::yowl::spice::run_all [list $job]} message
+    string map [list [::yowl::spice::hash $deck] KEY] [lindex [split $message \n] 1]
+} -match glob -result {abort (deck KEY): ngspice exited with status 1 after logging "doAnalyses: TRAN:  Timestep too small;*"}
+
 # the netlist copy in build/netlists reaches the deck text, and so the cache key
 proc edge_job {cell} {
     set setup [::yowl::characterise::setup $cell]
@@ -147,5 +154,210 @@ test spice-start-1 {a run that cannot start leaves the working folder as it was}
     cd $here
 } -result {1 1}
 
+test spice-log-8 {a missing include or library file fails} -body {
+    ::yowl::spice::parse_log "/no/such/models.lib: No such file or directory\n[good_log]" {p0_a} {p0 3e-9}
+} -returnCodes error -result {ngspice: /no/such/models.lib: No such file or directory}
+
+# the RC step with a tag after its title, so each test has its own cache key
+proc rc_deck {tag {resistor 1k}} {
+    set deck [::yowl::util::read_file [file join $::cases rc_step.sp]]
+    set deck [regsub {\n} $deck "\n* $tag\n"]
+    return [string map [list "R1 a b 1k" "R1 a b $resistor"] $deck]
+}
+
+proc rc_job {deck {label rc}} {
+    return [dict create deck $deck expected {p0_half} sentinels {p0 4e-9} label $label]
+}
+
+proc delay {values} {
+    return [format %.2f [expr {([dict get $values p0_half] - 1e-9) * 1e9}]]
+}
+
+proc rerun_once {deck} {
+    set ::yowl::spice::reruns {}
+    set before $::yowl::spice::processes
+    set values [lindex [::yowl::spice::run_all [list [rc_job $deck]]] 0]
+    set key [::yowl::spice::hash $deck]
+    return [list [delay $values] [string map [list $key KEY] $::yowl::spice::reruns] [expr {$::yowl::spice::processes - $before}] \
+        [::yowl::spice::whole_cost [::yowl::util::read_file [::yowl::spice::cost_path $key]]] \
+        [dict get [lindex $::yowl::spice::costs 0] cached]]
+}
+
+test spice-cost-1 {a cost file cut inside its seconds runs again} -body {
+    set deck [rc_deck cost-cut]
+    set key [::yowl::spice::hash $deck]
+    ::yowl::spice::run_all [list [rc_job $deck]]
+    ::yowl::util::write_file [::yowl::spice::cost_path $key] "rows 42 seco"
+    rerun_once $deck
+} -match glob -errorOutput "cache entry * has incomplete cost and runs again\n" -result {0.69 {{KEY (incomplete cost)}} 1 1 0}
+
+test spice-cost-2 {an empty cost file runs again} -body {
+    set deck [rc_deck cost-empty]
+    set key [::yowl::spice::hash $deck]
+    ::yowl::spice::run_all [list [rc_job $deck]]
+    ::yowl::util::write_file [::yowl::spice::cost_path $key] ""
+    rerun_once $deck
+} -match glob -errorOutput "cache entry * has incomplete cost and runs again\n" -result {0.69 {{KEY (incomplete cost)}} 1 1 0}
+
+test spice-cost-3 {a results file cut beside a whole cost file runs again} -body {
+    set deck [rc_deck results-cut]
+    set key [::yowl::spice::hash $deck]
+    ::yowl::spice::run_all [list [rc_job $deck]]
+    ::yowl::util::write_file [::yowl::spice::cache_path $key] "p0_half 1.693e-09 p0_te"
+    rerun_once $deck
+} -match glob -errorOutput "cache entry * has incomplete results and runs again\n" -result {0.69 {{KEY (incomplete results)}} 1 1 0}
+
+test spice-cost-4 {a whole cost file and one just past each limit} -body {
+    lmap cost {
+        {rows 0 seconds 0}
+        {rows 42 seconds 1.5}
+        {rows -1 seconds 1.5}
+        {rows 4.5 seconds 1.5}
+        {rows 0x10 seconds 1.5}
+        {rows 42 seconds -0.001}
+        {rows 42 seconds nan}
+        {rows 42 seconds inf}
+        {rows 42 seconds 1.5e}
+        {rows 42}
+        {rows 42 seconds}
+        {rows 42 seconds 1.5 cached 1}
+        {rows 42 rows 42 seconds 1.5}
+        {rows 42 time 1.5}
+        "rows 42 seconds \{1.5"
+    } {
+        ::yowl::spice::whole_cost $cost
+    }
+} -result {1 1 0 0 0 0 0 0 0 0 0 0 0 0 0}
+
+# A stand-in for ngspice first on PATH. Each run prints a log that reads whole, so only the
+# way the process ends can fail it.
+set fake_bin [file join [::tcltest::temporaryDirectory] fake-ngspice-[pid]]
+file mkdir $fake_bin
+file copy -force [file join $cases fake_ngspice.sh] [file join $fake_bin ngspice]
+file attributes [file join $fake_bin ngspice] -permissions 0755
+
+proc fake_first {} {
+    set ::saved_path $::env(PATH)
+    set ::saved_version $::yowl::spice::version
+    set ::yowl::spice::version ""
+    set ::env(PATH) $::fake_bin:$::env(PATH)
+    set ::env(YOWL_FAKE_VERSION) "** ngspice-45 : Circuit level simulation program"
+}
+
+proc fake_gone {} {
+    set ::env(PATH) $::saved_path
+    set ::yowl::spice::version $::saved_version
+    unset -nocomplain ::env(YOWL_FAKE_END) ::env(YOWL_FAKE_VERSION)
+}
+
+test spice-kill-1 {a killed run is reported with its signal, label and deck, and is not cached} -setup {
+    fake_first
+} -body {
+    set deck [rc_deck killed]
+    set key [::yowl::spice::hash $deck]
+    lmap end {KILL TERM SEGV status3 status1} {
+        set ::env(YOWL_FAKE_END) $end
+        set code [catch {::yowl::spice::run_all [list [rc_job $deck rc_$end]]} message options]
+        list $code [dict get $options -errorcode] [string map [list $key KEY] [lindex [split $message \n] 1]] \
+            [file exists [::yowl::spice::cache_path $key]]
+    }
+} -cleanup {
+    fake_gone
+} -result {{1 YOWL {rc_KILL (deck KEY): ngspice was killed by SIGKILL} 0} {1 YOWL {rc_TERM (deck KEY): ngspice was killed by SIGTERM} 0} {1 YOWL {rc_SEGV (deck KEY): ngspice was killed by SIGSEGV} 0} {1 YOWL {rc_status3 (deck KEY): ngspice exited with status 3} 0} {1 YOWL {rc_status1 (deck KEY): ngspice exited with status 1} 0}}
+
+proc run_folders {} {
+    return [llength [glob -nocomplain -types d -directory [::yowl::util::build_dir runs] *]]
+}
+
+test spice-batch-1 {six identical decks in one batch run once in one folder} -body {
+    set deck [rc_deck batch-six]
+    set jobs [lmap number {1 2 3 4 5 6} {rc_job $deck rc$number}]
+    set processes $::yowl::spice::processes
+    set folders [run_folders]
+    set results [::yowl::spice::run_all $jobs]
+    list [lmap values $results {delay $values}] [expr {$::yowl::spice::processes - $processes}] \
+        [expr {[run_folders] - $folders}] [lmap cost $::yowl::spice::costs {dict get $cost cached}] \
+        [llength [lsort -unique [lmap cost $::yowl::spice::costs {dict get $cost rows}]]]
+} -result {{0.69 0.69 0.69 0.69 0.69 0.69} 1 1 {0 1 1 1 1 1} 1}
+
+test spice-batch-2 {a deck repeated around another keeps job order, run and then cached} -body {
+    set one [rc_deck batch-order]
+    set two [rc_deck batch-order 2k]
+    set outcome {}
+    foreach order [list [list $one $two $one] [list $two $one $two]] {
+        set processes $::yowl::spice::processes
+        set results [::yowl::spice::run_all [lmap deck $order {rc_job $deck}]]
+        lappend outcome [lmap values $results {delay $values}] [expr {$::yowl::spice::processes - $processes}] \
+            [lmap cost $::yowl::spice::costs {dict get $cost cached}]
+    }
+    set outcome
+} -result {{0.69 1.39 0.69} 2 {0 0 1} {1.39 0.69 1.39} 0 {1 1 1}}
+
+test spice-batch-3 {an entry cut short that two jobs share runs once and is listed once} -body {
+    set deck [rc_deck batch-cut]
+    set key [::yowl::spice::hash $deck]
+    ::yowl::util::write_file [::yowl::spice::cache_path $key] "p0_half 1.693e-09 p0_te"
+    set ::yowl::spice::reruns {}
+    set processes $::yowl::spice::processes
+    set results [::yowl::spice::run_all [list [rc_job $deck rc1] [rc_job $deck rc2]]]
+    list [lmap values $results {delay $values}] [llength $::yowl::spice::reruns] \
+        [expr {$::yowl::spice::processes - $processes}]
+} -match glob -errorOutput "cache entry * has incomplete results and runs again\n" -result {{0.69 0.69} 1 1}
+
+test spice-batch-4 {a job whose identical deck was run without one of its measurements fails} -body {
+    set deck [rc_deck batch-lacking]
+    set job [rc_job $deck rc2]
+    dict set job expected {p0_half p0_other}
+    set code [catch {::yowl::spice::run_all [list [rc_job $deck rc1] $job]} message options]
+    list $code [dict get $options -errorcode] [string map [list [::yowl::spice::hash $deck] KEY] $message]
+} -result {1 YOWL {rc2 (deck KEY): the results of its identical deck lack its measurements}}
+
+test spice-version-1 {the ngspice on this machine reads as version 45} -setup {
+    set saved_version $::yowl::spice::version
+    set ::yowl::spice::version ""
+} -body {
+    ::yowl::spice::version
+} -cleanup {
+    set ::yowl::spice::version $saved_version
+} -result ngspice-45
+
+test spice-version-2 {an ngspice other than 45 is refused, and a garbled or missing version too} -setup {
+    fake_first
+} -body {
+    lmap text [list \
+        "** ngspice-45 : Circuit level simulation program" \
+        "** ngspice-44 : Circuit level simulation program" \
+        "** ngspice-46 : Circuit level simulation program" \
+        "** ngspice-45.2 : Circuit level simulation program" \
+        "** ngspice-45.x : Circuit level simulation program" \
+        "** ngspice-455 : Circuit level simulation program" \
+        "** ngspice-4x : Circuit level simulation program" \
+        "** ngspice- : Circuit level simulation program" \
+        "** ngspice-45 : Circuit level simulation program\n** ngspice-44 : Circuit level simulation program" \
+        "ngspice-45" \
+        ""] {
+        set ::yowl::spice::version ""
+        set ::env(YOWL_FAKE_VERSION) "******\n$text\n******"
+        set code [catch {::yowl::spice::version} message]
+        list $code [expr {$code ? $::errorCode : ""}] [lindex [split $message :] 0]
+    }
+} -cleanup {
+    fake_gone
+} -result {{0 {} ngspice-45} {1 YOWL {ngspice on PATH is ngspice-44, and YOWL needs ngspice 45}} {1 YOWL {ngspice on PATH is ngspice-46, and YOWL needs ngspice 45}} {0 {} ngspice-45.2} {1 YOWL {cannot read the ngspice version from ngspice -v}} {1 YOWL {ngspice on PATH is ngspice-455, and YOWL needs ngspice 45}} {1 YOWL {cannot read the ngspice version from ngspice -v}} {1 YOWL {cannot read the ngspice version from ngspice -v}} {1 YOWL {cannot read the ngspice version from ngspice -v}} {1 YOWL {cannot read the ngspice version from ngspice -v}} {1 YOWL {cannot read the ngspice version from ngspice -v}}}
+
+test spice-version-3 {a batch refuses an ngspice 44 before it starts a process} -setup {
+    fake_first
+    set ::env(YOWL_FAKE_VERSION) "** ngspice-44 : Circuit level simulation program"
+} -body {
+    set deck [rc_deck version-44]
+    set processes $::yowl::spice::processes
+    set code [catch {::yowl::spice::run_all [list [rc_job $deck]]} message]
+    list $code $::errorCode $message [expr {$::yowl::spice::processes - $processes}] \
+        [file exists [::yowl::util::build_dir runs [::yowl::spice::hash $deck]]]
+} -cleanup {
+    fake_gone
+} -result {1 YOWL {ngspice on PATH is ngspice-44, and YOWL needs ngspice 45} 0 0}
+
+file delete -force $fake_bin
 file delete -force $::yowl::build
 cleanupTests

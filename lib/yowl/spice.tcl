@@ -16,18 +16,32 @@ namespace eval ::yowl::spice {
     variable costs {}
 }
 
+# The version is read once and goes into every deck title. ngspice -v must print exactly one
+# header line, and that line must name version 45.
 proc ::yowl::spice::version {} {
     variable version
     if {$version eq ""} {
         if {[auto_execok ngspice] eq ""} {
             ::yowl::util::fail "ngspice is not on PATH"
         }
-        set text [exec ngspice -v]
-        if {![regexp {ngspice-(\d+)} $text version]} {
-            ::yowl::util::fail "cannot read the ngspice version from: $text"
+        if {[catch {exec ngspice -v 2>@1} text]} {
+            ::yowl::util::fail "ngspice -v failed: $text"
         }
+        set found [parse_version $text]
+        if {![regexp {^ngspice-45(?:\.\d+)*\+?$} $found]} {
+            ::yowl::util::fail "ngspice on PATH is $found, and YOWL needs ngspice 45"
+        }
+        set version $found
     }
     return $version
+}
+
+proc ::yowl::spice::parse_version {text} {
+    set headers [regexp -all -inline -line {^\*\* ngspice-(\S+) : Circuit level simulation program\s*$} $text]
+    if {[llength $headers] != 2 || ![regexp {^\d+(?:\.\d+)*\+?$} [lindex $headers 1]]} {
+        ::yowl::util::fail "cannot read the ngspice version from ngspice -v: [string trim $text]"
+    }
+    return ngspice-[lindex $headers 1]
 }
 
 # nproc counts OMP_NUM_THREADS, which the runs set to 1, so it is read without it
@@ -57,7 +71,7 @@ proc ::yowl::spice::parse_log {log expected sentinels {probes {}}} {
     set done {}
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     foreach line [split $log \n] {
-        if {[regexp -nocase {aborted|timestep too small|error|warning|fatal|singular|cannot|doAnalyses} $line]} {
+        if {[error_line $line]} {
             return -code error -errorcode {YOWL} "ngspice: [string trim $line]"
         }
         if {[regexp {^yowl_done (\S+)\s*$} $line -> point]} {
@@ -96,6 +110,20 @@ proc ::yowl::spice::parse_log {log expected sentinels {probes {}}} {
     }
     probe_sentinels $values $probes [list $done]
     return $values
+}
+
+# "No such file" comes from a missing .include or .lib file, after which ngspice can still exit 0
+proc ::yowl::spice::error_line {line} {
+    return [regexp -nocase {aborted|timestep too small|error|warning|fatal|singular|cannot|no such file|doAnalyses} $line]
+}
+
+proc ::yowl::spice::first_error {log} {
+    foreach line [split $log \n] {
+        if {[error_line $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 # a transient that ran to within 0.1 % of its stop time
@@ -180,65 +208,106 @@ proc ::yowl::spice::cache_path {key} {
 # must be a number and every end time must match its stop time, as in a fresh log, so a cut
 # inside the last value is caught too.
 proc ::yowl::spice::cached {key expected sentinels {probes {}}} {
-    variable reruns
     set path [cache_path $key]
     if {![file exists $path]} {
         return ""
     }
     set values [::yowl::util::read_file $path]
-    set complete [expr {![catch {dict size $values}]}]
+    if {![complete $values $expected $sentinels $probes]} {
+        rerun $key results
+        return ""
+    }
+    return $values
+}
+
+proc ::yowl::spice::complete {values expected sentinels probes} {
+    if {[catch {dict size $values}]} {
+        return 0
+    }
     foreach name $expected {
         set name [string tolower $name]
-        if {$complete && (![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]])} {
-            set complete 0
+        if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]} {
+            return 0
         }
     }
     dict for {point stop} $sentinels {
         set name [string tolower ${point}_tend]
-        if {$complete && (![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]
-            || ![ended [dict get $values $name] $stop])} {
-            set complete 0
+        if {![dict exists $values $name] || ![::yowl::util::finite [dict get $values $name]]
+            || ![ended [dict get $values $name] $stop]} {
+            return 0
         }
     }
-    if {$complete && [catch {probe_sentinels $values $probes}]} {
-        set complete 0
+    return [expr {![catch {probe_sentinels $values $probes}]}]
+}
+
+proc ::yowl::spice::rerun {key file} {
+    variable reruns
+    lappend reruns "$key (incomplete $file)"
+    puts stderr "cache entry $key has incomplete $file and runs again"
+}
+
+# Cost of an entry whose results are whole, or "" after listing the rerun. A missing cost file
+# counts as cut too, because the cost is written ahead of the results.
+proc ::yowl::spice::cached_cost {key} {
+    set path [cost_path $key]
+    if {[file exists $path]} {
+        set cost [::yowl::util::read_file $path]
+        if {[whole_cost $cost]} {
+            return $cost
+        }
     }
-    if {!$complete} {
-        lappend reruns "$key (incomplete results)"
-        puts stderr "cache entry $key is incomplete and runs again"
-        return ""
+    rerun $key cost
+    return ""
+}
+
+proc ::yowl::spice::whole_cost {cost} {
+    if {[catch {dict size $cost} size] || $size != 2 || [llength $cost] != 4
+        || ![dict exists $cost rows] || ![dict exists $cost seconds]} {
+        return 0
     }
-    return $values
+    set seconds [dict get $cost seconds]
+    return [expr {[regexp {^\d+$} [dict get $cost rows]] && [::yowl::util::finite $seconds] && $seconds >= 0}]
 }
 
 proc ::yowl::spice::job_probes {job} {
     return [expr {[dict exists $job probes] ? [dict get $job probes] : {}}]
 }
 
+# Jobs whose decks are identical share one lookup and one run in one folder, since a second run
+# would delete the folder of the first. The first job of a key carries the run's cost, and every
+# later one counts as a cache hit.
 proc ::yowl::spice::run_all {jobs} {
     variable running
     variable finished
+    variable costs
     global env
     set env(OMP_NUM_THREADS) 1
+    version
 
-    variable costs
-    set results {}
-    set job_costs {}
+    # lookups, one per key
+    set keyed {}
+    set first {}
+    set entries {}
     set pending {}
-    set index 0
     foreach job $jobs {
         set key [hash [dict get $job deck]]
         dict set job key $key
+        set index [llength $keyed]
+        lappend keyed $job
+        if {[dict exists $first $key]} {
+            continue
+        }
+        dict set first $key $index
         set values [cached $key [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
-        if {$values ne "" && [file exists [cost_path $key]]} {
-            dict set results $index $values
-            dict set job_costs $index [dict merge [::yowl::util::read_file [cost_path $key]] {cached 1}]
+        set cost [expr {$values eq "" ? "" : [cached_cost $key]}]
+        if {$cost ne ""} {
+            dict set entries $key [list $values [dict merge $cost {cached 1}]]
         } else {
             lappend pending $index $job
         }
-        incr index
     }
 
+    # runs of the misses
     set failures {}
     set running {}
     set finished {}
@@ -249,13 +318,12 @@ proc ::yowl::spice::run_all {jobs} {
             start $index $job
         }
         vwait ::yowl::spice::finished
-        foreach {index job status} $finished {
+        foreach {index job status entry} $finished {
             if {$status ne "ok"} {
                 lappend failures "[dict get $job label] (deck [dict get $job key]): $status"
                 continue
             }
-            dict set results $index [::yowl::util::read_file [cache_path [dict get $job key]]]
-            dict set job_costs $index [dict merge [::yowl::util::read_file [cost_path [dict get $job key]]] {cached 0}]
+            dict set entries [dict get $job key] $entry
         }
         set finished {}
     }
@@ -263,11 +331,22 @@ proc ::yowl::spice::run_all {jobs} {
         ::yowl::util::fail "[llength $failures] ngspice run(s) failed:\n[join $failures \n]"
     }
 
+    # values and costs in job order
     set ordered {}
     set costs {}
-    for {set index 0} {$index < [llength $jobs]} {incr index} {
-        lappend ordered [dict get $results $index]
-        lappend costs [dict get $job_costs $index]
+    set index 0
+    foreach job $keyed {
+        set key [dict get $job key]
+        lassign [dict get $entries $key] values cost
+        if {$index != [dict get $first $key]} {
+            if {![complete $values [dict get $job expected] [dict get $job sentinels] [job_probes $job]]} {
+                ::yowl::util::fail "[dict get $job label] (deck $key): the results of its identical deck lack its measurements"
+            }
+            dict set cost cached 1
+        }
+        lappend ordered $values
+        lappend costs $cost
+        incr index
     }
     return $ordered
 }
@@ -301,11 +380,11 @@ proc ::yowl::spice::reap {channel} {
         return
     }
     fconfigure $channel -blocking 1
-    set exit_ok [expr {![catch {close $channel} message]}]
-    lassign [dict get $running $channel] index job folder started
-    dict unset running $channel
     set log $::yowl::spice::output($channel)
     unset ::yowl::spice::output($channel)
+    set ending [exit_status $channel $log]
+    lassign [dict get $running $channel] index job folder started
+    dict unset running $channel
     ::yowl::util::write_file [file join $folder ngspice.log] $log
     variable seconds
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -313,21 +392,49 @@ proc ::yowl::spice::reap {channel} {
     variable processes
     incr processes
 
+    # the exit status first, because a killed run can leave a log that reads whole
     set status ok
+    set entry {}
     if {[catch {
-        set values [parse_log $log [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
-        if {!$exit_ok} {
-            ::yowl::util::fail "ngspice exited with an error: $message"
+        if {$ending ne ""} {
+            ::yowl::util::fail $ending
         }
+        set values [parse_log $log [dict get $job expected] [dict get $job sentinels] [job_probes $job]]
         variable load_seconds
         set load_seconds [expr {$load_seconds + [load_time $log]}]
+        set cost [dict create rows [data_rows $log] seconds $elapsed]
         set cache [file dirname [cache_path [dict get $job key]]]
         file mkdir $cache
         ::yowl::util::write_file [file join $cache deck.sp] [dict get $job deck]
-        ::yowl::util::write_file [cost_path [dict get $job key]] [dict create rows [data_rows $log] seconds $elapsed]
+        ::yowl::util::write_file [cost_path [dict get $job key]] $cost
         ::yowl::util::write_file [cache_path [dict get $job key]] $values
+        set entry [list $values [dict merge $cost {cached 0}]]
     } message]} {
         set status $message
     }
-    lappend finished $index $job $status
+    lappend finished $index $job $status $entry
+}
+
+# How the process ended, or "" for an exit status of 0. A nonzero exit quotes the first error
+# line of the log, which names the cause, while a killed run's log is cut and is not quoted.
+proc ::yowl::spice::exit_status {channel log} {
+    if {![catch {close $channel} message options]} {
+        return ""
+    }
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDKILLED {
+            return "ngspice was killed by [lindex $code 2]"
+        }
+        CHILDSTATUS {
+            set line [first_error $log]
+            if {$line ne ""} {
+                return "ngspice exited with status [lindex $code 2] after logging \"$line\""
+            }
+            return "ngspice exited with status [lindex $code 2]"
+        }
+        default {
+            return "ngspice ended with an error: $message"
+        }
+    }
 }
