@@ -25,7 +25,7 @@ MERGE_ONLY  := lib/yowl/merge.tcl
 CHECK_ONLY  := $(wildcard lib/yowl/verify*.tcl)
 KIT_CODE     := $(PACKAGE) $(KIT_ONLY)
 MEASURE_CODE := $(filter-out $(KIT_ONLY) $(WRITER_ONLY) $(MERGE_ONLY) $(CHECK_ONLY),$(CODE))
-WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl lib/yowl/tables_check.tcl $(WRITER_ONLY)
+WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl lib/yowl/tables_check.tcl lib/yowl/tables_power.tcl $(WRITER_ONLY)
 MERGE_CODE   := $(PACKAGE) $(MERGE_ONLY)
 
 cell_tables = $(patsubst %,build/tables/%.tcl,$(1))

@@ -7,7 +7,7 @@ set cases [file join [file dirname [file normalize [info script]]] cases compare
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] yowl-compare-test-[pid]]
 set ::yowl::build [file join $scratch build]
 set report [file join $::yowl::build reports compare.txt]
-set base [::yowl::tables::read [file join $cases old.tcl]]
+set base [::yowl::tables::read [file join $cases old.tcl] optional]
 
 # the planes of old.tcl, in ns
 proc plane {kind related constrained} {
@@ -88,10 +88,10 @@ proc quietly {script} {
 }
 
 # The outcome of comparing two files: the error (empty on a pass) and the report lines that
-# match any of PATTERNS. The report of an earlier test is removed first.
-proc compare {old new {patterns *}} {
+# match any of PATTERNS. The report of an earlier test is removed first. OPTIONS go before the files.
+proc compare {old new {patterns *} {options {}}} {
     file delete -force $::report
-    if {![catch {quietly [list ::yowl::verify::compare $old $new]} message]} {
+    if {![catch {quietly [list ::yowl::verify::compare {*}$options $old $new]} message]} {
         set message ""
     }
     set lines {}
@@ -116,7 +116,7 @@ test compare-same-1 {the hand-written file against the same tables written afres
         tables {cell_rise {{0.9 0.9} {0.9 0.9}}}]]
     set path [file join $scratch same.tcl]
     ::yowl::tables::write $path $new compare.test
-    compare [file join $cases old.tcl] $path {*_constraint:* verdict*}
+    compare [file join $cases old.tcl] $path {*_constraint:* verdict*} --undigested
 } -result {{} {{CLK-D/setup_rising when 1 rise_constraint: shared +0.000 ps at 0.01/0.01, elsewhere none PASS} {CLK-D/setup_rising when 1 fall_constraint: shared +0.000 ps at 0.01/0.01, elsewhere none PASS} {CLK-CLK/min_pulse_width when 1 rise_constraint: shared +0.000 ps at 0.01, elsewhere none PASS} {CLK-CLK/min_pulse_width when 1 fall_constraint: shared +0.000 ps at 0.01, elsewhere none PASS} {verdict PASS, 4 tables}}}
 
 test compare-same-2 {the report is printed as well as written} -body {
@@ -228,7 +228,41 @@ test compare-pairs-1 {two pairs go into one report, an odd count of paths fails}
     quietly {::yowl::verify::compare $old $old $old $old}
     list $odd $message [llength [lsearch -all [split [::yowl::util::read_file $report] \n] "* against *"]] \
         [lindex [split [string trim [::yowl::util::read_file $report]] \n] end]
-} -result {1 {usage: yowl verify compare OLD NEW ?OLD NEW...?} 2 {verdict PASS, 8 tables}}
+} -result {1 {usage: yowl verify compare ?--undigested? OLD NEW ?OLD NEW...?} 2 {verdict PASS, 8 tables}}
+
+test compare-pairs-2 {one path, the option after a path or an unknown option fails} -body {
+    set old [base_file old]
+    lmap arguments [list [list $old] [list $old --undigested $old] [list --digestless $old $old]] {
+        list [catch {::yowl::verify::compare {*}$arguments} message options] [dict get $options -errorcode] $message
+    }
+} -result {{1 YOWL {usage: yowl verify compare ?--undigested? OLD NEW ?OLD NEW...?}} {1 YOWL {unknown option --undigested (usage: yowl verify compare ?--undigested? OLD NEW ?OLD NEW...?)}} {1 YOWL {unknown option --digestless (usage: yowl verify compare ?--undigested? OLD NEW ?OLD NEW...?)}}}
+
+# Builds from before the tables digest
+
+test compare-undigested-1 {an old file without a sha256 line is refused, and read with --undigested} -body {
+    set old [file join $cases old.tcl]
+    set new [base_file new]
+    list [compare $old $new verdict*] [compare $old $new {{old files*} verdict*} --undigested]
+} -result [list [list "[file join $cases old.tcl]: the last line is not the sha256 line, so the file is cut or older than the digest" {}] \
+    {{} {{old files without a sha256 line are read as they are (--undigested)} {verdict PASS, 4 tables}}}]
+
+test compare-undigested-2 {the new side needs its sha256 line even with --undigested} -body {
+    set old [base_file old]
+    set new [file join $cases old.tcl]
+    compare $old $new * --undigested
+} -result [list "[file join $cases old.tcl]: the last line is not the sha256 line, so the file is cut or older than the digest" {}]
+
+test compare-undigested-3 {with --undigested, an old file with a sha256 line that does not match still fails} -body {
+    set old [base_file old]
+    set channel [open $old rb]
+    set bytes [read $channel]
+    close $channel
+    set at [string first 0.2 $bytes]
+    set channel [open $old wb]
+    puts -nonewline $channel [string replace $bytes $at $at+2 0.7]
+    close $channel
+    compare $old [base_file new] * --undigested
+} -result [list "$scratch/old.tcl: the sha256 line does not match the body, so the file changed after it was written" {}]
 
 # Inputs that must fail
 
@@ -262,13 +296,17 @@ test compare-missing-3 {a matched group of another timing type or with another a
 } -result [list "sky130_fd_sc_hd__dfrtp_4: arc CLK-D/setup_rising when 1 has timing_type setup_rising in $scratch/old.tcl and hold_rising in $scratch/new.tcl" \
     "sky130_fd_sc_hd__dfrtp_4: arc CLK-D/setup_rising when 1 has 2 index axes in $scratch/old.tcl and 1 in $scratch/new.tcl"]
 
-test compare-garbled-1 {a garbled value fails and writes no report} -body {
-    compare [file join $cases old.tcl] [file join $cases garbled.tcl]
+test compare-garbled-1 {a garbled value in an undigested old file fails and writes no report} -body {
+    compare [file join $cases garbled.tcl] [base_file new] * --undigested
 } -result [list "[file join $cases garbled.tcl]: sky130_fd_sc_hd__dfrtp_4 pin D arc CLK to D (setup_rising) table rise_constraint: row 2 entry '0.1B' is not a finite number" {}]
+
+test compare-garbled-2 {the garbled file as the new side is refused for its missing sha256 line} -body {
+    compare [base_file old] [file join $cases garbled.tcl] * --undigested
+} -result [list "[file join $cases garbled.tcl]: the last line is not the sha256 line, so the file is cut or older than the digest" {}]
 
 test compare-file-1 {a missing file fails, either way round} -body {
     set path [file join $scratch none.tcl]
-    list [compare [file join $cases old.tcl] $path] [compare $path [file join $cases old.tcl]]
+    list [compare [file join $cases old.tcl] $path * --undigested] [compare $path [base_file new]]
 } -result [list [list "cannot read $scratch/none.tcl" {}] [list "cannot read $scratch/none.tcl" {}]]
 
 test compare-file-2 {files of two cells, or without a constraint group, fail} -body {

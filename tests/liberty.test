@@ -579,16 +579,55 @@ test liberty-write-4 {a missing tables file fails} -body {
 
 test liberty-write-5 {a garbled tables file fails with its name and writes nothing} -body {
     set tables [file join $scratch garbled.tcl]
-    write_text $tables [without $flop pins Q function]
+    write_text $tables [::yowl::tables::seal [without $flop pins Q function]]
     set path [file join $scratch write garbled.lib]
     list [catch {::yowl::liberty::write_cell $tables $path $header} message] $message [file exists $path]
 } -result [list 1 "[file join $scratch garbled.tcl]: sky130_fd_sc_hd__dfrtp_4 pin Q: no function" 0]
 
 test liberty-write-6 {a tables file that is not a dict fails} -body {
     set tables [file join $scratch odd.tcl]
-    write_text $tables "cell sky130_fd_sc_hd__dfrtp_4 area\n"
+    write_text $tables [::yowl::tables::seal "cell sky130_fd_sc_hd__dfrtp_4 area\n"]
     ::yowl::liberty::write_cell $tables [file join $scratch write odd.lib] $header
 } -returnCodes error -result "[file join $scratch odd.tcl] is not a Tcl dict"
+
+proc read_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# A tables file cut after line 11, with one digit of a cell_rise value changed, and with its
+# sha256 line removed. Each write is refused naming the tables file and leaves the earlier
+# Liberty file and nothing else in build/lib/cells.
+test liberty-write-7 {a refused tables file keeps the earlier Liberty file byte for byte} -setup {
+    set saved $::yowl::build
+    set ::yowl::build [file join $scratch refused]
+    ::yowl::kit::write_facts [::yowl::util::build_dir kit header.tcl] "test header" $header
+    set tables_path [::yowl::tables::path sky130_fd_sc_hd__dfrtp_4]
+    set library [::yowl::util::build_dir lib cells sky130_fd_sc_hd__dfrtp_4.lib]
+    ::yowl::tables::write $tables_path $flop test
+    ::yowl::liberty::write_cell $tables_path $library [::yowl::kit::load_header]
+} -body {
+    set good [read_bytes $tables_path]
+    set earlier [read_bytes $library]
+    set lines [split $good \n]
+    set body_end [string last "# sha256" $good]
+    regexp -indices {cell_rise \{\{0\.(\d)} $good -> digit
+    set at [lindex $digit 0]
+    set results {}
+    foreach damaged [list "[join [lrange $lines 0 10] \n]\n" \
+            [string replace $good $at $at [expr {([string index $good $at] + 5) % 10}]] \
+            [string range $good 0 $body_end-1]] {
+        write_text $tables_path $damaged
+        set code [catch {::yowl::liberty::main sky130_fd_sc_hd__dfrtp_4} message options]
+        lappend results [list $code [dict get $options -errorcode] [string map [list $tables_path TABLES] $message] \
+            [expr {[read_bytes $library] eq $earlier}] [glob -tails -directory [file dirname $library] *]]
+    }
+    set results
+} -cleanup {
+    set ::yowl::build $saved
+} -result {{1 YOWL {TABLES: the last line is not the sha256 line, so the file is cut or older than the digest} 1 sky130_fd_sc_hd__dfrtp_4.lib} {1 YOWL {TABLES: the sha256 line does not match the body, so the file changed after it was written} 1 sky130_fd_sc_hd__dfrtp_4.lib} {1 YOWL {TABLES: the last line is not the sha256 line, so the file is cut or older than the digest} 1 sky130_fd_sc_hd__dfrtp_4.lib}}
 
 # merge
 

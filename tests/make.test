@@ -41,10 +41,10 @@ test make-stages-3 {the tables checks are writer and measurement code, the kit h
     fresh_copy
 } -body {
     set lists [lmap name {WRITER_CODE MEASURE_CODE KIT_CODE} {make_variable $name}]
-    lmap path {lib/yowl/tables_check.tcl lib/yowl/liberty_header.tcl} {
+    lmap path {lib/yowl/tables_check.tcl lib/yowl/tables_power.tcl lib/yowl/liberty_header.tcl} {
         lmap list $lists {expr {[string first $path $list] >= 0}}
     }
-} -result {{1 1 0} {0 0 1}}
+} -result {{1 1 0} {1 1 0} {0 0 1}}
 
 test make-dry-1 {a dry run with another cell list leaves the cell list file alone} -setup {
     fresh_copy

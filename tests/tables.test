@@ -21,8 +21,37 @@ set rising {{{0.2 0.3} {0.3 0.5} {0.5 1.1}} {{0.3 0.4} {0.4 0.6} {0.6 1.2}} {{0.
 
 proc check_file {text} {
     set path [file join $::scratch case.tcl]
-    ::yowl::util::write_file $path $text
+    ::yowl::util::write_file $path [::yowl::tables::seal $text]
     ::yowl::tables::read $path
+}
+
+proc read_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+proc write_bytes {path bytes} {
+    file mkdir [file dirname $path]
+    set channel [open $path wb]
+    puts -nonewline $channel $bytes
+    close $channel
+}
+
+# the case flop through ::yowl::tables::write, as bytes
+proc written_bytes {} {
+    set path [file join $::scratch written.tcl]
+    ::yowl::tables::write $path $::flop test
+    return [read_bytes $path]
+}
+
+# the error code and message of reading BYTES as a tables file
+proc read_failure {bytes {digest required}} {
+    set path [file join $::scratch damaged.tcl]
+    write_bytes $path $bytes
+    set code [catch {::yowl::tables::read $path $digest} message options]
+    return [list $code [lindex [dict get $options -errorcode] 0] [string map [list $path PATH] $message]]
 }
 
 test tables-read-1 {the case file passes and reads back through write} -body {
@@ -203,6 +232,89 @@ test tables-digest-1 {arcs from one code digest pass, from two fail} -body {
 test tables-digest-2 {an arc without a digest fails} -body {
     ::yowl::tables::check [dict replace $flop code_digest {CLK-Q aaa}]
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4: arc RESET_B-Q has no code digest}
+
+# Digest line
+
+test tables-seal-1 {a written file ends with the sha256 of every byte above its last line, as sha256sum gives it} -body {
+    set bytes [written_bytes]
+    set lines [split [string trimright $bytes \n] \n]
+    set body [join [lrange $lines 0 end-1] \n]\n
+    write_bytes [file join $scratch body.tcl] $body
+    list [regexp {^# sha256 [0-9a-f]{64}$} [lindex $lines end]] [string index $bytes end] \
+        [expr {[lindex $lines end 2] eq [lindex [exec sha256sum [file join $scratch body.tcl]] 0]}]
+} -result [list 1 \n 1]
+
+test tables-seal-2 {non-ASCII report text is written and read back whole} -body {
+    set tables [dict replace $flop report [list CLK-Q [list "step 0.5 \u00b5s, 10 \u03a9"]]]
+    set path [file join $scratch utf8.tcl]
+    ::yowl::tables::write $path $tables test
+    expr {[list {*}[::yowl::tables::read $path]] eq [list {*}$tables]}
+} -result 1
+
+test tables-seal-3 {a file cut at every line boundary is refused naming the file} -body {
+    set lines [split [string trimright [written_bytes] \n] \n]
+    set outcomes {}
+    for {set count 0} {$count < [llength $lines]} {incr count} {
+        set cut [expr {$count ? "[join [lrange $lines 0 $count-1] \n]\n" : ""}]
+        lappend outcomes [read_failure $cut]
+    }
+    list [expr {[llength $outcomes] > 50}] [lsort -unique $outcomes]
+} -result [list 1 {{1 YOWL {PATH: the last line is not the sha256 line, so the file is cut or older than the digest}}}]
+
+test tables-seal-4 {every digit of the body changed to another is refused} -body {
+    set bytes [written_bytes]
+    set body_end [string last "# sha256" $bytes]
+    set outcomes {}
+    foreach place [regexp -all -inline -indices {[0-9]} [string range $bytes 0 $body_end-1]] {
+        set at [lindex $place 0]
+        set digit [expr {([string index $bytes $at] + 5) % 10}]
+        lappend outcomes [read_failure [string replace $bytes $at $at $digit]]
+    }
+    list [expr {[llength $outcomes] > 500}] [lsort -unique $outcomes]
+} -result [list 1 {{1 YOWL {PATH: the sha256 line does not match the body, so the file changed after it was written}}}]
+
+test tables-seal-5 {the digest line removed, changed, cut by one character or by its newline, or followed by a line, fails} -body {
+    set bytes [written_bytes]
+    set body_end [string last "# sha256" $bytes]
+    set body [string range $bytes 0 $body_end-1]
+    set digest [string range $bytes $body_end end-1]
+    set changed [string replace $digest end end [expr {[string index $digest end] eq "0" ? 1 : 0}]]
+    lmap damaged [list $body $body$changed\n $body[string range $digest 0 end-1]\n $body$digest $bytes\n \
+            "$body# sha256 [string toupper [lindex $digest 2]]\n"] {
+        read_failure $damaged
+    }
+} -result {{1 YOWL {PATH: the last line is not the sha256 line, so the file is cut or older than the digest}} {1 YOWL {PATH: the sha256 line does not match the body, so the file changed after it was written}} {1 YOWL {PATH: the sha256 line is cut or garbled}} {1 YOWL {PATH: the sha256 line is cut or garbled}} {1 YOWL {PATH: the last line is not the sha256 line, so the file is cut or older than the digest}} {1 YOWL {PATH: the sha256 line is cut or garbled}}}
+
+test tables-seal-6 {with the digest optional, a file without the line reads and a damaged one still fails} -body {
+    set bytes [written_bytes]
+    set body_end [string last "# sha256" $bytes]
+    set body [string range $bytes 0 $body_end-1]
+    set at [string first 0.2 $body]
+    set path [file join $scratch old.tcl]
+    write_bytes $path $body
+    list [expr {[::yowl::tables::read $path optional] eq $flop}] \
+        [read_failure [string replace $bytes $at $at+2 0.7] optional] \
+        [read_failure [string range $bytes 0 end-1] optional] \
+        [read_failure $bytes maybe]
+} -result {1 {1 YOWL {PATH: the sha256 line does not match the body, so the file changed after it was written}} {1 YOWL {PATH: the sha256 line is cut or garbled}} {1 YOWL {tables digest must be required or optional, not 'maybe'}}}
+
+test tables-seal-7 {a sealed body that is not a dict fails naming the file} -body {
+    read_failure [::yowl::tables::seal "cell sky130_fd_sc_hd__dfrtp_4 area\n"]
+} -result {1 YOWL {PATH is not a Tcl dict}}
+
+# The scratch build holds no kit, so a read after the setup would fail on the kit instead.
+test tables-seal-8 {characterise --arc refuses a cut tables file before any ngspice run} -setup {
+    set saved $::yowl::build
+    set ::yowl::build [file join $scratch build]
+    set lines [split [string trimright [written_bytes] \n] \n]
+    write_bytes [::yowl::tables::path sky130_fd_sc_hd__dfrtp_4] "[join [lrange $lines 0 10] \n]\n"
+    set processes $::yowl::spice::processes
+} -body {
+    set code [catch {::yowl::characterise::main sky130_fd_sc_hd__dfrtp_4 --arc CLK-Q} message options]
+    list $code [dict get $options -errorcode] $message [expr {$::yowl::spice::processes - $processes}]
+} -cleanup {
+    set ::yowl::build $saved
+} -result [list 1 YOWL "[file join $scratch build tables sky130_fd_sc_hd__dfrtp_4.tcl]: the last line is not the sha256 line, so the file is cut or older than the digest" 0]
 
 file delete -force $scratch
 cleanupTests

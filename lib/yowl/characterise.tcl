@@ -33,16 +33,20 @@ proc ::yowl::characterise::main {args} {
 # existing tables file.
 proc ::yowl::characterise::characterise {cell arc} {
     set started [clock milliseconds]
+    set path [::yowl::tables::path $cell]
+
+    # the file to extend is read first, so a damaged one fails before anything is simulated
+    if {$arc ne ""} {
+        set tables [::yowl::tables::read $path]
+    }
     set setup [setup $cell]
     set description [dict get $setup description]
-    set path [::yowl::tables::path $cell]
     set arcs [dict get $description arcs]
     set constraints [expr {[dict exists $description constraints] ? [dict get $description constraints] : {}}]
     if {$arc ne ""} {
         if {![dict exists $arcs $arc] && ![dict exists $constraints $arc]} {
             fail "$cell has no arc $arc (arcs: [concat [dict keys $arcs] [dict keys $constraints]])"
         }
-        set tables [::yowl::tables::read $path]
         set arcs [dict filter $arcs key $arc]
         set constraints [dict filter $constraints key $arc]
     } else {

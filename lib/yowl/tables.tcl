@@ -40,8 +40,26 @@ proc ::yowl::tables::path {cell} {
     return [build_dir tables $cell.tcl]
 }
 
-proc ::yowl::tables::read {path} {
-    set tables [read_dict $path]
+# DIGEST is required, or optional for a file written before the digest line existed. A file that
+# has the line is checked either way.
+proc ::yowl::tables::read {path {digest required}} {
+    if {$digest ni {required optional}} {
+        fail "tables digest must be required or optional, not '$digest'"
+    }
+    lassign [unseal $path [read_bytes $path]] body sealed
+    if {!$sealed && $digest eq "required"} {
+        fail "$path: the last line is not the sha256 line, so the file is cut or older than the digest"
+    }
+    set lines {}
+    foreach line [split [encoding convertfrom utf-8 $body] \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend lines $line
+        }
+    }
+    set tables [join $lines \n]
+    if {![is_dict $tables]} {
+        fail "$path is not a Tcl dict"
+    }
     if {[catch {check $tables} message options]} {
         if {[dict get $options -errorcode] eq "YOWL"} {
             fail "$path: $message"
@@ -58,7 +76,57 @@ proc ::yowl::tables::write {path tables generator} {
     dict for {section value} $tables {
         append text [list $section $value] \n
     }
-    write_file $path $text
+    write_bytes $path [encoding convertto utf-8 [seal $text]]
+}
+
+# Digest line
+
+# TEXT with its last line added, the SHA-256 of the UTF-8 bytes of TEXT
+proc ::yowl::tables::seal {text} {
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        append text \n
+    }
+    return "$text# sha256 [::sha2::sha256 -hex -- [encoding convertto utf-8 $text]]\n"
+}
+
+# The body of BYTES, every byte before the sha256 line, and whether that line is there. A last
+# line that starts like a sha256 line but is cut or garbled fails even where the digest is optional.
+proc ::yowl::tables::unseal {path bytes} {
+    set start [string last \n [string range $bytes 0 end-1]]
+    set last [string range $bytes [expr {$start + 1}] end]
+    if {![string match "# sha256*" $last]} {
+        return [list $bytes 0]
+    }
+    if {![regexp {^# sha256 ([0-9a-f]{64})\n$} $last -> stated]} {
+        fail "$path: the sha256 line is cut or garbled"
+    }
+    set body [string range $bytes 0 $start]
+    if {[::sha2::sha256 -hex -- $body] ne $stated} {
+        fail "$path: the sha256 line does not match the body, so the file changed after it was written"
+    }
+    return [list $body 1]
+}
+
+# Read as bytes, so the digest covers the file exactly as it lies on disk.
+proc ::yowl::tables::read_bytes {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path rb]
+    set bytes [::read $channel]
+    close $channel
+    return $bytes
+}
+
+# as util::write_file, through a temporary file, but in binary so the system encoding cannot
+# change a byte under the digest
+proc ::yowl::tables::write_bytes {path bytes} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary wb]
+    puts -nonewline $channel $bytes
+    close $channel
+    file rename -force $temporary $path
 }
 
 # every timing group of the cell, arc by arc

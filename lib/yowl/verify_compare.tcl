@@ -116,10 +116,11 @@ proc ::yowl::verify::compare_worst {differences limit what} {
     return [list [format "%s %+.3f ps at %s" $what $shown $where] [expr {abs($difference) <= $limit}]]
 }
 
-# report lines of one pair of files and the number of tables that miss
-proc ::yowl::verify::compare_pair {old_path new_path} {
+# Report lines of one pair of files and the number of tables that miss. OLD_DIGEST is optional
+# for a build from before the tables digest. The new side always needs its digest.
+proc ::yowl::verify::compare_pair {old_path new_path {old_digest required}} {
     variable compare_limits
-    set old [::yowl::tables::read $old_path]
+    set old [::yowl::tables::read $old_path $old_digest]
     set new [::yowl::tables::read $new_path]
     set cell [dict get $old cell]
     if {[dict get $new cell] ne $cell} {
@@ -189,24 +190,39 @@ proc ::yowl::verify::compare_pair {old_path new_path} {
 }
 
 # OLD NEW, then more pairs; every pair goes into one report
-proc ::yowl::verify::compare {old new args} {
+proc ::yowl::verify::compare {args} {
     variable compare_limits
-    if {[llength $args] % 2} {
-        ::yowl::util::fail "usage: yowl verify compare OLD NEW ?OLD NEW...?"
+    set usage "usage: yowl verify compare ?--undigested? OLD NEW ?OLD NEW...?"
+    set old_digest required
+    if {[lindex $args 0] eq "--undigested"} {
+        set old_digest optional
+        set args [lrange $args 1 end]
+    }
+    foreach path $args {
+        if {[string match -* $path]} {
+            ::yowl::util::fail "unknown option $path ($usage)"
+        }
+    }
+    if {[llength $args] < 2 || [llength $args] % 2} {
+        ::yowl::util::fail $usage
     }
     set lines {}
     set misses 0
     set count 0
-    foreach {old_path new_path} [list $old $new {*}$args] {
-        lassign [compare_pair $old_path $new_path] pair_lines pair_misses
+    foreach {old_path new_path} $args {
+        lassign [compare_pair $old_path $new_path $old_digest] pair_lines pair_misses
         lappend lines "$old_path against $new_path" {*}$pair_lines
         incr misses $pair_misses
         incr count [llength $pair_lines]
     }
 
     set verdict [expr {$misses ? "FAIL: $misses of $count tables miss" : "PASS, $count tables"}]
-    set text [format "constraint tables, new minus old, each looked up bilinearly at the other's index points (%g ps at shared points, %g ps elsewhere)\n%s\nverdict %s\n" \
-        [dict get $compare_limits shared] [dict get $compare_limits other] [join $lines \n] $verdict]
+    set text [format "constraint tables, new minus old, each looked up bilinearly at the other's index points (%g ps at shared points, %g ps elsewhere)\n" \
+        [dict get $compare_limits shared] [dict get $compare_limits other]]
+    if {$old_digest eq "optional"} {
+        append text "old files without a sha256 line are read as they are (--undigested)\n"
+    }
+    append text [join $lines \n] "\nverdict $verdict\n"
     ::yowl::util::write_file [::yowl::util::build_dir reports compare.txt] $text
     puts -nonewline $text
     if {$misses} {

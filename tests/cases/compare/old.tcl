@@ -1,5 +1,6 @@
 # Made-up tables for the compare tests. The constraint values lie on planes (rise 0.1 - 0.04 R
 # + 0.2 C, fall 0.15 + 0.03 R + 0.1 C, pulse 0.2 + 0.4 R, in ns), so bilinear lookup is exact.
+# It has no sha256 line, like every tables file written before the digest.
 cell sky130_fd_sc_hd__dfrtp_4
 area 28.7776
 normalized_voltage {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}

@@ -1,4 +1,5 @@
 # Made-up tables for the writer tests, not simulated and not taken from any library
+# The last line is the SHA-256 of every line above it, so an edit needs a new one (::yowl::tables::seal).
 cell sky130_fd_sc_hd__dfrtp_4
 area 28.7776
 pins {
@@ -54,3 +55,4 @@ timing {
     }
 }
 report {}
+# sha256 35612dd79a2611f88bc9b38899dd2841bfe77856f8bf003d4509e34224d5cd81

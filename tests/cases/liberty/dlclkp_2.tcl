@@ -1,4 +1,5 @@
 # Made-up tables for the writer tests, not simulated and not taken from any library
+# The last line is the SHA-256 of every line above it, so an edit needs a new one (::yowl::tables::seal).
 cell sky130_fd_sc_hd__dlclkp_2
 area 17.5168
 cell_attributes {clock_gating_integrated_cell latch_posedge}
@@ -39,3 +40,4 @@ timing {
     }
 }
 report {}
+# sha256 968efa883781d0fc529d7577511047bb51ed672d47474673848e83b62710c7a4
