@@ -47,7 +47,8 @@ leakage {
 }
 
 # Each case is one bisected table: a precondition, then the related edge and the constrained
-# edge, and the outcome the output must show. Hold starts from both earlier Q levels.
+# edge, and the outcome the output must show. Hold starts from both earlier Q levels. Recovery
+# and removal start from a clear written by its asserting edge, after a clock edge has set Q.
 constraints {
     D-setup {
         pin D related_pin CLK timing_type setup_rising when RESET_B sdf_cond RESET_B
@@ -72,13 +73,13 @@ constraints {
     RESET_B-recovery {
         pin RESET_B related_pin CLK timing_type recovery_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {CLK 0 D 1 RESET_B 0} phases {} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {RESET_B 0}} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
         }
     }
     RESET_B-removal {
         pin RESET_B related_pin CLK timing_type removal_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {CLK 0 D 1 RESET_B 0} phases {} related {CLK 1} constrained {RESET_B 1} outcome {Q low}}
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {RESET_B 0}} related {CLK 1} constrained {RESET_B 1} outcome {Q low}}
         }
     }
     CLK-pulse {

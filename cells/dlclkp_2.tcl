@@ -67,23 +67,29 @@ leakage {
 # 10 % of 0 V over the window. While CLK is low the stored value equals GATE, so each table has
 # one earlier state. The pulse is CLK low: the latch opens and takes GATE, and at CLK rising
 # GCLK rises or stays low; a GCLK that was high falls with CLK and must stay low.
+# As in dlxtn_1, every setup and hold table starts from two written states and keeps the larger
+# value (W1): CLK pulsed high and back with GATE held, and GATE moved through the open latch.
 constraints {
     GATE-setup {
         pin GATE related_pin CLK timing_type setup_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {CLK 0 GATE 0} phases {} related {CLK 1} constrained {GATE 1} outcome {GCLK rise}}
+            {init {CLK 0 GATE 0} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {GATE 1} outcome {GCLK rise}}
+            {init {CLK 0 GATE 1} phases {{GATE 0}} related {CLK 1} constrained {GATE 1} outcome {GCLK rise}}
         }
         fall_constraint {
-            {init {CLK 0 GATE 1} phases {} related {CLK 1} constrained {GATE 0} outcome {GCLK low}}
+            {init {CLK 0 GATE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {GATE 0} outcome {GCLK low}}
+            {init {CLK 0 GATE 0} phases {{GATE 1}} related {CLK 1} constrained {GATE 0} outcome {GCLK low}}
         }
     }
     GATE-hold {
         pin GATE related_pin CLK timing_type hold_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {CLK 0 GATE 0} phases {} related {CLK 1} constrained {GATE 1} outcome {GCLK low}}
+            {init {CLK 0 GATE 0} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {GATE 1} outcome {GCLK low}}
+            {init {CLK 0 GATE 1} phases {{GATE 0}} related {CLK 1} constrained {GATE 1} outcome {GCLK low}}
         }
         fall_constraint {
-            {init {CLK 0 GATE 1} phases {} related {CLK 1} constrained {GATE 0} outcome {GCLK rise}}
+            {init {CLK 0 GATE 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {GATE 0} outcome {GCLK rise}}
+            {init {CLK 0 GATE 0} phases {{GATE 1}} related {CLK 1} constrained {GATE 0} outcome {GCLK rise}}
         }
     }
     CLK-pulse {

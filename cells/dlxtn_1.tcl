@@ -54,23 +54,30 @@ leakage {
 # probe passes when Q stays within 10 % of its rail. While the latch is open Q equals D, so
 # each hold table has one earlier Q level. The pulse is GATE_N low: the latch opens, Q follows
 # D with a GATE_N to Q delay at most 10 % over its relaxed value and keeps it after closing.
+# The off tristate inverters leave stack nodes floating at a level set by the history, so every
+# setup and hold table starts from two written states and keeps the larger value (W1): the latch
+# closed and reopened with D held, as in a running design, and D moved through the open latch.
 constraints {
     D-setup {
         pin D related_pin GATE_N timing_type setup_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {D 0 GATE_N 0} phases {} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
+            {init {D 0 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
+            {init {D 1 GATE_N 0} phases {{D 0}} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
         }
         fall_constraint {
-            {init {D 1 GATE_N 0} phases {} related {GATE_N 1} constrained {D 0} outcome {Q fall} carrier constrained}
+            {init {D 1 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}} related {GATE_N 1} constrained {D 0} outcome {Q fall} carrier constrained}
+            {init {D 0 GATE_N 0} phases {{D 1}} related {GATE_N 1} constrained {D 0} outcome {Q fall} carrier constrained}
         }
     }
     D-hold {
         pin D related_pin GATE_N timing_type hold_rising when 1 sdf_cond {}
         rise_constraint {
-            {init {D 0 GATE_N 0} phases {} related {GATE_N 1} constrained {D 1} outcome {Q low}}
+            {init {D 0 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}} related {GATE_N 1} constrained {D 1} outcome {Q low}}
+            {init {D 1 GATE_N 0} phases {{D 0}} related {GATE_N 1} constrained {D 1} outcome {Q low}}
         }
         fall_constraint {
-            {init {D 1 GATE_N 0} phases {} related {GATE_N 1} constrained {D 0} outcome {Q high}}
+            {init {D 1 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}} related {GATE_N 1} constrained {D 0} outcome {Q high}}
+            {init {D 0 GATE_N 0} phases {{D 1}} related {GATE_N 1} constrained {D 0} outcome {Q high}}
         }
     }
     GATE_N-pulse {

@@ -238,6 +238,30 @@ test constraint-split-2 {states just past the bound split, in both orders} -body
     list [split_groups 40e-12 45.1e-12] [split_groups 45.1e-12 40e-12]
 } -result {{{D 40e-12} {!D 45.1e-12}} {{D 45.1e-12} {!D 40e-12}}}
 
+# Two starting histories of one table share its state label, so the larger is written at every
+# point however far apart they are, and the report names the case that decided each point
+proc history_tables {first second} {
+    set cases [list [list rise_constraint 0 {state {} label {rise_constraint 0} phases {{GATE_N 1} {GATE_N 0}}}] \
+        [list rise_constraint 1 {state {} label {rise_constraint 1} phases {{D 0}}}]]
+    set store [split_store $first $second]
+    set groups [::yowl::constraint::groups {timing_type setup_rising} $cases $store {0.01 0.5} {0.01 0.5}]
+    set entry [dict create description {timing_type setup_rising} cases $cases store $store index_1 {0.01 0.5} index_2 {0.01 0.5}]
+    list [llength $groups] [dict get [lindex $groups 0] tables rise_constraint] \
+        [::yowl::constraint::decided_line $entry {{}} rise_constraint]
+}
+
+test constraint-history-1 {the larger of two histories is written, in both orders, and the deciding case is counted} -body {
+    join [list [history_tables 40e-12 52e-12] [history_tables 52e-12 40e-12]] \n
+} -result {1 {{40e-12 40e-12} {40e-12 52e-12}} {rise_constraint largest by case: rise_constraint 0 (from GATE_N 1, GATE_N 0) at 3; rise_constraint 1 (from D 0) at 1 of 4 grid points}
+1 {{40e-12 40e-12} {40e-12 52e-12}} {rise_constraint largest by case: rise_constraint 0 (from GATE_N 1, GATE_N 0) at 4; rise_constraint 1 (from D 0) at 0 of 4 grid points}}
+
+test constraint-history-2 {a table of one case has no deciding-case line} -body {
+    set single [list [list rise_constraint 0 {state {} label {rise_constraint 0} phases {{CLK 1} {CLK 0}}}]]
+    set single_store [dict create [::yowl::constraint::key 0.01 0.01] [list [dict create value 1e-12]]]
+    ::yowl::constraint::decided_line [dict create description {timing_type setup_rising} cases $single store $single_store \
+        index_1 {0.01} index_2 {0.01}] {{}} rise_constraint
+} -result {}
+
 test constraint-cases-1 {a description naming no output or moving the wrong pin fails} -body {
     set description {
         cell sky130_fd_sc_hd__dfrtp_4 inputs {CLK D RESET_B} outputs {Q} functions {Q IQ} storage {} arcs {}

@@ -30,8 +30,9 @@ test gating-pass-3 {GCLK held low: a rise just inside and just past 10 % of VDD}
         [::yowl::bisect::passes low {peak 0.181} 0 1.8 0.1]
 } -result {1 0}
 
-# every case of the description as the bisection prepares it
-test gating-cases-1 {setup and hold carry CLK to GCLK where GCLK pulses; the pulse's rise carries CLK rising} -setup {
+# every case of the description as the bisection prepares it; each setup and hold table starts
+# from two histories (W1) that leave the inputs at the same levels for the pair
+test gating-cases-1 {setup and hold carry CLK to GCLK where GCLK pulses, from two histories each; the pulse's rise carries CLK rising} -setup {
     ::yowl::kit::main $cell
     set header [::yowl::kit::load_header]
 } -body {
@@ -39,11 +40,21 @@ test gating-cases-1 {setup and hold carry CLK to GCLK where GCLK pulses; the pul
     foreach name {GATE-setup GATE-hold CLK-pulse} {
         foreach entry [::yowl::constraint::cases $name [dict get $gate constraints $name] $header 1.8 0.1] {
             set case [lindex $entry 2]
-            lappend result [list $name [lindex $entry 0] [dict get $case sign] [dict get $case carrier] [dict get $case outcome]]
+            lappend result [list $name [lindex $entry 0] [dict get $case sign] [dict get $case carrier] [dict get $case outcome] \
+                [dict get $case phases] [::yowl::verify::end_levels [dict get $case init] [dict get $case phases]]]
         }
     }
-    set result
-} -result {{GATE-setup rise_constraint -1 related rise} {GATE-setup fall_constraint -1 related low} {GATE-hold rise_constraint 1 related low} {GATE-hold fall_constraint 1 related rise} {CLK-pulse fall_constraint pulse constrained rise} {CLK-pulse fall_constraint pulse related fall}}
+    join $result \n
+} -result {GATE-setup rise_constraint -1 related rise {{CLK 1} {CLK 0}} {CLK 0 GATE 0}
+GATE-setup rise_constraint -1 related rise {{GATE 0}} {CLK 0 GATE 0}
+GATE-setup fall_constraint -1 related low {{CLK 1} {CLK 0}} {CLK 0 GATE 1}
+GATE-setup fall_constraint -1 related low {{GATE 1}} {CLK 0 GATE 1}
+GATE-hold rise_constraint 1 related low {{CLK 1} {CLK 0}} {CLK 0 GATE 0}
+GATE-hold rise_constraint 1 related low {{GATE 0}} {CLK 0 GATE 0}
+GATE-hold fall_constraint 1 related rise {{CLK 1} {CLK 0}} {CLK 0 GATE 1}
+GATE-hold fall_constraint 1 related rise {{GATE 1}} {CLK 0 GATE 1}
+CLK-pulse fall_constraint pulse constrained rise {{CLK 0} {CLK 1} {GATE 1}} {CLK 1 GATE 1}
+CLK-pulse fall_constraint pulse related fall {{CLK 0} {CLK 1} {GATE 0}} {CLK 1 GATE 0}}
 
 # Reachable states (R7): while CLK is low the latch is open, its value equals GATE and GCLK is low
 

@@ -27,8 +27,9 @@ test latch-pass-2 {a stored value lost just after closing fails, one kept passes
         [::yowl::bisect::passes fall {end 0.19 kept 0.19 delay 260e-12} 250e-12 1.8 0.1]
 } -result {0 0 1 0 0}
 
-# every case of the description as the bisection prepares it, with its sign and carrier
-test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps Q at its rail} -setup {
+# every case of the description as the bisection prepares it, with its sign and carrier; each
+# setup and hold table starts from two histories (W1) that leave the inputs at the same levels
+test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps Q at its rail, from two histories each} -setup {
     ::yowl::kit::main $cell
     set header [::yowl::kit::load_header]
 } -body {
@@ -36,11 +37,21 @@ test latch-cases-1 {setup carries D to Q, the pulse GATE_N to Q, and hold keeps 
     foreach name {D-setup D-hold GATE_N-pulse} {
         foreach entry [::yowl::constraint::cases $name [dict get $latch constraints $name] $header 1.8 0.1] {
             set case [lindex $entry 2]
-            lappend result [list $name [dict get $case sign] [dict get $case carrier] [dict get $case output] [dict get $case outcome]]
+            lappend result [list $name [dict get $case sign] [dict get $case carrier] [dict get $case output] [dict get $case outcome] \
+                [dict get $case phases] [::yowl::verify::end_levels [dict get $case init] [dict get $case phases]]]
         }
     }
-    set result
-} -result {{D-setup -1 constrained Q rise} {D-setup -1 constrained Q fall} {D-hold 1 related Q low} {D-hold 1 related Q high} {GATE_N-pulse pulse related Q rise} {GATE_N-pulse pulse related Q fall}}
+    join $result \n
+} -result {D-setup -1 constrained Q rise {{GATE_N 1} {GATE_N 0}} {D 0 GATE_N 0}
+D-setup -1 constrained Q rise {{D 0}} {D 0 GATE_N 0}
+D-setup -1 constrained Q fall {{GATE_N 1} {GATE_N 0}} {D 1 GATE_N 0}
+D-setup -1 constrained Q fall {{D 1}} {D 1 GATE_N 0}
+D-hold 1 related Q low {{GATE_N 1} {GATE_N 0}} {D 0 GATE_N 0}
+D-hold 1 related Q low {{D 0}} {D 0 GATE_N 0}
+D-hold 1 related Q high {{GATE_N 1} {GATE_N 0}} {D 1 GATE_N 0}
+D-hold 1 related Q high {{D 1}} {D 1 GATE_N 0}
+GATE_N-pulse pulse related Q rise {{GATE_N 0} {GATE_N 1} {D 1}} {D 1 GATE_N 1}
+GATE_N-pulse pulse related Q fall {{GATE_N 0} {GATE_N 1} {D 0}} {D 0 GATE_N 1}}
 
 # The window of a probe ends a settle time after the later of its two edges, so at least that
 # long after GATE_N closes: in a setup probe on its rise, in a pulse probe on its second edge
@@ -110,6 +121,42 @@ test latch-dq-1 {D to Q at 0.1 ns and 10 fF against GATE_N held low by a DC sour
     }
     lappend result [expr {abs([dict get $second rise] - [dict get $second fall]) > 5e-3}]
 } -result {1 1 1}
+
+file delete -force $::yowl::build
+# Starting histories (W1): one D setup rise point bisected afresh on the kit netlist from DC and
+# from both written histories (whole precondition in every probe, halving, 1 ps step, 0.05 ps
+# bracket), and by the characterisation's own decks for the two written cases. The fresh values
+# must be spread by more than 2 ps, and the table must take the case that is largest afresh and
+# lie within 2 ps of it (the characterisation stops at a 1 ps bracket with a 10 ps step).
+test latch-history-1 {a D setup point from DC and from each history differs, and the table holds the larger written one} -setup {
+    ::yowl::kit::main $cell
+} -body {
+    set fresh [::yowl::verify::history_values $cell D-setup rise_constraint 0.5 0.5 110e-12]
+    set order [lmap {label value} [lsort -stride 2 -index 1 -real -decreasing $fresh] {set label}]
+    set values [dict values $fresh]
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+
+    set setup [::yowl::characterise::setup $cell]
+    set header [dict get $setup header]
+    set jobs {}
+    set cases {}
+    set entries {}
+    foreach entry [::yowl::constraint::cases D-setup [dict get $latch constraints D-setup] $header 1.8 0.1] {
+        if {[lindex $entry 0] eq "rise_constraint"} {
+            lappend jobs [::yowl::bisect::job [dict get $setup context] [lindex $entry 2] {{0.5 0.5 wide}} 0.5e-15 test \
+                [dict create header $header]]
+            lappend cases [lindex $entry 2]
+            lappend entries $entry
+        }
+    }
+    set results [lmap result [::yowl::bisect::run $jobs $cases] {lindex $result 0}]
+    set store [dict create [::yowl::constraint::key 0.5 0.5] $results]
+    set written [lindex [dict get [::yowl::constraint::kind_tables {timing_type setup_rising} $entries $store {0.5} {0.5} {{}}] \
+        rise_constraint] 0 0]
+    set from [lindex [::yowl::constraint::largest_case $results {0 1}] 1]
+    set history [join [dict get [lindex $cases $from] phases] ", "]
+    list $order [expr {$spread > 2e-12}] $history [expr {abs($written - [dict get $fresh $history]) <= 2e-12}]
+} -result {{{GATE_N 1, GATE_N 0} DC {D 0}} 1 {GATE_N 1, GATE_N 0} 1}
 
 file delete -force $::yowl::build
 cleanupTests

@@ -42,18 +42,39 @@ proc ::yowl::constraint::groups {description cases store index_1 index_2} {
     return [list [dict create label "" labels $labels tables [kind_tables $description $cases $store $index_1 $index_2 $labels]]]
 }
 
+# The largest value over MEMBERS (case numbers) of one point's RESULTS, and the case that gave
+# it; of equal values the first case is kept
+proc ::yowl::constraint::largest_case {results members} {
+    set largest {}
+    set from {}
+    foreach member $members {
+        set value [dict get [lindex $results $member] value]
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+            set from $member
+        }
+    }
+    return [list $largest $from]
+}
+
+# case numbers of KIND whose state label is in LABELS
+proc ::yowl::constraint::members {cases kind labels} {
+    set members {}
+    set number 0
+    foreach entry $cases {
+        if {[lindex $entry 0] eq $kind && [dict get [lindex $entry 2] state] in $labels} {
+            lappend members $number
+        }
+        incr number
+    }
+    return $members
+}
+
 # rise and fall tables over the grid, each entry the largest over the cases whose label is in LABELS
 proc ::yowl::constraint::kind_tables {description cases store index_1 index_2 labels} {
     set tables {}
     foreach kind {rise_constraint fall_constraint} {
-        set members {}
-        set number 0
-        foreach entry $cases {
-            if {[lindex $entry 0] eq $kind && [dict get [lindex $entry 2] state] in $labels} {
-                lappend members $number
-            }
-            incr number
-        }
+        set members [members $cases $kind $labels]
         if {![llength $members]} {
             continue
         }
@@ -62,14 +83,7 @@ proc ::yowl::constraint::kind_tables {description cases store index_1 index_2 la
             set row {}
             foreach constrained $index_2 {
                 set results [dict get $store [store_key $description $related $constrained]]
-                set largest {}
-                foreach member $members {
-                    set value [dict get [lindex $results $member] value]
-                    if {$largest eq "" || $value > $largest} {
-                        set largest $value
-                    }
-                }
-                lappend row $largest
+                lappend row [lindex [largest_case $results $members] 0]
             }
             lappend values $row
         }
@@ -124,9 +138,43 @@ proc ::yowl::constraint::report_lines {entry} {
             set all [concat {*}$values]
             lappend lines [format "%s%s: %.1f to %.1f ps" $kind [expr {[dict get $group label] eq "" ? "" : " when [dict get $group label]"}] \
                 [expr {1e12 * [tcl::mathfunc::min {*}$all]}] [expr {1e12 * [tcl::mathfunc::max {*}$all]}]]
+            set decided [decided_line $entry [dict get $group labels] $kind]
+            if {$decided ne ""} {
+                lappend lines $decided
+            }
         }
     }
     return $lines
+}
+
+# Which case, that is which starting history, gave the written value at how many grid points of
+# one table; empty where the table has one case
+proc ::yowl::constraint::decided_line {entry labels kind} {
+    set description [dict get $entry description]
+    set cases [dict get $entry cases]
+    set members [members $cases $kind $labels]
+    if {[llength $members] < 2} {
+        return ""
+    }
+    set counts [dict create]
+    foreach member $members {
+        dict set counts $member 0
+    }
+    set points 0
+    foreach related [dict get $entry index_1] {
+        foreach constrained [dict get $entry index_2] {
+            set results [dict get $entry store [store_key $description $related $constrained]]
+            dict incr counts [lindex [largest_case $results $members] 1]
+            incr points
+        }
+    }
+    set parts {}
+    dict for {member count} $counts {
+        set case [lindex $cases $member 2]
+        set history [expr {[llength [dict get $case phases]] ? [join [dict get $case phases] ", "] : "DC"}]
+        lappend parts "[dict get $case label] (from $history) at $count"
+    }
+    return "$kind largest by case: [join $parts {; }] of $points grid points"
 }
 
 # Bisections, probes, transient time points and ngspice process time of COST. A deck served from

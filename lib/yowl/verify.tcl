@@ -7,7 +7,7 @@ namespace eval ::yowl::verify {
 
 proc ::yowl::verify::main {args} {
     if {[llength $args] == 0} {
-        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|compare OLD NEW...|pending FILE"
+        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|histories CELL ...|compare ?--undigested? OLD NEW...|pending FILE"
     }
     set what [lindex $args 0]
     set rest [lrange $args 1 end]
@@ -23,6 +23,7 @@ proc ::yowl::verify::main {args} {
         unseen -
         finer -
         leakage -
+        histories -
         compare {
             if {[info commands ::yowl::verify::$what] eq ""} {
                 ::yowl::util::fail "verify $what is not available:" \
@@ -32,7 +33,7 @@ proc ::yowl::verify::main {args} {
         }
         default {
             ::yowl::util::fail "unknown verify subcommand '$what'," \
-                "expected histogram, unseen, finer, leakage, compare or pending"
+                "expected histogram, unseen, finer, leakage, histories, compare or pending"
         }
     }
 }
