@@ -174,6 +174,13 @@ rising it reads:
 
    {init {CLK 0 D 0 RESET_B 1} phases {{CLK 1} {CLK 0}} related {CLK 1} constrained {D 1} outcome {Q rise}}
 
+Every case writes the state it starts from through the cell's own inputs, never from the DC solution alone, and the
+description check refuses a case whose precondition writes nothing (a ``phases {}``, or phases that move no clock,
+clear, preset or latch enable and no latch data while the latch is open). A flop's stored value is written by a
+clock edge, and dfrtp_4's recovery and removal start from a clear written by RESET_B falling after a clock edge has
+set Q. The floating nodes of a cell settle where its history leaves them, so a DC start is a state of its own
+(dfrtp_4's master node sits at 1.075 V after a clock cycle and at 1.8 V at DC).
+
 The offset is measured between the 50 % points of the two edges. Setup and recovery put the constrained edge that
 far before the related one, hold and removal after it, and a pulse width puts the pulse's second edge that far after
 its first. Larger offsets always pass. The pass rule depends on the outcome:
@@ -202,12 +209,38 @@ setup case therefore names D as the edge that carries the delay (``carrier const
 
 .. code-block:: tcl
 
-   {init {D 0 GATE_N 0} phases {} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
+   {init {D 0 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}} related {GATE_N 1} constrained {D 1} outcome {Q rise} carrier constrained}
 
 A probe passes when Q follows D with a D to Q delay at most 10 % above the relaxed one and Q is still within 10 % of
 its new rail at the end of the window. The window ends 1 ns after the later edge, so at least that long after GATE_N
 closes, and a value that reached Q and was lost when the latch closed fails. Hold keeps the stay rule. While the
-latch is open Q equals D, so each hold table has one case, not one for each earlier Q level as for a flop. The GATE_N
+latch is open Q equals D, so each hold table has one earlier Q level, not two as for a flop.
+
+The off tristate inverters of the latch leave stack nodes floating, and each history leaves them at another level.
+Every setup and hold table of dlxtn_1 and dlclkp_2 therefore has two cases, which end their preconditions at the
+same input levels, and the table keeps the larger value at each point, as a flop's hold does with its two earlier
+Q levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Precondition of dlxtn_1 D setup rise
+     - a_644_413 at the pair start
+   * - the latch closed and reopened with D held, as in a running design
+     - ``{init {D 0 GATE_N 0} phases {{GATE_N 1} {GATE_N 0}}}``
+     - 1.16 V
+   * - D moved through the open latch
+     - ``{init {D 1 GATE_N 0} phases {{D 0}}}``
+     - 2.18 V
+   * - DC, no longer used
+     - ``{init {D 0 GATE_N 0} phases {}}``
+     - 1.80 V
+
+The node levels are those of the check that found the problem (review W1). The characterisation report of each
+such table says which case gave the written value at how many grid points (``rise_constraint largest by case``).
+
+The GATE_N
 pulse is its low pulse (fall_constraint): the first edge opens the latch, GATE_N to Q is the delay held to 10 %, and
 Q must keep its new value after the second edge closes it. The kit writes no rise_constraint for it, and neither do
 we.
@@ -227,7 +260,8 @@ to 2.2 ps at its written points (the RESET_B low pulse of dfrtp_4 when !CLK and 
 doc/accuracy.rst). It moved no setup, hold, recovery or removal value. ngspice's MIN and MAX read time points only,
 so the deck folds the end value into the kept level, and a first crossing inside the last step keeps the end alone.
 The rule accepts an output that never reaches 90 % of its swing before it dips and recovers, if it crosses 50 % only
-once (review G3). While CLK is low the stored value equals GATE, so each table has one case. The CLK pulse is its low pulse
+once (review G3). While CLK is low the stored value equals GATE, so each table has one earlier state, started from
+the two histories of the latch: CLK pulsed high and back with GATE held, and GATE moved while CLK is low. The CLK pulse is its low pulse
 (fall_constraint), in which the latch opens and takes GATE: with GATE high GCLK must rise at CLK's second edge (the
 edge that carries the delay), and with GATE low a GCLK that was high falls with CLK's first edge and must stay low.
 The kit writes no rise_constraint for it: while CLK is high the latch is closed and stores nothing.
@@ -329,7 +363,13 @@ none of them: at the fixed points of tests/cases/finer_points.tcl it bisects eve
 netlist, replaying the whole precondition in every probe, with plain halving and a 1 ps step down to a 0.05 ps
 bracket, starting 5 ps either side of the value in the written Liberty file. Both ends are probed first. A case whose
 ends both pass lies more than 5 ps below the written value, one whose upper end fails lies more than 5 ps above it
-and misses, and the largest case inside the bracket must lie within 5 ps of the written value.
+and misses, and the largest case inside the bracket must lie within 5 ps of the written value. The cases are the
+description's own, so the check replays both histories of a latch or clock gate table in decks of its own.
+
+``bin/yowl verify histories CELL CONSTRAINT KIND RELATED CONSTRAINED`` bisects one point afresh from DC and from
+each history of the table, with the finer check's settings and a bracket 25 ps either side of the written value,
+and prints each beside the written value. It is not part of CI. tests/latch.test runs the same procedure on one
+dlxtn_1 setup point.
 
 Leakage
 -------
@@ -403,10 +443,18 @@ Tables file
 -----------
 
 build/tables/CELL.tcl is one Tcl dict, a section a line, whose keys are Liberty's names. lib/yowl/tables.tcl owns
-it: it reads and writes the file, lib/yowl/tables_check.tcl holds its schema checks, and the writer and the checks
+it: it reads and writes the file, lib/yowl/tables_check.tcl and lib/yowl/tables_power.tcl hold its schema checks, and the writer and the checks
 read it only through that module. A
 file with a section missing, an unknown section, a value that is not a finite number or a table whose rows do not
 match its indices is refused, whoever reads it.
+
+The file ends with a line ``# sha256 HEX``, the SHA-256 of every byte above it, written last. Every reader goes
+through ``::yowl::tables::read``, which refuses a file whose last line is not that line (a file cut at a line
+boundary, or one from before the digest) or whose digest does not match its body (one changed digit). So a damaged
+file is never written as a Liberty file, and ``characterise --arc`` never extends and seals one again. A refused
+``write`` leaves the earlier Liberty file as it was, because the writer renames its output into place only after the
+tables file has been read and checked. ``bin/yowl verify compare --undigested OLD NEW`` reads an OLD build from
+before the digest, and only then.
 
 .. list-table::
    :header-rows: 1

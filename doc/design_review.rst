@@ -763,3 +763,95 @@ warning, built the three arcs and reported GATE as a clock gating check end poin
      - An unconditional group with the slower state of each edge would serve such flows.
      - Not built. It is named in the closing note of the change and not on the pending list, because the
        specification asks for a when on every arc.
+
+Review of the starting state, inputs and waveform checks (W1 to W4)
+-------------------------------------------------------------------
+
+One reviewer read four changes to the plan: the starting state of constraint cases, the handling of cut or garbled
+inputs, the waveform read-back and playback, and the fault form ("Review of the starting state, inputs and waveform
+checks" in the design review of the architecture). W1 and W4 are built. W2 and W3 belong to the waveform writer
+and playback, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The latch and clock-gate cases started from DC (``phases {}``), and so did the recovery and removal of
+       dfrtp_4. The off tristate inverters leave stack nodes floating, and each history leaves them elsewhere
+       (a_644_413 of dlxtn_1 at 1.80 V at DC, 2.18 V after a data edge, 1.16 V after a close and reopen). A
+       held-back check of 32 points found the close-and-reopen start largest for setup at 14 of 16 points, up to
+       6.7 ps above a data-edge start, and the data-edge start largest for hold at all 16, up to 4.9 ps above the
+       written tables.
+     - high
+     - Every case writes its starting state through the cell's inputs, and the description check refuses a case
+       whose precondition writes nothing. Every setup and hold table of dlxtn_1 and dlclkp_2 has two cases, the
+       latch closed and reopened with the data held and the data moved through the open latch, and keeps the
+       larger value. Recovery and removal start from a clear written by RESET_B falling. The finer check replays
+       each case's own precondition.
+     - ``cells-write-1`` to ``cells-write-3`` in tests/cells.test (a case with ``phases {}`` refused, one with a clock edge or an
+       enable edge accepted); ``constraint-history-1`` in tests/constraint.test (the larger of two histories in
+       both orders, and the count of the case that decided each point); ``latch-history-1`` in tests/latch.test
+       (one dlxtn_1 setup point from DC and from each history on the kit netlist, and the characterisation's own
+       value); ``gate-finer`` of CI; the rebuilt tables, their moves and the held-back points in doc/accuracy.rst.
+   * - W2
+     - With the receiver's 2.30 fF in the load, 6 to 9 of 36 unseen points per arc could not be played back.
+     - medium
+     - The reference cell drives exactly the point's capacitor, and a unity controlled source copies its output to
+       the receiver, whose stage is judged by itself.
+     - Not built. Pending ``yowl-ecsm:playback``.
+   * - W3
+     - The writer refuses swapped or reversed waveforms before any check reads a library, a build that stops is no
+       catch, and a ``says`` text naming the arc is printed by a passing run too.
+     - medium
+     - Command-form faults that write, merge and run the check that fires first, with a ``says`` prefix printed
+       only on a miss.
+     - Not built. Pending ``yowl-faults:waveforms_swapped`` and ``yowl-faults:voltages_reversed``.
+   * - W4
+     - The digest of a tables file was checked in ``write`` only, and before this change nowhere: a file cut after
+       line 11 of dlxtn_1 was written as a Liberty file with rc 0 and no internal_power, and one changed digit
+       gave a wrong value (a cell_rise of 0.234 ns written as 0.734 ns).
+     - high
+     - The tables file ends with the SHA-256 of its body, and ``::yowl::tables::read``, which every reader uses,
+       refuses a file without it or with one that does not match. ``characterise --arc`` reads its file before any
+       run. ``verify compare`` reads an older build only with ``--undigested``.
+     - ``tables-seal-*`` in tests/tables.test (every cut at a line boundary, every digit changed, the digest line
+       removed or damaged); ``liberty-write-7`` in tests/liberty.test (each refused by ``write``, with the earlier
+       Liberty file byte-identical); a cut file refused by ``characterise --arc`` before any run; the
+       ``compare-undigested-*`` tests in tests/compare.test.
+
+The same change repaired the handling of other damaged inputs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - An extra key in ``leakage`` was ignored, a level ``0.5`` was taken as 1, a level ``l`` printed a Tcl trace,
+       and a measure direction ``rsie`` ran the pilot first.
+     - Every level of a description is checked key by key, every level is 0, 1 or ``@NAME`` where that name is
+       resolved, every expression names only the cell's pins, and every error names the file, the section and the
+       key.
+     - tests/cells.test, ``cells-command-1`` among them (bin/yowl on a damaged description prints one line and no
+       trace).
+   * - A cost file cut to ``rows 42 seco`` printed a Tcl trace, and an empty one stopped the cell without naming
+       the deck.
+     - A cost file that does not read whole makes its entry run again, as a cut results file does.
+     - ``spice-cost-1`` to ``spice-cost-4`` in tests/spice.test.
+   * - A killed ngspice was reported as a missing measurement, and "No such file" in a log passed.
+     - A run is judged by its exit status and signal before its log, and "No such file" is an error line.
+     - ``spice-kill-1``, ``spice-run-2`` and ``spice-log-8``.
+   * - Six identical leakage decks of one batch shared one run folder, and each start deleted the folder the
+       others used.
+     - Identical decks of a batch run once, in one folder, and every job gets the values.
+     - ``spice-batch-1`` to ``spice-batch-4``.
+   * - A wrapper printing ngspice-44 ran with rc 0.
+     - ``::yowl::spice::version`` refuses any version but 45, before a batch starts a process.
+     - ``spice-version-1`` to ``spice-version-3``.

@@ -32,7 +32,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Tool | Notes |
 |---|---|
-| ngspice 45 | from the machine image, because Debian serves ngspice 44 only |
+| ngspice 45 | from the machine image, because Debian serves ngspice 44 only; bin/yowl refuses any other version |
 | OpenSTA (`sta`) | from the machine image |
 | Yosys | from the machine image |
 | `signoff` | the project's sign-off command, from the machine image |
