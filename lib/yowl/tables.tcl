@@ -46,7 +46,7 @@ proc ::yowl::tables::read {path {digest required}} {
     if {$digest ni {required optional}} {
         fail "tables digest must be required or optional, not '$digest'"
     }
-    lassign [unseal $path [read_bytes $path]] body sealed
+    lassign [unseal $path [read_file $path rb]] body sealed
     if {!$sealed && $digest eq "required"} {
         fail "$path: the last line is not the sha256 line, so the file is cut or older than the digest"
     }
@@ -76,7 +76,7 @@ proc ::yowl::tables::write {path tables generator} {
     dict for {section value} $tables {
         append text [list $section $value] \n
     }
-    write_bytes $path [encoding convertto utf-8 [seal $text]]
+    write_file $path [encoding convertto utf-8 [seal $text]] wb
 }
 
 # Digest line
@@ -105,28 +105,6 @@ proc ::yowl::tables::unseal {path bytes} {
         fail "$path: the sha256 line does not match the body, so the file changed after it was written"
     }
     return [list $body 1]
-}
-
-# Read as bytes, so the digest covers the file exactly as it lies on disk.
-proc ::yowl::tables::read_bytes {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path rb]
-    set bytes [::read $channel]
-    close $channel
-    return $bytes
-}
-
-# as util::write_file, through a temporary file, but in binary so the system encoding cannot
-# change a byte under the digest
-proc ::yowl::tables::write_bytes {path bytes} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    set channel [open $temporary wb]
-    puts -nonewline $channel $bytes
-    close $channel
-    file rename -force $temporary $path
 }
 
 # every timing group of the cell, arc by arc

@@ -5,11 +5,12 @@ proc ::yowl::util::fail {args} {
     return -level 1 -code error -errorcode {YOWL} [join $args]
 }
 
-proc ::yowl::util::read_file {path} {
+# MODE r reads text, rb the bytes exactly as they lie on disk
+proc ::yowl::util::read_file {path {mode r}} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
-    set channel [open $path r]
+    set channel [open $path $mode]
     set text [read $channel]
     close $channel
     return $text
@@ -30,10 +31,11 @@ proc ::yowl::util::read_dict {path} {
     return $body
 }
 
-proc ::yowl::util::write_file {path text} {
+# through a temporary file, so a reader never sees a part; MODE wb writes bytes unchanged
+proc ::yowl::util::write_file {path text {mode w}} {
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
-    set channel [open $temporary w]
+    set channel [open $temporary $mode]
     puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $path
