@@ -1,7 +1,8 @@
 Accuracy and cost of the CI sample
 ==================================
 
-Each section names the run its figures come from. Sign-off, the kit histogram, the unseen points and the clock gate
+Each section names the run its figures come from. The starting states of the constraint tables, and the latest
+cold CI run (32b824b), have a section of their own below. Sign-off, the kit histogram, the unseen points and the clock gate
 come from the cold CI run of commit 6a085a4: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with
 shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/. A review of the change ran ngspice with two
 workers in a copy of its own during that run, so the machine was not idle. The CI sample is the flops
@@ -276,6 +277,152 @@ power of when "GATE" in one group.
 The cell took 257 s of wall time in the CI run, with 94 ngspice processes and 779.7 s of process time, of which
 42.0 % went to loading the models. The whole CI job grew from 24.4 to 30.7 minutes and from 95.4 to 114.7 CPU
 minutes with the clock gate and the stricter rule, within the 60 minutes CI may take.
+
+Starting states of the constraint tables
+----------------------------------------
+
+Every constraint case now writes the state it starts from through the cell's inputs (doc/design.rst,
+Constraints). Two builds were compared. The old one is a cold ``make ci-lib`` of a1446d8 in a worktree of its own
+on this 8-core machine (26.8 minutes of wall time, 111.1 CPU minutes of user time). The new one is ``make ci-lib``
+of 5eb168f with the old build's cache, so only the decks that changed ran (8.9 minutes). ``bin/yowl verify compare
+--undigested`` looked each table of one build up at every index point of the other. The table below gives the
+largest move, new minus old, where the two grids share a point and at the points of the new grid alone, and the
+case that gave the written value at how many of its grid points (the ``largest by case`` line of its report).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Shared points
+     - New points
+     - Decided by
+   * - dfrtp_4 RESET_B recovery
+     - +0.915 ps at 0.307/0.071 ns
+     - none
+     - one case, a clear written by RESET_B falling after a clock edge
+   * - dfrtp_4 RESET_B removal
+     - +14.824 ps at 1.5/1.5 ns
+     - none
+     - the same single case
+   * - dlxtn_1 D setup rise
+     - +1.956 ps at 1.5/0.188 ns
+     - +2.703 ps at 0.016/0.188 ns
+     - closed and reopened, 117 of 117
+   * - dlxtn_1 D setup fall
+     - +0.724 ps at 0.071/1.140 ns
+     - -1.476 ps at 0.043/0.01 ns
+     - closed and reopened, 117 of 117
+   * - dlxtn_1 D hold rise
+     - +5.146 ps at 0.866/1.140 ns
+     - +3.154 ps at 0.188/0.115 ns
+     - data edge, 121 of 121
+   * - dlxtn_1 D hold fall
+     - +4.015 ps at 1.140/1.140 ns
+     - +1.291 ps at 1.5/0.115 ns
+     - data edge, 121 of 121
+   * - dlclkp_2 GATE setup rise
+     - +1.797 ps at 0.01/0.071 ns
+     - +1.900 ps at 0.01/0.027 ns
+     - closed and reopened at 88, data edge at 44 of 132
+   * - dlclkp_2 GATE setup fall
+     - +2.536 ps at 1.140/0.01 ns
+     - +3.328 ps at 1.5/0.027 ns
+     - closed and reopened, 132 of 132
+   * - dlclkp_2 GATE hold rise
+     - +3.732 ps at 1.5/0.027 ns
+     - +1.944 ps at 0.866/0.115 ns
+     - data edge, 110 of 110
+   * - dlclkp_2 GATE hold fall
+     - +5.054 ps at 0.866/0.866 ns
+     - +4.074 ps at 0.5/0.115 ns
+     - data edge, 110 of 110
+
+Slews are given as related/constrained. Every other table (all of edfxtp_1, the D setup, D hold and pulse tables
+of dfrtp_4 and the pulse tables of the latch and the clock gate) kept its grid and moved by 0.000 ps at every
+point, because its decks did not change. The latch and the clock gate follow the held-back check that found the
+problem: the close-and-reopen start decides setup, the data-edge start decides hold, and the old holds were
+optimistic by up to 5.1 ps. Removal rose by 7.3 ps at the fastest corner (171.39 to 178.71 ps) and by 14.8 ps at
+the slowest (673.89 to 688.71 ps), where the slow edges turn a small shift of the floating master node into time.
+
+``bin/yowl verify histories`` bisected the two held-back points of dlclkp_2 afresh on the kit netlist from DC and
+from each history, against the tables of 5eb168f (replayed precondition, halving, 1 ps step, 0.05 ps bracket):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Written before
+     - Written now
+     - From DC
+     - Closed and reopened
+     - Data edge
+   * - GATE setup fall at 1.427/1.428 ns
+     - 392.014 ps
+     - 393.546 ps
+     - 391.056 ps
+     - 392.862 ps
+     - 386.173 ps
+   * - GATE hold fall at 1.205/1.39 ns
+     - -372.964 ps
+     - -368.014 ps
+     - -372.897 ps
+     - -374.068 ps
+     - -367.916 ps
+
+Each table now holds its larger history within 0.7 ps, where the old hold lay 5.05 ps below it. The "written
+before" figures are lookups in the Liberty file of the old build. tests/latch.test (``latch-history-1``) repeats
+the comparison at dlxtn_1 D setup rise at 0.5/0.5 ns: 110.57 ps from DC, 111.81 ps closed and reopened and 106.17 ps
+after a data edge, against 113.11 ps from the characterisation's own decks for the case that decides.
+
+The two histories double the setup and hold bisections of the latch and the clock gate. Their constraint decks
+took 4.24 million transient time points for dlxtn_1 (1.90 million before) and 3.94 million for dlclkp_2 (1.69 million
+before), with 1024.5 s and 1029.8 s of ngspice process time (499.3 s and 623.1 s before), as each cell's cost line
+in its tables file reports.
+
+The cold CI run of commit 32b824b (``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with shared/
+beside it, 2026-12-23, 8 cores, with the two held-back ``verify histories`` runs and a removal probe on the
+machine during its first minutes) was green: 582 unit tests with the two listed misses, SIGNOFF PASS (124 arcs
+items, reference 16.2 % over 1812 entries, both faults caught in 69 s), the kit, unseen-point, finer and leakage
+gates, 17 pending rows and the 5 gate tests. It took 44.6 minutes of wall time and 176.0 CPU minutes
+(10170.6 s user, 392.1 s system), against 40.7 minutes and 148.9 CPU minutes for the run of a1446d8, within the
+60 minutes CI may take. Its four Liberty files are byte-identical to those of the local build of 5eb168f above.
+``bin/yowl verify finer`` replayed both histories at each latch and clock-gate point and kept the larger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Written
+     - Finer, larger of two histories
+     - Difference
+   * - dlxtn_1 D setup rise at 0.5/0.5 ns
+     - 112.904 ps
+     - 111.810 ps
+     - -1.094 ps
+   * - dlxtn_1 D hold fall at 0.5/0.01 ns
+     - -68.777 ps
+     - -69.520 ps
+     - -0.742 ps
+   * - dlxtn_1 D setup fall at 0.136/0.721 ns
+     - 256.669 ps
+     - 256.044 ps
+     - -0.625 ps
+   * - dlclkp_2 GATE setup rise at 0.5/0.5 ns
+     - 145.569 ps
+     - 144.632 ps
+     - -0.937 ps
+   * - dlclkp_2 GATE hold fall at 0.5/0.01 ns
+     - -25.919 ps
+     - -26.661 ps
+     - -0.742 ps
+   * - dlclkp_2 GATE setup fall at 0.136/0.721 ns
+     - 286.131 ps
+     - 285.232 ps
+     - -0.899 ps
+
+dfrtp_4 recovery and removal at 0.5/0.5 ns came within 0.000 and -0.469 ps, and every point of the check within
+1.094 ps. Its report lines now name how many cases each point replayed (``largest of 2 cases``), a change made
+after this run and tried with a local ``verify finer`` on the same tables.
 
 Cost of the cold build
 ----------------------

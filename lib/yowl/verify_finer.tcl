@@ -148,8 +148,10 @@ proc ::yowl::verify::finer {args} {
             if {$verdict eq "MISS"} {
                 incr misses
             }
-            lappend lines [format "%s: written %.3f ps, finer %.3f ps, difference %+.3f ps %s" $label \
-                [expr {1e12 * $written}] [expr {1e12 * $finer}] [expr {1e12 * $difference}] $verdict]
+            set count [llength [dict get $per_check $index]]
+            set replayed [expr {$count == 1 ? "one case" : "largest of $count cases"}]
+            lappend lines [format "%s: written %.3f ps, finer %.3f ps (%s), difference %+.3f ps %s" $label \
+                [expr {1e12 * $written}] [expr {1e12 * $finer}] $replayed [expr {1e12 * $difference}] $verdict]
         }
         incr index
     }
