@@ -38,6 +38,15 @@ proc ::yowl::verify::main {args} {
     }
 }
 
+# The models and the kit's own netlist of every fresh run, as {models netlist}; the checks never
+# read the build copy of a netlist
+proc ::yowl::verify::kit_netlist {} {
+    set paths [::yowl::kit::paths]
+    set models [dict create file [dict get $paths models] section [dict get $paths section] \
+        digest [::yowl::kit::load_models]]
+    return [list $models ".include \"[dict get $paths spice]\""]
+}
+
 # The largest difference by size and where it is, from {label difference} pairs. WHAT names
 # the differences in the message when there are none.
 proc ::yowl::verify::worst {differences what} {

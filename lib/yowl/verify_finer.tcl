@@ -44,6 +44,16 @@ proc ::yowl::verify::written_value {written kind related constrained label} {
     return [dict get $lookup value]
 }
 
+# Bisection settings of a finer run within LIMITS ({lo hi}, seconds): every probe replays the
+# precondition and the bracket is halved, so the check shares neither the snapshot nor the
+# secant search of the characterisation
+proc ::yowl::verify::finer_options {header limits} {
+    variable finer_step
+    variable finer_tolerance
+    return [dict create header $header step $finer_step tolerance $finer_tolerance \
+        limits [list 0 $limits] open_ends 1 precondition replay search halving]
+}
+
 # a finer value within the bound of the written one, either side (seconds)
 proc ::yowl::verify::finer_within {difference} {
     variable finer_bound
@@ -55,18 +65,13 @@ proc ::yowl::verify::finer_within {difference} {
 
 proc ::yowl::verify::finer {args} {
     variable finer_bound
-    variable finer_step
-    variable finer_tolerance
     if {![llength $args]} {
         ::yowl::util::fail "usage: yowl verify finer CELL..."
     }
     set samples [::yowl::util::read_dict [file join $::yowl::root tests cases finer_points.tcl]]
     set header [::yowl::kit::load_header]
     set vdd [dict get $header nom_voltage]
-    set paths [::yowl::kit::paths]
-    set models [dict create file [dict get $paths models] section [dict get $paths section] \
-        digest [::yowl::kit::load_models]]
-    set netlist ".include \"[dict get $paths spice]\""
+    lassign [kit_netlist] models netlist
 
     set jobs {}
     set owners {}
@@ -98,11 +103,7 @@ proc ::yowl::verify::finer {args} {
             }
             set value [expr {[written_value $written $kind $related $constrained $label] * 1e-9}]
 
-            set limits [list [expr {$value - $finer_bound}] [expr {$value + $finer_bound}]]
-            # every probe replays the precondition and the bracket is halved, so the check shares
-            # neither the snapshot nor the secant search of the characterisation
-            set options [dict create header $header step $finer_step tolerance $finer_tolerance \
-                limits [list 0 $limits] open_ends 1 precondition replay search halving]
+            set options [finer_options $header [list [expr {$value - $finer_bound}] [expr {$value + $finer_bound}]]]
             set number 0
             foreach entry [::yowl::constraint::cases $name [dict get $description constraints $name] $header $vdd $degrade] {
                 lassign $entry case_kind index case

@@ -37,28 +37,22 @@ proc ::yowl::verify::history_cases {constraint kind} {
 # every probe, halving, 1 ps step, 0.05 ps bracket) within CENTRE plus or minus SPAN, all in
 # seconds. Returns {label value} per history; a boundary outside the bracket fails.
 proc ::yowl::verify::history_values {cell name kind related constrained centre {span ""}} {
-    variable finer_step
-    variable finer_tolerance
     variable history_span
     if {$span eq ""} {
         set span $history_span
     }
     set header [::yowl::kit::load_header]
     set vdd [dict get $header nom_voltage]
-    set paths [::yowl::kit::paths]
-    set models [dict create file [dict get $paths models] section [dict get $paths section] \
-        digest [::yowl::kit::load_models]]
+    lassign [kit_netlist] models netlist
     set facts [::yowl::kit::load_cell $cell]
     set description [::yowl::cells::load $cell]
     if {![dict exists $description constraints $name]} {
         ::yowl::util::fail "$cell has no constraint $name"
     }
     set constraint [dict get $description constraints $name]
-    set context [::yowl::deck::context $cell $header $models ".include \"[dict get $paths spice]\"" [dict get $facts pins]]
+    set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
     set degrade [expr {[dict get $facts violation_delay_degrade_pct] / 100.0}]
-    set options [dict create header $header step $finer_step tolerance $finer_tolerance \
-        limits [list 0 [list [expr {$centre - $span}] [expr {$centre + $span}]]] open_ends 1 \
-        precondition replay search halving]
+    set options [finer_options $header [list [expr {$centre - $span}] [expr {$centre + $span}]]]
 
     set labels {}
     set jobs {}

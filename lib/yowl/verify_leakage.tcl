@@ -160,10 +160,7 @@ proc ::yowl::verify::leakage {args} {
     set header [::yowl::kit::load_header]
     set vdd [dict get $header nom_voltage]
     set scale [::yowl::leakage::unit_scale [dict get $header leakage_power_unit]]
-    set paths [::yowl::kit::paths]
-    set models [dict create file [dict get $paths models] section [dict get $paths section] \
-        digest [::yowl::kit::load_models]]
-    set netlist ".include \"[dict get $paths spice]\""
+    lassign [kit_netlist] models netlist
 
     set lines {}
     set jobs {}

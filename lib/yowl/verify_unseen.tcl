@@ -101,10 +101,7 @@ proc ::yowl::verify::unseen {args} {
         }
     }
     set header [::yowl::kit::load_header]
-    set paths [::yowl::kit::paths]
-    set models [dict create file [dict get $paths models] section [dict get $paths section] \
-        digest [::yowl::kit::load_models]]
-    set netlist ".include \"[dict get $paths spice]\""
+    lassign [kit_netlist] models netlist
 
     set lines {}
     set misses 0
