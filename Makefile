@@ -7,7 +7,7 @@ LIBNAME := yowl_tt_025C_1v80
 PREFIX  := sky130_fd_sc_hd__
 
 CI_CELLS := $(PREFIX)dfrtp_4 $(PREFIX)edfxtp_1 $(PREFIX)dlxtn_1 $(PREFIX)dlclkp_2
-CELLS    := $(CI_CELLS)
+CELLS    := $(CI_CELLS) $(PREFIX)sdfxtp_1 $(PREFIX)dfxbp_1
 
 KIT_STAMP  := build/kit/stamp
 KIT_CELLS  := build/kit/cells

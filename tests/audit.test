@@ -8,7 +8,7 @@ package require yowl
 # a setup point p0 at 10 ps on both pins, with ARGS replacing its fields
 proc audit_point {args} {
     set point {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 2.5e-9 open_ends 0 tolerance 1e-12 max_probes 24
-        floor 0 sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9 relaxed_from p0 related_slew 0.01 constrained_slew 0.01}
+        floor 0 sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9 relaxed_from p0 related_slew 0.01 constrained_slew 0.01 step 10e-12}
     return [dict merge $point $args]
 }
 

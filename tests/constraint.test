@@ -99,7 +99,7 @@ proc probe_values {rows {relaxed 200e-12}} {
 
 proc audit_point {} {
     return {name p0 limit_lo -1.5e-9 limit_hi 1.5e-9 relaxed_offset 2.5e-9 open_ends 0 tolerance 1e-12 max_probes 24 floor 0
-        sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9 relaxed_from p0 related_slew 0.01 constrained_slew 0.01}
+        sign -1 rr 16.7e-12 rc 16.7e-12 pair_start 2e-9 relaxed_from p0 related_slew 0.01 constrained_slew 0.01 step 10e-12}
 }
 
 proc audit_case {} {
@@ -460,7 +460,7 @@ test bisect-audit-10 {an open end is believed only where its end probes show it}
 # Probe windows
 
 test bisect-window-1 {the earlier edge of a setup, hold or pulse probe starts at pair_start; the stop follows the later} -body {
-    set layout {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1}
+    set layout {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1 step 10e-12}
     set setup_early [::yowl::bisect::window $layout 100e-12]
     set setup_late [::yowl::bisect::window $layout -100e-12]
     set hold_late [::yowl::bisect::window [dict replace $layout sign 1] 100e-12]
@@ -469,7 +469,7 @@ test bisect-window-1 {the earlier edge of a setup, hold or pulse probe starts at
             $hold_late tref $hold_late tprobe $hold_late stop $pulse tprobe $pulse stop] {
         format %.1f [expr {1e12 * [dict get $window $key]}]
     }
-} -result {2130.0 2030.0 3140.0 2010.0 3140.0 2010.0 2110.0 3140.0 2310.0 3340.0}
+} -result {2130.0 2030.0 3143.3 2010.0 3143.3 2010.0 2110.0 3143.3 2310.0 3343.3}
 
 test bisect-audit-13 {a probe whose printed stop is not the one its offset gives fails} -body {
     set values [probe_values [good_rows -0.6e-12 0.3e-12]]

@@ -56,7 +56,7 @@ GATE_N-pulse pulse related Q fall {{GATE_N 0} {GATE_N 1} {D 0}} {D 0 GATE_N 1}}
 # The window of a probe ends a settle time after the later of its two edges, so at least that
 # long after GATE_N closes: in a setup probe on its rise, in a pulse probe on its second edge
 test latch-window-1 {the window ends at least a settle time after GATE_N closes, in setup and pulse probes} -body {
-    set setup {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1}
+    set setup {rr 20e-12 rc 60e-12 pair_start 2e-9 sign -1 step 10e-12}
     set pulse [dict replace $setup sign pulse]
     set closed {}
     foreach {layout offset edge half} [list $setup 100e-12 tref rr $setup -30e-12 tref rr $pulse 300e-12 tprobe rc] {
@@ -65,7 +65,7 @@ test latch-window-1 {the window ends at least a settle time after GATE_N closes,
         lappend closed [format %.1f [expr {1e12 * ([dict get $window stop] - $close)}]]
     }
     set closed
-} -result {1000.0 1050.0 1000.0}
+} -result {1003.3 1053.3 1003.3}
 
 # Reachable states (R7): while GATE_N is low the latch is open and Q equals D
 

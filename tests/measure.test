@@ -140,17 +140,26 @@ test measure-stop-2 {a breakpoint after the stop fails} -body {
 } -returnCodes error -result {D has a breakpoint at 16.5e-9, after the stop at 16e-9}
 
 # The other transients end a fixed time after their last input edge, which must stay a whole
-# number of their maximum steps for the same reason: bisection probes (10 ps, and 1 ps in the
-# finer check), leakage writes, input power and pin capacitance
+# number of their maximum steps for the same reason: leakage writes, input power and pin capacitance
 test measure-stop-3 {every other transient ends a whole number of steps after its last edge} -body {
-    set gaps [list $::yowl::bisect::settle $::yowl::bisect::step $::yowl::bisect::settle $::yowl::verify::finer_step \
-        [expr {$::yowl::bisect::side_settle + $::yowl::leakage::settle}] $::yowl::leakage::step \
+    set gaps [list [expr {$::yowl::bisect::side_settle + $::yowl::leakage::settle}] $::yowl::leakage::step \
         $::yowl::power::settle $::yowl::power::step $::yowl::pincap::tail $::yowl::pincap::step]
     lmap {gap step} $gaps {
         set count [expr {$gap / $step}]
         expr {abs($count - round($count)) < 1e-6}
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1}
+
+# A bisection probe's output can still move after its later edge, so ngspice's halved steps may
+# land on whole steps and the stop sits a third of a step off them: 10 ps probes, 1 ps in the finer check
+test measure-stop-4 {a probe stops settle and a third of a step after its later edge} -body {
+    lmap step [list $::yowl::bisect::step $::yowl::verify::finer_step] {
+        set layout [dict create rr 20e-12 rc 60e-12 pair_start 2e-9 sign 1 step $step]
+        set window [::yowl::bisect::window $layout 100e-12]
+        set gap [expr {[dict get $window stop] - [dict get $window tprobe] - 30e-12 - $::yowl::bisect::settle}]
+        format %.3f [expr {$gap / $step}]
+    }
+} -result {0.333 0.333}
 
 # split or slowest for free side states: CLK moves the delay by the given values, D never does
 proc split_case {clk_low clk_high} {
@@ -220,6 +229,43 @@ test measure-split-9 {a waveform crossing just past the bound splits} -body {
     set store [dict create 0.5,0.001 [list [dict create rise $one] [dict create rise $other]]]
     lmap group [::yowl::side::groups $states $store] {dict get $group label}
 } -result {!CLK CLK}
+
+# The mode split rule on sdfxtp_1's own CLK to Q: SCE is its free input, so the two modes become
+# one group under when 1 holding the slower, or one group each under when !SCE and when SCE
+proc mode_case {functional scan} {
+    set arc [dict get [::yowl::cells::load sky130_fd_sc_hd__sdfxtp_1] arcs CLK-Q]
+    set states [::yowl::side::states $arc]
+    set records [list [dict create rise [edge $functional]] [dict create rise [edge $scan]]]
+    set store [dict create 0.01,0.001 $records]
+    set result [dict create slews 0.01 loads 0.001 store $store states $states \
+        groups [::yowl::side::groups $states $store]]
+    lmap group [::yowl::side::timing_groups $arc $result] {
+        list [dict get $group when] [dict get $group sdf_cond] [dict get $group tables cell_rise]
+    }
+}
+
+test measure-mode-1 {sdfxtp_1 CLK to Q: SCE set before the first clock edge, D and SCD moved together} -body {
+    set arc [dict get [::yowl::cells::load sky130_fd_sc_hd__sdfxtp_1] arcs CLK-Q]
+    lmap state [::yowl::side::states $arc] {
+        list [dict get $state label] [lrange [dict get $state sequence phases] 0 3]
+    }
+} -result {{!SCE {{SCE 0} {CLK 1} {CLK 0} {D 1 SCD 1}}} {SCE {{SCE 1} {CLK 1} {CLK 0} {D 1 SCD 1}}}}
+
+test measure-mode-2 {scan mode slower by just past 5 %: one group per mode} -body {
+    mode_case 0.400 0.4202
+} -result {{!SCE !SCE 0.400} {SCE SCE 0.4202}}
+
+test measure-mode-3 {functional mode slower by just past 5 %: one group per mode} -body {
+    mode_case 0.4202 0.400
+} -result {{!SCE !SCE 0.4202} {SCE SCE 0.400}}
+
+test measure-mode-4 {scan mode slower within 5 %: one group under when 1 holding it} -body {
+    mode_case 0.400 0.4198
+} -result {{1 1'b1 0.4198}}
+
+test measure-mode-5 {functional mode slower within 5 %: one group under when 1 holding it} -body {
+    mode_case 0.4198 0.400
+} -result {{1 1'b1 0.4198}}
 
 # side states named in the phases
 test measure-states-1 {@D and @DE are substituted as whole names} -body {

@@ -203,7 +203,11 @@ proc ::yowl::bisect::layout {case related_slew constrained_slew header quiet mod
 
 # Edge times of one probe at OFFSET: the earlier edge of the pair starts at pair_start, the
 # reference edge is centred on tref and the probed one on tprobe, and the transient stops
-# settle after the later edge ends. The deck works out the same in ngspice (window_lines).
+# settle and a third of a step after the later edge ends. The deck works out the same in
+# ngspice (window_lines). Where the output still moves after the edge, ngspice halves its steps
+# and its time points come back onto the edge's grid of whole and half steps. A stop on that
+# grid was then reached a sliver short, and a dfxbp_1 hold probe aborted with "Timestep too
+# small" at the stop itself; a third of a step lies off every such point.
 proc ::yowl::bisect::window {layout offset} {
     variable settle
     set rr [dict get $layout rr]
@@ -217,7 +221,7 @@ proc ::yowl::bisect::window {layout offset} {
         set tref [expr {$pair_start + max($rr / 2, -$sign * $offset + $rc / 2)}]
         set tprobe [expr {$tref + $sign * $offset}]
     }
-    set stop [expr {max($tref + $rr / 2, $tprobe + $rc / 2) + $settle}]
+    set stop [expr {max($tref + $rr / 2, $tprobe + $rc / 2) + $settle + [dict get $layout step] / 3.0}]
     return [dict create tref $tref tprobe $tprobe stop $stop]
 }
 

@@ -145,8 +145,9 @@ proc ::yowl::bisect::window_lines {point} {
             "let tref = $pair_start + (reach + rr / 2 + abs(reach - rr / 2)) / 2" \
             "let tprobe = tref ${sign} off"]
     }
-    lappend lines "let tstop = (tref + rr / 2 + tprobe + rc / 2 + abs(tref + rr / 2 - tprobe - rc / 2)) / 2 + $settle" \
-        "let tlast = tstop - [::yowl::deck::spice_value [dict get $point step]]"
+    set step [::yowl::deck::spice_value [dict get $point step]]
+    lappend lines "let tstop = (tref + rr / 2 + tprobe + rc / 2 + abs(tref + rr / 2 - tprobe - rc / 2)) / 2 + $settle + $step / 3" \
+        "let tlast = tstop - $step"
     return $lines
 }
 
