@@ -13,6 +13,7 @@ KIT_STAMP  := build/kit/stamp
 KIT_CELLS  := build/kit/cells
 CI_LIB     := build/lib/ci/$(LIBNAME).lib
 FULL_LIB   := build/lib/full/$(LIBNAME).lib
+FULL_REFERENCE := build/signoff/yowl-full/models/reference.tt.csv
 TEMPLATES  := $(wildcard templates/*.sp)
 
 # The code each stage runs, so that editing one stage reruns only what follows it. A file that
@@ -93,8 +94,14 @@ verify-ci: ci-lib
 	$(YOWL) verify finer $(CI_CELLS)
 	$(YOWL) verify leakage $(CI_CELLS)
 
+# the whole library: signoff, then our own gates and the tests of the cells CI leaves out
 signoff: lib
 	$(SIGNOFF) run signoff/yowl-full.toml
+	$(YOWL) verify histogram $(FULL_REFERENCE)
+	$(YOWL) verify unseen $(CELLS)
+	$(YOWL) verify finer $(CELLS)
+	$(YOWL) verify leakage $(CELLS)
+	$(TCLSH) tests/all.tcl full
 
 unit:
 	$(TCLSH) tests/all.tcl unit

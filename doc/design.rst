@@ -80,6 +80,23 @@ CLK to GCLK rise (combinational_rise, when ``GATE``) and CLK to GCLK fall (combi
 phases raise CLK, move GATE to ``@GATE`` and then lower CLK. A Liberty timing group whose type names one edge holds
 the tables of that edge only, and the tables check refuses any other.
 
+The scan flop sdfxtp_1 stores D while SCE is low and SCD while it is high. Its CLK to Q arc has SCE free, set before
+the first clock edge, and its phases move D and SCD together, so every clock edge stores the new value in either
+mode. The pin the mode leaves out reaches the mux output only through two off transistors. Each data pin's setup
+and hold hold SCE in the mode where that pin is stored (when ``!SCE`` for D, ``SCE`` for SCD), with the other data
+pin at the level a wrong selection would store, so a case fails where the mux takes the wrong pin. SCE matters only
+while D and SCD differ, so its cases run the two unlike pairs as states of their own (``D&!SCD`` and ``!D&SCD``).
+Its setup must store the pin that the new SCE selects, and its hold must keep the one selected before, from a Q
+that stays and from a Q that changes. The clock pulse width is taken in both modes. In the build of
+doc/signoff_full.rst the two states of each SCE table differ by more than the bound (setup rise 47.0 to 268.0 ps for
+``!D&SCD`` against 97.9 to 220.6 ps for ``D&!SCD``), so each is written as two groups, and the case where Q changes
+decided all 121 points of SCE hold rise under ``!D&SCD``. The modes of CLK to Q agreed within 0.23 ps over the first
+round, so SCE was found inert and one group under when 1 holds them.
+
+dfxbp_1 has two outputs, Q and Q_N (function ``IQ_N``). Q_N is one inverter past the stage that drives Q, so CLK
+to Q_N is an arc of its own, measured with the load on Q_N and Q unloaded. The clock edge that
+stores 1 makes Q rise and Q_N fall.
+
 Decks and runs
 --------------
 
@@ -109,6 +126,13 @@ sliver short, and ngspice aborted with "Timestep too small" at the stop itself: 
 after its last GATE_N edge, and the X26 fault build of dfrtp_4 430.5 steps of 10 ps after its last CLK edge, once the
 stop had been rounded to whole steps from zero. A stop on the breakpoint's own grid lies half a step from every such
 time point.
+
+A bisection probe's tail need not be quiet. Near its boundary the output and the master latch still move after the
+later edge, ngspice halves its steps, and its time points can come back onto the edge's grid of whole steps. A
+probe that stopped a whole number of steps after its later edge then aborted with "Timestep too small" at the stop
+itself (a dfxbp_1 hold probe at 3.279 ns, with a last step of 1.25e-23 s). So a probe stops its settle time and a
+third of a step after its later edge, off every point that halving reaches. The deck that aborted ran through with
+the stop moved and gave the same 29 results to the printed digit.
 
 Steps and windows
 -----------------
@@ -428,6 +452,10 @@ master is closed a D edge costs little, and its cost comes at the next clock edg
 The latch lists its D input inverter (``a_299_47#`` at ``!D``) among its nodes, so D counts in every state, and of
 those only the closed ones (GATE_N high) leave Q still. The clock gate's GATE drives the latch's clocked inverter
 directly, so it counts only where CLK is low, and CLK counts where it leaves GCLK still, which is where the latch holds 0.
+The scan flop lists its mux output (``a_556_369#``) among its nodes, so D counts in the 16 states with SCE low and SCD
+in the 16 with SCE high, whether the master is open or not. SCD's edge pair costs 24.5 to 25.3 fJ with CLK low and
+9.3 to 9.9 fJ with CLK high at 10 ps slew, and the mean of 17.24 fJ is written. signoff's range for it leaves out the
+states with CLK low, so that item stands in signoff/pending (doc/signoff_full.rst).
 Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
 input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
 the charge the input source puts into the pin is not included, as it is the driver's.

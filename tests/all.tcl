@@ -1,8 +1,8 @@
-# Test runner: tclsh tests/all.tcl unit|gates, or file FILE to run one file with listed misses on
+# Test runner: tclsh tests/all.tcl unit|gates|full, or file FILE to run one file with listed misses on
 package require Tcl 8.6
 
 set tests_dir [file dirname [file normalize [info script]]]
-set usage "usage: tclsh tests/all.tcl unit|gates|file FILE"
+set usage "usage: tclsh tests/all.tcl unit|gates|full|file FILE"
 
 # One test file in this process. Listed misses are switched on, and every test
 # with the listedMiss constraint, as well as every skip, is announced on a
@@ -161,7 +161,7 @@ switch -- $mode {
         }
         set files {}
         foreach path [lsort [glob -nocomplain -directory $tests_dir *.test]] {
-            if {[file tail $path] ne "gates.test"} {
+            if {[file tail $path] ni {gates.test full.test}} {
                 lappend files $path
             }
         }
@@ -178,6 +178,13 @@ switch -- $mode {
             exit 2
         }
         exit [report [list [file join $tests_dir gates.test]]]
+    }
+    full {
+        if {[llength $argv] != 1} {
+            puts stderr $usage
+            exit 2
+        }
+        exit [report [list [file join $tests_dir full.test]]]
     }
     file {
         if {[llength $argv] != 2} {

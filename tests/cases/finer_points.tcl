@@ -27,3 +27,13 @@ sky130_fd_sc_hd__dlclkp_2 {
     {GATE-hold fall_constraint 0.5 0.01}
     {GATE-setup fall_constraint 0.1357209 0.7211248}
 }
+sky130_fd_sc_hd__sdfxtp_1 {
+    {D-setup rise_constraint 0.5 0.5}
+    {SCD-hold fall_constraint 0.5 0.01}
+    {SCD-setup fall_constraint 0.1357209 0.7211248}
+}
+sky130_fd_sc_hd__dfxbp_1 {
+    {D-setup fall_constraint 0.5 0.5}
+    {D-hold rise_constraint 0.01 0.5}
+    {D-setup rise_constraint 0.7211248 0.03684031}
+}

@@ -45,4 +45,6 @@ arcs {
     sky130_fd_sc_hd__edfxtp_1 {CLK-Q}
     sky130_fd_sc_hd__dlxtn_1 {GATE_N-Q D-Q}
     sky130_fd_sc_hd__dlclkp_2 {CLK-GCLK-rise CLK-GCLK-fall}
+    sky130_fd_sc_hd__sdfxtp_1 {CLK-Q}
+    sky130_fd_sc_hd__dfxbp_1 {CLK-Q CLK-Q_N}
 }

@@ -7,9 +7,9 @@ renders SPICE decks from templates, runs them in ngspice in batch mode, caches e
 SHA-256 of its deck text, and writes one tables file per cell. A separate stage writes each tables
 file as a one-cell Liberty file, and make merges those into the library.
 
-The library is being built up in steps. The current build characterises the flops sky130_fd_sc_hd__dfrtp_4 and
-sky130_fd_sc_hd__edfxtp_1, the latch sky130_fd_sc_hd__dlxtn_1 and the integrated clock gate
-sky130_fd_sc_hd__dlclkp_2 with their delay arcs, pin capacitance, constraints (setup, hold, recovery, removal,
+The library is being built up in steps. The current build characterises the flops sky130_fd_sc_hd__dfrtp_4,
+sky130_fd_sc_hd__edfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__dfxbp_1 (with Q and Q_N),
+the latch sky130_fd_sc_hd__dlxtn_1 and the integrated clock gate sky130_fd_sc_hd__dlclkp_2 with their delay arcs, pin capacitance, constraints (setup, hold, recovery, removal,
 pulse width and the clock gating checks, found by a search inside ngspice whose probes start from one snapshot of
 the precondition), state-dependent leakage and internal power. The clock gate carries the clock_gate pin
 attributes that Yosys needs to take it as a clock gate. Everything of the specification
@@ -19,11 +19,13 @@ that is not built yet stands in the pending list, signoff/pending, one row each 
 
 | Command | What it does |
 |---|---|
-| `make lib` | the main job, which writes build/lib/full/yowl_tt_025C_1v80.lib from every cell built so far |
+| `make lib` | the main job, which writes build/lib/full/yowl_tt_025C_1v80.lib from all six cells |
 | `make test` | the CI job: unit tests, the CI sample library, `signoff run signoff/yowl.toml`, our accuracy gates, the pending-list check and the gate tests |
 
-`make signoff` builds the full library and runs `signoff run signoff/yowl-full.toml` on it, and
-`make clean` removes build/.
+CI builds a sample of four cells (dfrtp_4, edfxtp_1, dlxtn_1 and dlclkp_2), because all six take about an hour
+cold on our 8-core machines (doc/signoff_full.rst). `make signoff` builds the full library, runs
+`signoff run signoff/yowl-full.toml` on it, then our accuracy gates on all six cells and
+`tclsh tests/all.tcl full`. `make clean` removes build/.
 
 The sign-off command is `signoff`. Its last line decides, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -56,14 +58,15 @@ deck carries the netlist text inline. The models are loaded from libs.tech/combi
 | templates/ | SPICE deck templates, one per kind of measurement |
 | signoff/ | yowl.toml (CI sample), yowl-full.toml (every cell), yowl.limits.toml (locked copy, never edited) and pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl unit`), with our own inputs in tests/cases/ and deliberate test bugs in tests/faults/. Files taken from elsewhere would go in tests/fixtures/, but no test uses one yet |
-| doc/ | design notes (design.rst), the design review (design_review.rst) and the accuracy report of the CI sample (accuracy.rst) |
+| doc/ | design notes (design.rst), the design review (design_review.rst), the accuracy report of the CI sample (accuracy.rst) and the sign-off and cost of the whole library (signoff_full.rst) |
 | .ci/run | installs what CI uses and runs `make test` |
 | build/ | everything generated (never committed) |
 
 ## Tests and the pending list
 
 Each tests/NAME.test runs alone with `tclsh tests/NAME.test`. `tclsh tests/all.tcl unit` runs every
-file but gates.test in its own tclsh, and `tclsh tests/all.tcl gates` runs gates.test. A file that
+file but gates.test and full.test in its own tclsh, `tclsh tests/all.tcl gates` runs gates.test, and
+`tclsh tests/all.tcl full` runs full.test, which needs the full library. A file that
 crashes, exits non-zero or prints no tcltest summary counts as a failure, and skipped tests are named
 but not counted as passed. A known miss is a test with the constraint `listedMiss`. The runner
 switches that constraint on and reports the outcome under "listed misses" without failing.
