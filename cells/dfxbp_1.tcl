@@ -8,7 +8,9 @@ storage {kind ff names {IQ IQ_N} clocked_on CLK next_state D}
 
 # The flop has no side input, so both arcs hold when 1. Q_N is one inverter past Q's driver, so
 # CLK to Q_N is its own timing group, measured with the load on Q_N and Q unloaded. Its edges
-# are the opposite of Q's: the clock edge that stores 1 makes Q rise and Q_N fall.
+# are the opposite of Q's: the clock edge that stores 1 makes Q rise and Q_N fall. Both runs
+# draw the whole clock event from the supplies, and a reader adds the two outputs' internal
+# power, so Q carries the event and Q_N only its energy above its lightest load.
 arcs {
     CLK-Q {
         pin Q related_pin CLK timing_type rising_edge timing_sense non_unate
@@ -22,7 +24,7 @@ arcs {
     }
     CLK-Q_N {
         pin Q_N related_pin CLK timing_type rising_edge timing_sense non_unate
-        when 1 sdf_cond {}
+        when 1 sdf_cond {} shares_event CLK-Q
         init {CLK 0 D 0}
         phases {
             {CLK 1} {CLK 0} {D 1}

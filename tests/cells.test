@@ -208,6 +208,15 @@ test cells-arc-1 {an arc runs from an input to an output with a delay timing typ
         [verdict [with $latch arcs D-Q timing_sense unate] dlxtn_1]
 } -result {{cells/dlxtn_1.tcl: arc D-Q: pin 'D' is not an output} {cells/dlxtn_1.tcl: arc D-Q: related_pin 'Q' is not an input} {cells/dlxtn_1.tcl: arc D-Q: 'setup_rising positive_unate' is not a delay timing type and a unateness} {cells/dlxtn_1.tcl: arc D-Q: 'combinational unate' is not a delay timing type and a unateness}}
 
+test cells-arc-2 {shares_event names another arc of the same related pin and timing type that shares none} -body {
+    set both [::yowl::cells::load sky130_fd_sc_hd__dfxbp_1]
+    list [verdict $both dfxbp_1] \
+        [verdict [with $both arcs CLK-Q_N shares_event CLK-Q_N] dfxbp_1] \
+        [verdict [with $both arcs CLK-Q_N shares_event CLK-QN] dfxbp_1] \
+        [verdict [with $both arcs CLK-Q shares_event CLK-Q_N] dfxbp_1] \
+        [verdict [with [with $both arcs CLK-Q_N shares_event CLK-Q] arcs CLK-Q timing_type falling_edge] dfxbp_1]
+} -result {ok {cells/dfxbp_1.tcl: arc CLK-Q_N: shares_event 'CLK-Q_N' is not another arc of the same related pin and timing type that carries its own event} {cells/dfxbp_1.tcl: arc CLK-Q_N: shares_event 'CLK-QN' is not another arc of the same related pin and timing type that carries its own event} {cells/dfxbp_1.tcl: arc CLK-Q: shares_event 'CLK-Q_N' is not another arc of the same related pin and timing type that carries its own event} {cells/dfxbp_1.tcl: arc CLK-Q_N: shares_event 'CLK-Q' is not another arc of the same related pin and timing type that carries its own event}}
+
 test cells-constraint-1 {a constraint has a constraint timing type, cases under each table it gives and a known carrier} -body {
     list [verdict [with $latch constraints D-hold timing_type rising_edge] dlxtn_1] \
         [verdict [with $latch constraints D-hold rise_constraint {}] dlxtn_1] \

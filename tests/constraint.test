@@ -33,7 +33,7 @@ test bisect-pass-5 {a new value that leaves its rail after its first crossing, j
 # 5 ns with a 10 ps step: the level kept after the first crossing of 1.62 V (0.18 V for a fall).
 # A droop through tlast, 1.7 V there, has its last time point before tlast at 1.705 V, and must
 # keep the end.
-proc kept_level {outcome points} {
+proc kept_level {outcome points {format %.3f}} {
     set level [expr {$outcome eq "rise" ? 1.62 : 0.18}]
     set lines [list "* kept level of a made-up output" "VQ Q 0 PWL($points)" "RQ Q 0 1e3" .control \
         "let tfrom = 1e-9" "let tlast = 5e-9" "let vkept = 0" "tran 1e-11 5.01e-9 0 1e-11" \
@@ -46,7 +46,7 @@ proc kept_level {outcome points} {
     if {![regexp -line {^kept = (\S+)} $log -> kept]} {
         error "no kept level in:\n$log"
     }
-    return [format %.3f $kept]
+    return [format $format $kept]
 }
 
 test bisect-kept-1 {the deck keeps the lowest level after the first crossing: sags, a second crossing, a droop at the end, a crossing in the last step} -body {
@@ -58,6 +58,13 @@ test bisect-kept-1 {the deck keeps the lowest level after the first crossing: sa
         [kept_level rise "0 0 1n 0 1.001n 1.8 4.9n 1.8 5.2n 1.5 6n 1.5"] \
         [kept_level rise "0 0 4.99n 0 5n 1.8 6n 1.8"]
 } -result {1.619 1.621 0.179 0.181 1.000 1.700 1.800}
+
+# A ramp that reaches 1.61997 V at the 2 ns breakpoint and crosses 1.62 V 1.7 fs later, where the
+# printed crossing time is the breakpoint itself: the window must open past it
+test bisect-kept-2 {a crossing fs after a time point keeps the level after it, for a rise and a fall} -body {
+    list [expr {[kept_level rise "0 0 1n 0 2n 1.61997 2.01n 1.8 6n 1.8" %.5f] >= 1.62}] \
+        [expr {[kept_level fall "0 1.8 1n 1.8 2n 0.18003 2.01n 0 6n 0" %.5f] <= 0.18}]
+} -result {1 1}
 
 test bisect-pass-3 {no change: a rail excursion just inside and just past 10 %} -body {
     list [::yowl::bisect::passes low {peak 0.179} 0 1.8 0.1] \

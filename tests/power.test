@@ -27,6 +27,15 @@ test power-group-1 {leakage over each window comes off each entry, rows and colu
         [dict exists $group tables fall_power]
 } -result {RESET_B {{0.009998 0.019998} {0.029996 0.039998}} 0}
 
+test power-shared-1 {an output sharing its event keeps each row's energy above its lightest load, rows kept apart} -body {
+    set group {pin Q_N related_pin CLK when 1 index_1 {0.01 0.5} index_2 {0.0005 0.01 0.1}
+        tables {rise_power {{0.026 0.027 0.031} {0.030 0.029 0.036}} fall_power {{0.028 0.028 0.028} {0.02 0.03 0.04}}}}
+    set shared [::yowl::power::above_lightest $group]
+    list [dict get $shared pin] [dict get $shared index_2] [lmap kind {rise_power fall_power} {
+        lmap row [dict get $shared tables $kind] {lmap value $row {format %.3f $value}}
+    }]
+} -result {Q_N {0.0005 0.01 0.1} {{{0.000 0.001 0.005} {0.000 -0.001 0.006}} {{0.000 0.000 0.000} {0.000 0.010 0.020}}}}
+
 test power-group-2 {a timing group with no energy fails} -body {
     ::yowl::power::group {pin Q related_pin CLK timing_type rising_edge when 1 index_1 {0.01} index_2 {0.001} tables {}} 0
 } -returnCodes error -result {arc CLK to Q (rising_edge): no edge energy measured}

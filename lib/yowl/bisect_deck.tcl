@@ -323,14 +323,19 @@ proc ::yowl::bisect::point_lines {point case edges relaxed_from} {
 # Control lines that leave in const.vkept the level a new value keeps from its first crossing of
 # LEVEL to tlast (second review S2), the end included. ngspice's MIN and MAX read time points only
 # and print 0 over a window that holds none, so a crossing inside the last STEP keeps the end alone.
+# A substituted time prints to six digits, so a crossing a few fs after a time point printed as
+# that point, and its MIN read the sample just short of LEVEL. A rising sdfxtp_1 D setup probe
+# failed that way and wrote 16 ps too much. The window opens 1e-5 of the crossing time plus
+# 0.1 ps later, past any such rounding.
 proc ::yowl::bisect::kept_lines {outcome output level step} {
     set edge [string toupper $outcome]
     set extreme [expr {$outcome eq "rise" ? "MIN" : "MAX"}]
     set beyond [expr {$outcome eq "rise" ? "lt" : "gt"}]
     return [list "let const.vkept = yowl_end" \
         "meas tran yowl_first WHEN v($output)=$level $edge=1 FROM=\$&tfrom TO=\$&tlast" \
-        "if (const.tlast - yowl_first) ge $step" \
-        "meas tran yowl_kept $extreme v($output) FROM=\$&yowl_first TO=\$&tlast" \
+        "let tkept = yowl_first * 1.00001 + 1e-13" \
+        "if (const.tlast - tkept) ge $step" \
+        "meas tran yowl_kept $extreme v($output) FROM=\$&tkept TO=\$&tlast" \
         "if yowl_kept $beyond const.vkept" "let const.vkept = yowl_kept" "end" "end"]
 }
 

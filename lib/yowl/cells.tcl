@@ -6,7 +6,7 @@ namespace eval ::yowl::cells {
     variable required {cell inputs outputs functions storage arcs}
     variable optional {clocks leakage constraints cell_attributes pin_attributes}
     variable arc_keys {pin related_pin timing_type timing_sense when sdf_cond init phases}
-    variable arc_optional {free}
+    variable arc_optional {free shares_event}
     variable constraint_keys {pin related_pin timing_type when sdf_cond}
     variable case_keys {init phases related constrained outcome}
     variable case_optional {state carrier}
@@ -265,8 +265,7 @@ proc ::yowl::cells::check_arc {path description name arc} {
     set where "$path: arc $name"
     check_keys $where $arc $arc_keys $arc_optional
     set inputs [dict get $description inputs]
-    set outputs [dict get $description outputs]
-    set pins [concat $inputs $outputs]
+    set pins [concat $inputs [set outputs [dict get $description outputs]]]
     if {[dict get $arc pin] ni $outputs} {
         fail "$where: pin '[dict get $arc pin]' is not an output"
     }
@@ -292,6 +291,13 @@ proc ::yowl::cells::check_arc {path description name arc} {
     check_init $where [dict get $arc init] $inputs {} "an arc starts from fixed levels"
     check_phases $where [dict get $arc phases] $description $free "a free input of the arc" 1
 
+    if {[dict exists $arc shares_event]} {
+        set other [dict get $arc shares_event]
+        if {$other eq $name || ![dict exists $description arcs $other] || [dict exists $description arcs $other shares_event]
+            || [lmap key {related_pin timing_type} {dict get $description arcs $other $key}] ne [list $related [dict get $arc timing_type]]} {
+            fail "$where: shares_event '$other' is not another arc of the same related pin and timing type that carries its own event"
+        }
+    }
     set measured [lsearch -all [lmap phase [dict get $arc phases] {dict exists $phase measure}] 1]
     if {![llength $measured]} {
         fail "$where measures no output edge"

@@ -84,7 +84,11 @@ proc ::yowl::characterise::characterise {cell arc} {
         set result [::yowl::refine::arc [dict get $setup context] [dict get $setup header] $arc_description \
             [dict get $indices index_1] [dict get $indices index_2] [dict get $setup label]]
         set groups [::yowl::side::timing_groups $arc_description $result]
-        dict set tables internal_power $name [lmap group $groups {::yowl::power::group $group $leakage_watts}]
+        set power [lmap group $groups {::yowl::power::group $group $leakage_watts}]
+        if {[dict exists $arc_description shares_event]} {
+            set power [lmap group $power {::yowl::power::above_lightest $group}]
+        }
+        dict set tables internal_power $name $power
         dict set tables timing $name [lmap group $groups {dict remove $group power}]
         dict set tables code_digest $name [dict get $setup digest]
         dict set tables report $name [concat [dict get $result report] [list [expr {[llength $groups] > 1 \

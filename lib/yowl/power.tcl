@@ -34,6 +34,20 @@ proc ::yowl::power::group {timing leakage} {
         index_1 [dict get $timing index_1] index_2 [dict get $timing index_2] tables $tables]
 }
 
+# An output whose edge comes with another output's on the same clock event, as Q_N with Q,
+# keeps only its energy above its lightest load, since a reader adds both outputs' groups and
+# the other one carries the event itself
+proc ::yowl::power::above_lightest {group} {
+    set tables {}
+    dict for {kind rows} [dict get $group tables] {
+        dict set tables $kind [lmap row $rows {
+            set lightest [lindex $row 0]
+            lmap energy $row {expr {$energy - $lightest}}
+        }]
+    }
+    return [dict replace $group tables $tables]
+}
+
 # Input pins: each pin toggles (to the other level and back) in the reachable states of the cell
 # that count for it, at every slew of the output's index. A state is kept when no output leaves
 # its rail over either edge; the pin's rise_power and fall_power are the mean over those states.
