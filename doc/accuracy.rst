@@ -424,6 +424,16 @@ dfrtp_4 recovery and removal at 0.5/0.5 ns came within 0.000 and -0.469 ps, and 
 1.094 ps. Its report lines now name how many cases each point replayed (``largest of 2 cases``), a change made
 after this run and tried with a local ``verify finer`` on the same tables.
 
+Probe windows of the full build
+-------------------------------
+
+The change that added sdfxtp_1 and dfxbp_1 moved a bisection probe's stop a third of a step off its edge's grid, and
+opened the window of the level kept after a crossing just past the printed crossing time (design review N1). Both
+change every bisection deck, so every constraint table of the CI sample was bisected again, in the cold builds of
+ef76c4e and 739166a (doc/signoff_full.rst). ``bin/yowl verify compare`` found every table of dfrtp_4, edfxtp_1,
+dlxtn_1 and dlclkp_2 in both builds equal to the build of fce582f at every point, and the four Liberty files of
+739166a are byte-identical to those of ef76c4e. The figures of this report therefore stand for the new decks.
+
 Cost of the cold build
 ----------------------
 

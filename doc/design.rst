@@ -283,6 +283,10 @@ width and a GCLK that falls and then rebounds to 0.21 V must fail, and it raised
 to 2.2 ps at its written points (the RESET_B low pulse of dfrtp_4 when !CLK and the CLK high pulse of edfxtp_1,
 doc/accuracy.rst). It moved no setup, hold, recovery or removal value. ngspice's MIN and MAX read time points only,
 so the deck folds the end value into the kept level, and a first crossing inside the last step keeps the end alone.
+The window of the MIN or MAX opens 1e-5 of the crossing time plus 0.1 ps after the crossing, because ngspice
+substitutes a time into a measure with six digits. A rising Q that crossed 90 % 2.25 fs after a time point had its
+crossing printed as that point, so its MIN read the sample at 1.61997 V, and a D setup point of sdfxtp_1 was written
+at 160.3 ps where its neighbours lie at 141 to 148 ps (design review N1).
 The rule accepts an output that never reaches 90 % of its swing before it dips and recovers, if it crosses 50 % only
 once (review G3). While CLK is low the stored value equals GATE, so each table has one earlier state, started from
 the two histories of the latch: CLK pulsed high and back with GATE held, and GATE moved while CLK is low. The CLK pulse is its low pulse
@@ -459,6 +463,14 @@ states with CLK low, so that item stands in signoff/pending (doc/signoff_full.rs
 Of the states that count, those where every output stays within 10 % of one rail over both edges are kept, and the
 input's rise_power and fall_power are their mean, with no ``when``. The supplies' energy is taken as for outputs, so
 the charge the input source puts into the pin is not included, as it is the driver's.
+
+dfxbp_1's two outputs switch on the same clock edge, and each run, with its own output loaded, draws the whole
+event from the supplies (26.1 fJ for Q rising and 26.1 fJ for Q_N falling at 10 ps and 0.5 fF). A reader adds the
+internal power of every output that switches, so CLK to Q_N names CLK to Q under ``shares_event``, and its
+rise_power and fall_power keep only the energy above the row's lightest load, the part that Q_N's own load adds
+(design review N3). The event's energy is then written once, on Q. signoff compares each output's energy with the
+whole event of its own run, so its Q_N item stands in signoff/pending as a 'tool:' row, and full-energy-3 in
+tests/full.test compares the sum of the two outputs with one run that loads both.
 
 An output carries one internal_power group for each related pin and ``when``. The rise and fall arcs of dlclkp_2
 each give one table of the group under when "GATE", each table on its own arc's index, since two groups under one

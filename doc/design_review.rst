@@ -855,3 +855,59 @@ The same change repaired the handling of other damaged inputs:
    * - A wrapper printing ngspice-44 ran with rc 0.
      - ``::yowl::spice::version`` refuses any version but 45, before a batch starts a process.
      - ``spice-version-1`` to ``spice-version-3``.
+
+Review of the scan flop and the two-output flop (N1 to N3)
+----------------------------------------------------------
+
+One reviewer read the change that added sdfxtp_1 and dfxbp_1 (the mode split of CLK to Q, the data and SCE cases,
+the two outputs measured apart, input power by the states where a pin moves a node, and the bisection probe's stop
+a third of a step off its edge's grid), with the specification and the plan, and worked cases against the build of
+ef76c4e in ngspice and OpenSTA. N1 and N3 are fixed. N2 stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - sdfxtp_1 D setup rise at 0.5736 ns CLK slew and 0.7549 ns D slew was written at 160.3 ps, where its four
+       neighbours lie at 141.2 to 147.6 ps. The probe at 159.8 ps failed only the stay-at-rail rule: Q rose
+       monotonically, but it crossed 1.62 V 2.25 fs after a time point, ngspice substituted the crossing time with
+       six digits as that time point, and the MIN read its sample at 1.61997 V. Replayed, every offset from 175 ps
+       down to 142.5 ps keeps the rail, and the 10 % push-out limit lies at about 144 ps.
+     - high
+     - The MIN or MAX window opens 1e-5 of the crossing time plus 0.1 ps after the crossing, and the guard for a
+       crossing in the last step is taken from that opening. Every constraint table of every cell was bisected
+       again.
+     - ``bisect-kept-2`` in tests/constraint.test (a ramp that crosses 1.7 fs after a breakpoint, rise and fall;
+       both read short of the rail with the old window). The cold build of 739166a bisected every table again: the
+       new D setup table gives 144.3 ps at that point by interpolation, and every point shared with the build of ef76c4e in every other table
+       was unchanged (doc/signoff_full.rst).
+   * - N2
+     - Input internal power carries no ``when``. sdfxtp_1's SCD is written as 17.24 fJ a rise and fall pair, the
+       mean over the 16 states with SCE high, but with SCE low an SCD edge moves only the mux's off branch
+       (under 0.1 fJ a pair). One sdfxtp_1 at 100 MHz with SCE low and SCD at activity 0.5 read 24 % more internal
+       power in OpenSTA than with SCD split by mode. D has the same fault with SCE high, and edfxtp_1's D with DE
+       low.
+     - medium
+     - Not built yet. The fix is one internal_power group per mode of the pin (for SCD, when ``SCE`` and when
+       ``!SCE``), each the mean over that mode's states.
+     - ``yowl-power:input-when`` in signoff/pending, and the listed miss ``full-energy-2`` in tests/full.test
+   * - N3
+     - dfxbp_1 wrote the whole clock event on both outputs. Q rise_power was 26.06 fJ and Q_N fall_power 26.12 fJ at
+       10 ps and 0.5 fF, both the edge that stores 1, which takes 26.2 fJ with both outputs loaded. OpenSTA read 41 %
+       more internal power than with Q_N's group left out.
+     - medium
+     - CLK to Q_N names CLK to Q under ``shares_event``, and keeps only its energy above the row's lightest load, so
+       the event is written once, on Q.
+     - ``full-energy-3`` in tests/full.test (Q plus Q_N against one run with both outputs loaded, within 5 %,
+       which the library written before the fix missed by +94.8 %); ``power-shared-1`` and ``cells-arc-2``. signoff,
+       which compares each output with the whole event, fails Q_N, and that item stands as a 'tool:' row. In ``make signoff`` on the build of 739166a, Q plus
+       Q_N came within 0.5 % of the run with both outputs loaded, for both edges.
+
+The reviewer also ran cases that held: the unselected scan pin at the opposite level moved CLK to Q by 0.11 ps at
+most, loading Q by up to 159 fF moved Q_N by 3.5 ps (1.7 %), and every SCE case detects a wrong mux selection.

@@ -7,17 +7,15 @@ builds every cell, runs ``signoff run signoff/yowl-full.toml`` whole, and then r
 ``tclsh tests/all.tcl full``, the tests of sdfxtp_1 and dfxbp_1 that CI does not build. CI keeps its four-cell
 sample (doc/accuracy.rst).
 
-The figures below come from one cold build of ef76c4e in a fresh clone with an empty cache on this 8-core
-machine, each stage run alone under ``/usr/bin/time``, followed by signoff and our checks on what it had built.
-The later commits of this change touched only the pending list, tests, the Makefile's signoff target, the
-sample lists of the checks and docs, so no characterisation deck differs from that build. RUN_FINAL
+The figures below come from the cold build of 739166a in a fresh clone with an empty cache on this 8-core machine,
+each stage run alone under ``/usr/bin/time`` with nothing else running, followed by signoff and our checks on what
+it had built. The commits after it changed the pending list, tests/full.test and docs only, and the library that
+``make signoff`` then wrote from the same cache is byte-identical to it. That ``make signoff``, with the pending list of
+this change, ended SIGNOFF OPEN with only the two 'tool:' rows below open, all four gates passed, and
+tests/all.tcl full passed 7 tests with the one listed miss (2.6 minutes of wall time, every deck taken from the cache).
 
 Sign-off
 --------
-
-``signoff run signoff/yowl-full.toml`` on the cold build ended SIGNOFF FAIL, on two kinds of item. The two
-pending rows that still stood for sdfxtp_1 and dfxbp_1 (nothing failed under them, so signoff asks for their
-removal, and they are gone), and one energy item:
 
 .. list-table::
    :header-rows: 1
@@ -27,26 +25,30 @@ removal, and they are gone), and one energy item:
    * - lock
      - pass, 1 item
    * - liberty
-     - 22 of 24 items pass (the two stale pending rows above). OpenSTA reads the library with no warning and Yosys
-       reads it.
+     - pass, 22 items. OpenSTA reads the library with no warning and Yosys reads it.
    * - reference
      - pass. The median error of delays and slews against the kit's tt tables is 17.3 % (limit 25 % for plain
        netlists). Constraints lie 26.7 % from the kit's at the median and are not judged.
    * - logic
      - pass, 7 items
    * - arcs
-     - 195 of 196 items pass. sdfxtp_1 SCD energy fails (see below).
+     - 194 of 196 items pass. The energies of sdfxtp_1 SCD and dfxbp_1 Q_N fail, and both stand in
+       signoff/pending as 'tool:' rows (below).
    * - faults
-     - pass. ``x26_length`` is caught on dfrtp_4 CLK to Q fall, in 62 s.
+     - pass. ``x26_length`` is caught on dfrtp_4 CLK to Q fall, in 70 s.
 
 signoff gives SCD's rise plus fall energy as a range of 0.067 to 10.33 fJ at 10 ps slew, against our 17.24 fJ.
 We take an input's energy as the mean over the states where its edge moves a node (doc/design.rst, Internal
 power). For SCD those are the 16 states with SCE high. With CLK low the master follows SCD and an edge pair costs
 24.5 to 25.3 fJ in our runs, and with CLK high only the mux output moves (9.3 to 9.9 fJ). None of the SCD edges in
 the decks signoff wrote for sdfxtp_1 falls with CLK low and SCE high, so its range leaves those states out. A plain
-deck of our own gave 25.5 fJ with CLK low and 10.0 fJ with CLK high. The item stands in signoff/pending as a
-'tool:' row, and tests/full.test (full-energy-1) compares the written value with the mean of those two runs
-(17.73 fJ, 2.8 % apart, bound 10 %).
+deck of our own gives 25.4 fJ with CLK low and 10.0 fJ with CLK high, and full-energy-1 in tests/full.test holds
+the written value to within 10 % of their mean (17.73 fJ, 2.8 % apart).
+
+dfxbp_1's Q and Q_N switch on the same clock edge, and a reader adds the internal power of both. Q carries the
+event, and Q_N only its energy above its lightest load (design review N3), which is 0 at the 0.5 fF that signoff
+uses. signoff compares each output with the whole event of its own run (54.19 fJ), so Q passes and Q_N fails.
+full-energy-3 holds Q plus Q_N to within 5 % of one run that loads both outputs.
 
 Our gates on all six cells
 --------------------------
@@ -73,14 +75,16 @@ All four passed on the cold build.
 tests/full.test compares one written value of each new arc with a deck of its own at the middle grid point
 (0.122474 ns, the middle load): sdfxtp_1 CLK to Q in scan mode within 0.13 ps (the modes agree within 0.23 ps, so
 one group under when 1 holds them), and dfxbp_1 Q and Q_N within 0.28 ps, with Q_N falling at the edge where Q
-rises.
+rises. Its listed miss full-energy-2 shows design review N2: SCD's energy has no ``when`` and so also applies with
+SCE low, where an edge pair costs under 0.1 fJ.
 
 Cost of the cold build
 ----------------------
 
-The plan's budget (design review R13) put the whole library at about 110 CPU minutes cold. The characterisation
-alone took 235.6 CPU minutes, and the build with signoff and our checks 263.6 CPU minutes and 55.9 minutes of wall
-time. The constraint searches dominate: 17896 bisections, 127736 probes and 35.2 million transient time points.
+The first review of the plan (R13) put the whole library at about 110 CPU minutes cold, and the plan's budget
+table, written after the constraint method grew, at 220 to 300 CPU minutes with the checks. The characterisation
+alone took 233.4 CPU minutes, and the build with signoff and our checks 262.0 CPU minutes and 56.4 minutes of wall
+time. The constraint searches dominate: 17290 bisections, 123564 probes and 34.1 million transient time points.
 
 .. list-table::
    :header-rows: 1
@@ -92,47 +96,47 @@ time. The constraint searches dominate: 17896 bisections, 127736 probes and 35.2
      - ngspice time (s)
      - loading the models
    * - kit facts
-     - 6.9
-     - 6.9
+     - 7.4
+     - 7.4
      -
      -
      -
    * - dfrtp_4
-     - 489.3
-     - 2303.3
+     - 446.9
+     - 2059.4
      - 180
-     - 2371.2
-     - 36.3 %
+     - 2077.9
+     - 35.9 %
    * - edfxtp_1
-     - 530.5
-     - 2978.7
+     - 485.1
+     - 2731.8
      - 218
-     - 2918.3
-     - 34.7 %
+     - 2674.9
+     - 33.1 %
    * - dlxtn_1
-     - 247.0
-     - 1145.1
+     - 245.3
+     - 1166.6
      - 127
-     - 1112.7
-     - 46.8 %
+     - 1134.1
+     - 44.2 %
    * - dlclkp_2
-     - 346.8
-     - 1408.1
+     - 366.5
+     - 1519.9
      - 142
-     - 1373.5
-     - 41.4 %
+     - 1482.8
+     - 40.2 %
    * - sdfxtp_1
-     - 784.9
-     - 5068.6
-     - 475
-     - 4968.6
-     - 37.3 %
+     - 829.1
+     - 5245.8
+     - 451
+     - 5133.9
+     - 38.2 %
    * - dfxbp_1
-     - 292.6
-     - 1233.0
+     - 302.6
+     - 1281.0
      - 119
-     - 1235.1
-     - 41.3 %
+     - 1253.9
+     - 41.0 %
    * - write and merge
      - 1.5
      - 1.5
@@ -140,38 +144,46 @@ time. The constraint searches dominate: 17896 bisections, 127736 probes and 35.2
      -
      -
    * - ``signoff run`` with its fault
-     - 74.0
-     - 150.9
+     - 84.3
+     - 169.0
      -
      -
      -
    * - kit histogram
-     - 1.5
-     - 1.5
+     - 1.3
+     - 1.3
      -
      -
      -
    * - unseen points
-     - 445.7
-     - 656.6
+     - 499.0
+     - 732.1
      -
      -
      -
    * - finer bisection
-     - 58.6
-     - 379.6
+     - 61.3
+     - 414.8
      -
      -
      -
    * - DC leakage
-     - 75.6
-     - 483.9
+     - 56.5
+     - 392.4
      -
      -
      -
 
-The six characterisations ran 1261 ngspice processes for 13979 s of process time, 5326 s (38.1 %) of it loading
-the netlist and the models. sdfxtp_1 costs most: 6700 bisections over its seven constraints, with eight SCE hold
+The six characterisations ran 1237 ngspice processes for 13758 s of process time, 5205 s (37.8 %) of it loading
+the netlist and the models. sdfxtp_1 costs most: 6094 bisections over its seven constraints, with eight SCE hold
 cases. The unseen-point check keeps few cores busy at its end, so its wall time is two thirds of its CPU time.
-On this machine the whole library needs about an hour cold, past CI's 60 minutes with CI's own tests added, which is
-why CI builds the four-cell sample.
+On this machine the whole library needs about an hour cold, past CI's 60 minutes once CI's own tests are added,
+which is why CI builds the four-cell sample.
+
+An earlier cold build of ef76c4e, before the fix of design review N1, took 235.6 CPU minutes to characterise and
+55.9 minutes of wall time with the checks. Its sdfxtp_1 D setup table held the spike of N1 (160.3 ps at 0.5736 ns
+and 0.7549 ns), and refinement spent 606 more bisections on the cells around it. ``bin/yowl verify compare``
+found every point that the two builds share equal to the printed digit, in every constraint table of the six
+cells. The D setup and hold tables of sdfxtp_1 lost the rows and columns that refinement had added around the
+spike, and at those old points the new tables interpolate within 2.9 ps of the old values, the spike aside
+(-15.96 ps).

@@ -476,48 +476,57 @@ test full-outputs-2 {dfxbp_1 CLK to Q_N against a fresh run with Q_N loaded and 
 # 2 ns windows is about 0.04 fJ and is not taken off.
 set energy_slew 0.01
 
-proc input_power {path library cell pin slew} {
+# Entry of a pin's internal_power table KIND at SLEW, and at LOAD for an output; an input's
+# table has index_1 alone
+proc power_entry {path library cell pin kind slew {load ""}} {
     set found [lmap cell_group [children $library cell $cell] {children $cell_group pin $pin}]
     set groups [concat {*}[lmap pin_group [concat {*}$found] {children $pin_group internal_power}]]
     if {[llength $groups] != 1} {
         error "$path: pin $pin of $cell has [llength $groups] internal_power groups, not one"
     }
-    set energy 0.0
-    foreach kind {rise_power fall_power} {
-        set tables [children [lindex $groups 0] $kind]
-        if {[llength $tables] != 1} {
-            error "$path: the internal_power of $cell pin $pin has no $kind"
-        }
-        set values [attributes [lindex $tables 0]]
-        set where "$path: $kind of $cell pin $pin"
-        foreach key {index_1 values} {
-            if {![dict exists $values $key]} {
-                error "$where has no $key"
-            }
-        }
-        set column [position [numbers $where [lindex [dict get $values index_1] 0]] $slew]
-        if {$column < 0} {
-            error "$where has no entry at slew $slew"
-        }
-        set energy [expr {$energy + [lindex [numbers $where [lindex [dict get $values values] 0]] $column]}]
+    set tables [children [lindex $groups 0] $kind]
+    if {[llength $tables] != 1} {
+        error "$path: the internal_power of $cell pin $pin has no $kind"
     }
-    return $energy
+    set values [attributes [lindex $tables 0]]
+    set where "$path: $kind of $cell pin $pin"
+    set keys [expr {$load eq "" ? {index_1 values} : {index_1 index_2 values}}]
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$where has no $key"
+        }
+    }
+    set slew_at [position [numbers $where [lindex [dict get $values index_1] 0]] $slew]
+    set rows [lmap row [dict get $values values] {numbers $where $row}]
+    if {$load eq ""} {
+        lassign [list 0 $slew_at] row column
+    } else {
+        lassign [list $slew_at [position [numbers $where [lindex [dict get $values index_2] 0]] $load]] row column
+    }
+    if {$slew_at < 0 || $column < 0} {
+        error "$where has no entry at slew $slew[expr {$load eq "" ? "" : " and load $load"}]"
+    }
+    return [lindex $rows $row $column]
 }
 
-# supply energy (pJ) of SCD rising at 4 ns and falling at 6 ns, with CLK left at LEVEL after a
-# first edge has written Q low
-proc scd_energy {level slew} {
+proc input_power {path library cell pin slew} {
+    return [expr {[power_entry $path $library $cell $pin rise_power $slew]
+        + [power_entry $path $library $cell $pin fall_power $slew]}]
+}
+
+# supply energy (pJ) of SCD rising at 4 ns and falling at 6 ns, with SCE at MODE and CLK left at
+# LEVEL after a first edge has written Q low
+proc scd_energy {mode level slew} {
     global vdd
-    set ramp [ns [expr {$slew / 0.6}]]
     set clock [expr {$level ? "PWL(0 0 1n 0 1.05n $vdd)" : "PWL(0 0 1n 0 1.05n $vdd 2n $vdd 2.05n 0)"}]
-    set lines [list "* sdfxtp_1 SCD edges with SCE high and CLK [expr {$level ? "high" : "low"}]" \
+    set lines [list "* sdfxtp_1 SCD edges with SCE [expr {$mode ? "high" : "low"}] and CLK [expr {$level ? "high" : "low"}]" \
         ".option scale=1e-6" \
         ".lib \"[kit_file libs.tech/combined/sky130.lib.spice]\" tt" \
         ".temp 25" \
         ".include \"[kit_file libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]\"" \
         "" \
         "VVPWR VPWR 0 $vdd" "VVPB VPB 0 $vdd" "VVGND VGND 0 0" "VVNB VNB 0 0" \
-        "VCLK CLK 0 $clock" "VSCE SCE 0 $vdd" "VD D 0 0" \
+        "VCLK CLK 0 $clock" "VSCE SCE 0 [expr {$mode * $vdd}]" "VD D 0 0" \
         "VSCD SCD 0 PWL(0 0 4n 0 [ns [expr {4.0 + $slew / 0.6}]] $vdd 6n $vdd [ns [expr {6.0 + $slew / 0.6}]] 0)" \
         "XDUT CLK D SCD SCE VGND VNB VPB VPWR Q sky130_fd_sc_hd__sdfxtp_1" \
         "" \
@@ -529,7 +538,7 @@ proc scd_energy {level slew} {
     }
     lappend lines ".end"
     set expected {q_rise_vpwr q_rise_vpb q_fall_vpwr q_fall_vpb}
-    set values [run_deck sdfxtp_1-scd-clk$level "[join $lines \n]\n" $expected]
+    set values [run_deck sdfxtp_1-scd-sce$mode-clk$level "[join $lines \n]\n" $expected]
     set energy 0.0
     foreach key $expected {
         set energy [expr {$energy - 1e12 * $vdd * [dict get $values $key]}]
@@ -543,8 +552,8 @@ proc scd_energy_case {} {
     set library [read_written $path]
     check_units $path $library
     set written [input_power $path $library sky130_fd_sc_hd__sdfxtp_1 SCD $energy_slew]
-    set low [scd_energy 0 $energy_slew]
-    set high [scd_energy 1 $energy_slew]
+    set low [scd_energy 1 0 $energy_slew]
+    set high [scd_energy 1 1 $energy_slew]
     set fresh [expr {($low + $high) / 2.0}]
     puts [format "sdfxtp_1 SCD rise plus fall energy: written %.2f fJ, fresh %.2f fJ (CLK low %.2f, CLK high %.2f)" \
         [expr {1000.0 * $written}] [expr {1000.0 * $fresh}] [expr {1000.0 * $low}] [expr {1000.0 * $high}]]
@@ -557,6 +566,84 @@ proc scd_energy_case {} {
 test full-energy-1 {sdfxtp_1 SCD rise plus fall energy against two fresh runs, CLK low and high} -body {
     outcome {scd_energy_case}
 } -result ok
+
+# The written SCD energy has no when, so a reader charges it in the functional mode too, where
+# SCD moves only the mux's off branch (design review N2). Listed until input power is written
+# per mode.
+proc scd_functional_case {} {
+    global energy_slew
+    set path [library_path sky130_fd_sc_hd__sdfxtp_1]
+    set library [read_written $path]
+    set written [input_power $path $library sky130_fd_sc_hd__sdfxtp_1 SCD $energy_slew]
+    set fresh [expr {([scd_energy 0 0 $energy_slew] + [scd_energy 0 1 $energy_slew]) / 2.0}]
+    puts [format "sdfxtp_1 SCD rise plus fall energy with SCE low: written %.2f fJ, fresh %.3f fJ" \
+        [expr {1000.0 * $written}] [expr {1000.0 * $fresh}]]
+    return [expr {abs($written - $fresh) <= 0.1 * abs($fresh) + 1e-4 ? "ok" : "written [format %.2f [expr {1000.0 * $written}]] fJ"}]
+}
+
+test full-energy-2 {sdfxtp_1 SCD energy holds in the functional mode as well} -constraints listedMiss -body {
+    outcome {scd_functional_case}
+} -result ok
+
+# dfxbp_1 clock event energy
+
+# A reader adds the internal power of every output that switches, so Q rise_power plus Q_N
+# fall_power must give the energy of the edge that stores 1 with both outputs loaded, and Q
+# fall_power plus Q_N rise_power that of the edge that stores 0. The rising output's C V2 comes
+# off, since the supply charges its load with it.
+proc event_case {} {
+    global outputs_slew outputs_load vdd
+    set path [library_path sky130_fd_sc_hd__dfxbp_1]
+    set library [read_written $path]
+    check_units $path $library
+    set load_q [dict get $outputs_load Q]
+    set load_qn [dict get $outputs_load Q_N]
+    set ramp [expr {$outputs_slew / 0.6}]
+
+    # CLK rises at 1, 5 and 11 ns; D rises at 3 ns and falls at 9 ns
+    set clock "PWL(0 0 1n 0 [ns [expr {1.0 + $ramp}]] $vdd 2.5n $vdd [ns [expr {2.5 + $ramp}]] 0\
+        5n 0 [ns [expr {5.0 + $ramp}]] $vdd 7.5n $vdd [ns [expr {7.5 + $ramp}]] 0 11n 0 [ns [expr {11.0 + $ramp}]] $vdd)"
+    set lines [list "* dfxbp_1 clock events with Q and Q_N loaded" \
+        ".option scale=1e-6" \
+        ".lib \"[kit_file libs.tech/combined/sky130.lib.spice]\" tt" \
+        ".temp 25" \
+        ".include \"[kit_file libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]\"" \
+        "" \
+        "VVPWR VPWR 0 $vdd" "VVPB VPB 0 $vdd" "VVGND VGND 0 0" "VVNB VNB 0 0" \
+        "VCLK CLK 0 $clock" "VD D 0 PWL(0 0 3n 0 3.05n $vdd 9n $vdd 9.05n 0)" \
+        "XDUT CLK D VGND VNB VPB VPWR Q Q_N sky130_fd_sc_hd__dfxbp_1" \
+        "CQ Q 0 ${load_q}p" "CQ_N Q_N 0 ${load_qn}p" \
+        "" \
+        ".tran 1p 13.5n 0 1p"]
+    foreach event {one zero} from {5n 11n} to {7.5n 13.5n} {
+        foreach supply {vpwr vpb} {
+            lappend lines ".meas tran q_${event}_$supply INTEG i(v$supply) FROM=$from TO=$to"
+        }
+        lappend lines ".meas tran q_${event}_end FIND v(q) AT=[ns [expr {[string trimright $to n] - 0.01}]]"
+    }
+    lappend lines ".end"
+    set expected {q_one_vpwr q_one_vpb q_one_end q_zero_vpwr q_zero_vpb q_zero_end}
+    set values [run_deck dfxbp_1-event "[join $lines \n]\n" $expected]
+    if {[dict get $values q_one_end] < 0.9 * $vdd || [dict get $values q_zero_end] > 0.1 * $vdd} {
+        error "dfxbp_1-event: Q does not store 1 and then 0"
+    }
+
+    set result {}
+    foreach event {one zero} rising [list $load_q $load_qn] kinds {{rise_power fall_power} {fall_power rise_power}} {
+        set fresh [expr {-1e12 * $vdd * ([dict get $values q_${event}_vpwr] + [dict get $values q_${event}_vpb]) - $rising * $vdd * $vdd}]
+        set written [expr {[power_entry $path $library sky130_fd_sc_hd__dfxbp_1 Q [lindex $kinds 0] $outputs_slew $load_q]
+            + [power_entry $path $library sky130_fd_sc_hd__dfxbp_1 Q_N [lindex $kinds 1] $outputs_slew $load_qn]}]
+        set share [expr {100.0 * ($written - $fresh) / $fresh}]
+        puts [format "dfxbp_1 edge storing %s: Q %s plus Q_N %s %.2f fJ, fresh %.2f fJ (%+.1f %%)" \
+            [expr {$event eq "one" ? 1 : 0}] {*}$kinds [expr {1000.0 * $written}] [expr {1000.0 * $fresh}] $share]
+        lappend result [expr {abs($share) <= 5.0 ? "ok" : [format "off by %+.1f %%" $share]}]
+    }
+    return $result
+}
+
+test full-energy-3 {dfxbp_1 Q and Q_N internal power add up to one clock event with both outputs loaded} -body {
+    outcome {event_case}
+} -result {ok ok}
 
 # Missing input
 
