@@ -295,22 +295,10 @@ proc run_deck {name text expected} {
         error "$name: ngspice did not run: $log"
     }
 
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error|abort|timestep too small|singular|fatal|cannot|no such file|warning} $line]} {
-            error "$name: ngspice logged \"[string trim $line]\""
-        }
-    }
-    set values {}
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-    foreach line [split $log \n] {
-        if {[regexp "^(\\w+)\\s*=\\s*($number)(?:\\s|\$)" [string trim $line] -> key value]} {
-            dict set values $key $value
-        }
-    }
-    foreach key $expected {
-        if {![dict exists $values $key]} {
-            error "$name: measure $key missing from the ngspice log"
-        }
+    # the characterisation's own log rules: any error or warning line, a value printed twice or a
+    # missing measure fails
+    if {[catch {::yowl::spice::parse_log $log $expected {}} values]} {
+        error "$name: $values"
     }
     return $values
 }
