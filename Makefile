@@ -21,9 +21,9 @@ TEMPLATES  := $(wildcard templates/*.sp)
 CODE        := $(wildcard lib/yowl/*.tcl) $(YOWL)
 PACKAGE     := lib/yowl/yowl.tcl lib/yowl/pkgIndex.tcl lib/yowl/util.tcl $(YOWL)
 KIT_ONLY    := lib/yowl/kit.tcl lib/yowl/liberty_reader.tcl lib/yowl/liberty_header.tcl lib/yowl/models.tcl
-WRITER_ONLY := lib/yowl/liberty.tcl
+WRITER_ONLY := lib/yowl/liberty.tcl lib/yowl/liberty_ecsm.tcl
 MERGE_ONLY  := lib/yowl/merge.tcl
-CHECK_ONLY  := $(wildcard lib/yowl/verify*.tcl)
+CHECK_ONLY  := $(wildcard lib/yowl/verify*.tcl) lib/yowl/reader_ecsm.tcl
 KIT_CODE     := $(PACKAGE) $(KIT_ONLY)
 MEASURE_CODE := $(filter-out $(KIT_ONLY) $(WRITER_ONLY) $(MERGE_ONLY) $(CHECK_ONLY),$(CODE))
 WRITER_CODE  := $(PACKAGE) lib/yowl/tables.tcl lib/yowl/tables_check.tcl lib/yowl/tables_power.tcl $(WRITER_ONLY)
@@ -107,11 +107,12 @@ unit:
 	$(TCLSH) tests/all.tcl unit
 
 # the CI job
+# The gates run before signoff, so the swapped-waveform fault finds their fresh runs in the cache.
 test:
 	$(TCLSH) tests/all.tcl unit
 	$(MAKE) ci-lib
-	$(SIGNOFF) run signoff/yowl.toml
 	$(MAKE) verify-ci
+	$(SIGNOFF) run signoff/yowl.toml
 	$(YOWL) verify pending signoff/pending
 	$(TCLSH) tests/all.tcl gates
 

@@ -24,7 +24,7 @@ A cell goes through five stages, each reading the files of the one before, so an
      - ``bin/yowl merge OUT LIBNAME CELL.lib...`` (make ci-lib, make lib)
      - build/lib/ci/yowl_tt_025C_1v80.lib and build/lib/full/yowl_tt_025C_1v80.lib
    * - checks
-     - ``signoff run``, ``bin/yowl verify histogram``, ``bin/yowl verify unseen CELL...``
+     - ``signoff run``, ``bin/yowl verify histogram``, ``bin/yowl verify unseen CELL... ?--arc ARC?``
      - build/signoff/NAME/ and build/reports/
 
 No table value of the shipped library is read. Only its header and its index vectors are.
@@ -542,6 +542,48 @@ the input's 50 % point, one time per normalized voltage.
 Pin capacitance is the charge drawn from the input source over its ramp (100 ps from 20 to 80 %, so 167 ps in all)
 and 0.5 ns after it, divided by VDD, for each edge in every state of the other inputs. The larger of the rise and fall values is the capacitance.
 
+Output waveforms
+----------------
+
+Every delay timing group carries its output waveforms in ECSM form, inside its rise_transition and
+fall_transition groups. A group counts as a delay group when its tables file entry holds delay tables, whatever
+its timing_type, so CLK to Q, RESET_B to Q, GATE_N to Q, D to Q and CLK to GCLK (combinational_rise and
+combinational_fall) all carry them. Each transition table holds one ``ecsm_waveform ("N")`` group per index point,
+N being the point's row-major number (slew index times the number of loads, plus the load index). Its index_1
+holds the normalized voltages and its values the crossing times in ns from the input's 50 % crossing. For a fall
+the times decrease along the index, because the voltages are listed in increasing order for both edges. The
+dfrtp_4 CLK to Q fall at slew 0.01 ns and load 0.5 fF, for example, is point 0:
+
+.. code-block:: text
+
+    fall_transition ("del_dfrtp_4_7x7") {
+        ...
+        ecsm_waveform ("0") {
+            index_1 ("0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95");
+            values ("0.3172793, 0.3120723, 0.3054293, 0.2993483, 0.2933543, 0.2873473, ...");
+        }
+
+The voltages come from the tables file's normalized_voltage, and the header declares them once, in the
+lu_table_template ``ecsm_voltage_11`` whose variable_1 is normalized_voltage. The ECSM group's only argument is
+its point, so the group cannot name the template the way an NLDM table does. A reader finds it as the one
+template of the library with that variable, and every group's index_1 must equal it. OpenSTA 3.1.0 and Yosys 0.69 read
+the groups with no warning (OpenSTA has no ECSM delay calculation and passes over them), so the waveforms stay in
+the Liberty file and no companion file is written. They make the CI library three times larger (138402 to 421045
+bytes, and the six-cell library 217231 to 591330 bytes, in the build of this change).
+
+Before a cell is written, lib/yowl/liberty_ecsm.tcl checks every waveform against its own tables, on the numbers
+as they will be printed (seven significant digits):
+
+- the crossing at the header's output threshold (0.5) equals the cell_rise or cell_fall entry, within one unit in
+  the last printed digit;
+- the crossings at the slew thresholds (0.2 and 0.8), divided by slew_derate_from_library, span the transition
+  entry, within half a printed digit of each of the three numbers;
+- the times run with the edge along the voltages (an equal time passes, a time that goes back fails);
+- every transition table of a delay group has a waveform for every point, and no other group has any.
+
+The tables check also requires one time per voltage and the voltages to increase strictly. A cell that fails is
+not written, the earlier file stays, and the message names the cell, arc, when, edge and point.
+
 Checks
 ------
 
@@ -553,9 +595,12 @@ CLK to Q and the latch's GATE_N to Q): the median over the entries at the kit's 
 cannot move, must be within the specification's 25 %. ``bin/yowl verify unseen`` runs
 ngspice afresh on the kit's own netlist at the points of tests/cases/unseen_points.tcl (one point in every pair of
 kit intervals, at one third or two thirds of each in log space, never simulated during characterisation) and compares
-delays, slews and every waveform crossing with bilinear lookup of the written tables. Delays and slews are read
-from the written Liberty file with the Liberty reader, so the gate judges what the library holds. The crossings
-come from the tables file, because no Liberty file carries them yet. Its windows and steps come from the written
+delays, slews and every waveform crossing with bilinear lookup of the written tables. Delays, slews and the
+waveform crossings are all read from the written Liberty file with the Liberty reader (lib/yowl/reader_ecsm.tcl
+finds each point's ecsm_waveform group by its number and the voltages in the template), so the gate judges what
+the library holds. The reader refuses a group that is missing, repeated, garbled or on another voltage list than
+the template, and a run that judges no waveform fails. Every result line starts with ``pass`` or ``MISS``, so the
+prefix ``MISS dfrtp_4 CLK-Q`` appears only when that arc misses. Its windows and steps come from the written
 table. The step is half of a twentieth of the table's transition at that point, and the window after the edge is
 1.5 times the table's delay plus six transitions and 0.3 ns, so that a table wrong by far more than the bound still
 gives a complete run and the gate reports the error rather than a window failure.

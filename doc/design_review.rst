@@ -322,8 +322,8 @@ reviewer did not run ``signoff``, the gates or a cold characterisation.
    * - B5
      - The writer silently dropped keys of a group or pin that it does not write (``three_state`` on Q).
      - low
-     - Unknown keys of a pin or group are refused. ``ecsm_waveform`` is still not written and waits for the ECSM
-       writer, which the pending row ``yowl-ecsm:waveforms`` keeps open.
+     - Unknown keys of a pin or group are refused. ``ecsm_waveform`` is written as ECSM groups inside the
+       transition tables (W3 below).
      - ``tables-check-13`` in tests/tables.test; ``liberty-cell-11`` in tests/liberty.test.
    * - B6
      - A cache entry cut inside its last value (``p15_tend 1.0``) was served.
@@ -343,8 +343,9 @@ reviewer did not run ``signoff``, the gates or a cold characterisation.
    * - B9
      - ``verify unseen`` paired written and fresh crossings by position without comparing their voltage lists.
      - low
-     - The gate fails when the tables file's normalized_voltage differs from the list the fresh runs use.
-     - lib/yowl/verify_unseen.tcl; no test of its own, since it needs a characterised cell.
+     - The gate fails when the tables file's normalized_voltage, or the voltages of the written library's
+       normalized_voltage template, differ from the list the fresh runs use.
+     - ``verify-voltages-1`` to ``verify-voltages-3`` in tests/verify.test.
 
 Review of the constraint bisection (C1 to C7)
 ---------------------------------------------
@@ -769,8 +770,8 @@ Review of the starting state, inputs and waveform checks (W1 to W4)
 
 One reviewer read four changes to the plan: the starting state of constraint cases, the handling of cut or garbled
 inputs, the waveform read-back and playback, and the fault form ("Review of the starting state, inputs and waveform
-checks" in the design review of the architecture). W1 and W4 are built. W2 and W3 belong to the waveform writer
-and playback, which are not built yet.
+checks" in the design review of the architecture). W1 and W4 are built, and so is W3 for the swapped-waveform
+fault. W2 and the reversed-voltage half of W3 belong to playback, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -810,8 +811,15 @@ and playback, which are not built yet.
        catch, and a ``says`` text naming the arc is printed by a passing run too.
      - medium
      - Command-form faults that write, merge and run the check that fires first, with a ``says`` prefix printed
-       only on a miss.
-     - Not built. Pending ``yowl-faults:waveforms_swapped`` and ``yowl-faults:voltages_reversed``.
+       only on a miss. The swapped-waveform fault patches the writer after its checks, writes dfrtp_4, merges and
+       runs ``verify unseen`` on dfrtp_4 CLK to Q, which reads the library and prints ``MISS dfrtp_4 CLK-Q``.
+       Every result line of that check starts with ``pass`` or ``MISS``, and a check that judged no waveform
+       fails.
+     - The ``dfrtp_4_waveforms_swapped`` fault of ``signoff run signoff/yowl.toml``; ``ecsm-check-8`` in
+       tests/ecsm.test (the writer's 0.5-crossing check refuses swapped tables); ``verify-unseen-arc-1`` to
+       ``verify-unseen-arc-5`` in tests/verify.test (a hand-made swapped library misses on CLK to Q with the
+       prefix, the clean one prints no ``MISS``, an empty selection fails); ``ecsm-second-2`` in tests/gates.test.
+       The reversed-voltage fault stays pending (``yowl-faults:voltages_reversed``).
    * - W4
      - The digest of a tables file was checked in ``write`` only, and before this change nowhere: a file cut after
        line 11 of dlxtn_1 was written as a Liberty file with rc 0 and no internal_power, and one changed digit

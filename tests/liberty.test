@@ -483,7 +483,7 @@ test liberty-template-2 {arcs with identical indices share one template} -body {
     set templates {}
     ::yowl::liberty::cell_text $flop templates
     lsort [dict keys $templates]
-} -result {del_dfrtp_4_3x3 vio_dfrtp_4_3 vio_dfrtp_4_3x3}
+} -result {del_dfrtp_4_3x3 ecsm_voltage_11 vio_dfrtp_4_3 vio_dfrtp_4_3x3}
 
 test liberty-template-3 {two same-size grids get distinct names in order of first use} -body {
     set templates {}
@@ -519,7 +519,7 @@ test liberty-template-6 {templates are named per cell} -body {
     ::yowl::liberty::cell_text $flop templates
     ::yowl::liberty::cell_text $gate templates
     lsort [dict keys $templates]
-} -result {del_dfrtp_4_3x3 del_dlclkp_2_3x3 vio_dfrtp_4_3 vio_dfrtp_4_3x3 vio_dlclkp_2_3x3}
+} -result {del_dfrtp_4_3x3 del_dlclkp_2_3x3 ecsm_voltage_11 vio_dfrtp_4_3 vio_dfrtp_4_3x3 vio_dlclkp_2_3x3}
 
 # libraries
 
@@ -529,7 +529,7 @@ test liberty-library-1 {a library holds the header, every template, the cells an
         [regexp -all -line {^    lu_table_template \(} $text] \
         [regexp -all -inline -line {^    cell \("[^"]+"\)} $text] \
         [string range $text end-1 end]
-} -result [list 1 5 {{    cell ("sky130_fd_sc_hd__dfrtp_4")} {    cell ("sky130_fd_sc_hd__dlclkp_2")}} "\}\n"]
+} -result [list 1 6 {{    cell ("sky130_fd_sc_hd__dfrtp_4")} {    cell ("sky130_fd_sc_hd__dlclkp_2")}} "\}\n"]
 
 test liberty-library-2 {a cell given twice fails} -body {
     ::yowl::liberty::library_text $header $libname [list $flop $flop]

@@ -32,10 +32,19 @@ test make-stages-2 {the writer and the checks are not measurement code} -setup {
     fresh_copy
 } -body {
     set measure [make_variable MEASURE_CODE]
-    lmap path {lib/yowl/liberty.tcl lib/yowl/merge.tcl lib/yowl/verify_unseen.tcl lib/yowl/kit.tcl lib/yowl/edge.tcl lib/yowl/tables.tcl} {
+    lmap path {lib/yowl/liberty.tcl lib/yowl/liberty_ecsm.tcl lib/yowl/merge.tcl lib/yowl/verify_unseen.tcl lib/yowl/reader_ecsm.tcl lib/yowl/kit.tcl lib/yowl/edge.tcl lib/yowl/tables.tcl} {
         expr {[string first $path $measure] >= 0}
     }
-} -result {0 0 0 0 1 1}
+} -result {0 0 0 0 0 0 1 1}
+
+test make-stages-4 {the waveform writer is writer code, the waveform reader belongs to the checks only} -setup {
+    fresh_copy
+} -body {
+    set lists [lmap name {WRITER_CODE MEASURE_CODE KIT_CODE MERGE_CODE} {make_variable $name}]
+    lmap path {lib/yowl/liberty_ecsm.tcl lib/yowl/reader_ecsm.tcl} {
+        lmap list $lists {expr {[string first $path $list] >= 0}}
+    }
+} -result {{1 0 0 0} {0 0 0 0}}
 
 test make-stages-3 {the tables checks are writer and measurement code, the kit header scan kit code only} -setup {
     fresh_copy

@@ -450,7 +450,7 @@ test measure-digest-1 {the digest follows measurement code, templates and the de
 } -body {
     set cell sky130_fd_sc_hd__dfrtp_4
     set digests [list [::yowl::characterise::code_digest $cell]]
-    foreach path {lib/yowl/liberty.tcl lib/yowl/verify_unseen.tcl lib/yowl/edge.tcl templates/edge.sp cells/dfrtp_4.tcl cells/edfxtp_1.tcl} {
+    foreach path {lib/yowl/liberty.tcl lib/yowl/liberty_ecsm.tcl lib/yowl/verify_unseen.tcl lib/yowl/reader_ecsm.tcl lib/yowl/edge.tcl templates/edge.sp cells/dfrtp_4.tcl cells/edfxtp_1.tcl} {
         touch_text [file join $copy $path]
         lappend digests [::yowl::characterise::code_digest $cell]
     }
@@ -458,7 +458,7 @@ test measure-digest-1 {the digest follows measurement code, templates and the de
 } -cleanup {
     set ::yowl::root $saved
     file delete -force $copy
-} -result {0 0 1 1 1 0}
+} -result {0 0 0 0 1 1 1 0}
 
 file delete -force $::yowl::build
 cleanupTests

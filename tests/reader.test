@@ -297,5 +297,167 @@ test reader-library-10 {dfrtp_4 in the shipped library has its area, pins and po
     list [lindex [attribute $cell area] 0] $pins
 } -result {28.777600000 {pg_pin VGND pg_pin VNB pg_pin VPB pg_pin VPWR pin CLK pin D pin Q pin RESET_B}}
 
+# ECSM waveforms read back
+
+set ecsm_case [file join $root tests cases ecsm reader.lib]
+
+# the transition groups of the case library's one timing group, by name
+proc ecsm_transitions {library} {
+    set timing [child [child [child $library cell case_flop] pin Q] timing]
+    set tables {}
+    foreach group [dict get $timing groups] {
+        dict set tables [dict get $group name] $group
+    }
+    return $tables
+}
+
+proc ecsm_rise {path} {
+    set library [::yowl::reader::read_library $path]
+    set voltages [::yowl::reader::ecsm_voltages $library $path]
+    ::yowl::reader::ecsm_table [dict get [ecsm_transitions $library] rise_transition] $voltages $path
+}
+
+# Message of the reader on a copy of the case library with edits made, each {ANCHOR OLD NEW}:
+# OLD is replaced where it first appears after ANCHOR. The copy's path reads COPY.
+proc ecsm_message {edits} {
+    global ecsm_case
+    set text [::yowl::util::read_file $ecsm_case]
+    foreach {anchor old new} $edits {
+        set start [string first $old $text [string first $anchor $text]]
+        if {$start < 0} {
+            error "no $old after $anchor"
+        }
+        set text [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+    }
+    set copy [makeFile [string trimright $text \n] ecsm_edit.lib]
+    set message [failure {ecsm_rise $copy}]
+    removeFile ecsm_edit.lib
+    return [string map [list $copy COPY] $message]
+}
+
+proc rounded {numbers} {
+    lmap number $numbers {format %.6g $number}
+}
+
+test reader-ecsm-1 {the voltages come from the normalized_voltage template} -body {
+    set library [::yowl::reader::read_library $ecsm_case]
+    ::yowl::reader::ecsm_voltages $library $ecsm_case
+} -result {0.1 0.5 0.8 0.95}
+
+test reader-ecsm-2 {group N lands in row N / 3 and column N % 3, and a fall keeps its falling times} -body {
+    set library [::yowl::reader::read_library $ecsm_case]
+    set voltages [::yowl::reader::ecsm_voltages $library $ecsm_case]
+    set tables [ecsm_transitions $library]
+    set rise [::yowl::reader::ecsm_table [dict get $tables rise_transition] $voltages $ecsm_case]
+    set fall [::yowl::reader::ecsm_table [dict get $tables fall_transition] $voltages $ecsm_case]
+    list [dict get $rise index_1] [dict get $rise index_2] [lindex [dict get $rise values] 1 2] \
+        [lindex [dict get $rise values] 2 1] [lindex [dict get $fall values] 2 0]
+} -result {{0.01 0.1 1} {0.001 0.01 0.1} {0.7 0.78 0.86 0.94} {0.6 0.7 0.8 0.9} {0.35 0.3 0.25 0.2}}
+
+# Crossing k of point (i, j) is base + k spread with base {{0.10 0.20 0.40} {0.15 0.30 0.70} {0.30 0.60 1.50}}
+# and spread {{0.01 0.02 0.05} {0.02 0.04 0.08} {0.05 0.10 0.20}}, rows by slew. Slew 0.0325 is a quarter
+# of the first interval and load 0.0055 half of it: base 0.375 (0.10 + 0.20) + 0.125 (0.15 + 0.30) = 0.16875
+# and spread 0.375 (0.01 + 0.02) + 0.125 (0.02 + 0.04) = 0.01875.
+test reader-ecsm-3 {lookup off the grid in both axes, first intervals} -body {
+    set result [::yowl::table::lookup_waveform [ecsm_rise $ecsm_case] 0.0325 0.0055]
+    list [rounded [dict get $result value]] [dict get $result flags]
+} -result {{0.16875 0.1875 0.20625 0.225} {}}
+
+# Slew 0.55 is half of the last interval and load 0.0325 a quarter of it: base 0.375 (0.30 + 0.60) +
+# 0.125 (0.70 + 1.50) = 0.6125, spread 0.375 (0.04 + 0.10) + 0.125 (0.08 + 0.20) = 0.0875.
+test reader-ecsm-4 {lookup off the grid in both axes, last intervals} -body {
+    set result [::yowl::table::lookup_waveform [ecsm_rise $ecsm_case] 0.55 0.0325]
+    list [rounded [dict get $result value]] [dict get $result flags]
+} -result {{0.6125 0.7 0.7875 0.875} {}}
+
+# Slew 1.45 and load 0.145 lie half an interval past the last: weights 0.25, -0.75, -0.75 and 2.25 on
+# (1,1), (2,1), (1,2) and (2,2) give base 2.475 and spread 0.325.
+test reader-ecsm-5 {lookup past the grid in both axes runs the last intervals on} -body {
+    set result [::yowl::table::lookup_waveform [ecsm_rise $ecsm_case] 1.45 0.145]
+    list [rounded [dict get $result value]] [lmap flag [dict get $result flags] {dict get $flag side}]
+} -result {{2.475 2.8 3.125 3.45} {above above}}
+
+test reader-ecsm-6 {voltages written another way but equal as numbers are accepted} -body {
+    set path [makeFile [string map {{index_1 ("0.1, 0.5, 0.8, 0.95");
+                        values ("0.3, 0.34} {index_1 ("0.10, 0.50, 8e-1, 0.950");
+                        values ("0.3, 0.34}} [::yowl::util::read_file $ecsm_case]] ecsm_numbers.lib]
+    lindex [dict get [ecsm_rise $path] values] 1 1
+} -cleanup {
+    removeFile ecsm_numbers.lib
+} -result {0.3 0.34 0.38 0.42}
+
+test reader-ecsm-7 {a garbled time fails with file, line and point} -body {
+    list [ecsm_message {{ecsm_waveform ("1")} 0.24 x}] [ecsm_message {{ecsm_waveform ("1")} 0.24 NaN}]
+} -result {{COPY:33: rise_transition ecsm_waveform 1 values holds 'x', which is not a finite number} {COPY:33: rise_transition ecsm_waveform 1 values holds 'NaN', which is not a finite number}}
+
+test reader-ecsm-8 {a garbled point number fails} -body {
+    list [ecsm_message {{ecsm_waveform ("3")} {("3")} {("three")}}] [ecsm_message {{ecsm_waveform ("3")} {("3")} {("03")}}] \
+        [ecsm_message {{ecsm_waveform ("3")} {("3")} {("-3")}}]
+} -result {{COPY:39: rise_transition ecsm_waveform (three) is not numbered by one whole number} {COPY:39: rise_transition ecsm_waveform (03) is not numbered by one whole number} {COPY:39: rise_transition ecsm_waveform (-3) is not numbered by one whole number}}
+
+test reader-ecsm-9 {a missing point fails naming it} -body {
+    ecsm_message {{ecsm_waveform ("4")} {ecsm_waveform ("4")} {ecsm_waveform ("40")}}
+} -result {COPY:43: rise_transition ecsm_waveform 40 is outside the table's 9 points}
+
+test reader-ecsm-10 {a point left out fails naming it} -body {
+    set text [::yowl::util::read_file $ecsm_case]
+    set start [string first {                    ecsm_waveform ("4")} $text]
+    set end [string first "\}\n" $text $start]
+    set copy [makeFile [string trimright [string replace $text $start [expr {$end + 1}]] \n] ecsm_cut.lib]
+    string map [list $copy COPY] [failure {ecsm_rise $copy}]
+} -cleanup {
+    removeFile ecsm_cut.lib
+} -result {COPY:21: rise_transition has no ecsm_waveform 4 (slew 0.1, load 0.01)}
+
+test reader-ecsm-11 {a point given twice fails with both lines} -body {
+    ecsm_message {{ecsm_waveform ("5")} {("5")} {("4")}}
+} -result {COPY:47: rise_transition ecsm_waveform 4 is given again (first on line 43)}
+
+test reader-ecsm-12 {the last point number passes and one past it fails} -body {
+    list [llength [lindex [dict get [ecsm_rise $ecsm_case] values] 2 2]] \
+        [ecsm_message {{ecsm_waveform ("8")} {("8")} {("9")}}]
+} -result {4 {COPY:59: rise_transition ecsm_waveform 9 is outside the table's 9 points}}
+
+test reader-ecsm-13 {a waveform index that does not increase strictly fails} -body {
+    list [ecsm_message {{ecsm_waveform ("2")} {0.1, 0.5, 0.8} {0.1, 0.8, 0.5}}] \
+        [ecsm_message {{ecsm_waveform ("2")} {0.1, 0.5, 0.8} {0.1, 0.5, 0.5}}]
+} -result {{COPY:36: rise_transition ecsm_waveform 2 index_1 does not increase strictly (0.8, then 0.5)} {COPY:36: rise_transition ecsm_waveform 2 index_1 does not increase strictly (0.5, then 0.5)}}
+
+test reader-ecsm-14 {a waveform index other than the template's fails} -body {
+    list [ecsm_message {{ecsm_waveform ("6")} {0.8, 0.95} {0.8, 0.9}}] \
+        [ecsm_message {{ecsm_waveform ("6")} {0.8, 0.95} {0.8}}]
+} -result {{COPY:52: rise_transition ecsm_waveform 6 index_1 (0.1, 0.5, 0.8, 0.9) differs from the template's voltages (0.1, 0.5, 0.8, 0.95)} {COPY:52: rise_transition ecsm_waveform 6 index_1 (0.1, 0.5, 0.8) differs from the template's voltages (0.1, 0.5, 0.8, 0.95)}}
+
+test reader-ecsm-15 {one time too few or too many fails} -body {
+    list [ecsm_message {{ecsm_waveform ("7")} {0.7, 0.8, 0.9} {0.7, 0.8}}] \
+        [ecsm_message {{ecsm_waveform ("7")} {0.7, 0.8, 0.9} {0.7, 0.8, 0.9, 1.0}}]
+} -result {{COPY:57: rise_transition ecsm_waveform 7 holds 3 times for 4 voltages} {COPY:57: rise_transition ecsm_waveform 7 holds 5 times for 4 voltages}}
+
+test reader-ecsm-16 {a waveform group without its index or its times fails} -body {
+    list [ecsm_message {{ecsm_waveform ("0")} {index_1 ("0.1, 0.5, 0.8, 0.95");} {}}] \
+        [ecsm_message {{ecsm_waveform ("0")} {values ("0.1, 0.11, 0.12, 0.13");} {}}] \
+        [ecsm_message {{ecsm_waveform ("0")} {values ("0.1, 0.11, 0.12, 0.13");} {values ("0.1", "0.11");}}]
+} -result {{COPY:27: rise_transition ecsm_waveform 0 has no index_1} {COPY:27: rise_transition ecsm_waveform 0 has no values} {COPY:29: rise_transition ecsm_waveform 0 values is not one quoted list of numbers}}
+
+test reader-ecsm-17 {no normalized_voltage template fails} -body {
+    ecsm_message {{ecsm_voltage_4} normalized_voltage input_voltage}
+} -result {COPY:2: no lu_table_template has variable_1 normalized_voltage}
+
+test reader-ecsm-18 {a second normalized_voltage template fails, in either order} -body {
+    set second "    lu_table_template (\"ecsm_voltage_3\") \{\n        variable_1 : normalized_voltage;\n        index_1 (\"0.1, 0.5, 0.9\");\n    \}\n"
+    list [ecsm_message [list {library} {    cell (} "$second    cell ("]] \
+        [ecsm_message [list {library} {    lu_table_template ("ecsm} "$second    lu_table_template (\"ecsm"]]
+} -result {{COPY:15: lu_table_template (ecsm_voltage_3) is a second normalized_voltage template after lu_table_template (ecsm_voltage_4) on line 11} {COPY:15: lu_table_template (ecsm_voltage_4) is a second normalized_voltage template after lu_table_template (ecsm_voltage_3) on line 11}}
+
+test reader-ecsm-19 {a template index that is missing, garbled or not increasing fails} -body {
+    list [ecsm_message {{ecsm_voltage_4} {index_1 ("0.1, 0.5, 0.8, 0.95");} {}}] \
+        [ecsm_message {{ecsm_voltage_4} {0.1, 0.5} {0.1,, 0.5}}] \
+        [ecsm_message {{ecsm_voltage_4} {0.1, 0.5, 0.8, 0.95} {0.95, 0.8, 0.5, 0.1}}]
+} -result {{COPY:11: lu_table_template (ecsm_voltage_4) has no index_1} {COPY:13: lu_table_template (ecsm_voltage_4) index_1 holds '', which is not a finite number} {COPY:13: lu_table_template (ecsm_voltage_4) index_1 does not increase strictly (0.95, then 0.8)}}
+
+test reader-ecsm-20 {a transition table without its load index fails} -body {
+    ecsm_message {{rise_transition} {index_2 ("0.001, 0.01, 0.1");} {}}
+} -result {COPY:21: rise_transition has no index_2}
+
 cleanupTests
 file delete -force $scratch

@@ -11,6 +11,9 @@ set scratch [file join [::tcltest::temporaryDirectory] tables-[pid]]
 # CLK to Q of the case flop with two crossing times an entry (at 0.2 and 0.8 of VDD)
 proc with_waveforms {tables rows} {
     set tables [dict replace $tables normalized_voltage {0.2 0.8}]
+    dict for {arc groups} [dict get $tables timing] {
+        dict set tables timing $arc [lmap group $groups {dict remove $group ecsm_waveform}]
+    }
     set group [lindex [dict get $tables timing CLK-Q] 0]
     dict set group ecsm_waveform [dict create rise_transition $rows]
     dict set tables timing CLK-Q [list $group]
@@ -173,7 +176,7 @@ test tables-check-9 {a delay table under a constraint timing type fails} -body {
 } -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (setup_rising) table cell_rise: timing_type setup_rising does not take a delay table}
 
 test tables-check-14 {combinational_rise takes rise tables only and combinational_fall fall tables only} -body {
-    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set group [dict remove [lindex [dict get $flop timing CLK-Q] 0] ecsm_waveform]
     set rise [dict replace $group timing_type combinational_rise tables [dict filter [dict get $group tables] key *rise*]]
     set fall [dict replace $group timing_type combinational_fall tables [dict filter [dict get $group tables] key *fall*]]
     set results [list [::yowl::tables::check [dict replace $flop timing [dict replace [dict get $flop timing] CLK-Q [list $rise $fall]]]]]
@@ -185,7 +188,7 @@ test tables-check-14 {combinational_rise takes rise tables only and combinationa
 } -result {{} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_rise) table cell_fall: timing_type combinational_rise takes no cell_fall table} 1 {sky130_fd_sc_hd__dfrtp_4 pin Q arc CLK to Q (combinational_fall) table cell_rise: timing_type combinational_fall takes no cell_rise table}}
 
 test tables-check-15 {two groups that time one output edge under one when fail, in both orders} -body {
-    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set group [dict remove [lindex [dict get $flop timing CLK-Q] 0] ecsm_waveform]
     set rise [dict replace $group timing_type combinational_rise tables [dict filter [dict get $group tables] key *rise*]]
     set both [dict replace $group timing_type combinational]
     set results {}

@@ -263,7 +263,7 @@ test verify-unseen-6 {a cell that the unseen cases do not list fails} -body {
 
 test verify-unseen-7 {no cell named fails} -body {
     ::yowl::verify::unseen
-} -returnCodes error -result {usage: yowl verify unseen CELL...}
+} -returnCodes error -result {usage: yowl verify unseen CELL... ?--arc ARC?}
 
 test verify-members-1 {split groups take the side states their when names} -body {
     set states [::yowl::side::states {free {CLK D} init {CLK 0 D 1 RESET_B 1} phases {{CLK @CLK} {D @D}} related_pin RESET_B pin Q}]
@@ -300,8 +300,8 @@ test verify-written-1 {tables read back from the Liberty file equal the tables f
             }
         }
     }
-    list $same [dict keys [dict get $written tables]] [dict get $written index_2] [dict get $written waveform_index_2]
-} -result {1 {cell_fall fall_transition} {0.0005 0.05 0.2} {0.0005 0.05 0.2}}
+    list $same [dict keys [dict get $written tables]] [dict get $written index_2] [dict exists $written ecsm_waveform]
+} -result {1 {cell_fall fall_transition} {0.0005 0.05 0.2} 0}
 
 test verify-written-2 {the Liberty value wins over the tables file's} -body {
     set group [lindex [dict get $flop timing CLK-Q] 0]
@@ -327,6 +327,225 @@ test verify-written-4 {a written table on other indices than its group's first f
     file delete $path
     list $outcome $message
 } -result {1 {sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B: written rise_transition has another index_2 than the group's first table}}
+
+# the unseen gate reads the waveform crossings from the written Liberty file too
+
+test verify-waveforms-1 {crossings read back from the written Liberty file equal the tables file's} -body {
+    set result {}
+    foreach name {CLK-Q RESET_B-Q} {
+        set group [lindex [dict get $flop timing $name] 0]
+        set written [::yowl::verify::written_waveforms $written_library $written_path sky130_fd_sc_hd__dfrtp_4 $group]
+        set same 1
+        dict for {kind table} [dict get $written waveforms] {
+            foreach row [dict get $table values] expected [dict get $group ecsm_waveform $kind] {
+                foreach times $row other $expected {
+                    foreach time $times time_expected $other {
+                        if {$time != $time_expected} {
+                            set same 0
+                        }
+                    }
+                }
+            }
+        }
+        lappend result $same [dict keys [dict get $written waveforms]]
+    }
+    lappend result [string equal [dict get $written voltages] $::yowl::edge::normalized_voltage]
+} -result {1 {rise_transition fall_transition} 1 fall_transition 1}
+
+set ecsm_flop [file join $cases ecsm dfrtp_4.lib]
+set ecsm_library [::yowl::reader::read_library $ecsm_flop]
+set clock_group {pin Q related_pin CLK timing_type rising_edge when RESET_B}
+set ecsm_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] yowl-verify-test-[pid]]
+file mkdir $ecsm_scratch
+
+test verify-waveforms-2 {the Liberty crossings win over the tables file's, on the template's voltages} -body {
+    set group [dict merge $clock_group {ecsm_waveform {rise_transition {{{9 9 9}}}}}]
+    set written [::yowl::verify::written_waveforms $ecsm_library $ecsm_flop sky130_fd_sc_hd__dfrtp_4 $group]
+    list [dict exists $written ecsm_waveform] [dict get $written voltages] \
+        [lindex [dict get $written waveforms rise_transition values] 0 1] \
+        [lindex [dict get $written waveforms fall_transition values] 2 2]
+} -result {0 {0.2 0.5 0.8} {0.22845 0.341 0.45355} {1.028 0.745 0.462}}
+
+test verify-waveforms-3 {a damaged waveform group stops the read with the file and line} -body {
+    set path [file join $ecsm_scratch damaged.lib]
+    ::yowl::util::write_file $path [string map {{ecsm_waveform ("7")} {ecsm_waveform ("9")}} [::yowl::util::read_file $ecsm_flop]]
+    catch {::yowl::verify::written_waveforms [::yowl::reader::read_library $path] $path sky130_fd_sc_hd__dfrtp_4 $clock_group} message
+    string equal $message "$path:71: rise_transition ecsm_waveform 9 is outside the table's 9 points"
+} -result 1
+
+test verify-voltages-1 {the fresh runs' voltages pass, written another way too} -body {
+    ::yowl::verify::same_voltages template {0.050 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
+} -result {}
+
+test verify-voltages-2 {one level off, one level short or one too many fails} -body {
+    lmap voltages {{0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.96} {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+        {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.97} {0.2 0.5 0.8}} {
+        list [catch {::yowl::verify::same_voltages template $voltages} message] \
+            [regexp {^template records crossings at ([^a-z]*), the fresh runs at} $message -> written] $written
+    }
+} -result {{1 1 {0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.96}} {1 1 {0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9}} {1 1 {0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.97}} {1 1 {0.2, 0.5, 0.8}}}
+
+test verify-voltages-3 {the message names what holds the voltages} -body {
+    ::yowl::verify::same_voltages "x.lib: the normalized_voltage template" {0.2 0.5 0.8}
+} -returnCodes error -result {x.lib: the normalized_voltage template records crossings at 0.2, 0.5, 0.8, the fresh runs at 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95}
+
+# selection of cells and arcs
+set unseen_cases {arcs {sky130_fd_sc_hd__dfrtp_4 {CLK-Q RESET_B-Q} sky130_fd_sc_hd__dlxtn_1 {GATE_N-Q D-Q}}}
+
+test verify-selection-1 {every listed arc runs, or only the one --arc names} -body {
+    list [::yowl::verify::unseen_selection $unseen_cases {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_1}] \
+        [::yowl::verify::unseen_selection $unseen_cases {sky130_fd_sc_hd__dlxtn_1 --arc D-Q}] \
+        [::yowl::verify::unseen_selection $unseen_cases {--arc RESET_B-Q sky130_fd_sc_hd__dfrtp_4}]
+} -result {{sky130_fd_sc_hd__dfrtp_4 {CLK-Q RESET_B-Q} sky130_fd_sc_hd__dlxtn_1 {GATE_N-Q D-Q}} {sky130_fd_sc_hd__dlxtn_1 D-Q} {sky130_fd_sc_hd__dfrtp_4 RESET_B-Q}}
+
+test verify-selection-2 {an --arc that a named cell does not list fails} -body {
+    list [catch {::yowl::verify::unseen_selection $unseen_cases {sky130_fd_sc_hd__dfrtp_4 --arc GATE_N-Q}} one] $one \
+        [catch {::yowl::verify::unseen_selection $unseen_cases {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_1 --arc CLK-Q}} two] $two
+} -result {1 {tests/cases/unseen_points.tcl lists no arc GATE_N-Q of sky130_fd_sc_hd__dfrtp_4 (it lists CLK-Q, RESET_B-Q)} 1 {tests/cases/unseen_points.tcl lists no arc CLK-Q of sky130_fd_sc_hd__dlxtn_1 (it lists GATE_N-Q, D-Q)}}
+
+test verify-selection-3 {--arc without its arc, twice or without a cell fails with the usage} -body {
+    lmap arguments {{sky130_fd_sc_hd__dfrtp_4 --arc} {sky130_fd_sc_hd__dfrtp_4 --arc CLK-Q --arc CLK-Q} {--arc CLK-Q}} {
+        catch {::yowl::verify::unseen_selection $unseen_cases $arguments} message
+        set message
+    }
+} -result [lrepeat 3 {usage: yowl verify unseen CELL... ?--arc ARC?}]
+
+test verify-unseen-8 {an --arc that names no listed arc fails before any run} -body {
+    ::yowl::verify::unseen sky130_fd_sc_hd__dfrtp_4 --arc CLK-QN
+} -returnCodes error -result {tests/cases/unseen_points.tcl lists no arc CLK-QN of sky130_fd_sc_hd__dfrtp_4 (it lists CLK-Q, RESET_B-Q)}
+
+# Fresh records of the made-up flop, on the formulas written at the top of its Liberty file. The rise
+# crossings are divided by waveform_scale to move them off the written ones.
+set waveform_scale 1.0
+proc fresh_edge {direction slew load} {
+    global waveform_scale
+    if {$direction eq "rise"} {
+        set delay [expr {0.25 + 0.1 * $slew + 1.8 * $load}]
+        set transition [expr {0.03 + 0.01 * $slew + 3.9 * $load}]
+        set waveform [lmap time [list [expr {$delay - $transition / 2}] $delay [expr {$delay + $transition / 2}]] {
+            expr {$time / $waveform_scale}
+        }]
+    } else {
+        set delay [expr {0.28 + 0.15 * $slew + 1.2 * $load}]
+        set transition [expr {0.028 + 0.012 * $slew + 2.6 * $load}]
+        set waveform [list [expr {$delay + $transition / 2}] $delay [expr {$delay - $transition / 2}]]
+    }
+    return [dict create delay $delay transition $transition waveform $waveform]
+}
+
+# stands in for ::yowl::edge::run_states; EDGES are the directions each record holds
+proc fake_run_states {edges context header arc states points_by_state label} {
+    lmap points $points_by_state {
+        lmap point $points {
+            set record {}
+            foreach direction $edges {
+                dict set record $direction [fresh_edge $direction [dict get $point slew] [dict get $point load]]
+            }
+            set record
+        }
+    }
+}
+
+proc stub_runs {{edges {rise fall}}} {
+    set ::stub_edges $edges
+    rename ::yowl::edge::run_states ::yowl::edge::run_states_kept
+    proc ::yowl::edge::run_states {args} {
+        fake_run_states $::stub_edges {*}$args
+    }
+}
+
+proc restore_runs {} {
+    rename ::yowl::edge::run_states {}
+    rename ::yowl::edge::run_states_kept ::yowl::edge::run_states
+    set ::waveform_scale 1.0
+}
+
+# the made-up flop with every ecsm_waveform's times moved to the other edge's group, as the writer fault does
+proc swapped_flop {} {
+    global ecsm_flop ecsm_scratch
+    set text [::yowl::util::read_file $ecsm_flop]
+    set lines [regexp -all -inline {\n {24}values \("[^"]*"\);} $text]
+    if {[llength $lines] != 18} {
+        error "expected 18 waveform lines, found [llength $lines]"
+    }
+    set map {}
+    foreach rise [lrange $lines 0 8] fall [lrange $lines 9 17] {
+        lappend map $rise $fall $fall $rise
+    }
+    set path [file join $ecsm_scratch swapped.lib]
+    ::yowl::util::write_file $path [string map $map $text]
+    return $path
+}
+
+proc flop_unseen {path {points {{0.1 0.01} {0.9 0.1} {1.2 0.15}}}} {
+    global clock_group
+    set library [::yowl::reader::read_library $path]
+    set group [::yowl::verify::written_waveforms $library $path sky130_fd_sc_hd__dfrtp_4 $clock_group]
+    set arc [dict get [::yowl::cells::load sky130_fd_sc_hd__dfrtp_4] arcs CLK-Q]
+    set header {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80}
+    ::yowl::verify::unseen_arc {} $header sky130_fd_sc_hd__dfrtp_4 CLK-Q $arc [list $group] $points
+}
+
+test verify-unseen-arc-1 {swapped waveforms miss on the waveform tables alone, behind the fixed prefix} -setup {
+    stub_runs
+} -body {
+    set lines [flop_unseen [swapped_flop]]
+    list [lmap line $lines {lrange $line 0 5}] [string match "MISS dfrtp_4 CLK-Q when RESET_B rise_waveform: worst *" [lindex $lines 2]]
+} -cleanup {
+    restore_runs
+} -result {{{pass dfrtp_4 CLK-Q when RESET_B cell_rise:} {pass dfrtp_4 CLK-Q when RESET_B rise_transition:} {MISS dfrtp_4 CLK-Q when RESET_B rise_waveform:} {pass dfrtp_4 CLK-Q when RESET_B cell_fall:} {pass dfrtp_4 CLK-Q when RESET_B fall_transition:} {MISS dfrtp_4 CLK-Q when RESET_B fall_waveform:}} 1}
+
+test verify-unseen-arc-2 {the clean library passes and nothing in its report holds MISS} -setup {
+    stub_runs
+} -body {
+    set lines [flop_unseen $ecsm_flop]
+    lassign [::yowl::verify::unseen_report $lines] text misses
+    list [llength $lines] [llength [lsearch -all -not $lines "pass dfrtp_4 CLK-Q when RESET_B *"]] \
+        [string first "MISS " $text] $misses [lindex [split [string trimright $text \n] \n] end]
+} -cleanup {
+    restore_runs
+} -result {6 0 -1 0 {verdict PASS}}
+
+# Written rise crossings against fresh ones 5.01 % and 4.99 % below them
+test verify-unseen-arc-3 {a crossing just past the bound misses and one just inside passes} -setup {
+    stub_runs
+} -body {
+    set result {}
+    foreach scale {1.0501 1.0499} {
+        set ::waveform_scale $scale
+        lappend result [lindex [flop_unseen $ecsm_flop] 2 0]
+    }
+    set result
+} -cleanup {
+    restore_runs
+} -result {MISS pass}
+
+test verify-unseen-arc-4 {no unseen point selected fails} -setup {
+    stub_runs
+} -body {
+    flop_unseen $ecsm_flop {}
+} -cleanup {
+    restore_runs
+} -returnCodes error -result {sky130_fd_sc_hd__dfrtp_4 CLK-Q: no unseen point selected}
+
+test verify-unseen-arc-5 {fresh records with no edge judge no waveform and fail} -setup {
+    stub_runs {}
+} -body {
+    flop_unseen $ecsm_flop
+} -cleanup {
+    restore_runs
+} -returnCodes error -result {dfrtp_4 CLK-Q when RESET_B: no waveform point was judged}
+
+test verify-report-1 {a missed table is counted and the verdict names the count, not the prefix} -body {
+    lassign [::yowl::verify::unseen_report {{pass a} {MISS b} {MISS c}}] text misses
+    list $misses [lindex [split [string trimright $text \n] \n] end]
+} -result {2 {verdict FAIL: 2 table(s) miss the bound}}
+
+test verify-report-2 {a report with no table fails} -body {
+    ::yowl::verify::unseen_report {}
+} -returnCodes error -result {unseen points: no table was judged}
+
+file delete -force $ecsm_scratch
 
 file delete -force $written_path
 cleanupTests

@@ -129,7 +129,7 @@ proc ::yowl::characterise::setup {cell} {
 proc ::yowl::characterise::code_digest {cell} {
     set paths {}
     foreach path [lsort [glob -directory [file join $::yowl::root lib yowl] *.tcl]] {
-        if {![regexp {^(liberty|merge|verify.*)\.tcl$} [file tail $path]]} {
+        if {![regexp {^(liberty|liberty_ecsm|merge|reader_ecsm|verify.*)\.tcl$} [file tail $path]]} {
             lappend paths $path
         }
     }

@@ -218,7 +218,7 @@ proc ::yowl::liberty::template_for {templates_var cell kind index_1 index_2} {
 
 # Cell group
 
-proc ::yowl::liberty::table_text {kind template index_1 index_2 values} {
+proc ::yowl::liberty::table_text {kind template index_1 index_2 values {inner {}}} {
     set text "                $kind (\"$template\") \{\n"
     append text "                    index_1 (\"[join $index_1 {, }]\");\n"
     if {[llength $index_2] > 0} {
@@ -235,21 +235,18 @@ proc ::yowl::liberty::table_text {kind template index_1 index_2 values} {
         lappend rows "\"[join $numbers {, }]\""
     }
     append text "                    values ([join $rows ", \\\n                        "]);\n"
+    append text $inner
     append text "                \}\n"
     return $text
 }
 
 proc ::yowl::liberty::cell_text {tables templates_var} {
-    variable pg_pins
-    set table_kinds $::yowl::tables::table_kinds
-    set storage_keys $::yowl::tables::storage_keys
     upvar 1 $templates_var templates
     if {![info exists templates]} {
         set templates {}
     }
     ::yowl::tables::check $tables
     set cell [dict get $tables cell]
-    set pins [dict get $tables pins]
 
     set text "    cell (\"$cell\") \{\n"
     append text "        area : [format_value [dict get $tables area]];\n"
@@ -258,19 +255,33 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
             append text "        $name : [quote $value];\n"
         }
     }
-
-    # leakage
-    if {[dict exists $tables leakage_power]} {
-        append text "        cell_leakage_power : [format_value [dict get $tables cell_leakage_power]];\n"
-        foreach state [dict get $tables leakage_power] {
-            append text "        leakage_power () \{\n"
-            append text "            value : [format_value [dict get $state value]];\n"
-            append text "            when : \"[dict get $state when]\";\n"
-            append text "        \}\n"
-        }
+    append text [leakage_text $tables]
+    append text [pg_pin_text]
+    append text [storage_text $tables]
+    foreach pin [lsort [dict keys [dict get $tables pins]]] {
+        append text [pin_text $tables $pin templates]
     }
+    append text "    \}\n"
+    return $text
+}
 
-    # supplies
+proc ::yowl::liberty::leakage_text {tables} {
+    if {![dict exists $tables leakage_power]} {
+        return ""
+    }
+    set text "        cell_leakage_power : [format_value [dict get $tables cell_leakage_power]];\n"
+    foreach state [dict get $tables leakage_power] {
+        append text "        leakage_power () \{\n"
+        append text "            value : [format_value [dict get $state value]];\n"
+        append text "            when : \"[dict get $state when]\";\n"
+        append text "        \}\n"
+    }
+    return $text
+}
+
+proc ::yowl::liberty::pg_pin_text {} {
+    variable pg_pins
+    set text ""
     dict for {name attributes} $pg_pins {
         append text "        pg_pin (\"$name\") \{\n"
         append text "            pg_type : \"[dict get $attributes pg_type]\";\n"
@@ -282,124 +293,146 @@ proc ::yowl::liberty::cell_text {tables templates_var} {
         }
         append text "        \}\n"
     }
+    return $text
+}
 
-    # storage
-    if {[dict exists $tables storage]} {
-        set storage [dict get $tables storage]
-        set kind [dict get $storage kind]
-        lassign [dict get $storage names] state inverse
-        append text "        $kind (\"$state\",\"$inverse\") \{\n"
-        foreach key [concat [dict get $storage_keys $kind required] [dict get $storage_keys $kind optional]] {
-            if {[dict exists $storage $key]} {
-                append text "            $key : \"[dict get $storage $key]\";\n"
-            }
+proc ::yowl::liberty::storage_text {tables} {
+    set storage_keys $::yowl::tables::storage_keys
+    if {![dict exists $tables storage]} {
+        return ""
+    }
+    set storage [dict get $tables storage]
+    set kind [dict get $storage kind]
+    lassign [dict get $storage names] state inverse
+    set text "        $kind (\"$state\",\"$inverse\") \{\n"
+    foreach key [concat [dict get $storage_keys $kind required] [dict get $storage_keys $kind optional]] {
+        if {[dict exists $storage $key]} {
+            append text "            $key : \"[dict get $storage $key]\";\n"
         }
-        append text "        \}\n"
+    }
+    append text "        \}\n"
+    return $text
+}
+
+proc ::yowl::liberty::pin_text {tables pin templates_var} {
+    upvar 1 $templates_var templates
+    set attributes [dict get $tables pins $pin]
+    set direction [dict get $attributes direction]
+
+    set text "        pin (\"$pin\") \{\n"
+    append text "            direction : \"$direction\";\n"
+    append text "            related_power_pin : \"VPWR\";\n"
+    append text "            related_ground_pin : \"VGND\";\n"
+    foreach key {capacitance rise_capacitance fall_capacitance max_transition} {
+        if {[dict exists $attributes $key]} {
+            append text "            $key : [format_value [dict get $attributes $key]];\n"
+        }
+    }
+    if {[dict exists $attributes clock]} {
+        append text "            clock : \"[dict get $attributes clock]\";\n"
+    }
+    if {$direction eq "output"} {
+        append text "            function : \"[dict get $attributes function]\";\n"
+        append text "            max_capacitance : [format_value [dict get $attributes max_capacitance]];\n"
+    }
+    if {[dict exists $tables pin_attributes $pin]} {
+        dict for {name value} [dict get $tables pin_attributes $pin] {
+            append text "            $name : [quote $value];\n"
+        }
     }
 
-    # pins
-    foreach pin [lsort [dict keys $pins]] {
-        set attributes [dict get $pins $pin]
-        set direction [dict get $attributes direction]
-        append text "        pin (\"$pin\") \{\n"
-        append text "            direction : \"$direction\";\n"
-        append text "            related_power_pin : \"VPWR\";\n"
-        append text "            related_ground_pin : \"VGND\";\n"
-        foreach key {capacitance rise_capacitance fall_capacitance max_transition} {
-            if {[dict exists $attributes $key]} {
-                append text "            $key : [format_value [dict get $attributes $key]];\n"
-            }
+    foreach group [::yowl::tables::groups $tables] {
+        if {[dict get $group pin] eq $pin} {
+            append text [timing_text $tables $group templates]
         }
-        if {[dict exists $attributes clock]} {
-            append text "            clock : \"[dict get $attributes clock]\";\n"
-        }
-        if {$direction eq "output"} {
-            append text "            function : \"[dict get $attributes function]\";\n"
-            append text "            max_capacitance : [format_value [dict get $attributes max_capacitance]];\n"
-        }
-        if {[dict exists $tables pin_attributes $pin]} {
-            dict for {name value} [dict get $tables pin_attributes $pin] {
-                append text "            $name : [quote $value];\n"
-            }
-        }
+    }
+    append text [internal_power_text $tables $pin templates]
+    append text "        \}\n"
+    return $text
+}
 
-        # timing groups
-        foreach group [::yowl::tables::groups $tables] {
+proc ::yowl::liberty::timing_text {tables group templates_var} {
+    set table_kinds $::yowl::tables::table_kinds
+    upvar 1 $templates_var templates
+    set cell [dict get $tables cell]
+
+    set text "            timing () \{\n"
+    foreach key {related_pin timing_type timing_sense when} {
+        append text "                $key : \"[dict get $group $key]\";\n"
+    }
+    if {[dict exists $group sdf_cond] && [dict get $group sdf_cond] ne ""} {
+        append text "                sdf_cond : \"[dict get $group sdf_cond]\";\n"
+    }
+    set where "$cell pin [dict get $group pin] [::yowl::tables::arc_label $group]"
+    set index_1 [index_text $where index_1 [dict get $group index_1]]
+    set index_2 {}
+    if {[dict exists $group index_2]} {
+        set index_2 [index_text $where index_2 [dict get $group index_2]]
+    }
+    set group_tables [dict get $group tables]
+    dict for {kind properties} $table_kinds {
+        if {![dict exists $group_tables $kind]} {
+            continue
+        }
+        set template [template_for templates $cell $kind $index_1 $index_2]
+        set inner [waveform_text $tables $group $kind templates]
+        append text [table_text $kind $template $index_1 $index_2 [dict get $group_tables $kind] $inner]
+    }
+    append text "            \}\n"
+    return $text
+}
+
+# Internal power, one group for each related pin and when. The rise and fall arcs of
+# dlclkp_2 each give one table of a group, each table on its own arc's index.
+proc ::yowl::liberty::internal_power_text {tables pin templates_var} {
+    upvar 1 $templates_var templates
+    if {![dict exists $tables internal_power]} {
+        return ""
+    }
+    set cell [dict get $tables cell]
+    set merged {}
+    dict for {arc power_groups} [dict get $tables internal_power] {
+        foreach group $power_groups {
             if {[dict get $group pin] ne $pin} {
                 continue
             }
-            append text "            timing () \{\n"
-            foreach key {related_pin timing_type timing_sense when} {
-                append text "                $key : \"[dict get $group $key]\";\n"
-            }
-            if {[dict exists $group sdf_cond] && [dict get $group sdf_cond] ne ""} {
-                append text "                sdf_cond : \"[dict get $group sdf_cond]\";\n"
-            }
-            set where "$cell pin $pin [::yowl::tables::arc_label $group]"
-            set index_1 [index_text $where index_1 [dict get $group index_1]]
-            set index_2 {}
-            if {[dict exists $group index_2]} {
-                set index_2 [index_text $where index_2 [dict get $group index_2]]
-            }
-            set group_tables [dict get $group tables]
-            dict for {kind properties} $table_kinds {
-                if {![dict exists $group_tables $kind]} {
+            set key [list [dict get $group related_pin] [dict get $group when]]
+            foreach kind {rise_power fall_power} {
+                if {![dict exists $group tables $kind]} {
                     continue
                 }
-                set template [template_for templates $cell $kind $index_1 $index_2]
-                append text [table_text $kind $template $index_1 $index_2 [dict get $group_tables $kind]]
-            }
-            append text "            \}\n"
-        }
-
-        # Internal power, one group for each related pin and when. The rise and fall arcs of
-        # dlclkp_2 each give one table of a group, each table on its own arc's index.
-        if {[dict exists $tables internal_power]} {
-            set merged {}
-            dict for {arc power_groups} [dict get $tables internal_power] {
-                foreach group $power_groups {
-                    if {[dict get $group pin] ne $pin} {
-                        continue
-                    }
-                    set key [list [dict get $group related_pin] [dict get $group when]]
-                    foreach kind {rise_power fall_power} {
-                        if {![dict exists $group tables $kind]} {
-                            continue
-                        }
-                        dict set merged $key $kind [dict create arc $arc index_1 [dict get $group index_1] \
-                            index_2 [dict get $group index_2] values [dict get $group tables $kind]]
-                    }
-                }
-            }
-            dict for {key kinds} $merged {
-                lassign $key related when
-                append text "            internal_power () \{\n"
-                if {$related ne ""} {
-                    append text "                related_pin : \"$related\";\n"
-                }
-                if {$when ne "1"} {
-                    append text "                when : \"$when\";\n"
-                }
-                foreach kind {rise_power fall_power} {
-                    if {![dict exists $kinds $kind]} {
-                        continue
-                    }
-                    set table [dict get $kinds $kind]
-                    set where "$cell pin $pin internal_power of [dict get $table arc]"
-                    set index_1 [index_text $where index_1 [dict get $table index_1]]
-                    set index_2 {}
-                    if {[llength [dict get $table index_2]]} {
-                        set index_2 [index_text $where index_2 [dict get $table index_2]]
-                    }
-                    set template [template_for templates $cell $kind $index_1 $index_2]
-                    append text [table_text $kind $template $index_1 $index_2 [dict get $table values]]
-                }
-                append text "            \}\n"
+                dict set merged $key $kind [dict create arc $arc index_1 [dict get $group index_1] \
+                    index_2 [dict get $group index_2] values [dict get $group tables $kind]]
             }
         }
-        append text "        \}\n"
     }
-    append text "    \}\n"
+
+    set text ""
+    dict for {key kinds} $merged {
+        lassign $key related when
+        append text "            internal_power () \{\n"
+        if {$related ne ""} {
+            append text "                related_pin : \"$related\";\n"
+        }
+        if {$when ne "1"} {
+            append text "                when : \"$when\";\n"
+        }
+        foreach kind {rise_power fall_power} {
+            if {![dict exists $kinds $kind]} {
+                continue
+            }
+            set table [dict get $kinds $kind]
+            set where "$cell pin $pin internal_power of [dict get $table arc]"
+            set index_1 [index_text $where index_1 [dict get $table index_1]]
+            set index_2 {}
+            if {[llength [dict get $table index_2]]} {
+                set index_2 [index_text $where index_2 [dict get $table index_2]]
+            }
+            set template [template_for templates $cell $kind $index_1 $index_2]
+            append text [table_text $kind $template $index_1 $index_2 [dict get $table values]]
+        }
+        append text "            \}\n"
+    }
     return $text
 }
 
@@ -426,6 +459,7 @@ proc ::yowl::liberty::library_text {header libname tables_list} {
             fail "$cell is given twice"
         }
         lappend cells $cell
+        check_waveforms $header $tables
         append body [cell_text $tables templates]
     }
     if {[llength $cells] == 0} {

@@ -7,7 +7,7 @@ namespace eval ::yowl::verify {
 
 proc ::yowl::verify::main {args} {
     if {[llength $args] == 0} {
-        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL...|finer CELL...|leakage CELL...|histories CELL ...|compare ?--undigested? OLD NEW...|pending FILE"
+        ::yowl::util::fail "usage: yowl verify histogram|unseen CELL... ?--arc ARC?|finer CELL...|leakage CELL...|histories CELL ...|compare ?--undigested? OLD NEW...|pending FILE"
     }
     set what [lindex $args 0]
     set rest [lrange $args 1 end]

@@ -29,10 +29,12 @@ proc ::yowl::verify::unseen_points {cases index_1 index_2} {
     return $points
 }
 
-# Delay and slew tables of one timing group as build/lib/cells/CELL.lib holds them, so the gate
-# judges what was written. The waveform crossings, which no Liberty file carries yet, come from
-# the tables file on its own indices.
-proc ::yowl::verify::written_group {library cell group} {
+proc ::yowl::verify::group_label {cell group} {
+    return "$cell [dict get $group related_pin] to [dict get $group pin] when [dict get $group when]"
+}
+
+# the one timing group of the written Liberty file that matches a tables-file group
+proc ::yowl::verify::written_timing {library cell group} {
     set found {}
     foreach cell_group [dict get $library groups] {
         if {[dict get $cell_group name] ne "cell" || [dict get $cell_group arguments] ne $cell} {
@@ -57,13 +59,19 @@ proc ::yowl::verify::written_group {library cell group} {
             }
         }
     }
-    set label "$cell [dict get $group related_pin] to [dict get $group pin] when [dict get $group when]"
     if {[llength $found] != 1} {
-        ::yowl::util::fail "$label: [llength $found] timing groups in the written Liberty file, not one"
+        ::yowl::util::fail "[group_label $cell $group]: [llength $found] timing groups in the written Liberty file, not one"
     }
+    return [lindex $found 0]
+}
 
-    set written [dict create waveform_index_1 [dict get $group index_1] waveform_index_2 [dict get $group index_2]]
-    foreach table [dict get [lindex $found 0] groups] {
+# Delay, slew and constraint tables of one timing group as build/lib/cells/CELL.lib holds them, so
+# a check judges what was written. The tables file's own crossings are dropped from the result, and
+# written_waveforms reads the crossings from the Liberty file instead.
+proc ::yowl::verify::written_group {library cell group} {
+    set label [group_label $cell $group]
+    set written {}
+    foreach table [dict get [written_timing $library $cell $group] groups] {
         set axes {}
         foreach attribute [dict get $table attributes] {
             lassign $attribute name arguments
@@ -86,53 +94,137 @@ proc ::yowl::verify::written_group {library cell group} {
     if {![dict exists $written tables]} {
         ::yowl::util::fail "$label: the written timing group holds no table"
     }
-    return [dict merge $group $written]
+    return [dict merge [dict remove $group ecsm_waveform] $written]
 }
 
-# fresh runs on the kit's own netlist at points the characterisation never simulated
-proc ::yowl::verify::unseen {args} {
-    if {![llength $args]} {
-        ::yowl::util::fail "usage: yowl verify unseen CELL..."
+# The tables of written_group plus, under waveforms, the ecsm_waveform crossings of its
+# rise_transition and fall_transition groups in the Liberty file at PATH. The voltages come from the
+# library's normalized_voltage template and are returned under voltages.
+proc ::yowl::verify::written_waveforms {library path cell group} {
+    set written [written_group $library $cell $group]
+    set voltages [::yowl::reader::ecsm_voltages $library $path]
+    foreach table [dict get [written_timing $library $cell $group] groups] {
+        set name [dict get $table name]
+        if {$name in {rise_transition fall_transition}} {
+            dict set written waveforms $name [::yowl::reader::ecsm_table $table $voltages $path]
+        }
     }
-    set cases [::yowl::util::read_dict [file join $::yowl::root tests cases unseen_points.tcl]]
-    foreach cell $args {
+    if {![dict exists $written waveforms]} {
+        ::yowl::util::fail "[group_label $cell $group]: the written timing group in $path holds no transition table"
+    }
+    dict set written voltages $voltages
+    return $written
+}
+
+# Written and fresh crossings are paired level by level, so WHAT must hold the fresh runs' voltages
+proc ::yowl::verify::same_voltages {what voltages} {
+    set fresh $::yowl::edge::normalized_voltage
+    set same [expr {[llength $voltages] == [llength $fresh]}]
+    foreach written $voltages level $fresh {
+        if {$same && $written != $level} {
+            set same 0
+        }
+    }
+    if {!$same} {
+        ::yowl::util::fail "$what records crossings at [join $voltages {, }], the fresh runs at [join $fresh {, }]"
+    }
+}
+
+# cells and their arcs to run, from the command line and the unseen cases
+proc ::yowl::verify::unseen_selection {cases arguments} {
+    set usage "usage: yowl verify unseen CELL... ?--arc ARC?"
+    set cells {}
+    set only {}
+    for {set position 0} {$position < [llength $arguments]} {incr position} {
+        set argument [lindex $arguments $position]
+        if {$argument ne "--arc"} {
+            lappend cells $argument
+            continue
+        }
+        if {[llength $only] || $position + 1 >= [llength $arguments]} {
+            ::yowl::util::fail $usage
+        }
+        set only [list [lindex $arguments [incr position]]]
+    }
+    if {![llength $cells]} {
+        ::yowl::util::fail $usage
+    }
+
+    set selection {}
+    foreach cell $cells {
         if {![dict exists $cases arcs $cell]} {
             ::yowl::util::fail "tests/cases/unseen_points.tcl lists no arcs of $cell"
         }
+        set arcs [dict get $cases arcs $cell]
+        if {[llength $only]} {
+            if {[lindex $only 0] ni $arcs} {
+                ::yowl::util::fail "tests/cases/unseen_points.tcl lists no arc [lindex $only 0] of $cell" \
+                    "(it lists [join $arcs {, }])"
+            }
+            set arcs $only
+        }
+        dict set selection $cell $arcs
     }
+    return $selection
+}
+
+# report text and the number of tables that missed; nothing but a missed table's line holds MISS
+proc ::yowl::verify::unseen_report {lines} {
+    if {![llength $lines]} {
+        ::yowl::util::fail "unseen points: no table was judged"
+    }
+    set misses 0
+    foreach line $lines {
+        if {[string match "MISS *" $line]} {
+            incr misses
+        }
+    }
+    set verdict [expr {$misses ? "FAIL: $misses table(s) miss the bound" : "PASS"}]
+    set text "unseen points against fresh ngspice runs on the kit netlist (bound 5 % or 2 ps)\n[join $lines \n]\nverdict $verdict\n"
+    return [list $text $misses]
+}
+
+# Fresh runs on the kit's own netlist at points the characterisation never simulated. Every written
+# group is read and checked before the first run, so a damaged library stops the gate early.
+proc ::yowl::verify::unseen {args} {
+    set cases [::yowl::util::read_dict [file join $::yowl::root tests cases unseen_points.tcl]]
+    set selection [unseen_selection $cases $args]
     set header [::yowl::kit::load_header]
     lassign [kit_netlist] models netlist
 
-    set lines {}
-    set misses 0
-    foreach cell $args {
+    set checks {}
+    dict for {cell arcs} $selection {
         set facts [::yowl::kit::load_cell $cell]
         set description [::yowl::cells::load $cell]
         set tables [::yowl::tables::read [::yowl::tables::path $cell]]
-        if {[dict get $tables normalized_voltage] ne $::yowl::edge::normalized_voltage} {
-            ::yowl::util::fail "$cell: the tables file records crossings at [dict get $tables normalized_voltage], the fresh runs at $::yowl::edge::normalized_voltage"
-        }
-        set library [::yowl::reader::read_library [::yowl::util::build_dir lib cells $cell.lib]]
+        same_voltages "$cell: the tables file" [dict get $tables normalized_voltage]
+        set path [::yowl::util::build_dir lib cells $cell.lib]
+        set library [::yowl::reader::read_library $path]
+        same_voltages "$path: the normalized_voltage template" [::yowl::reader::ecsm_voltages $library $path]
         set context [::yowl::deck::context $cell $header $models $netlist [dict get $facts pins]]
-        foreach name [dict get $cases arcs $cell] {
+
+        foreach name $arcs {
+            if {![dict exists $description arcs $name]} {
+                ::yowl::util::fail "$cell has no arc $name in its description"
+            }
             set arc [dict get $description arcs $name]
-            set indices [dict get $facts indices [dict get $arc pin]]
-            set points [unseen_points $cases [dict get $indices index_1] [dict get $indices index_2]]
             if {![dict exists $tables timing $name]} {
                 ::yowl::util::fail "$cell has no written timing group for $name"
             }
-            set groups [lmap group [dict get $tables timing $name] {written_group $library $cell $group}]
-            foreach line [unseen_arc $context $header $cell $name $arc $groups $points] {
-                lappend lines $line
-                if {[string match *MISS* $line]} {
-                    incr misses
-                }
-            }
+            set indices [dict get $facts indices [dict get $arc pin]]
+            set points [unseen_points $cases [dict get $indices index_1] [dict get $indices index_2]]
+            set groups [lmap group [dict get $tables timing $name] {written_waveforms $library $path $cell $group}]
+            lappend checks [list $context $cell $name $arc $groups $points]
         }
     }
 
-    set verdict [expr {$misses ? "FAIL: $misses table(s) miss the bound" : "PASS"}]
-    set text "unseen points against fresh ngspice runs on the kit netlist (bound 5 % or 2 ps)\n[join $lines \n]\nverdict $verdict\n"
+    set lines {}
+    foreach check $checks {
+        lassign $check context cell name arc groups points
+        lappend lines {*}[unseen_arc $context $header $cell $name $arc $groups $points]
+    }
+
+    lassign [unseen_report $lines] text misses
     ::yowl::util::write_file [::yowl::util::build_dir reports unseen.txt] $text
     puts -nonewline $text
     if {$misses} {
@@ -141,6 +233,9 @@ proc ::yowl::verify::unseen {args} {
 }
 
 proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
+    if {![llength $points]} {
+        ::yowl::util::fail "$cell $name: no unseen point selected"
+    }
     set states [::yowl::side::states $arc]
     set members [::yowl::side::members $groups $states "$cell $name"]
 
@@ -171,10 +266,13 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
     set per_state [::yowl::edge::run_states $context $header $arc $states \
         [lrepeat [llength $states] $plans] "[::yowl::cells::short_name $cell] unseen"]
 
+    set short [::yowl::cells::short_name $cell]
     set lines {}
     set group_index 0
     foreach group $groups {
+        set label "$short $name when [dict get $group when]"
         set worst {}
+        set judged 0
         set index 0
         foreach point $points {
             lassign $point slew load
@@ -185,27 +283,42 @@ proc ::yowl::verify::unseen_arc {context header cell name arc groups points} {
             set fresh [::yowl::side::group_record $records [lindex $members $group_index]]
             dict for {direction edge} $fresh {
                 foreach {table_name quantity} [list cell_$direction delay ${direction}_transition transition] {
+                    if {![dict exists $group tables $table_name]} {
+                        ::yowl::util::fail "$label: the written group has no $table_name table"
+                    }
                     set table [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
                         values [dict get $group tables $table_name]]
                     set lookup [dict get [::yowl::table::lookup $table $slew $load] value]
                     set verdict [unseen_error $lookup [dict get $edge $quantity]]
                     worst_update worst $table_name $verdict $slew $load
                 }
-                set table [dict create index_1 [dict get $group waveform_index_1] index_2 [dict get $group waveform_index_2] \
-                    values [dict get $group ecsm_waveform ${direction}_transition]]
-                set crossings [dict get [::yowl::table::lookup_waveform $table $slew $load] value]
-                foreach lookup $crossings fresh_time [dict get $edge waveform] {
+
+                if {![dict exists $group waveforms ${direction}_transition]} {
+                    ::yowl::util::fail "$label: the written group has no ${direction}_transition waveforms"
+                }
+                set crossings [dict get [::yowl::table::lookup_waveform \
+                    [dict get $group waveforms ${direction}_transition] $slew $load] value]
+                set fresh_times [dict get $edge waveform]
+                if {[llength $crossings] != [llength $fresh_times]} {
+                    ::yowl::util::fail "$label: [llength $crossings] written ${direction} crossings," \
+                        "[llength $fresh_times] fresh ones"
+                }
+                foreach lookup $crossings fresh_time $fresh_times {
                     worst_update worst ${direction}_waveform [unseen_error $lookup $fresh_time] $slew $load
+                    incr judged
                 }
             }
             incr index
         }
+        if {!$judged} {
+            ::yowl::util::fail "$label: no waveform point was judged"
+        }
+
         dict for {table_name entry} $worst {
             lassign $entry verdict slew load
-            lappend lines [format "%s %s when %s %s: worst %.2f ps (%.2f %%) at slew %.4g ns load %.4g pF, %s" \
-                [::yowl::cells::short_name $cell] $name [dict get $group when] $table_name \
-                [expr {1000 * [dict get $verdict error]}] [dict get $verdict percent] $slew $load \
-                [expr {[dict get $verdict pass] ? "pass" : "MISS"}]]
+            lappend lines [format "%s %s %s: worst %.2f ps (%.2f %%) at slew %.4g ns load %.4g pF" \
+                [expr {[dict get $verdict pass] ? "pass" : "MISS"}] $label $table_name \
+                [expr {1000 * [dict get $verdict error]}] [dict get $verdict percent] $slew $load]
         }
         incr group_index
     }

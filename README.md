@@ -11,7 +11,9 @@ The library is being built up in steps. The current build characterises the flop
 sky130_fd_sc_hd__edfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__dfxbp_1 (with Q and Q_N),
 the latch sky130_fd_sc_hd__dlxtn_1 and the integrated clock gate sky130_fd_sc_hd__dlclkp_2 with their delay arcs, pin capacitance, constraints (setup, hold, recovery, removal,
 pulse width and the clock gating checks, found by a search inside ngspice whose probes start from one snapshot of
-the precondition), state-dependent leakage and internal power. The clock gate carries the clock_gate pin
+the precondition), state-dependent leakage and internal power. Every delay arc carries its output voltage waveforms
+as ECSM groups (`ecsm_waveform`), the crossing times at eleven fractions of VDD for every slew and load, inside its
+transition tables (doc/design.rst, Output waveforms). The clock gate carries the clock_gate pin
 attributes that Yosys needs to take it as a clock gate. Everything of the specification
 that is not built yet stands in the pending list, signoff/pending, one row each with its reason.
 
@@ -20,7 +22,7 @@ that is not built yet stands in the pending list, signoff/pending, one row each 
 | Command | What it does |
 |---|---|
 | `make lib` | the main job, which writes build/lib/full/yowl_tt_025C_1v80.lib from all six cells |
-| `make test` | the CI job: unit tests, the CI sample library, `signoff run signoff/yowl.toml`, our accuracy gates, the pending-list check and the gate tests |
+| `make test` | the CI job: unit tests, the CI sample library, our accuracy gates, `signoff run signoff/yowl.toml`, the pending-list check and the gate tests |
 
 CI builds a sample of four cells (dfrtp_4, edfxtp_1, dlxtn_1 and dlclkp_2), because all six take about an hour
 cold on our 8-core machines (doc/signoff_full.rst). `make signoff` builds the full library, runs
