@@ -87,9 +87,9 @@ merge-ci:
 merge-full:
 	$(YOWL) merge $(FULL_LIB) $(LIBNAME) $(call cell_libs,$(CELLS))
 
-# accuracy gates on the CI sample
+# Accuracy gates on the CI sample. The fresh-run gates come first, so the swapped-waveform fault
+# of signoff finds their runs in the cache; the kit histogram reads the CSV that signoff writes.
 verify-ci: ci-lib
-	$(YOWL) verify histogram
 	$(YOWL) verify unseen $(CI_CELLS)
 	$(YOWL) verify finer $(CI_CELLS)
 	$(YOWL) verify leakage $(CI_CELLS)
@@ -107,12 +107,12 @@ unit:
 	$(TCLSH) tests/all.tcl unit
 
 # the CI job
-# The gates run before signoff, so the swapped-waveform fault finds their fresh runs in the cache.
 test:
 	$(TCLSH) tests/all.tcl unit
 	$(MAKE) ci-lib
 	$(MAKE) verify-ci
 	$(SIGNOFF) run signoff/yowl.toml
+	$(YOWL) verify histogram
 	$(YOWL) verify pending signoff/pending
 	$(TCLSH) tests/all.tcl gates
 

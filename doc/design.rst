@@ -584,6 +584,12 @@ as they will be printed (seven significant digits):
 The tables check also requires one time per voltage and the voltages to increase strictly. A cell that fails is
 not written, the earlier file stays, and the message names the cell, arc, when, edge and point.
 
+Since these checks read the tables file, damage done as the groups are printed gets past them. Two faults of
+signoff/yowl.toml plant such damage: dfrtp_4 written with its rise and fall waveforms swapped, and every
+ecsm_waveform index_1 written from 0.95 down to 0.05. Each writes dfrtp_4, merges and runs ``bin/yowl verify unseen
+sky130_fd_sc_hd__dfrtp_4 --arc CLK-Q``, which reads the library. The swap is caught by its ``MISS`` lines on the
+waveform tables, and the reversed list by the reader's index rule on the first waveform group, before any run.
+
 Checks
 ------
 

@@ -76,7 +76,11 @@ First review (R1 to R16)
      - high
      - Every index must increase strictly and equal its template, and every check takes the voltages from the
        template.
-     - Not built. Pending ``yowl-ecsm:waveforms`` and ``yowl-faults:voltages_reversed``.
+     - ``reader-ecsm-13``, ``reader-ecsm-14`` and ``reader-ecsm-19`` in tests/reader.test (an index that does
+       not increase, one other than the template's, a template index that does not increase);
+       ``verify-waveforms-2`` in tests/verify.test (the crossings are paired on the template's voltages); the
+       ``voltages_reversed`` fault of ``signoff run signoff/yowl.toml``. Playback, which must also take the
+       voltages from the template, is pending (``yowl-ecsm:playback``).
    * - R9
      - For a falling output t(0.8) comes before t(0.2), so the plain difference is negative and an absolute value
        in the wrong place hides a swapped edge.
@@ -770,8 +774,8 @@ Review of the starting state, inputs and waveform checks (W1 to W4)
 
 One reviewer read four changes to the plan: the starting state of constraint cases, the handling of cut or garbled
 inputs, the waveform read-back and playback, and the fault form ("Review of the starting state, inputs and waveform
-checks" in the design review of the architecture). W1 and W4 are built, and so is W3 for the swapped-waveform
-fault. W2 and the reversed-voltage half of W3 belong to playback, which is not built yet.
+checks" in the design review of the architecture). W1, W3 and W4 are built. W2 belongs to playback, which is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -818,8 +822,11 @@ fault. W2 and the reversed-voltage half of W3 belong to playback, which is not b
      - The ``dfrtp_4_waveforms_swapped`` fault of ``signoff run signoff/yowl.toml``; ``ecsm-check-8`` in
        tests/ecsm.test (the writer's 0.5-crossing check refuses swapped tables); ``verify-unseen-arc-1`` to
        ``verify-unseen-arc-5`` in tests/verify.test (a hand-made swapped library misses on CLK to Q with the
-       prefix, the clean one prints no ``MISS``, an empty selection fails); ``ecsm-second-2`` in tests/gates.test.
-       The reversed-voltage fault stays pending (``yowl-faults:voltages_reversed``).
+       prefix, the clean one prints no ``MISS``, an empty selection fails); ``ecsm-second-2`` in tests/gates.test;
+       ``gate-unseen-prefix`` in tests/gates.test (the clean CI report holds no ``MISS``). The reversed-voltage
+       fault patches the writer the same way and is caught by the index rule as ``verify unseen`` reads the first
+       waveform group of dfrtp_4 (the ``voltages_reversed`` fault). Its case reversed in one group alone belongs
+       to playback (``yowl-ecsm:playback``).
    * - W4
      - The digest of a tables file was checked in ``write`` only, and before this change nowhere: a file cut after
        line 11 of dlxtn_1 was written as a Liberty file with rc 0 and no internal_power, and one changed digit
@@ -919,3 +926,57 @@ ef76c4e in ngspice and OpenSTA. N1 and N3 are fixed. N2 stands in signoff/pendin
 
 The reviewer also ran cases that held: the unselected scan pin at the opposite level moved CLK to Q by 0.11 ps at
 most, loading Q by up to 159 fF moved Q_N by 3.5 ps (1.7 %), and every SCE case detects a wrong mux selection.
+
+Review of the output waveforms (E1 to E4)
+-----------------------------------------
+
+The ECSM writer, its checks, the read-back in ``verify unseen`` and the swapped-waveform fault were read by one
+reviewer with no part in them, against the specification and the plan. The reviewer worked on copies under /tmp
+and planted one measurement bug there. No fault was found in the printed-precision limits (500,000 drawn triples,
+200,000 of them with every rounding near half a unit, gave no false refusal), in the level-by-level pairing of a
+fall, in the swapped-waveform fault (caught by ``MISS`` lines on the waveform tables alone, 253 % and 480 %, never
+by a reader refusal), in the merged template or in the code lists of the Makefile and the code digest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``make test`` ran the fresh-run gates before ``signoff run`` so that the fault would find their runs in the
+       cache, but the kit histogram moved with them and read a models/reference.tt.csv that only ``signoff run``
+       writes. On a fresh checkout it stopped with "cannot read", and on a warm tree it judged the previous run.
+     - high
+     - ``verify-ci`` runs the unseen, finer and leakage gates. ``make test`` runs it before ``signoff run`` and the
+       histogram after.
+     - ``make-order-1`` in tests/make.test; the CI run in doc/accuracy.rst.
+   * - E2
+     - Only the 0.2, 0.5 and 0.8 crossings were tied to anything outside the edge runs. With the edge deck planted
+       to measure the other eight levels at 0.9 VDD, the writer's checks, the unseen gate (whose fresh runs use the
+       same deck code) and the second simulation at 0.2, 0.5 and 0.8 all passed, while point 24 of dfrtp_4 CLK to Q
+       rise had its 0.9 and 0.95 crossings 19 ps and 31 ps early.
+     - medium
+     - The second simulation, a deck of its own with a PULSE clock and ``wrdata``, compares all eleven crossings.
+       The clean build agrees within 0.22 ps at every level, and the planted build missed by up to 29.7 ps.
+     - ``ecsm-second-1`` in tests/gates.test.
+   * - E3
+     - The reversed-voltage fault stood pending as waiting for playback, but the strictly-increasing index rule it
+       breaks was built with the read-back. A copy of dfrtp_4.lib with every ``ecsm_waveform`` index_1 reversed was
+       refused by ``verify unseen`` before any run.
+     - medium
+     - The ``voltages_reversed`` fault, in command form, like the swapped one. Its case reversed in one group alone
+       stays with playback.
+     - The ``voltages_reversed`` fault of ``signoff run signoff/yowl.toml``; ``reader-ecsm-13``.
+   * - E4
+     - design_review.rst (R8, B5, W3) and the README described the state before the change.
+     - low
+     - Rewritten.
+     - This file and README.md.
+
+The review did not run ``make test``, ``signoff run`` or a cold build, nor the unseen points of the cells outside
+dfrtp_4. A shape error in the tails of a waveform that stays within 5 % of the time from the input's edge passes
+the unseen gate by the specification's own bound, and judging the shape the receiver sees is playback's work.

@@ -58,7 +58,8 @@ package require fileutil
 
 set ecsm_cell sky130_fd_sc_hd__dfrtp_4
 set ecsm_point {slew 0.122474 load 0.0166006}
-set ecsm_levels {0.2 0.5 0.8}
+set ecsm_levels {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
+set ecsm_thresholds {0.2 0.5 0.8}
 set ecsm_bound 0.5e-3
 set ecsm_apart 5e-3
 set ecsm_template [file join [file dirname [file normalize [info script]]] cases dfrtp_4_pulse.sp]
@@ -335,7 +336,7 @@ proc ecsm_report {point written fresh levels} {
         [dict get $fresh seconds] [dict get $fresh rows]]
 }
 
-test ecsm-second-1 {written dfrtp_4 CLK to Q crossings at 0.2, 0.5 and 0.8 within 0.5 ps of a PULSE-clocked run} -body {
+test ecsm-second-1 {written dfrtp_4 CLK to Q crossings at all eleven voltages within 0.5 ps of a PULSE-clocked run} -body {
     set written [ecsm_written [::yowl::util::build_dir lib cells $ecsm_cell.lib] $ecsm_cell $ecsm_point $ecsm_levels]
     set fresh [ecsm_fresh]
     puts [ecsm_report $ecsm_point $written $fresh $ecsm_levels]
@@ -344,12 +345,17 @@ test ecsm-second-1 {written dfrtp_4 CLK to Q crossings at 0.2, 0.5 and 0.8 withi
 
 # A swapped edge shows only if rise and fall lie far apart, so the written and fresh edges must,
 # and the written crossings with rise and fall swapped must miss at every level.
-test ecsm-second-2 {rise and fall 0.5 crossings more than 5 ps apart, and a swapped edge misses} -body {
-    set written [ecsm_written [::yowl::util::build_dir lib cells $ecsm_cell.lib] $ecsm_cell $ecsm_point $ecsm_levels]
-    set fresh [ecsm_fresh]
+test ecsm-second-2 {rise and fall 0.5 crossings more than 5 ps apart, and a swapped edge misses at 0.2, 0.5 and 0.8} -body {
+    set written [ecsm_written [::yowl::util::build_dir lib cells $ecsm_cell.lib] $ecsm_cell $ecsm_point $ecsm_thresholds]
+    set fresh {}
+    foreach direction {rise fall} {
+        dict set fresh $direction [lmap level $ecsm_thresholds {
+            lindex [dict get [ecsm_fresh] $direction] [lsearch -real $ecsm_levels $level]
+        }]
+    }
     set swapped [dict create rise [dict get $written fall] fall [dict get $written rise]]
-    list [ecsm_apart $written $ecsm_levels $ecsm_apart] [ecsm_apart $fresh $ecsm_levels $ecsm_apart] \
-        [llength [ecsm_misses $swapped $fresh $ecsm_levels $ecsm_bound]]
+    list [ecsm_apart $written $ecsm_thresholds $ecsm_apart] [ecsm_apart $fresh $ecsm_thresholds $ecsm_apart] \
+        [llength [ecsm_misses $swapped $fresh $ecsm_thresholds $ecsm_bound]]
 } -result {1 1 6}
 
 test ecsm-second-3 {a missing Liberty file fails with its name} -body {
@@ -361,17 +367,17 @@ test ecsm-second-3 {a missing Liberty file fails with its name} -body {
 test ecsm-bound-1 {a crossing just past 0.5 ps misses, on either side, and one just inside passes} -body {
     set fresh {rise {0.3 0.4 0.5} fall {0.6 0.5 0.4}}
     set written {rise {0.30051 0.39949 0.5} fall {0.59951 0.50049 0.4}}
-    ecsm_misses $written $fresh $ecsm_levels $ecsm_bound
+    ecsm_misses $written $fresh $ecsm_thresholds $ecsm_bound
 } -result {{rise 0.2: written 0.30051 ns, second run 0.30000 ns, +0.510 ps} {rise 0.5: written 0.39949 ns, second run 0.40000 ns, -0.510 ps}}
 
 test ecsm-bound-2 {crossing lists of the wrong length or with a word fail} -body {
-    list [catch {ecsm_misses {rise {0.3 0.4} fall {0.6 0.5 0.4}} {rise {0.3 0.4 0.5} fall {0.6 0.5 0.4}} $ecsm_levels $ecsm_bound} one] $one \
-        [catch {ecsm_misses {rise {0.3 x 0.5} fall {0.6 0.5 0.4}} {rise {0.3 0.4 0.5} fall {0.6 0.5 0.4}} $ecsm_levels $ecsm_bound} two] $two
+    list [catch {ecsm_misses {rise {0.3 0.4} fall {0.6 0.5 0.4}} {rise {0.3 0.4 0.5} fall {0.6 0.5 0.4}} $ecsm_thresholds $ecsm_bound} one] $one \
+        [catch {ecsm_misses {rise {0.3 x 0.5} fall {0.6 0.5 0.4}} {rise {0.3 0.4 0.5} fall {0.6 0.5 0.4}} $ecsm_thresholds $ecsm_bound} two] $two
 } -result {1 {rise holds 2 crossing times for the levels 0.2 0.5 0.8} 1 {rise 0.5: crossing times 'x' and '0.4' are not both numbers}}
 
 test ecsm-apart-1 {rise and fall 5.1 ps apart pass and 4.9 ps apart fail, in both orders} -body {
     lmap {rise fall} {0.3 0.3051 0.3051 0.3 0.3 0.3049 0.3049 0.3} {
-        ecsm_apart [dict create rise [list 0 $rise 0] fall [list 0 $fall 0]] $ecsm_levels $ecsm_apart
+        ecsm_apart [dict create rise [list 0 $rise 0] fall [list 0 $fall 0]] $ecsm_thresholds $ecsm_apart
     }
 } -result {1 1 0 0}
 

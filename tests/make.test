@@ -55,6 +55,21 @@ test make-stages-3 {the tables checks are writer and measurement code, the kit h
     }
 } -result {{1 1 0} {1 1 0} {0 0 1}}
 
+test make-order-1 {the CI job runs the fresh-run gates before signoff and the kit histogram after it} -setup {
+    fresh_copy
+    foreach item {cells templates} {
+        file copy [file join $root $item] [file join $scratch $item]
+    }
+} -body {
+    set lines [split [exec make --no-print-directory -s -C $scratch -n test 2>@1] \n]
+    set places {}
+    foreach pattern {{^bin/yowl verify unseen } {^signoff run signoff/yowl.toml$} {^bin/yowl verify histogram$}} {
+        lappend places [lsearch -regexp $lines $pattern]
+    }
+    list [expr {-1 ni $places}] [expr {[lindex $places 0] < [lindex $places 1]}] \
+        [expr {[lindex $places 1] < [lindex $places 2]}]
+} -result {1 1 1}
+
 test make-dry-1 {a dry run with another cell list leaves the cell list file alone} -setup {
     fresh_copy
     file mkdir [file join $scratch build kit]

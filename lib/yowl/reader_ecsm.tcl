@@ -17,6 +17,19 @@ proc ::yowl::reader::number_list {path line what value} {
     return $numbers
 }
 
+# two lists equal entry by entry as numbers, so 0.50 is 0.5
+proc ::yowl::reader::same_numbers {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach one $first other $second {
+        if {$one != $other} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc ::yowl::reader::increasing {path line what numbers} {
     foreach previous [lrange $numbers 0 end-1] next [lrange $numbers 1 end] {
         if {$next <= $previous} {
@@ -115,13 +128,7 @@ proc ::yowl::reader::ecsm_times {group what voltages path} {
 
     lassign [dict get $attributes index_1] value line
     set index [increasing $path $line "$what index_1" [number_list $path $line "$what index_1" $value]]
-    set same [expr {[llength $index] == [llength $voltages]}]
-    foreach written $index voltage $voltages {
-        if {$same && $written != $voltage} {
-            set same 0
-        }
-    }
-    if {!$same} {
+    if {![same_numbers $index $voltages]} {
         ::yowl::util::fail "$path:$line: $what index_1 ([join $index {, }]) differs from the template's voltages ([join $voltages {, }])"
     }
 

@@ -119,13 +119,7 @@ proc ::yowl::verify::written_waveforms {library path cell group} {
 # Written and fresh crossings are paired level by level, so WHAT must hold the fresh runs' voltages
 proc ::yowl::verify::same_voltages {what voltages} {
     set fresh $::yowl::edge::normalized_voltage
-    set same [expr {[llength $voltages] == [llength $fresh]}]
-    foreach written $voltages level $fresh {
-        if {$same && $written != $level} {
-            set same 0
-        }
-    }
-    if {!$same} {
+    if {![::yowl::reader::same_numbers $voltages $fresh]} {
         ::yowl::util::fail "$what records crossings at [join $voltages {, }], the fresh runs at [join $fresh {, }]"
     }
 }

@@ -22,7 +22,7 @@ that is not built yet stands in the pending list, signoff/pending, one row each 
 | Command | What it does |
 |---|---|
 | `make lib` | the main job, which writes build/lib/full/yowl_tt_025C_1v80.lib from all six cells |
-| `make test` | the CI job: unit tests, the CI sample library, our accuracy gates, `signoff run signoff/yowl.toml`, the pending-list check and the gate tests |
+| `make test` | the CI job: unit tests, the CI sample library, our gates that run ngspice afresh, `signoff run signoff/yowl.toml`, the kit histogram, the pending-list check and the gate tests |
 
 CI builds a sample of four cells (dfrtp_4, edfxtp_1, dlxtn_1 and dlclkp_2), because all six take about an hour
 cold on our 8-core machines (doc/signoff_full.rst). `make signoff` builds the full library, runs
