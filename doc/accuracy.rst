@@ -105,6 +105,58 @@ stayed 7 by 7, and CLK to GCLK went to 9 by 8 (rise) and 11 by 11 (fall).
 Every table passed. The worst point of a table is the one closest to its limit. The GCLK fall transition there is
 18.6 ps, so its limit is 2 ps, not 5 %.
 
+Output waveforms
+----------------
+
+These figures come from the cold CI run of commit ffc3bcd (``bash .ci/run`` with CI=true and an empty HOME on a fresh
+clone with shared/ beside it, 2026-12-24, 8 cores). That run was green: 648 unit tests, SIGNOFF PASS with all four
+faults caught in 59 s together, every gate, 15 pending rows and the 15 gate tests. It took 38.4 minutes of wall time
+and 152.2 CPU minutes (8786.1 s user, 348.8 s system). Its CI library is byte-identical to the local build.
+
+``bin/yowl verify unseen`` took every waveform crossing from the ``ecsm_waveform`` groups of the written Liberty
+files through the reader, on the template's voltages, and compared them with the fresh runs at the 36 unseen points
+of each arc. The worst crossing of each arc class, over all eleven voltages, both edges and every when:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Worst crossing error
+     - Where
+   * - clock to output
+     - 5.67 ps (2.32 %)
+     - edfxtp_1 rise at 1.136 ns, 6.7 fF
+   * - reset
+     - 5.50 ps (1.87 %)
+     - RESET_B to Q when !CLK at 0.030 ns, 374 fF
+   * - latch, GATE_N to Q
+     - 5.87 ps (1.44 %)
+     - fall at 0.860 ns, 17.1 fF
+   * - latch, D to Q
+     - 3.64 ps (1.44 %)
+     - rise at 1.136 ns, 6.5 fF
+   * - gating, CLK to GCLK
+     - 2.22 ps (1.74 %)
+     - rise when GATE at 0.214 ns, 8.5 fF
+
+Every table passed. These are the figures that the section above read from the tables file, to the digit, because
+the CI cells' delay runs have not changed since and the written times are the tables file's to seven significant
+digits. In the same run the swapped-waveform fault missed on both waveform tables of dfrtp_4 CLK to Q (804.6 ps, 253 %, and 1766 ps, 480 %,
+at 0.030 ns and 374 fF) while its delay and transition tables passed, and the reversed-voltage fault was refused
+at the first waveform group (line 340 of dfrtp_4's file). The command, run alone on an empty cache,
+took one ngspice process with 36 transient analyses and 319379 time points, 57.9 CPU seconds. In CI it found the
+gate's runs in the cache.
+
+The second simulation in tests/gates.test (``ecsm-second-1``) ran dfrtp_4 CLK to Q at slew 0.122 ns and 16.6 fF
+with a PULSE clock and ``wrdata``, in a deck of its own. The written crossings agreed within 0.07 ps for the rise
+and 0.22 ps for the fall at all eleven voltages (largest at 0.05 of the fall), against the bound of 0.5 ps. The run
+wrote 7550 time points.
+
+The waveforms made the CI library three times larger, from 138402 to 421045 bytes (1855 to 5483 lines), and the
+six-cell library from 217231 to 591330 bytes. The CI run above took 38.4 minutes and 152.2 CPU minutes, against
+42.5 minutes and 166.5 CPU minutes for the cold CI run of 84c894f, the last before the waveforms, so writing and
+reading the larger library adds no time that shows next to the characterisation.
+
 The latch dlxtn_1
 ----------------
 
