@@ -566,7 +566,8 @@ dfrtp_4 CLK to Q fall at slew 0.01 ns and load 0.5 fF, for example, is point 0:
 The voltages come from the tables file's normalized_voltage, and the header declares them once, in the
 lu_table_template ``ecsm_voltage_11`` whose variable_1 is normalized_voltage. The ECSM group's only argument is
 its point, so the group cannot name the template the way an NLDM table does. A reader finds it as the one
-template of the library with that variable, and every group's index_1 must equal it. OpenSTA 3.1.0 and Yosys 0.69 read
+template of the library with that variable, whose voltages must increase strictly and lie between 0 and 1 (fractions
+of VDD), and every group's index_1 must equal it. OpenSTA 3.1.0 and Yosys 0.69 read
 the groups with no warning (OpenSTA has no ECSM delay calculation and passes over them), so the waveforms stay in
 the Liberty file and no companion file is written. They make the CI library three times larger (138402 to 421045
 bytes, and the six-cell library 217231 to 591330 bytes, in the build of this change).

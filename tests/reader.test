@@ -459,5 +459,20 @@ test reader-ecsm-20 {a transition table without its load index fails} -body {
     ecsm_message {{rise_transition} {index_2 ("0.001, 0.01, 0.1");} {}}
 } -result {COPY:21: rise_transition has no index_2}
 
+test reader-ecsm-21 {template voltages at 0 and 1 pass, just below 0 or just above 1 fail} -body {
+    # the template's index_1 is the first one in the file
+    set text [::yowl::util::read_file $ecsm_case]
+    set old {index_1 ("0.1, 0.5, 0.8, 0.95")}
+    set start [string first $old $text]
+    set text [string replace $text $start [expr {$start + [string length $old] - 1}] {index_1 ("0, 0.5, 0.8, 1")}]
+    set path [makeFile [string trimright $text \n] ecsm_rails.lib]
+    list [::yowl::reader::ecsm_voltages [::yowl::reader::read_library $path] $path] \
+        [ecsm_message {{ecsm_voltage_4} {0.1, 0.5} {-0.001, 0.5}}] \
+        [ecsm_message {{ecsm_voltage_4} {0.8, 0.95} {0.8, 1.001}}] \
+        [ecsm_message {{ecsm_voltage_4} {0.1, 0.5, 0.8, 0.95} {5, 10, 20, 50}}]
+} -cleanup {
+    removeFile ecsm_rails.lib
+} -result {{0 0.5 0.8 1} {COPY:13: lu_table_template (ecsm_voltage_4) index_1 holds -0.001, which is not a fraction of VDD between 0 and 1} {COPY:13: lu_table_template (ecsm_voltage_4) index_1 holds 1.001, which is not a fraction of VDD between 0 and 1} {COPY:13: lu_table_template (ecsm_voltage_4) index_1 holds 5, which is not a fraction of VDD between 0 and 1}}
+
 cleanupTests
 file delete -force $scratch

@@ -328,6 +328,21 @@ test verify-written-4 {a written table on other indices than its group's first f
     list $outcome $message
 } -result {1 {sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B: written rise_transition has another index_2 than the group's first table}}
 
+test verify-written-5 {a garbled number in a written table fails naming the file, line and table} -body {
+    set text [::yowl::util::read_file $written_path]
+    set start [string first {cell_rise (} $text]
+    set old {values ("}
+    set first [string first $old $text $start]
+    set changed [string replace $text $first [expr {$first + [string length $old] - 1}] {values ("0.2x, }]
+    set path [file join [::tcltest::temporaryDirectory] garbled-[pid].lib]
+    ::yowl::util::write_file $path $changed
+    set line [llength [split [string range $text 0 $first] \n]]
+    set group [lindex [dict get $flop timing CLK-Q] 0]
+    set outcome [catch {::yowl::verify::written_group [::yowl::reader::read_library $path] sky130_fd_sc_hd__dfrtp_4 $group} message options]
+    file delete $path
+    list $outcome [dict get $options -errorcode] [string map [list "$path:$line:" PATH:LINE:] $message]
+} -result {1 YOWL {PATH:LINE: sky130_fd_sc_hd__dfrtp_4 CLK to Q when RESET_B: written cell_rise values holds '0.2x', which is not a finite number}}
+
 # the unseen gate reads the waveform crossings from the written Liberty file too
 
 test verify-waveforms-1 {crossings read back from the written Liberty file equal the tables file's} -body {

@@ -201,5 +201,7 @@ proc ::yowl::reader::read_library {path} {
     } finally {
         close $channel
     }
+    # the file it came from, so a check that reads its numbers later can name it
+    dict set library path $path
     return $library
 }

@@ -86,7 +86,14 @@ proc ::yowl::reader::ecsm_voltages {library path} {
         ::yowl::util::fail "$path:[dict get $template line]: $label has no index_1"
     }
     lassign [dict get $attributes index_1] value line
-    return [increasing $path $line "$label index_1" [number_list $path $line "$label index_1" $value]]
+    set voltages [increasing $path $line "$label index_1" [number_list $path $line "$label index_1" $value]]
+    # a normalized voltage is a fraction of VDD
+    foreach voltage $voltages {
+        if {$voltage < 0 || $voltage > 1} {
+            ::yowl::util::fail "$path:$line: $label index_1 holds $voltage, which is not a fraction of VDD between 0 and 1"
+        }
+    }
+    return $voltages
 }
 
 # ecsm_waveform groups of one transition table by point number; COUNT is the table's number of points

@@ -73,9 +73,12 @@ proc ::yowl::verify::written_group {library cell group} {
     set written {}
     foreach table [dict get [written_timing $library $cell $group] groups] {
         set axes {}
+        set what "$label: written [dict get $table name]"
         foreach attribute [dict get $table attributes] {
-            lassign $attribute name arguments
-            set rows [lmap row $arguments {split [string map {" " ""} $row] ,}]
+            lassign $attribute name arguments line
+            set rows [lmap row $arguments {
+                ::yowl::reader::number_list [dict get $library path] $line "$what $name" [list $row]
+            }]
             dict set axes $name [expr {$name eq "values" ? $rows : [lindex $rows 0]}]
         }
         foreach key {index_1 index_2 values} {
