@@ -633,6 +633,77 @@ test full-energy-3 {dfxbp_1 Q and Q_N internal power add up to one clock event w
     outcome {event_case}
 } -result {ok ok}
 
+# Constraint histories that no case of the table described before. A written constraint must
+# hold for every history a design can give the cell, so each point is bisected afresh from the
+# history alone, with the finer check's settings, and held to the finer bound of the written value.
+
+# The written group of a constraint table: its only group, or the one whose when is the state of
+# HISTORY where the table splits by state
+proc written_constraint {cell name history} {
+    set tables [::yowl::tables::read [::yowl::tables::path $cell]]
+    if {![dict exists $tables timing $name]} {
+        error "$cell: no constraint $name written"
+    }
+    set groups [dict get $tables timing $name]
+    if {[llength $groups] > 1} {
+        set state [expr {[dict exists $history state] ? [dict get $history state] : ""}]
+        set groups [lmap group $groups {expr {[dict get $group when] eq $state ? $group : [continue]}}]
+    }
+    if {[llength $groups] != 1} {
+        error "$cell $name: no single written group for [list $history]"
+    }
+    return [::yowl::verify::written_group [read_written [library_path $cell]] $cell [lindex $groups 0]]
+}
+
+proc history_case {cell name kind related constrained label history} {
+    global ngspice_runs ngspice_seconds
+    set where "$cell $name $kind at $related ns, $constrained ns"
+    set written [::yowl::verify::written_value [written_constraint $cell $name $history] $kind $related $constrained $where]
+    set written [expr {$written * 1e-9}]
+
+    # the histories in question lie up to 25 ps from the old tables, so the bracket is twice that
+    set fresh [dict get [::yowl::verify::history_values $cell $name $kind $related $constrained $written 50e-12 \
+        [list $label $history]] $label]
+    foreach cost $::yowl::spice::costs {
+        if {![dict get $cost cached]} {
+            incr ngspice_runs
+            set ngspice_seconds [expr {$ngspice_seconds + [dict get $cost seconds]}]
+        }
+    }
+    set points [::tcl::mathop::+ {*}[lmap cost $::yowl::spice::costs {dict get $cost rows}]]
+
+    set difference [expr {$fresh - $written}]
+    set line [format "%s: written %.3f ps, from %s %.3f ps, difference %+.3f ps (%d time points)" $where \
+        [expr {1e12 * $written}] $label [expr {1e12 * $fresh}] [expr {1e12 * $difference}] $points]
+    puts $line
+    return [expr {[::yowl::verify::finer_within $difference] ? "within" : "MISS $line"}]
+}
+
+set reset_history {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {RESET_B 0} {CLK 1} {CLK 0}}
+    related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
+
+test full-history-1 {dfrtp_4 recovery after a clock edge in reset, fast RESET_B and CLK, within 5 ps} -body {
+    outcome {history_case sky130_fd_sc_hd__dfrtp_4 RESET_B-recovery rise_constraint 0.01 0.01 \
+        "clocked in reset" $reset_history}
+} -result within
+
+test full-history-2 {dfrtp_4 recovery after a clock edge in reset, slow CLK, within 5 ps} -body {
+    outcome {history_case sky130_fd_sc_hd__dfrtp_4 RESET_B-recovery rise_constraint 1.5 0.01 \
+        "clocked in reset" $reset_history}
+} -result within
+
+test full-history-3 {sdfxtp_1 SCE hold rise under !D&SCD after SCE fell last, within 5 ps} -body {
+    outcome {history_case sky130_fd_sc_hd__sdfxtp_1 SCE-hold rise_constraint 0.01 1.5 "SCE fell last" {
+        state !D&SCD init {CLK 0 D 0 SCD 1 SCE 1} phases {{CLK 1} {CLK 0} {SCE 0}}
+        related {CLK 1} constrained {SCE 1} outcome {Q fall}}}
+} -result within
+
+test full-history-4 {sdfxtp_1 SCE hold rise under D&!SCD after SCE fell last, within 5 ps} -body {
+    outcome {history_case sky130_fd_sc_hd__sdfxtp_1 SCE-hold rise_constraint 0.01 0.01 "SCE fell last" {
+        state D&!SCD init {CLK 0 D 1 SCD 0 SCE 1} phases {{CLK 1} {CLK 0} {SCE 0}}
+        related {CLK 1} constrained {SCE 1} outcome {Q rise}}}
+} -result within
+
 # Missing input
 
 test full-read-1 {a missing library fails, naming the file} -body {

@@ -560,6 +560,11 @@ test verify-report-2 {a report with no table fails} -body {
     ::yowl::verify::unseen_report {}
 } -returnCodes error -result {unseen points: no table was judged}
 
+test verify-histories-1 {histories given as other than label and case pairs fail before any run} -body {
+    list [catch {::yowl::verify::history_values sky130_fd_sc_hd__dfrtp_4 RESET_B-recovery rise_constraint 0.01 0.01 \
+        -100e-12 50e-12 {{clocked in reset}}} message options] $message [dict get $options -errorcode]
+} -result {1 {sky130_fd_sc_hd__dfrtp_4 RESET_B-recovery rise_constraint: the histories are not label and case pairs} YOWL}
+
 file delete -force $ecsm_scratch
 
 file delete -force $written_path

@@ -35,11 +35,16 @@ proc ::yowl::verify::history_cases {constraint kind} {
 
 # Each history of one point bisected with the finer check's settings (precondition replayed in
 # every probe, halving, 1 ps step, 0.05 ps bracket) within CENTRE plus or minus SPAN, all in
-# seconds. Returns {label value} per history; a boundary outside the bracket fails.
-proc ::yowl::verify::history_values {cell name kind related constrained centre {span ""}} {
+# seconds. HISTORIES ({label case}) defaults to those of history_cases; a case given here takes
+# the constraint's pin, timing_type and when from the description. Returns {label value} per
+# history; a boundary outside the bracket fails.
+proc ::yowl::verify::history_values {cell name kind related constrained centre {span ""} {histories ""}} {
     variable history_span
     if {$span eq ""} {
         set span $history_span
+    }
+    if {[llength $histories] % 2} {
+        ::yowl::util::fail "$cell $name $kind: the histories are not label and case pairs"
     }
     set header [::yowl::kit::load_header]
     set vdd [dict get $header nom_voltage]
@@ -54,10 +59,14 @@ proc ::yowl::verify::history_values {cell name kind related constrained centre {
     set degrade [expr {[dict get $facts violation_delay_degrade_pct] / 100.0}]
     set options [finer_options $header [list [expr {$centre - $span}] [expr {$centre + $span}]]]
 
+    if {$histories eq ""} {
+        set histories [history_cases $constraint $kind]
+    }
+
     set labels {}
     set jobs {}
     set cases {}
-    foreach {label history} [history_cases $constraint $kind] {
+    foreach {label history} $histories {
         set single [dict create {*}[dict filter $constraint key pin related_pin timing_type when sdf_cond] $kind [list $history]]
         set case [lindex [::yowl::constraint::cases $name $single $header $vdd $degrade] 0 2]
         set load [expr {[lindex [dict get $facts indices [dict get $case output] index_2] 0] * 1e-12}]
