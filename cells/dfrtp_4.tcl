@@ -49,6 +49,9 @@ leakage {
 # Each case is one bisected table: a precondition, then the related edge and the constrained
 # edge, and the outcome the output must show. Hold starts from both earlier Q levels. Recovery
 # and removal start from a clear written by its asserting edge, after a clock edge has set Q.
+# Recovery also starts from a flop clocked while RESET_B is low, as in a power-on reset held
+# across clock edges. That edge leaves the master elsewhere, and RESET_B must rise up to 24 ps
+# earlier.
 constraints {
     D-setup {
         pin D related_pin CLK timing_type setup_rising when RESET_B sdf_cond RESET_B
@@ -74,6 +77,7 @@ constraints {
         pin RESET_B related_pin CLK timing_type recovery_rising when 1 sdf_cond {}
         rise_constraint {
             {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {RESET_B 0}} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
+            {init {CLK 0 D 1 RESET_B 1} phases {{CLK 1} {CLK 0} {RESET_B 0} {CLK 1} {CLK 0}} related {CLK 1} constrained {RESET_B 1} outcome {Q rise}}
         }
     }
     RESET_B-removal {

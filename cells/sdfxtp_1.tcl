@@ -53,7 +53,10 @@ leakage {
 # mux takes the wrong pin. Hold starts from both earlier Q levels. SCE matters only while D and
 # SCD differ, so its cases hold them at the two unlike pairs, each a state of its own; setup
 # must store the pin selected by the new SCE, and hold must keep the one selected before it,
-# from a Q that stays and from a Q that changes. The pulse is taken in both modes.
+# from a Q that stays and from a Q that changes. Where SCE rises, a Q that changes also starts
+# from SCE moved last, as in a scan-capture cycle: the select edge leaves the mux elsewhere and
+# needs up to 13 ps more hold. Where SCE falls, that start moved no point by more than 0.9 ps,
+# inside the 1 ps bisection bracket, so it is left out. The pulse is taken in both modes.
 constraints {
     D-setup {
         pin D related_pin CLK timing_type setup_rising when !SCE sdf_cond !SCE
@@ -113,6 +116,8 @@ constraints {
             {state !D&SCD init {CLK 0 D 1 SCD 1 SCE 0} phases {{CLK 1} {CLK 0} {D 0}} related {CLK 1} constrained {SCE 1} outcome {Q fall}}
             {state D&!SCD init {CLK 0 D 1 SCD 1 SCE 0} phases {{CLK 1} {CLK 0} {SCD 0}} related {CLK 1} constrained {SCE 1} outcome {Q high}}
             {state D&!SCD init {CLK 0 D 0 SCD 0 SCE 0} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {SCE 1} outcome {Q rise}}
+            {state !D&SCD init {CLK 0 D 0 SCD 1 SCE 1} phases {{CLK 1} {CLK 0} {SCE 0}} related {CLK 1} constrained {SCE 1} outcome {Q fall}}
+            {state D&!SCD init {CLK 0 D 1 SCD 0 SCE 1} phases {{CLK 1} {CLK 0} {SCE 0}} related {CLK 1} constrained {SCE 1} outcome {Q rise}}
         }
         fall_constraint {
             {state D&!SCD init {CLK 0 D 0 SCD 0 SCE 1} phases {{CLK 1} {CLK 0} {D 1}} related {CLK 1} constrained {SCE 0} outcome {Q low}}

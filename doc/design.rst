@@ -201,8 +201,8 @@ rising it reads:
 Every case writes the state it starts from through the cell's own inputs, never from the DC solution alone, and the
 description check refuses a case whose precondition writes nothing (a ``phases {}``, or phases that move no clock,
 clear, preset or latch enable and no latch data while the latch is open). A flop's stored value is written by a
-clock edge, and dfrtp_4's recovery and removal start from a clear written by RESET_B falling after a clock edge has
-set Q. The floating nodes of a cell settle where its history leaves them, so a DC start is a state of its own
+clock edge, and dfrtp_4's removal starts from a clear written by RESET_B falling after a clock edge has set Q.
+Its recovery starts from that clear and also from a flop clocked while RESET_B is low. The floating nodes of a cell settle where its history leaves them, so a DC start is a state of its own
 (dfrtp_4's master node sits at 1.075 V after a clock cycle and at 1.8 V at DC).
 
 The offset is measured between the 50 % points of the two edges. Setup and recovery put the constrained edge that
@@ -361,11 +361,29 @@ slews). No affordable quiet time reaches a settled value, so we take 2 ns and ke
 listed miss (``bisect-quiet-1``).
 
 Cases cover the states that change the result. Flop hold is bisected from both earlier Q levels, one keeping its
-value and one that must change, and the larger hold is written. DE of edfxtp_1 matters only while D differs from Q,
-so its cases hold D at either level against the other Q, labelled with the state D or !D. A pulse width has one case
-per output edge. Cases of one label take the largest value. Two labels split into groups of their own (``when
-"D"`` and ``when "!D"``) where they differ by more than 5 ps anywhere, otherwise the largest is written under the
-constraint's own ``when``. RESET_B pulse width of dfrtp_4 splits on CLK this way.
+value and one that must change, and the larger hold is written. A history that moves another pin last can leave
+the floating master or mux nodes elsewhere, so two tables take another history, and doc/accuracy.rst gives what
+they moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Added history
+   * - dfrtp_4 RESET_B recovery
+     - a clock edge while RESET_B is low, as in a power-on reset held across clock edges
+   * - sdfxtp_1 SCE hold rise, both states, where Q must change
+     - SCE falls last, so the mux turns to D just before the capture edge (a scan-capture cycle)
+
+The same start for SCE hold fall (SCE rising last) moved no point by more than 0.9 ps, inside the 1 ps bracket of
+the search, so those tables keep their earlier cases. Removal keeps its one case, because its clear gives the
+larger removal.
+
+DE of edfxtp_1 matters only while D differs from Q, so its cases hold D at either level against the other Q,
+labelled with the state D or !D. A pulse width has one case per output edge. Cases of one label take the largest
+value. Two labels split into groups of their own (``when "D"`` and ``when "!D"``) where they differ by more than 5 ps
+anywhere, otherwise the largest is written under the constraint's own ``when``. RESET_B pulse width of dfrtp_4 splits
+on CLK this way.
 
 A pulse must reach its rail, so the shortest pulse probed is its full ramp plus a 1 ps flat top. Where the cell meets
 that, the table holds the full-swing minimum (0.834 ns at 0.5 ns slew), as the kit's own pulse tables do, and the
@@ -397,7 +415,11 @@ description's own, so the check replays both histories of a latch or clock gate 
 ``bin/yowl verify histories CELL CONSTRAINT KIND RELATED CONSTRAINED`` bisects one point afresh from DC and from
 each history of the table, with the finer check's settings and a bracket 25 ps either side of the written value,
 and prints each beside the written value. It is not part of CI. tests/latch.test runs the same procedure on one
-dlxtn_1 setup point.
+dlxtn_1 setup point. Because the finer check and ``verify histories`` replay only the histories that the
+description holds, they cannot find a worse one that no case describes. The same procedure also takes histories
+from its caller, and tests/full.test (``full-history-1`` to ``full-history-4``) holds dfrtp_4 recovery and
+sdfxtp_1 SCE hold rise at four points to 5 ps of a bisection from the two added histories alone, with a bracket
+50 ps either side of the written value.
 
 Leakage
 -------

@@ -769,13 +769,13 @@ warning, built the three arcs and reported GATE as a clock gating check end poin
      - Not built. It is named in the closing note of the change and not on the pending list, because the
        specification asks for a when on every arc.
 
-Review of the starting state, inputs and waveform checks (W1 to W4)
+Review of the starting state, inputs and waveform checks (W1 to W5)
 -------------------------------------------------------------------
 
 One reviewer read four changes to the plan: the starting state of constraint cases, the handling of cut or garbled
 inputs, the waveform read-back and playback, and the fault form ("Review of the starting state, inputs and waveform
-checks" in the design review of the architecture). W1, W3 and W4 are built. W2 belongs to playback, which is not
-built yet.
+checks" in the design review of the architecture). W1, W3 and W4 are built, and W5 was found later by our own
+bisection. W2 belongs to playback, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -839,6 +839,12 @@ built yet.
        removed or damaged); ``liberty-write-7`` in tests/liberty.test (each refused by ``write``, with the earlier
        Liberty file byte-identical); a cut file refused by ``characterise --arc`` before any run; the
        ``compare-undigested-*`` tests in tests/compare.test.
+   * - W5
+     - dfrtp_4 recovery after a clock edge in reset, and sdfxtp_1 SCE hold rise after SCE fell last, were up to
+       24.5 and 13.1 ps optimistic.
+     - high
+     - Both histories added as cases, the larger written.
+     - ``full-history-1`` to ``-4`` in tests/full.test.
 
 The same change repaired the handling of other damaged inputs:
 
