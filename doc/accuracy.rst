@@ -1,18 +1,18 @@
 Accuracy and cost of the CI sample
 ==================================
 
-Each section names the run its figures come from. The starting states of the constraint tables, and the latest
-cold CI run (32b824b), have a section of their own below. Sign-off, the kit histogram, the unseen points and the clock gate
-come from the cold CI run of commit 6a085a4: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone with
-shared/ beside it, 2026-12-23, on an 8-core machine with an empty build/. A review of the change ran ngspice with two
-workers in a copy of its own during that run, so the machine was not idle. The CI sample is the flops
-sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1, the latch sky130_fd_sc_hd__dlxtn_1 and the clock gate
-sky130_fd_sc_hd__dlclkp_2. That run was green: 514 unit tests, SIGNOFF PASS, the kit, unseen-point, finer and
-leakage gates, 17 pending rows and the 5 gate tests. It took 30.7 minutes of wall time and 114.7 CPU minutes
-(6628.0 s user, 254.2 s system), 3.7 cores on average. The latch section comes from the cold CI run of commit
-8ad4431, which took 24.4 minutes and 95.4 CPU minutes with three cells; the run of 6a085a4 wrote the same dlxtn_1
-Liberty file to the byte. The constraint comparison below comes from the cold CI run of commit 5534f83, with the
-two flops alone, which took 19.8 minutes and 81.0 CPU minutes.
+Each section names the run its figures come from. The starting states of the constraint tables, with the latest cold
+CI run (32b824b), and the histories of recovery and SCE hold have a section of their own below. Sign-off, the kit
+histogram, the unseen points and the clock gate come from the cold CI run of commit 6a085a4: ``bash .ci/run`` with
+CI=true and an empty HOME on a fresh clone with shared/ beside it, 2026-12-23, on an 8-core machine with an empty
+build/. A review of the change ran ngspice with two workers in a copy of its own during that run, so the machine was
+not idle. The CI sample is the flops sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1, the latch
+sky130_fd_sc_hd__dlxtn_1 and the clock gate sky130_fd_sc_hd__dlclkp_2. That run was green: 514 unit tests, SIGNOFF
+PASS, the kit, unseen-point, finer and leakage gates, 17 pending rows and the 5 gate tests. It took 30.7 minutes of
+wall time and 114.7 CPU minutes (6628.0 s user, 254.2 s system), 3.7 cores on average. The latch section comes from
+the cold CI run of commit 8ad4431, which took 24.4 minutes and 95.4 CPU minutes with three cells; the run of 6a085a4
+wrote the same dlxtn_1 Liberty file to the byte. The constraint comparison below comes from the cold CI run of
+commit 5534f83, with the two flops alone, which took 19.8 minutes and 81.0 CPU minutes.
 
 Sign-off
 --------
@@ -351,7 +351,7 @@ case that gave the written value at how many of its grid points (the ``largest b
    * - dfrtp_4 RESET_B recovery
      - +0.915 ps at 0.307/0.071 ns
      - none
-     - one case, a clear written by RESET_B falling after a clock edge
+     - one case, a clear written by RESET_B falling after a clock edge (a second history since 74b8ae6, below)
    * - dfrtp_4 RESET_B removal
      - +14.824 ps at 1.5/1.5 ns
      - none
@@ -475,6 +475,104 @@ gates, 17 pending rows and the 5 gate tests. It took 44.6 minutes of wall time a
 dfrtp_4 recovery and removal at 0.5/0.5 ns came within 0.000 and -0.469 ps, and every point of the check within
 1.094 ps. Its report lines now name how many cases each point replayed (``largest of 2 cases``), a change made
 after this run and tried with a local ``verify finer`` on the same tables.
+
+Histories of recovery and SCE hold
+----------------------------------
+
+dfrtp_4 RESET_B recovery now also starts from a clock edge while RESET_B is low, and sdfxtp_1 SCE hold rise from
+SCE moved last (doc/design.rst, Constraints). The figures come from ``make lib`` and ``make signoff`` of 74b8ae6 in
+a working copy on this 8-core machine, 2026-12-24, whose build/ started empty in the same session. The old tables
+are those of the descriptions of 0855d75, characterised from the same cache in a worktree of their own (every deck
+from the cache). ``bin/yowl verify compare`` looked each table of one build up at every index point of the other,
+new minus old:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Shared points
+     - Points of one grid alone
+     - Decided by
+   * - dfrtp_4 RESET_B recovery
+     - +24.279 ps at 1.5/0.01 ns
+     - +21.503 ps at 0.392/0.01 ns
+     - clocked in reset, 110 of 110
+   * - sdfxtp_1 SCE hold rise when !D&SCD
+     - +13.445 ps at 0.016/1.5 ns
+     - +1.925 ps at 1.5/0.027 ns
+     - SCE fell last, 110 of 110
+   * - sdfxtp_1 SCE hold rise when D&!SCD
+     - +5.279 ps at 1.140/0.01 ns
+     - +6.110 ps at 0.027/0.027 ns
+     - SCE fell last at 103, D rose last at 7 of 110
+
+Slews are given as related/constrained. Every other constraint table of the two cells moved by 0.000 ps at every
+shared point. The SCE hold fall tables share the new grid of their rise tables and interpolate within 0.767 ps of
+the old ones elsewhere. A build with the matching fall cases (SCE rising last) moved no shared point of those tables
+by more than 0.895 ps, inside the 1 ps bracket, so they were left out.
+
+tests/full.test bisects each point below from the added history alone (``full-history-1`` to ``full-history-4``,
+the finer check's settings, a bracket 50 ps either side of the written value). The "written before" figures come from
+the same test on the build of 0855d75, where all four failed, and the others from the ``make signoff`` of 74b8ae6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Written before
+     - Written now
+     - From the added history
+     - Time points
+   * - dfrtp_4 recovery at 0.01/0.01 ns
+     - -100.199 ps
+     - -79.063 ps
+     - -79.600 ps
+     - 88732
+   * - dfrtp_4 recovery at 1.5/0.01 ns
+     - -230.216 ps
+     - -205.937 ps
+     - -205.693 ps
+     - 121176
+   * - sdfxtp_1 SCE hold rise under !D&SCD at 0.01/1.5 ns
+     - -202.289 ps
+     - -189.068 ps
+     - -189.214 ps
+     - 101890
+   * - sdfxtp_1 SCE hold rise under D&!SCD at 0.01/0.01 ns
+     - -111.851 ps
+     - -106.850 ps
+     - -106.362 ps
+     - 69699
+
+Removal keeps its one case. At 0.01/0.01 ns its written 178.711 ps lies above the 119.629 ps that
+``::yowl::verify::history_values`` bisected from a clock edge in reset (86999 time points, a one-off run of this
+session). ``bin/yowl verify finer`` put recovery at 0.5/0.5 ns at +0.273 ps, now the largest of 2 cases.
+
+The added cases cost, by each cell's cost lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Bisections
+     - Probes
+     - Time points
+   * - dfrtp_4 RESET_B recovery
+     - 526 (189 before)
+     - 2869 (1066)
+     - 834170 (310941)
+   * - sdfxtp_1 SCE hold
+     - 2420 (2072)
+     - 17715 (15190)
+     - 4864206 (4087010)
+   * - dfrtp_4, all constraints
+     - 2155 (1818)
+     - 14452 (12649)
+     - 4051684 (3528455)
+   * - sdfxtp_1, all constraints
+     - 6442 (6094)
+     - 46458 (43933)
+     - 12950422 (12173226)
 
 Probe windows of the full build
 -------------------------------

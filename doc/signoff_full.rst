@@ -14,6 +14,12 @@ it had built. The commits after it changed the pending list, tests/full.test and
 this change, ended SIGNOFF OPEN with only the two 'tool:' rows below open, all four gates passed, and
 tests/all.tcl full passed 7 tests with the one listed miss (2.6 minutes of wall time, every deck taken from the cache).
 
+74b8ae6 added a history to dfrtp_4 recovery and to sdfxtp_1 SCE hold rise (doc/accuracy.rst, Histories of recovery
+and SCE hold). ``make signoff`` of that commit, on a library characterised from an empty cache in the same session,
+gave the same results as below but for two figures. The constraints lie 27.4 % from the kit's at the median, and
+``x26_length`` was caught in 67 s. tests/all.tcl full passed 11 tests with the same listed miss, the four
+``full-history`` rows among them, in 15.3 minutes of wall time for the whole ``make signoff``.
+
 Sign-off
 --------
 
@@ -176,7 +182,8 @@ time. The constraint searches dominate: 17290 bisections, 123564 probes and 34.1
 
 The six characterisations ran 1237 ngspice processes for 13758 s of process time, 5205 s (37.8 %) of it loading
 the netlist and the models. sdfxtp_1 costs most: 6094 bisections over its seven constraints, with eight SCE hold
-cases. The unseen-point check keeps few cores busy at its end, so its wall time is two thirds of its CPU time.
+cases. The histories of 74b8ae6 raise that to 6442 bisections with ten SCE hold cases, and dfrtp_4 from 1818 to 2155
+bisections, 337 of them in recovery. The unseen-point check keeps few cores busy at its end, so its wall time is two thirds of its CPU time.
 On this machine the whole library needs about an hour cold, past CI's 60 minutes once CI's own tests are added,
 which is why CI builds the four-cell sample.
 
