@@ -633,9 +633,10 @@ test full-energy-3 {dfxbp_1 Q and Q_N internal power add up to one clock event w
     outcome {event_case}
 } -result {ok ok}
 
-# Constraint histories that no case of the table described before. A written constraint must
-# hold for every history a design can give the cell, so each point is bisected afresh from the
-# history alone, with the finer check's settings, and held to the finer bound of the written value.
+# Starting histories held one at a time. A written constraint must hold for every history a design
+# can give the cell, and verify finer replays only the cases of the description, so each point is
+# bisected afresh from the history alone, with the finer check's settings, and held to the finer
+# bound of the written value.
 
 # The written group of a constraint table: its only group, or the one whose when is the state of
 # HISTORY where the table splits by state
@@ -661,7 +662,8 @@ proc history_case {cell name kind related constrained label history} {
     set written [::yowl::verify::written_value [written_constraint $cell $name $history] $kind $related $constrained $where]
     set written [expr {$written * 1e-9}]
 
-    # the histories in question lie up to 25 ps from the old tables, so the bracket is twice that
+    # A table without these histories lies up to 24.5 ps off, so the bracket is twice that and
+    # such a table prints its miss rather than a boundary outside the bracket.
     set fresh [dict get [::yowl::verify::history_values $cell $name $kind $related $constrained $written 50e-12 \
         [list $label $history]] $label]
     foreach cost $::yowl::spice::costs {
