@@ -201,9 +201,10 @@ rising it reads:
 Every case writes the state it starts from through the cell's own inputs, never from the DC solution alone, and the
 description check refuses a case whose precondition writes nothing (a ``phases {}``, or phases that move no clock,
 clear, preset or latch enable and no latch data while the latch is open). A flop's stored value is written by a
-clock edge, and dfrtp_4's removal starts from a clear written by RESET_B falling after a clock edge has set Q.
-Its recovery starts from that clear and also from a flop clocked while RESET_B is low. The floating nodes of a cell settle where its history leaves them, so a DC start is a state of its own
-(dfrtp_4's master node sits at 1.075 V after a clock cycle and at 1.8 V at DC).
+clock edge, and dfrtp_4's removal starts from a clear written by RESET_B falling after a clock edge has set Q. Its
+recovery starts from that clear and also from a flop clocked while RESET_B is low. The floating nodes of a cell
+settle where its history leaves them, so a DC start is a state of its own (dfrtp_4's master node sits at 1.075 V
+after a clock cycle and at 1.8 V at DC).
 
 The offset is measured between the 50 % points of the two edges. Setup and recovery put the constrained edge that
 far before the related one, hold and removal after it, and a pulse width puts the pulse's second edge that far after

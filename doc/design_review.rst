@@ -840,8 +840,8 @@ bisection. W2 belongs to playback, which is not built yet.
        Liberty file byte-identical); a cut file refused by ``characterise --arc`` before any run; the
        ``compare-undigested-*`` tests in tests/compare.test.
    * - W5
-     - dfrtp_4 recovery after a clock edge in reset, and sdfxtp_1 SCE hold rise after SCE fell last, were up to
-       24.5 and 13.1 ps optimistic.
+     - dfrtp_4 recovery after a clock edge in reset, and sdfxtp_1 SCE hold rise after SCE fell last, were 24.5
+       and 13.1 ps optimistic at the worst points bisected.
      - high
      - Both histories added as cases, the larger written.
      - ``full-history-1`` to ``-4`` in tests/full.test.

@@ -180,12 +180,12 @@ time. The constraint searches dominate: 17290 bisections, 123564 probes and 34.1
      -
      -
 
-The six characterisations ran 1237 ngspice processes for 13758 s of process time, 5205 s (37.8 %) of it loading
-the netlist and the models. sdfxtp_1 costs most: 6094 bisections over its seven constraints, with eight SCE hold
-cases. The histories of 74b8ae6 raise that to 6442 bisections with ten SCE hold cases, and dfrtp_4 from 1818 to 2155
-bisections, 337 of them in recovery. The unseen-point check keeps few cores busy at its end, so its wall time is two thirds of its CPU time.
-On this machine the whole library needs about an hour cold, past CI's 60 minutes once CI's own tests are added,
-which is why CI builds the four-cell sample.
+The six characterisations ran 1237 ngspice processes for 13758 s of process time, 5205 s (37.8 %) of it loading the
+netlist and the models. sdfxtp_1 costs most: 6094 bisections over its seven constraints, with eight SCE hold cases.
+The histories of 74b8ae6 raise that to 6442 bisections with ten SCE hold cases, and dfrtp_4 from 1818 to 2155
+bisections, 337 of them in recovery. The unseen-point check keeps few cores busy at its end, so its wall time is two
+thirds of its CPU time. On this machine the whole library needs about an hour cold, past CI's 60 minutes once CI's
+own tests are added, which is why CI builds the four-cell sample.
 
 An earlier cold build of ef76c4e, before the fix of design review N1, took 235.6 CPU minutes to characterise and
 55.9 minutes of wall time with the checks. Its sdfxtp_1 D setup table held the spike of N1 (160.3 ps at 0.5736 ns
